@@ -1,0 +1,43 @@
+* mixer_quad: down-conversion mixer switching quad, bench load for LOP/LON
+
+* the bleed currents read as i(v.xload.vbleedp) and i(v.xload.vbleedn) when the
+* instance is xload, positive from VDDQ into the switch sources
+.subckt mixer_quad LOP LON VDDQ VSS
+
+* switching quad
+* each pair sits in its own isolated p-well tied to its common source, because with
+* the p-well on VSS the body effect puts the gates above VDD at ss_cold
+* the replica pair in vco_cmloop uses 4 of these 20 fingers, 1/5 scale
+xswpp ifp LOP srcp srcp sg13_lv_nmos w=40u l=0.3u ng=20    $ 0.25 mA a switch, weak inversion for the lowest vgs
+xswpn ifn LON srcp srcp sg13_lv_nmos w=40u l=0.3u ng=20
+xswnp ifp LON srcn srcn sg13_lv_nmos w=40u l=0.3u ng=20
+xswnn ifn LOP srcn srcn sg13_lv_nmos w=40u l=0.3u ng=20
+xisop srcp VDDQ VSS isolbox w=30u l=12u
+xison srcn VDDQ VSS isolbox w=30u l=12u
+
+* if loads
+xrifp VDDQ ifp VSS rppd w=4u l=4u b=0                     $ 0.15 V at 0.5 mA
+xrifn VDDQ ifn VSS rppd w=4u l=4u b=0
+
+* bleed resistors
+vbleedp VDDQ bleedp 0
+vbleedn VDDQ bleedn 0
+xrbleedp bleedp srcp VSS rppd w=1u l=23u b=0 m=5          $ five replica resistors in parallel, 1.2k
+xrbleedn bleedn srcn VSS rppd w=1u l=23u b=0 m=5
+
+* transconductors, rf input not driven
+xgmp srcp gmbias VSS VSS sg13_lv_nmos w=40u l=0.5u ng=8   $ 1.0 mA, vdsat near 0.15 V
+xgmn srcn gmbias VSS VSS sg13_lv_nmos w=40u l=0.5u ng=8
+
+* bench mirror
+igmref VDDQ gmbias 100u
+rgmref VDDQ gmbias 1meg
+xgmdiode gmbias gmbias VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1
+
+* gate and source wiring
+xwlop LOP VSS cparasitic c=15f
+xwlon LON VSS cparasitic c=15f
+xwsrcp srcp VSS cparasitic c=10f
+xwsrcn srcn VSS cparasitic c=10f
+
+.ends mixer_quad

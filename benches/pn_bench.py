@@ -1,0 +1,375 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import harness
+from harness import report
+import measure
+
+# ngspice has no periodic noise analysis and its devices make no noise in a
+# transient, so every figure here is an estimate built from small-signal
+# densities, a tank AC run and the transient amplitude
+
+OFFSET = 1e6
+CAP = 4
+TAIL = 8
+TUNE = 0.6
+TUNE_STEP = 0.05
+STOP = 30e-9
+STEADY = (15e-9, 30e-9)
+DRIFT = 0.02
+VECTORS = ["v(xdut.tp,xdut.tn)", "i(vdd)"]
+SWEEP = "dec 4000 2e9 10e9"
+BATCH = 2
+
+# core instances and nets, as named in the core cell
+DUT_CORE = "xdut.xcore"
+PAIR = ("xpairp", "xpairn")
+GATE_RESISTORS = ("xgatep", "xgaten")
+WELL_RESISTORS = ("xtunea", "xtuneb")
+VARACTOR_GATES = ("gatep", "gaten")
+VARACTOR_WELL = "well"
+
+
+# pure helpers
+
+
+def read_noise_raw(path):
+    """Read an ASCII rawfile of a noise plot into [(vector, array over the points), ...].
+
+    Names can repeat, because a device model may give two of its noise parts one name."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error}") from None
+    head, marker, values = text.partition("Values:\n")
+    if not marker:
+        raise ValueError(f"{path}: no Values section")
+    fields = {}
+    for line in head.splitlines():
+        key, colon, value = line.partition(":")
+        if colon and key in ("No. Variables", "No. Points"):
+            fields[key] = value.strip()
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: variable or point count missing") from None
+    listing = head.partition("Variables:\n")[2].splitlines()
+    if len(listing) != count:
+        raise ValueError(f"{path}: {len(listing)} variables listed, header says {count}")
+    # a part's name can hold spaces (nr1_body thermal noise), so the name is
+    # whatever lies between the index and the type
+    names = []
+    for number, line in enumerate(listing):
+        parts = line.split()
+        if len(parts) < 3 or parts[0] != str(number):
+            raise ValueError(f"{path}: bad variable line {line!r}")
+        names.append(" ".join(parts[1:-1]))
+    tokens = values.split()
+    if points < 1 or len(tokens) != points * (count + 1):
+        raise ValueError(f"{path}: {len(tokens)} values for {points} points of {count} variables")
+    try:
+        table = np.array([float(token) for token in tokens]).reshape(points, count + 1)
+    except ValueError:
+        raise ValueError(f"{path}: non-numeric value") from None
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: non-finite value")
+    if np.any(table[:, 0] != np.arange(points)):
+        raise ValueError(f"{path}: point indices out of order")
+    return [(name, table[:, column + 1]) for column, name in enumerate(names)]
+
+
+def device_densities(vectors):
+    """Return {device: density} from the onoise_ vectors of a noise plot, one point.
+
+    ngspice lists each device's total and then its parts under the total's
+    name with a suffix, so a name that extends another name by _ is a part."""
+    contributions = []
+    spectrum = []
+    for name, value in vectors:
+        if np.size(value) != 1:
+            raise ValueError(f"{name} holds {np.size(value)} points, exactly 1 is needed")
+        if name == "onoise_spectrum":
+            spectrum.append(float(np.ravel(value)[0]))
+        elif name.startswith("onoise_"):
+            contributions.append((name[len("onoise_"):], float(np.ravel(value)[0])))
+    if len(spectrum) != 1:
+        raise ValueError(f"{len(spectrum)} onoise_spectrum vectors in the plot, exactly 1 is needed")
+    if not contributions:
+        raise ValueError("no per-device noise in the plot")
+    names = {name for name, _ in contributions}
+    totals = {}
+    for name, value in contributions:
+        if any(name.startswith(other + "_") for other in names):
+            continue
+        if name in totals:
+            raise ValueError(f"device {name} is listed twice")
+        totals[name] = value
+    spectrum = spectrum[0]
+    rss = math.sqrt(sum(value**2 for value in totals.values()))
+    if not math.isclose(rss, spectrum, rel_tol=1e-3, abs_tol=1e-30):
+        raise ValueError(f"device totals add up to {rss!r}, onoise_spectrum is {spectrum!r}")
+    return totals
+
+
+def instance_path(device):
+    """Return the hierarchy of a flattened device name (n.xdut.xcore.xgatep.nr1 gives xdut, xcore, xgatep, nr1)."""
+    parts = device.split(".")
+    if len(parts) > 1 and len(parts[0]) == 1:
+        parts = parts[1:]
+    return tuple(part.lower() for part in parts)
+
+
+def group_density(densities, instances):
+    """Return the rss density of every device under the given instance paths; each path must hold one at least."""
+    if isinstance(instances, str) or not instances:
+        raise ValueError(f"{instances!r} is not a list of instances")
+    total = 0.0
+    for instance in instances:
+        prefix = tuple(part.lower() for part in instance.split("."))
+        found = [value for device, value in densities.items() if instance_path(device)[: len(prefix)] == prefix]
+        if not found:
+            raise ValueError(f"no noise from {instance} among {len(densities)} devices")
+        total += sum(value**2 for value in found)
+    return math.sqrt(total)
+
+
+def resonance(freq, z_mag):
+    """Return (resonance, peak impedance, loaded Q) of a parallel tank from its impedance magnitude."""
+    freq, z_mag = measure._series(freq, z_mag)
+    peak = int(np.argmax(z_mag))
+    if peak == 0 or peak == freq.size - 1:
+        raise ValueError(f"impedance peak at the sweep's end ({freq[peak]!r} Hz)")
+    f_res, r_peak = measure._extreme(freq, z_mag, peak)
+    level = r_peak / math.sqrt(2)
+    below = np.nonzero(z_mag[:peak] < level)[0]
+    above = np.nonzero(z_mag[peak:] < level)[0]
+    if below.size == 0 or above.size == 0:
+        raise ValueError("the sweep does not hold both -3 dB points")
+    low, high = below[-1], peak + above[0]
+    f_low = np.interp(level, z_mag[low : low + 2], freq[low : low + 2])
+    f_high = np.interp(level, z_mag[high - 1 : high + 1][::-1], freq[high - 1 : high + 1][::-1])
+    return float(f_res), float(r_peak), float(f_res / (f_high - f_low))
+
+
+def noise_factor(s_active_a2_hz, r_parallel_diff, temp_k):
+    """Return 1 plus the active noise over the tank's own 4 k T / Rp, both as differential currents."""
+    s_active_a2_hz = measure._number("active noise", s_active_a2_hz)
+    if s_active_a2_hz < 0:
+        raise ValueError(f"active noise {s_active_a2_hz!r} is negative")
+    r_parallel_diff = measure._positive("parallel resistance", r_parallel_diff)
+    temp_k = measure._positive("temperature", temp_k)
+    return 1 + s_active_a2_hz / (4 * measure.BOLTZMANN * temp_k / r_parallel_diff)
+
+
+def steady_peak(t, v, start, stop, drift=DRIFT):
+    """Return the differential peak over the window, after checking that its two halves agree within drift."""
+    middle = 0.5 * (start + stop)
+    first = measure.peak_to_peak(t, v, start, middle)
+    second = measure.peak_to_peak(t, v, middle, stop)
+    if abs(second - first) > drift * max(first, second):
+        raise ValueError(f"amplitude moves from {first / 2!r} to {second / 2!r} V within the window")
+    return measure.peak_to_peak(t, v, start, stop) / 2
+
+
+def secant(x_low, y_low, x_high, y_high):
+    """Return the slope between two points, which must differ in x."""
+    values = [measure._number("point", value) for value in (x_low, y_low, x_high, y_high)]
+    if values[2] == values[0]:
+        raise ValueError(f"both points sit at {values[0]!r}")
+    return (values[3] - values[1]) / (values[2] - values[0])
+
+
+# decks
+
+
+def swap(lines, prefix, replacement=None):
+    """Replace, or drop, the one line of a rig that starts with prefix."""
+    found = [index for index, line in enumerate(lines) if line.startswith(prefix)]
+    if len(found) != 1:
+        raise harness.SimulationError(f"rig holds {len(found)} lines starting {prefix!r}, expected 1")
+    return lines[: found[0]] + ([replacement] if replacement else []) + lines[found[0] + 1 :]
+
+
+def small_signal_rig(vdd, enable):
+    """The rig for an operating point, with EN at a DC level and no imbalance.
+
+    The rig's EN edge starts low, so its own operating point has the pair off."""
+    lines = swap(harness.rig(vdd, TUNE, CAP, TAIL), ".ic ")
+    return swap(lines, "ven ", "ven en_s 0 {vsup}" if enable else "ven en_s 0 0")
+
+
+def transient_deck(env, vdd, vtune, tail):
+    body = harness.rig(vdd, vtune, CAP, tail) + harness.transient(STOP, VECTORS)
+    return harness.deck(f"vco4488 pn transient at {vtune:g} V, tail {tail}", body, env)
+
+
+def tank_deck(env, vdd):
+    # the pair is off, so its own conductance is left out of Rp
+    body = small_signal_rig(vdd, enable=False) + [
+        "itest xdut.tn xdut.tp dc 0 ac 1",
+        ".control",
+        f"ac {SWEEP}",
+        "let zdiff = mag(v(xdut.tp) - v(xdut.tn))",
+        "wrdata tank.txt zdiff",
+        ".endc",
+    ]
+    return harness.deck("vco4488 pn tank impedance, pair off", body, env)
+
+
+def fm_deck(env, vdd):
+    gates = " + ".join(f"v({DUT_CORE}.{gate})" for gate in VARACTOR_GATES)
+    body = swap(small_signal_rig(vdd, enable=True), "vtune ", f"vtune vtune_s 0 dc {TUNE} ac 1")
+    # sparse solver, because .noise reads wrong under KLU
+    body += [
+        ".option sparse",
+        f"bmean vmean 0 v=({gates}) / {len(VARACTOR_GATES)} - v({DUT_CORE}.{VARACTOR_WELL})",
+        ".control",
+        f"noise v(vmean) vtune lin 1 {OFFSET:g} {OFFSET:g} 1",
+        "setplot noise1",
+        "set filetype=ascii",
+        "write noise.raw all",
+        ".endc",
+    ]
+    return harness.deck("vco4488 pn varactor voltage noise", body, env)
+
+
+def balance_deck(env, vdd, output, source, frequency):
+    """Pair and tail at balance; the outputs are diff, half the difference of the two
+    tank-node currents, and sum, their sum, with itest and itail as input sources."""
+    # tank nodes held at the supply, each source the current probe of its side,
+    # and the sparse solver, because .noise reads wrong under KLU
+    body = [
+        f".param vsup={vdd}",
+        ".option sparse",
+        "vdd vdd 0 {vsup}",
+        "vtp tp 0 {vsup}",
+        "vtn tn 0 {vsup}",
+        f"vtune vtune_s 0 {TUNE}",
+        "rtune vtune_s vtune 100",
+        "vbvar vbvar_s 0 0.25",
+        "rbvar vbvar_s vbvar 100",
+        "iref 0 iref 50u",
+        "rref iref 0 1meg",
+        "ven en_s 0 {vsup}",
+        "ren en_s en 100",
+        *harness.code_sources("tail", 4, [(0.0, TAIL)], vdd),
+        "xcore tp tn tailn vtune vbvar vdd 0 vco4488_core",
+        "xtail tailn en tail3 tail2 tail1 tail0 iref nb nc vdd 0 vco_tail",
+        "itest tn tp dc 0 ac 1",
+        "itail 0 tailn dc 0 ac 1",
+        "hdiff diff 0 poly(2) vtp vtn 0 0.5 -0.5",
+        "hsum sum 0 poly(2) vtp vtn 0 1 1",
+        ".control",
+        f"noise v({output}) {source} lin 1 {frequency:.9g} {frequency:.9g} 1",
+        "setplot noise1",
+        "set filetype=ascii",
+        "write noise.raw all",
+        ".endc",
+    ]
+    return harness.deck(f"vco4488 pn pair and tail at balance, {output} current", body, env)
+
+
+# runs
+
+
+def run(jobs, env):
+    """Run the decks BATCH at a time."""
+    folders = {}
+    names = list(jobs)
+    for first in range(0, len(names), BATCH):
+        batch = {name: jobs[name] for name in names[first : first + BATCH]}
+        folders.update(harness.simulate_all(batch, env))
+    return folders
+
+
+def oscillation(folder):
+    t, tank, supply = measure.read_wrdata(folder / "wave.txt", 2)
+    start, stop = STEADY
+    inside = (t >= start) & (t <= stop)
+    current = -np.trapezoid(supply[inside], t[inside]) / (t[inside][-1] - t[inside][0])
+    return measure.frequency(t, tank, start, stop), steady_peak(t, tank, start, stop), current
+
+
+def corner_temperature():
+    text = os.environ.get("SIGNOFF_TEMP")
+    if not text:
+        raise harness.SimulationError("SIGNOFF_TEMP unset")
+    try:
+        return float(text) + 273.15
+    except ValueError:
+        raise harness.SimulationError(f"SIGNOFF_TEMP {text!r} is not a number") from None
+
+
+def main():
+    env = harness.environment()
+    vdd = env["vdd"]
+    temp_k = corner_temperature()
+
+    # oscillation, tuning slope and tail slope
+    tunes = {"tran_mid": (TUNE, TAIL), "tran_tail": (TUNE, TAIL + 1),
+             "tran_low": (TUNE - TUNE_STEP, TAIL), "tran_high": (TUNE + TUNE_STEP, TAIL)}
+    jobs = {name: transient_deck(env, vdd, *setting) for name, setting in tunes.items()}
+    jobs["tank_ac"] = tank_deck(env, vdd)
+    jobs["fm_noise"] = fm_deck(env, vdd)
+    folders = run(jobs, env)
+    runs = {name: oscillation(folders[name]) for name in tunes}
+    f0, v_peak, current = runs["tran_mid"]
+    kvco = secant(TUNE - TUNE_STEP, runs["tran_low"][0], TUNE + TUNE_STEP, runs["tran_high"][0])
+    dfdi = secant(current, f0, runs["tran_tail"][2], runs["tran_tail"][0])
+
+    # small-signal runs
+    folders.update(run({"tail_noise": balance_deck(env, vdd, "sum", "itail", OFFSET),
+                        "active_noise": balance_deck(env, vdd, "diff", "itest", f0)}, env))
+    freq, z_mag = measure.read_wrdata(folders["tank_ac"] / "tank.txt", 1)
+    _, rp_diff, q_loaded = resonance(freq, z_mag)
+    fm = device_densities(read_noise_raw(folders["fm_noise"] / "noise.raw"))
+    tail = device_densities(read_noise_raw(folders["tail_noise"] / "noise.raw"))
+    active = device_densities(read_noise_raw(folders["active_noise"] / "noise.raw"))
+
+    # tank term
+    # the pair's noise is taken at its balanced operating point, which ignores the
+    # cyclostationary reduction over the cycle, so F comes out high
+    s_active = group_density(active, [f"xcore.{name}" for name in PAIR] + ["xtail"]) ** 2
+    factor = noise_factor(s_active, rp_diff, temp_k)
+    power = measure.tank_signal_power_w(v_peak, rp_diff)
+    terms = {"pn_tank_dbc_hz": measure.leeson_dbc_hz(f0, OFFSET, q_loaded, power, factor, temp_k)}
+
+    # fm terms through the tuning slope
+    sources = {
+        "pn_rg_dbc_hz": [f"{DUT_CORE}.{name}" for name in GATE_RESISTORS],
+        "pn_rt_dbc_hz": [f"{DUT_CORE}.{name}" for name in WELL_RESISTORS],
+        "pn_vtune_source_dbc_hz": ["rtune"],
+        "pn_vbvar_source_dbc_hz": ["rbvar"],
+    }
+    for name, instances in sources.items():
+        terms[name] = measure.fm_dbc_hz(kvco, group_density(fm, instances), OFFSET)
+
+    # tail term, the tail's output current read through the pair into the held
+    # tank nodes, with the reference's 1 MOhm that it mirrors
+    i_tail = group_density(tail, ["xtail", "rref"])
+    terms["pn_tail_dbc_hz"] = measure.fm_dbc_hz(dfdi, i_tail, OFFSET)
+
+    # results
+    report("pn_1mhz_dbc_hz", measure.power_sum_dbc(list(terms.values())))
+    for name, value in terms.items():
+        report(name, value)
+    report("f0_mhz", f0 / 1e6)
+    report("tank_vpeak_diff_v", v_peak)
+    report("rp_diff_ohm", rp_diff)
+    report("q_loaded", q_loaded)
+    report("noise_factor", factor)
+    report("kvco_mhz_per_v", kvco / 1e6)
+    report("dfdi_mhz_per_ma", dfdi / 1e9)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (harness.SimulationError, ValueError) as error:
+        print(f"pn bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

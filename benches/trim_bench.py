@@ -1,0 +1,154 @@
+import math
+import sys
+
+import numpy as np
+
+import harness
+from harness import report
+import measure
+import trim
+
+TARGET_MHZ = 4488.0
+TARGET_MA = 5.6
+SUPPLIES = (1.08, 1.2, 1.32)
+TUNE_MID = 0.6
+TUNE_ENDS = (0.2, 1.0)
+TAIL_NOMINAL = 8
+
+FIRST = 15e-9
+CAP_STEP = 10e-9
+CAP_SETTLE = 4e-9
+TAIL_STEP = 6e-9
+TAIL_SETTLE = 3e-9
+STEADY = (20e-9, 30e-9)
+STARTUP_STOP = 35e-9
+VECTORS = ["v(lop,lon)", "v(xdut.tp,xdut.tn)", "i(vdd)", "v(iref)"]
+REFERENCES = ["i(vtune)", "i(vbvar)", "i(vbsw)", "i(vbbuf)"]
+
+
+def schedule(codes, first, step):
+    return [(0.0 if index == 0 else first + (index - 1) * step, code) for index, code in enumerate(codes)]
+
+
+def stepped(name, env, vtune, cap, tail, vsup, steps):
+    edges = [time for time, _ in steps]
+    stop = edges[-1] + (CAP_STEP if cap is None else TAIL_STEP)
+    body = harness.rig(vsup, vtune, steps if cap is None else cap, steps if tail is None else tail)
+    body += harness.transient(stop, VECTORS[:3])
+    return harness.deck(f"vco4488 trim {name}", body, env), edges, stop
+
+
+def steady(name, env, vtune, cap, tail, vsup, imbalance=1e-3):
+    body = harness.rig(vsup, vtune, cap, tail, imbalance)
+    body += harness.transient(STARTUP_STOP, VECTORS + REFERENCES)
+    return harness.deck(f"vco4488 trim {name}", body, env)
+
+
+def cap_frequencies(folder, edges, stop):
+    t, lo, _, _ = measure.read_wrdata(folder / "wave.txt", 3)
+    spans = measure.windows(edges, CAP_SETTLE, stop)
+    spans[0] = (FIRST - (CAP_STEP - CAP_SETTLE), FIRST)
+    return [measure.frequency(t, lo, start, end) / 1e6 for start, end in spans]
+
+
+def tail_currents(folder, edges, stop):
+    t, _, _, supply = measure.read_wrdata(folder / "wave.txt", 3)
+    spans = measure.windows(edges, TAIL_SETTLE, stop)
+    spans[0] = (FIRST - (TAIL_STEP - TAIL_SETTLE), FIRST)
+    currents = []
+    for start, end in spans:
+        inside = (t >= start) & (t <= end)
+        currents.append(-np.trapezoid(supply[inside], t[inside]) / (t[inside][-1] - t[inside][0]) * 1e3)
+    return currents
+
+
+def average(t, v, start, end):
+    inside = (t >= start) & (t <= end)
+    return np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0])
+
+
+def main():
+    env = harness.environment()
+    vdd = env["vdd"]
+
+    # readings at mid-tune, as a tester takes them
+    cap_steps = schedule(range(8), FIRST, CAP_STEP)
+    text, edges, stop = stepped("cap_readings", env, TUNE_MID, None, TAIL_NOMINAL, vdd, cap_steps)
+    folder = harness.simulate_all({"cap_readings": text}, env)["cap_readings"]
+    cap_mhz = cap_frequencies(folder, edges, stop)
+    cap_code = trim.pick_cap_code(dict(enumerate(cap_mhz)), TARGET_MHZ)
+
+    tail_steps = schedule(range(16), FIRST, TAIL_STEP)
+    text, tail_edges, tail_stop = stepped("tail_readings", env, TUNE_MID, cap_code, None, vdd, tail_steps)
+    folder = harness.simulate_all({"tail_readings": text}, env)["tail_readings"]
+    tail_ma = tail_currents(folder, tail_edges, tail_stop)
+
+    readings = [("cap", code, mhz) for code, mhz in enumerate(cap_mhz)]
+    readings += [("tail", code, ma) for code, ma in enumerate(tail_ma)]
+    chosen = trim.choose_codes(readings, TARGET_MA, TARGET_MHZ)
+    cap_code, tail_code = chosen.cap_code, chosen.tail_code
+
+    # rows at the trimmed codes
+    jobs = {}
+    ends = {}
+    for vtune in TUNE_ENDS:
+        name = f"cap_tune_{vtune:g}"
+        jobs[name], ends[name], _ = stepped(name, env, vtune, None, tail_code, vdd, cap_steps)
+    for vsup in SUPPLIES:
+        jobs[f"supply_{vsup:g}"] = steady(f"supply_{vsup:g}", env, TUNE_MID, cap_code, tail_code, vsup)
+    jobs["startup_0.1mv"] = steady("startup_0.1mv", env, TUNE_MID, cap_code, tail_code, vdd, 1e-4)
+    folders = harness.simulate_all(jobs, env)
+
+    tuning = {vtune: cap_frequencies(folders[f"cap_tune_{vtune:g}"], ends[f"cap_tune_{vtune:g}"], stop) for vtune in TUNE_ENDS}
+    pushing = {}
+    for vsup in SUPPLIES:
+        t, lo, *_ = measure.read_wrdata(folders[f"supply_{vsup:g}"] / "wave.txt", len(VECTORS) + len(REFERENCES))
+        pushing[vsup] = measure.frequency(t, lo, *STEADY) / 1e6
+
+    nearest = min(SUPPLIES, key=lambda vsup: abs(vsup - vdd))
+    if abs(nearest - vdd) > 1e-9:
+        raise harness.SimulationError(f"corner supply {vdd} V is not one of the pushing supplies")
+    t, lo, tank, supply, iref, *references = measure.read_wrdata(folders[f"supply_{nearest:g}"] / "wave.txt",
+                                                                 len(VECTORS) + len(REFERENCES))
+    startup = measure.startup_time(t, lo, 0.0, 0.6)
+    tau = measure.growth_time_constant(t, tank, 1e-9, startup * 0.6)
+    t_small, lo_small, *_ = measure.read_wrdata(folders["startup_0.1mv"] / "wave.txt", len(VECTORS) + len(REFERENCES))
+    startup_small = measure.startup_time(t_small, lo_small, 0.0, 0.6)
+
+    pin = -average(t, supply, *STEADY)
+    reference = 50e-6 - average(t, iref, *STEADY) / 1e6
+    bias = sum(abs(average(t, current, *STEADY)) for current in references)
+    power = vdd * (pin + reference + bias)
+
+    # results
+    for code, mhz in enumerate(cap_mhz):
+        report(f"reading_cap{code}_mhz", mhz)
+    for code, ma in enumerate(tail_ma):
+        report(f"reading_tail{code}_ma", ma)
+    report("cap_code", cap_code)
+    report("tail_code", tail_code)
+    for code in range(8):
+        report(f"f02_cap{code}_mhz", tuning[0.2][code])
+        report(f"f06_cap{code}_mhz", cap_mhz[code])
+        report(f"f10_cap{code}_mhz", tuning[1.0][code])
+        report(f"span_cap{code}_pct", 100 * abs(tuning[1.0][code] - tuning[0.2][code]) / cap_mhz[code])
+    below, above = measure.margins(tuning[0.2][cap_code], tuning[1.0][cap_code], TARGET_MHZ)
+    report("margin_below_pct", below)
+    report("margin_above_pct", above)
+    for vsup in SUPPLIES:
+        report(f"freq_{int(round(vsup * 100))}_mhz", pushing[vsup])
+    report("pushing_mhz_per_v", measure.secant_pushing(pushing))
+    report("startup_ns", startup * 1e9)
+    report("startup_01mv_ns", startup_small * 1e9)
+    report("growth_tau_ns", tau * 1e9)
+    report("seed_delay_ratio", (startup_small - startup) / (tau * math.log(10)))
+    report("supply_ma", pin * 1e3)
+    report("power_mw", power * 1e3)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (harness.SimulationError, ValueError, trim.TrimError) as error:
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

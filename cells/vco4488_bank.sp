@@ -1,0 +1,36 @@
+* vco4488_bank: 3-bit binary capacitor bank
+
+* one unit, one capacitor and one switch a side
+* the switches go to VSS rather than across the pair, because the off drains sit
+* at VBSW (about 0.9 V) and a floating switch between them would get only
+* vdd - VBSW of gate drive; a switch to VSS pulls its own drain to ground when on
+.subckt vco4488_bank_unit TP TN CAP VBSW VSS
+xcapp TP drainp cap_cmim w=10.4u l=10.4u
+xcapn TN drainn cap_cmim w=10.4u l=10.4u
+xswp drainp CAP VSS VSS sg13_lv_nmos w=180u l=0.13u ng=36
+xswn drainn CAP VSS VSS sg13_lv_nmos w=180u l=0.13u ng=36
+xbiasp VBSW drainp VSS rppd w=0.5u l=120u
+xbiasn VBSW drainn VSS rppd w=0.5u l=120u
+xwirep drainp VSS cparasitic c=8f
+xwiren drainn VSS cparasitic c=8f
+.ends vco4488_bank_unit
+
+.subckt vco4488_bank TP TN CAP2 CAP1 CAP0 VBSW VSS
+
+* bit 0
+xbit0 TP TN CAP0 VBSW VSS vco4488_bank_unit
+
+* bit 1
+xbit1a TP TN CAP1 VBSW VSS vco4488_bank_unit
+xbit1b TP TN CAP1 VBSW VSS vco4488_bank_unit
+
+* bit 2
+xbit2a TP TN CAP2 VBSW VSS vco4488_bank_unit
+xbit2b TP TN CAP2 VBSW VSS vco4488_bank_unit
+xbit2c TP TN CAP2 VBSW VSS vco4488_bank_unit
+xbit2d TP TN CAP2 VBSW VSS vco4488_bank_unit
+
+* tank wiring across the array
+xwiretp TP VSS cparasitic c=20f
+xwiretn TN VSS cparasitic c=20f
+.ends vco4488_bank

@@ -1,0 +1,51 @@
+.subckt vco_tail TAIL EN TAIL3 TAIL2 TAIL1 TAIL0 IREF NB NC VDD VSS
+
+* reference branch
+* IREF enters at the cascode gate, and the drop across rb puts the mirror gate below it, so
+* the reference device runs at the same drain voltage as every output unit
+xrb IREF NB VSS rppd w=1u l=12u b=0                  $ 3.1k, 0.16 V at 50 uA puts the unit vds near 0.15 V
+xmcr NB IREF xr VSS sg13_lv_nmos w=4u l=0.5u ng=1    $ unit cascode
+xmr xr NB sr VSS sg13_lv_nmos w=4u l=0.5u ng=1       $ unit mirror device, 50 uA near vgs 0.48 V at tt
+xmsr sr VDD VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1   $ always-on copy of the code switches, same drop in every branch
+xcnb NB VSS cap_cmim w=30u l=30u                      $ 1.35 pF, holds the mirror gates against coupling from the tail
+xcnc IREF VSS cap_cmim w=30u l=30u                    $ 1.35 pF on the cascode gates
+xwnb NB VSS cparasitic c=40f                          $ wire to 93 mirror units
+xwnc IREF VSS cparasitic c=40f
+
+* cascode bias for the other blocks, filtered so their kickback stays off the reference
+xrnc IREF NC VSS rppd w=1u l=40u b=0                  $ 10k, no dc current
+xcnf NC VSS cap_cmim w=25u l=25u                      $ 0.94 pF, pole near 17 MHz
+
+* base units, always on
+xmb0 yb NB sb VSS sg13_lv_nmos w=192u l=0.5u ng=48    $ 48 units, 2.4 mA, 0.67 of code 8
+xmbc y IREF yb VSS sg13_lv_nmos w=192u l=0.5u ng=48
+xmbs sb VDD VSS VSS sg13_lv_nmos w=192u l=0.13u ng=48
+
+* binary units, 3 units (150 uA) a step
+xm0 y0 NB s0 VSS sg13_lv_nmos w=12u l=0.5u ng=3
+xm0c y IREF y0 VSS sg13_lv_nmos w=12u l=0.5u ng=3
+xm0s s0 TAIL0 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=3
+xm1 y1 NB s1 VSS sg13_lv_nmos w=24u l=0.5u ng=6
+xm1c y IREF y1 VSS sg13_lv_nmos w=24u l=0.5u ng=6
+xm1s s1 TAIL1 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6
+xm2 y2 NB s2 VSS sg13_lv_nmos w=48u l=0.5u ng=12
+xm2c y IREF y2 VSS sg13_lv_nmos w=48u l=0.5u ng=12
+xm2s s2 TAIL2 VSS VSS sg13_lv_nmos w=48u l=0.13u ng=12
+xm3 y3 NB s3 VSS sg13_lv_nmos w=96u l=0.5u ng=24
+xm3c y IREF y3 VSS sg13_lv_nmos w=96u l=0.5u ng=24
+xm3s s3 TAIL3 VSS VSS sg13_lv_nmos w=96u l=0.13u ng=24
+xwy y VSS cparasitic c=60f                            $ cascode drains to the steering pair
+
+* enable steering
+* the mirror keeps running with EN low and its current goes to VDD, so the pair gets its
+* current within the inverters' delay of the EN edge
+xmon TAIL enb_n y VSS sg13_lv_nmos w=160u l=0.13u ng=32     $ about 5 ohm on, 25 mV at 4.65 mA
+xmoff VDD enb y VSS sg13_lv_nmos w=80u l=0.13u ng=16        $ dump path only needs to keep y up
+xwt TAIL VSS cparasitic c=30f
+
+* enable inverters
+xip1 enb EN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+xin1 enb EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xip2 enb_n enb VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4      $ drives 0.3 pF of steering gate in tens of ps
+xin2 enb_n enb VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+.ends vco_tail

@@ -1,0 +1,85 @@
+Design review
+=============
+
+The plan was reviewed before design work, and again later by reading the plan and the specification. Each finding below was worked as a concrete failing case. The table keeps the case, its severity, the fix or the reason for none, and the run that covers it. Figures from these runs are listed in the README's results table with the run that made them.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+   * - DR1
+     - At tt with 5 mV of 25 MHz supply ripple, a varactor gate held only by a large bias resistor follows the tank through its coupler while the well sits on a quiet VTUNE, so about 0.85 of the ripple lands across the varactor (a spur near -24 dBc).
+     - high
+     - The well node is fed from VTUNE through Rt and returned to VDD through Ct, with Rt Ct equal to Rg Cc, so both varactor terminals carry the same ripple.
+     - ``ripple`` bench (AC, VDD to the varactor's gate-to-well voltage at 25 MHz, with 100 Ohm and 0 Ohm on VTUNE); the spur transient waits for the model.
+   * - DR2
+     - The quad's switches sit near threshold, so their common source rides the LO and the bleed current falls by 4 to 15 % under swing, which a DC replica cannot see.
+     - high
+     - The replica is a scaled switching pair driven from LOP and LON, so the swing term sits inside the loop.
+     - ``bleed`` bench (12 mismatch samples at every corner) and ``bleed_swing`` (EN low, and EN high at TAIL 0, 8 and 15).
+   * - DR3
+     - At ff_cold, CAP 0, TAIL 15 and VTUNE 0.2 V the pair's drain would sit more than 1.5 V above a grounded bulk.
+     - high
+     - The pair sits in an isolbox with its p-well on the tail node.
+     - ``stress`` bench at every corner, both tuning ends.
+   * - DR4
+     - The phase-noise budget took the tank term at tt with peak power and left out the VTUNE source.
+     - medium
+     - Every bias resistor and reference has its own term, and the tank term uses rms power at the corner's temperature.
+     - ``pn`` bench, each term printed; the estimator's known-answer test in ``tests/test_measure.py``.
+   * - DR5
+     - A tank imbalance set at time zero rang down before the tail current arrived, so start-up grew from solver rounding.
+     - medium
+     - The tail mirror stays biased with EN low and EN steers only its output branch; the 1 mV imbalance is an initial condition at the EN edge.
+     - ``trim`` bench, start-up from 1 mV and 0.1 mV, ``seed_delay_ratio`` near 1.
+   * - DR6
+     - At ss_cold the varactor's C-V curve moves off 0.6 V, so a 10 % span of one code leaves under 3 % upper margin after half an LSB of trim error.
+     - medium
+     - The span of one code is at least 12 %.
+     - ``trim`` bench, f(0.2), f(0.6) and f(1.0) for every code; ``tests/cases/half_lsb.csv``.
+   * - DR7
+     - A start-up ratio of 1.7 at 1.15 mA a device needs gm/Id near 19 and a pair so wide that its junction and overlap eat the tank.
+     - medium
+     - 3.6 mA of tail current and a ratio of 1.5 at ss_hot, with the pair's capacitance carried in the tank budget.
+     - ``pair`` bench (operating point: gm, gm/Id and capacitance per tank node) and ``function`` at CAP 4.
+   * - DR8
+     - With a 0.8 V bleed drop at 1.08 V and wcs rppd the switch sources sit near 0.2 V and starve the transconductors.
+     - medium
+     - The bleed drop is 0.6 V at nominal current.
+     - ``bleed`` bench, ``switch_source_v`` and ``gm_vds_v`` at every corner.
+   * - DR9
+     - The quad was fed from VDD, so the power and the trim's current readings carried 2 mA that is not the macro's.
+     - low
+     - The quad has its own bench supply, and power counts the macro's VDD pin and the bench references.
+     - ``trim`` bench, ``power_mw`` itemised as tail, buffer, loop and bias.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+   * - SR1
+     - Rejection needs equal time constants at the varactor's gate and well, and the sources driving VTUNE and VBVAR add to Rt and Rg. A loop filter of 500 Ohm at 25 MHz on VTUNE gives 12 ns against 8.8 ns and a spur near -39 dBc.
+     - high
+     - The pin table bounds the source impedance of VTUNE and VBVAR at 25 MHz, and Rt and Rg are sized for the middle of that range.
+     - ``ripple`` bench at both ends of the allowed VTUNE source; the spur row at the extremes waits for the model.
+   * - SR2
+     - The grounded-bulk fallback for the pair cannot meet the stress, swing and phase-noise rows together.
+     - medium
+     - The isolbox pair is kept, and the fallback is not used. The isolbox must pass DRC, LVS and extraction before the core is drawn.
+     - Open until the layout exists.

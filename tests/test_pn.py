@@ -1,0 +1,231 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import measure  # noqa: E402
+import pn_bench  # noqa: E402
+
+KT = measure.BOLTZMANN * 300.0
+
+
+def write_raw(path, names, rows):
+    listing = "".join(f"\t{index}\t{name}\tvoltage-density\n" for index, name in enumerate(names))
+    values = "".join(f" {point}" + "".join(f"\t{value:.15e}\n" for value in row) for point, row in enumerate(rows))
+    path.write_text(
+        "Title: test\nPlotname: Noise Spectral Density Curves\nFlags: real\n"
+        f"No. Variables: {len(names)}\nNo. Points: {len(rows)}\nVariables:\n{listing}Values:\n{values}"
+    )
+    return path
+
+
+def plot(parts):
+    """A one-point noise plot from {device: {part: density}} with its spectrum."""
+    vectors = [("frequency", np.array([1e6])), ("inoise_spectrum", np.array([1e-9]))]
+    total = 0.0
+    for device, pieces in parts.items():
+        value = math.sqrt(sum(piece**2 for piece in pieces.values()))
+        total += value**2
+        vectors.append((f"onoise_{device}", np.array([value])))
+        vectors += [(f"onoise_{device}_{part}", np.array([piece])) for part, piece in pieces.items()]
+    vectors.append(("onoise_spectrum", np.array([math.sqrt(total)])))
+    return vectors
+
+
+NOISE = {
+    "n.xdut.xcore.xgatep.nr1": {"body thermal noise": 3e-9, "end 1 resistance thermal noise": 4e-9},
+    "n.xdut.xcore.xgaten.nr1": {"body thermal noise": 3e-9, "end 1 resistance thermal noise": 4e-9},
+    "n.xdut.xcore.xpairp.nsg13_lv_nmos": {"flicker": 1e-10, "idid": 2e-10},
+    "rtune": {"thermal": 1.3e-9},
+}
+
+
+# rawfile
+
+
+def test_read_noise_raw(tmp_path):
+    names = ["frequency", "onoise_rtune", "onoise_n.x1.nr1_body 1/f noise", "onoise_n.x1.nr1_body 1/f noise"]
+    path = write_raw(tmp_path / "noise.raw", names, [[1e6, 2e-9, 0.0, 3e-12], [2e6, 1e-9, 0.0, 4e-12]])
+    vectors = pn_bench.read_noise_raw(path)
+    assert [name for name, _ in vectors] == names
+    assert vectors[1][1] == pytest.approx([2e-9, 1e-9])
+    assert vectors[3][1] == pytest.approx([3e-12, 4e-12])
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "Title: x\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\tfrequency\tfrequency\n\t1\tonoise_r1\tvoltage-density\n",
+        "Title: x\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\tfrequency\tfrequency\n"
+        "\t1\tonoise_r1\tvoltage-density\nValues:\n 0\t1e6\n",
+        "Title: x\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\tfrequency\tfrequency\n"
+        "\t1\tonoise_r1\tvoltage-density\nValues:\n 0\t1e6\n\tnan\n",
+        "Title: x\nNo. Variables: 3\nNo. Points: 1\nVariables:\n\t0\tfrequency\tfrequency\n"
+        "\t1\tonoise_r1\tvoltage-density\nValues:\n 0\t1e6\n\t1e-9\n",
+        "Title: x\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\tfrequency\tfrequency\n"
+        "\t1\tonoise_r1\tvoltage-density\nValues:\n 0\t1e6\n\tgarbage\n",
+    ],
+)
+def test_read_noise_raw_garbled(tmp_path, text):
+    path = tmp_path / "noise.raw"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        pn_bench.read_noise_raw(path)
+
+
+def test_read_noise_raw_missing(tmp_path):
+    with pytest.raises(ValueError, match="cannot read"):
+        pn_bench.read_noise_raw(tmp_path / "none.raw")
+
+
+# grouping
+
+
+def test_device_densities_keeps_totals():
+    densities = pn_bench.device_densities(plot(NOISE))
+    assert set(densities) == set(NOISE)
+    assert densities["n.xdut.xcore.xgatep.nr1"] == pytest.approx(5e-9)
+
+
+def test_device_densities_spectrum_disagrees():
+    vectors = [(name, 2 * value if name == "onoise_spectrum" else value) for name, value in plot(NOISE)]
+    with pytest.raises(ValueError, match="add up"):
+        pn_bench.device_densities(vectors)
+
+
+def test_device_densities_no_spectrum():
+    vectors = [item for item in plot(NOISE) if item[0] != "onoise_spectrum"]
+    with pytest.raises(ValueError, match="onoise_spectrum"):
+        pn_bench.device_densities(vectors)
+
+
+def test_device_densities_two_points():
+    vectors = [(name, np.repeat(value, 2)) for name, value in plot(NOISE)]
+    with pytest.raises(ValueError, match="points"):
+        pn_bench.device_densities(vectors)
+
+
+def test_group_density():
+    densities = pn_bench.device_densities(plot(NOISE))
+    gates = pn_bench.group_density(densities, ["xdut.xcore.xgatep", "xdut.xcore.xgaten"])
+    assert gates == pytest.approx(5e-9 * math.sqrt(2))
+    assert pn_bench.group_density(densities, ["rtune"]) == pytest.approx(1.3e-9)
+
+
+def test_group_density_whole_components_only():
+    densities = {"n.xdut.xcore.xgatepx.nr1": 1e-9}
+    with pytest.raises(ValueError, match="xdut.xcore.xgatep"):
+        pn_bench.group_density(densities, ["xdut.xcore.xgatep"])
+
+
+def test_group_density_missing_device_fails():
+    densities = pn_bench.device_densities(plot(NOISE))
+    with pytest.raises(ValueError, match="xdut.xcore.xtunea"):
+        pn_bench.group_density(densities, ["xdut.xcore.xgatep", "xdut.xcore.xtunea"])
+
+
+@pytest.mark.parametrize("instances", [[], "rtune", None])
+def test_group_density_bad_list(instances):
+    with pytest.raises(ValueError):
+        pn_bench.group_density({"rtune": 1e-9}, instances)
+
+
+# tank
+
+
+def parallel_tank(r_ohm, l_h, c_f, freq):
+    omega = 2 * np.pi * freq
+    return np.abs(1 / (1 / r_ohm + 1j * omega * c_f + 1 / (1j * omega * l_h)))
+
+
+def test_resonance_parallel_rlc():
+    r_ohm, l_h, c_f = 250.0, 1e-9, 1.26e-12
+    freq = np.logspace(np.log10(2e9), np.log10(10e9), 8000)
+    f_res, r_peak, q_loaded = pn_bench.resonance(freq, parallel_tank(r_ohm, l_h, c_f, freq))
+    assert f_res == pytest.approx(1 / (2 * np.pi * math.sqrt(l_h * c_f)), rel=1e-5)
+    assert r_peak == pytest.approx(r_ohm, rel=1e-5)
+    assert q_loaded == pytest.approx(r_ohm * math.sqrt(c_f / l_h), rel=1e-3)
+
+
+def test_resonance_peak_at_sweep_end():
+    freq = np.linspace(2e9, 3e9, 500)
+    with pytest.raises(ValueError, match="end"):
+        pn_bench.resonance(freq, parallel_tank(250.0, 1e-9, 1.26e-12, freq))
+
+
+def test_resonance_narrow_sweep():
+    freq = np.linspace(4.4e9, 4.6e9, 500)
+    with pytest.raises(ValueError, match="-3 dB"):
+        pn_bench.resonance(freq, parallel_tank(250.0, 1e-9, 1.26e-12, freq))
+
+
+def test_resonance_garbled():
+    freq = np.linspace(2e9, 10e9, 100)
+    z_mag = parallel_tank(250.0, 1e-9, 1.26e-12, freq)
+    z_mag[40] = np.nan
+    with pytest.raises(ValueError):
+        pn_bench.resonance(freq, z_mag)
+
+
+# noise factor
+
+
+def test_noise_factor_hand_computed():
+    assert pn_bench.noise_factor(2 * 4 * KT / 200.0, 200.0, 300.0) == pytest.approx(3.0)
+    assert pn_bench.noise_factor(0.0, 200.0, 300.0) == 1.0
+
+
+@pytest.mark.parametrize("args", [(-1e-23, 200.0, 300.0), (1e-23, 0.0, 300.0), (1e-23, 200.0, -1.0), ("x", 200.0, 300.0)])
+def test_noise_factor_fails(args):
+    with pytest.raises(ValueError):
+        pn_bench.noise_factor(*args)
+
+
+# transient figures
+
+
+def sine(freq, peaks, stop=30e-9):
+    t = np.linspace(0, stop, 30001)
+    return t, np.interp(t, [0, stop], peaks) * np.sin(2 * np.pi * freq * t)
+
+
+def test_steady_peak():
+    t, v = sine(4.45e9, [0.64, 0.64])
+    assert pn_bench.steady_peak(t, v, 15e-9, 30e-9) == pytest.approx(0.64, rel=1e-3)
+
+
+@pytest.mark.parametrize("peaks", [[0.5, 0.7], [0.7, 0.5]])
+def test_steady_peak_drifting(peaks):
+    t, v = sine(4.45e9, peaks)
+    with pytest.raises(ValueError, match="moves"):
+        pn_bench.steady_peak(t, v, 15e-9, 30e-9)
+
+
+def test_secant():
+    assert pn_bench.secant(0.55, 4520e6, 0.65, 4377e6) == pytest.approx(-1.43e9)
+    assert pn_bench.secant(0.65, 4377e6, 0.55, 4520e6) == pytest.approx(-1.43e9)
+
+
+@pytest.mark.parametrize("args", [(0.6, 1.0, 0.6, 2.0), (0.5, "x", 0.6, 1.0), (0.5, math.inf, 0.6, 1.0)])
+def test_secant_fails(args):
+    with pytest.raises(ValueError):
+        pn_bench.secant(*args)
+
+
+# decks
+
+
+def test_swap():
+    lines = ["vdd vdd 0 1.2", "ven en_s 0 pwl(0 0 1e-10 1.2)", ".ic v(x)=1"]
+    assert pn_bench.swap(lines, "ven ", "ven en_s 0 1.2") == ["vdd vdd 0 1.2", "ven en_s 0 1.2", ".ic v(x)=1"]
+    assert pn_bench.swap(lines, ".ic ") == lines[:2]
+
+
+@pytest.mark.parametrize("lines", [["vdd vdd 0 1.2"], ["ven a 0 1", "ven b 0 1"]])
+def test_swap_fails(lines):
+    with pytest.raises(pn_bench.harness.SimulationError):
+        pn_bench.swap(lines, "ven ", "ven en_s 0 1.2")
