@@ -7,6 +7,8 @@ xind tp tn 0 0 vco4488_ind
 iinp 0 tp dc 0 ac 1
 iinn 0 tn dc 0 ac 1 180
 
+.save v(tp) v(tn)
+
 .control
 ac lin 1 4.5e9 4.5e9
 let zdiff = v(tp) - v(tn)

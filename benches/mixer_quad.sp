@@ -1,5 +1,3 @@
-* mixer_quad: down-conversion mixer switching quad, bench load for LOP/LON
-
 * the bleed currents read as i(v.xload.vbleedp) and i(v.xload.vbleedn) when the
 * instance is xload, positive from VDDQ into the switch sources
 .subckt mixer_quad LOP LON VDDQ VSS

@@ -6,7 +6,7 @@ vco4488 supply ripple across the varactors at 25 MHz
 * supply with a common-mode ripple
 vdd vdd 0 dc {vdd} ac 1
 
-* tank on the inductor, pair fed from an ideal tail
+* tank on the inductor, pair biased from an ideal tail
 xind tp tn vdd 0 vco4488_ind
 xcore tp tn tail vtune vbvar vdd 0 vco4488_core
 itail tail 0 3.6m
@@ -24,6 +24,8 @@ rbvar vbvar_s vbvar 100
 vtune0 vtune0 0 0.6
 vbvar0 vbvar0_s 0 0.25
 rbvar0 vbvar0_s vbvar0 100
+
+.save v(vdd) v(xcore.gatep) v(xcore.gaten) v(xcore.well) v(xcore0.gatep) v(xcore0.gaten) v(xcore0.well)
 
 .control
 ac lin 1 25e6 25e6

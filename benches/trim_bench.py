@@ -9,7 +9,8 @@ import measure
 import trim
 
 TARGET_MHZ = 4488.0
-TARGET_MA = 5.6
+# about the macro's supply current at tail code 8 at tt
+TARGET_MA = 6.0
 SUPPLIES = (1.08, 1.2, 1.32)
 TUNE_MID = 0.6
 TUNE_ENDS = (0.2, 1.0)
@@ -24,6 +25,13 @@ STEADY = (20e-9, 30e-9)
 STARTUP_STOP = 35e-9
 VECTORS = ["v(lop,lon)", "v(xdut.tp,xdut.tn)", "i(vdd)", "v(iref)"]
 REFERENCES = ["i(vtune)", "i(vbvar)", "i(vbsw)", "i(vbbuf)"]
+DEVICE = "@n.xdut.{}[ids]"
+ITEMS = {
+    "tail": ["xtail.xmon.nsg13_lv_nmos"],
+    "buffer": ["xbuf.xmt.nsg13_lv_nmos"],
+    "loop": ["xcm.xrgm.nsg13_lv_nmos", "xcm.xmref.nsg13_lv_nmos", "xcm.xmbias.nsg13_lv_nmos", "xcm.xmtail.nsg13_lv_pmos"],
+}
+COLUMNS = len(VECTORS) + len(REFERENCES) + sum(map(len, ITEMS.values()))
 
 
 def schedule(codes, first, step):
@@ -34,13 +42,15 @@ def stepped(name, env, vtune, cap, tail, vsup, steps):
     edges = [time for time, _ in steps]
     stop = edges[-1] + (CAP_STEP if cap is None else TAIL_STEP)
     body = harness.rig(vsup, vtune, steps if cap is None else cap, steps if tail is None else tail)
-    body += harness.transient(stop, VECTORS[:3])
+    body += harness.transient(stop + TAIL_SETTLE, VECTORS[:3])
     return harness.deck(f"vco4488 trim {name}", body, env), edges, stop
 
 
 def steady(name, env, vtune, cap, tail, vsup, imbalance=1e-3):
     body = harness.rig(vsup, vtune, cap, tail, imbalance)
-    body += harness.transient(STARTUP_STOP, VECTORS + REFERENCES)
+    items = [DEVICE.format(device) for devices in ITEMS.values() for device in devices]
+    body += [".save " + " ".join(VECTORS + REFERENCES + items)]
+    body += harness.transient(STARTUP_STOP, VECTORS + REFERENCES + items)
     return harness.deck(f"vco4488 trim {name}", body, env)
 
 
@@ -52,14 +62,19 @@ def cap_frequencies(folder, edges, stop):
 
 
 def tail_currents(folder, edges, stop):
-    t, _, _, supply = measure.read_wrdata(folder / "wave.txt", 3)
+    t, lo, _, supply = measure.read_wrdata(folder / "wave.txt", 3)
     spans = measure.windows(edges, TAIL_SETTLE, stop)
     spans[0] = (FIRST - (TAIL_STEP - TAIL_SETTLE), FIRST)
-    currents = []
-    for start, end in spans:
-        inside = (t >= start) & (t <= end)
-        currents.append(-np.trapezoid(supply[inside], t[inside]) / (t[inside][-1] - t[inside][0]) * 1e3)
-    return currents
+    return [-average(t, supply, *cycles(t, lo, start, end)) * 1e3 for start, end in spans]
+
+
+def cycles(t, lo, start, end):
+    """The span of whole lo cycles inside a window, because the centre-tap current carries a large 2f ripple."""
+    crossings = measure.rising_crossings(t, lo)
+    crossings = crossings[(crossings >= start) & (crossings <= end)]
+    if crossings.size < 2:
+        raise ValueError(f"no whole lo cycle between {start:g} and {end:g}")
+    return crossings[0], crossings[-1]
 
 
 def average(t, v, start, end):
@@ -102,23 +117,28 @@ def main():
     tuning = {vtune: cap_frequencies(folders[f"cap_tune_{vtune:g}"], ends[f"cap_tune_{vtune:g}"], stop) for vtune in TUNE_ENDS}
     pushing = {}
     for vsup in SUPPLIES:
-        t, lo, *_ = measure.read_wrdata(folders[f"supply_{vsup:g}"] / "wave.txt", len(VECTORS) + len(REFERENCES))
+        t, lo, *_ = measure.read_wrdata(folders[f"supply_{vsup:g}"] / "wave.txt", COLUMNS)
         pushing[vsup] = measure.frequency(t, lo, *STEADY) / 1e6
 
     nearest = min(SUPPLIES, key=lambda vsup: abs(vsup - vdd))
     if abs(nearest - vdd) > 1e-9:
         raise harness.SimulationError(f"corner supply {vdd} V is not one of the pushing supplies")
-    t, lo, tank, supply, iref, *references = measure.read_wrdata(folders[f"supply_{nearest:g}"] / "wave.txt",
-                                                                 len(VECTORS) + len(REFERENCES))
+    t, lo, tank, supply, iref, *rest = measure.read_wrdata(folders[f"supply_{nearest:g}"] / "wave.txt", COLUMNS)
+    references, devices = rest[:len(REFERENCES)], rest[len(REFERENCES):]
     startup = measure.startup_time(t, lo, 0.0, 0.6)
     tau = measure.growth_time_constant(t, tank, 1e-9, startup * 0.6)
-    t_small, lo_small, *_ = measure.read_wrdata(folders["startup_0.1mv"] / "wave.txt", len(VECTORS) + len(REFERENCES))
+    t_small, lo_small, *_ = measure.read_wrdata(folders["startup_0.1mv"] / "wave.txt", COLUMNS)
     startup_small = measure.startup_time(t_small, lo_small, 0.0, 0.6)
 
-    pin = -average(t, supply, *STEADY)
-    reference = 50e-6 - average(t, iref, *STEADY) / 1e6
-    bias = sum(abs(average(t, current, *STEADY)) for current in references)
-    power = vdd * (pin + reference + bias)
+    steady_span = cycles(t, lo, *STEADY)
+    pin = -average(t, supply, *steady_span)
+    reference = 50e-6 - average(t, iref, *steady_span) / 1e6
+    sources = sum(abs(average(t, current, *steady_span)) for current in references)
+    power = vdd * (pin + reference + sources)
+    items, column = {}, 0
+    for item, names in ITEMS.items():
+        items[item] = sum(abs(average(t, devices[column + index], *steady_span)) for index in range(len(names)))
+        column += len(names)
 
     # results
     for code, mhz in enumerate(cap_mhz):
@@ -143,6 +163,9 @@ def main():
     report("growth_tau_ns", tau * 1e9)
     report("seed_delay_ratio", (startup_small - startup) / (tau * math.log(10)))
     report("supply_ma", pin * 1e3)
+    for item, current in items.items():
+        report(f"power_{item}_mw", vdd * current * 1e3)
+    report("power_bias_mw", vdd * (pin - sum(items.values()) + reference + sources) * 1e3)
     report("power_mw", power * 1e3)
 
 

@@ -1,16 +1,14 @@
-* vco4488_bank: 3-bit binary capacitor bank
-
 * one unit, one capacitor and one switch a side
-* the switches go to VSS rather than across the pair, because the off drains sit
-* at VBSW (about 0.9 V) and a floating switch between them would get only
-* vdd - VBSW of gate drive; a switch to VSS pulls its own drain to ground when on
+* each switch goes to VSS rather than across to the other side, because the off
+* drains sit at VBSW (about 0.9 V) and a floating switch between them would get
+* only vdd - VBSW of gate drive. A switch to VSS pulls its own drain to ground.
 .subckt vco4488_bank_unit TP TN CAP VBSW VSS
-xcapp TP drainp cap_cmim w=10.4u l=10.4u
-xcapn TN drainn cap_cmim w=10.4u l=10.4u
-xswp drainp CAP VSS VSS sg13_lv_nmos w=180u l=0.13u ng=36
-xswn drainn CAP VSS VSS sg13_lv_nmos w=180u l=0.13u ng=36
-xbiasp VBSW drainp VSS rppd w=0.5u l=120u
-xbiasn VBSW drainn VSS rppd w=0.5u l=120u
+xcapp TP drainp cap_cmim w=10.4u l=10.4u                   $ 2% lsb with the off switch in series
+xcapn TN drainn cap_cmim w=10.4u l=10.4u                   $ same as xcapp
+xswp drainp CAP VSS VSS sg13_lv_nmos w=180u l=0.13u ng=36  $ q 40 at ss_hot
+xswn drainn CAP VSS VSS sg13_lv_nmos w=180u l=0.13u ng=36  $ same as xswp
+xbiasp VBSW drainp VSS rppd w=0.5u l=120u                  $ 61 kohm, over 50 kohm at bcs
+xbiasn VBSW drainn VSS rppd w=0.5u l=120u                  $ same as xbiasp
 xwirep drainp VSS cparasitic c=8f
 xwiren drainn VSS cparasitic c=8f
 .ends vco4488_bank_unit
@@ -33,4 +31,5 @@ xbit2d TP TN CAP2 VBSW VSS vco4488_bank_unit
 * tank wiring across the array
 xwiretp TP VSS cparasitic c=20f
 xwiretn TN VSS cparasitic c=20f
+
 .ends vco4488_bank
