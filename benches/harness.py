@@ -10,6 +10,9 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 EDGE = 100e-12
+# tank imbalance as charge in a 90 ps pulse across the nominal 1.257 pF, since an .ic on the
+# tank nodes would also start a dc current in the inductor
+SEED_CHARGE = 1.257e-12 / 90e-12
 WORKERS = 3
 FAILURES = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                       r"transient op finished|unable to open|undefined parameter|no such command|doAnalyses")
@@ -85,7 +88,7 @@ def rig(vsup, vtune, cap, tail, imbalance=1e-3, quad=True):
     ]
     if quad:
         lines.append("xload lop lon vddq 0 mixer_quad")
-    lines.append(f".ic v(xdut.tp)={{vsup+{imbalance / 2:g}}} v(xdut.tn)={{vsup-{imbalance / 2:g}}}")
+    lines.append(f"iseed xdut.tn xdut.tp pulse(0 {imbalance * SEED_CHARGE:g} 0 10p 10p 80p 1 1)")
     return lines
 
 

@@ -199,7 +199,7 @@ def small_signal_rig(vdd, enable):
     """The rig for an operating point, with EN at a DC level and no imbalance.
 
     The rig's EN edge starts low, so its own operating point has the pair off."""
-    lines = swap(harness.rig(vdd, TUNE, CAP, TAIL), ".ic ")
+    lines = swap(harness.rig(vdd, TUNE, CAP, TAIL), "iseed ")
     return swap(lines, "ven ", "ven en_s 0 {vsup}" if enable else "ven en_s 0 0")
 
 

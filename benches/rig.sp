@@ -1,4 +1,4 @@
-* the whole circuit in its bench, set by the parameters cap, tail, tune, idle and enable
+* the whole circuit in its bench, set by the parameters cap, tail, tune, idle, enable and seed
 .include cells/vco4488_ind.sp
 .include cells/vco4488.sp
 .include benches/mixer_quad.sp
@@ -25,5 +25,7 @@ rtail3 tail3_s tail3 100
 xdut vdd 0 vtune en cap2 cap1 cap0 tail3 tail2 tail1 tail0 iref vbvar vbsw vbbuf lop lon vco4488
 xload lop lon vddq 0 mixer_quad
 
-* 1 mV tank imbalance at the enable edge
-.ic v(xdut.tp)={vdd + 0.5m} v(xdut.tn)={vdd - 0.5m}
+* tank imbalance of {seed} volts at the enable edge
+* the charge goes in as a 90 ps pulse across the tank's 1.257 pF, because an .ic on the
+* tank nodes would also start a dc current in the inductor and seed the tank about 14 times harder
+iseed xdut.tn xdut.tp pulse(0 {seed * 1.257p / 90p} 0 10p 10p 80p 1 1)

@@ -1,5 +1,5 @@
 vco4488 device stress at cap 0, tail 15, both tuning ends
-.param cap=0 tail=15 tune=0.2 idle=0 enable=1
+.param cap=0 tail=15 tune=0.2 idle=0 enable=1 seed=1m
 .include benches/rig.sp
 .tran 2p 30n 0 4p
 .save v(xdut.tp) v(xdut.tn) v(xdut.tailn) v(xdut.xcore.gatep) v(xdut.xcore.gaten) v(xdut.xcore.well)

@@ -22,6 +22,7 @@ CAP_SETTLE = 4e-9
 TAIL_STEP = 6e-9
 TAIL_SETTLE = 3e-9
 STEADY = (20e-9, 30e-9)
+GROWTH = (5e-3, 0.15)
 STARTUP_STOP = 35e-9
 VECTORS = ["v(lop,lon)", "v(xdut.tp,xdut.tn)", "i(vdd)", "v(iref)"]
 REFERENCES = ["i(vtune)", "i(vbvar)", "i(vbsw)", "i(vbbuf)"]
@@ -77,6 +78,14 @@ def cycles(t, lo, start, end):
     return crossings[0], crossings[-1]
 
 
+def growth_window(t, tank):
+    """From five times the 1 mV seed to 0.15 V, where the envelope still grows exponentially."""
+    above = [np.flatnonzero(np.abs(tank) >= level) for level in GROWTH]
+    if not all(index.size for index in above):
+        raise ValueError(f"the tank never grows from {GROWTH[0]} V to {GROWTH[1]} V")
+    return t[above[0][0]], t[above[1][0]]
+
+
 def average(t, v, start, end):
     inside = (t >= start) & (t <= end)
     return np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0])
@@ -126,7 +135,7 @@ def main():
     t, lo, tank, supply, iref, *rest = measure.read_wrdata(folders[f"supply_{nearest:g}"] / "wave.txt", COLUMNS)
     references, devices = rest[:len(REFERENCES)], rest[len(REFERENCES):]
     startup = measure.startup_time(t, lo, 0.0, 0.6)
-    tau = measure.growth_time_constant(t, tank, 1e-9, startup * 0.6)
+    tau = measure.growth_time_constant(t, tank, *growth_window(t, tank))
     t_small, lo_small, *_ = measure.read_wrdata(folders["startup_0.1mv"] / "wave.txt", COLUMNS)
     startup_small = measure.startup_time(t_small, lo_small, 0.0, 0.6)
 
