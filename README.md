@@ -23,9 +23,32 @@ vco4488 is a 4488 MHz LC oscillator hard macro in IHP SG13G2 for the band-3 loca
 
 Every figure below is from the schematic (no layout is drawn yet) and comes from `signoff run signoff/vco4488.toml` as CI runs it, with the worst corner named. The model rows have no figure yet. The binding rows are the specification's; the rows marked "own" are the project's from its design review.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Corner | Run |
+|---|---|---|---|---|
+| tuning margin below 4488 MHz | at least 3 % | 6.67 % | ss_hot | trim |
+| tuning margin above 4488 MHz | at least 3 % | 4.91 % | ss_cold | trim |
+| pushing, trimmed code, 0.6 V | at most 30 MHz/V | 17.3 MHz/V | ss_hot | trim |
+| spur, 5 mV at 25 MHz (model) | at most -45 dBc | not built | | model |
+| phase noise at 1 MHz, an estimate | at most -102 dBc/Hz | -102.35 dBc/Hz | ss_hot | pn |
+| bleed current error, 12 mismatch samples | at most 10 % | 4.77 % | ff_cold, sample 10 | bleed |
+| start-up to 0.6 Vppd from 1 mV | at most 30 ns | 4.12 ns | ss_hot | trim |
+| power at the trimmed codes | at most 12 mW | 7.77 mW | tt | trim |
+| largest voltage across an lv device | at most 1.5 V | 1.33 V | ff_cold | stress |
+| model against transistors | at most 0.5 % | not built | | model |
+| function, CAP 4, TAIL 8, 0.6 V | 4353 to 4623 MHz | 4495 MHz | tt | function |
+| LO swing at the quad's gates | at least 0.6 Vppd | 0.78 Vppd | ff_cold | function |
+| common-mode loop phase margin | at least 45 deg | 62.9 deg | tt | cmloop |
+| ripple across the varactors, 100 Ohm VTUNE (own) | at most 0.05 | 0.0075 | ss_cold | ripple |
+| the same, 0 Ohm VTUNE (own) | at most 0.05 | 0.039 | ff_cold | ripple |
+| bleed error against LO amplitude (own) | at most 10 % | 1.47 % | tt | bleed_swing |
+| start-up ratio of the pair (own) | at least 1.5 | 2.18 | ss_hot | pair |
+| start-up delay, 0.1 mV against 1 mV, in ln(10) time constants (own) | 0.8 to 1.25 | 0.978 | tt | trim |
+| inductor Q at 4.5 GHz, 27 C (own) | 9.9 to 10.1 | 10.01 | tt | inductor |
+| common-mode loop gain (own) | at least 40 dB | 21.5 dB, missed | ss_hot | cmloop |
 
-Itemised power at ss_hot from the same run's trim bench: RESULTS_POWER
+The trim figures come from `signoff sim signoff/vco4488.toml trim` at tt, ss_hot and ff_cold in one run and at ss_cold in another. The other figures come from one whole `signoff run`. The phase-noise stretch row (-108 dBc/Hz) is missed at every corner, from -103.4 dBc/Hz at tt to -102.35 at ss_hot. The tuning slope at mid-tune is about 1500 MHz/V (pn bench, tt), well above the 840 MHz/V that the plan assumed, so the bias resistors' FM terms set the phase noise. The chosen codes were CAP 4 and TAIL 7 at tt, CAP 3 and TAIL 8 at ss_hot, CAP 4 and TAIL 8 at ss_cold, and CAP 5 and TAIL 7 at ff_cold.
+
+Power at tt is itemised by the trim bench as 4.12 mW in the tail, 2.98 mW in the buffer, 0.47 mW in the common-mode loop and 0.20 mW of bias and references. The mixer quad has its own bench supply and is not counted.
 
 ## Setting up and running
 
@@ -82,7 +105,7 @@ The trim bench simulates the readings at each corner with stepped-code transient
 
 The phase-noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the bench takes Leeson's tank term with a noise factor from `.noise` at the pair's balance point, and each bias resistor's FM term from `.noise` at 1 MHz times the measured tuning slope.
 
-Wall time of each bench at one corner, on this 8-core machine with other runs sharing it: BENCH_TIMES. The whole CI run took CI_TIME.
+Wall time of each bench at one corner, taken from a whole `signoff run` on an 8-core machine with all benches sharing it, is 35 s for function, 74 s for stress, 59 s for one bleed sample, 167 s for bleed_swing, 180 s for pn, and 2 s or less for pair, cmloop, ripple and inductor. The trim bench takes 7 to 8 minutes at one corner, run alone with three simulations at once. A whole `make test`, as CI runs it, took 21 minutes.
 
 ## Repository
 
