@@ -1,6 +1,7 @@
 vco4488 bleed current against lo amplitude, cap 4, vtune 0.6 V
 .param cap=4 tail=8 tune=0.6 idle=0 enable=1 seed=1m
 .include benches/rig.sp
+.include benches/codes.sp
 
 .tran 2p 70n 0 4p
 .save v(lop) v(lon) i(v.xload.vbleedp) i(v.xload.vbleedn)

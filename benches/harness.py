@@ -10,9 +10,6 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 EDGE = 100e-12
-# tank imbalance as charge in a 90 ps pulse across the nominal 1.257 pF, since an .ic on the
-# tank nodes would also start a dc current in the inductor
-SEED_CHARGE = 1.257e-12 / 90e-12
 WORKERS = 3
 FAILURES = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                       r"transient op finished|unable to open|undefined parameter|no such command|doAnalyses")
@@ -59,37 +56,20 @@ def code_sources(name, width, schedule, vsup):
     return lines
 
 
-def rig(vsup, vtune, cap, tail, imbalance=1e-3, quad=True):
-    """The whole circuit in its bench: references behind 100 Ohm, codes, enable at t = 0 and the quad load."""
+def rig(vtune, cap, tail, vsup, imbalance=1e-3, idle=0):
+    """The bench rig of the plain decks with codes as PWL sources; cap and tail are codes or schedules.
+
+    vsup is written over the corner's vdd, which the header sets first, so the supply runs of
+    pushing share every other line with the corner's own run."""
     cap = cap if isinstance(cap, list) else [(0.0, cap)]
     tail = tail if isinstance(tail, list) else [(0.0, tail)]
-    lines = [
-        f".include {ROOT}/cells/vco4488_ind.sp",
-        f".include {ROOT}/cells/vco4488.sp",
-        f".include {ROOT}/benches/mixer_quad.sp",
-        f".param vsup={vsup}",
-        "vdd vdd 0 {vsup}",
-        "vddq vddq 0 {vsup}",
-        f"vtune vtune_s 0 {vtune}",
-        "rtune vtune_s vtune 100",
-        "vbvar vbvar_s 0 0.25",
-        "rbvar vbvar_s vbvar 100",
-        "vbsw vbsw_s 0 0.9",
-        "rbsw vbsw_s vbsw 100",
-        "vbbuf vbbuf_s 0 0.8",
-        "rbbuf vbbuf_s vbbuf 100",
-        "iref 0 iref 50u",
-        "rref iref 0 1meg",
-        f"ven en_s 0 pwl(0 0 {EDGE:g} {{vsup}})",
-        "ren en_s en 100",
+    return [
+        f".param vdd={vsup:g}",
+        f".param tune={vtune:g} idle={idle} enable=1 seed={imbalance:g}",
+        f".include {ROOT}/benches/rig.sp",
         *code_sources("cap", 3, cap, vsup),
         *code_sources("tail", 4, tail, vsup),
-        "xdut vdd 0 vtune en cap2 cap1 cap0 tail3 tail2 tail1 tail0 iref vbvar vbsw vbbuf lop lon vco4488",
     ]
-    if quad:
-        lines.append("xload lop lon vddq 0 mixer_quad")
-    lines.append(f"iseed xdut.tn xdut.tp pulse(0 {imbalance * SEED_CHARGE:g} 0 10p 10p 80p 1 1)")
-    return lines
 
 
 def deck(title, body, env):

@@ -7,30 +7,30 @@
 * the p-well on VSS the body effect puts the gates above VDD at ss_cold
 * the replica pair in vco_cmloop uses 4 of these 20 fingers, 1/5 scale
 xswpp ifp LOP srcp srcp sg13_lv_nmos w=40u l=0.3u ng=20    $ 0.25 mA a switch, weak inversion for the lowest vgs
-xswpn ifn LON srcp srcp sg13_lv_nmos w=40u l=0.3u ng=20
-xswnp ifp LON srcn srcn sg13_lv_nmos w=40u l=0.3u ng=20
-xswnn ifn LOP srcn srcn sg13_lv_nmos w=40u l=0.3u ng=20
-xisop srcp VDDQ VSS isolbox w=30u l=12u
-xison srcn VDDQ VSS isolbox w=30u l=12u
+xswpn ifn LON srcp srcp sg13_lv_nmos w=40u l=0.3u ng=20    $ same as xswpp
+xswnp ifp LON srcn srcn sg13_lv_nmos w=40u l=0.3u ng=20    $ same as xswpp
+xswnn ifn LOP srcn srcn sg13_lv_nmos w=40u l=0.3u ng=20    $ same as xswpp
+xisop srcp VDDQ VSS isolbox w=30u l=12u                    $ encloses one switching pair
+xison srcn VDDQ VSS isolbox w=30u l=12u                    $ same as xisop
 
 * if loads
 xrifp VDDQ ifp VSS rppd w=4u l=4u b=0                     $ 0.15 V at 0.5 mA
-xrifn VDDQ ifn VSS rppd w=4u l=4u b=0
+xrifn VDDQ ifn VSS rppd w=4u l=4u b=0                      $ same as xrifp
 
 * bleed resistors
 vbleedp VDDQ bleedp 0
 vbleedn VDDQ bleedn 0
 xrbleedp bleedp srcp VSS rppd w=1u l=23u b=0 m=5          $ five replica resistors in parallel, 1.2k
-xrbleedn bleedn srcn VSS rppd w=1u l=23u b=0 m=5
+xrbleedn bleedn srcn VSS rppd w=1u l=23u b=0 m=5           $ same as xrbleedp
 
 * transconductors, rf input not driven
 xgmp srcp gmbias VSS VSS sg13_lv_nmos w=40u l=0.5u ng=8   $ 1.0 mA, vdsat near 0.15 V
-xgmn srcn gmbias VSS VSS sg13_lv_nmos w=40u l=0.5u ng=8
+xgmn srcn gmbias VSS VSS sg13_lv_nmos w=40u l=0.5u ng=8    $ same as xgmp
 
 * bench mirror
 igmref VDDQ gmbias 100u
 rgmref VDDQ gmbias 1meg
-xgmdiode gmbias gmbias VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1
+xgmdiode gmbias gmbias VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1  $ one 4u unit at 100 uA, 1:10 to each transconductor
 
 * gate and source wiring
 xwlop LOP VSS cparasitic c=15f

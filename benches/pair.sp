@@ -1,6 +1,7 @@
 vco4488 pair operating point at cap 4, tail 8, vtune 0.6 V
 .param cap=4 tail=8 tune=0.6 idle=1 enable=1 seed=1m
 .include benches/rig.sp
+.include benches/codes.sp
 
 * differential test current for the tank's parallel resistance
 iprobe xdut.tn xdut.tp dc 0 ac 1

@@ -23,7 +23,6 @@ STEADY = (15e-9, 30e-9)
 DRIFT = 0.02
 VECTORS = ["v(xdut.tp,xdut.tn)", "i(vdd)"]
 SWEEP = "dec 4000 2e9 10e9"
-BATCH = 2
 
 # core instances and nets, as named in the core cell
 DUT_CORE = "xdut.xcore"
@@ -187,24 +186,13 @@ def secant(x_low, y_low, x_high, y_high):
 # decks
 
 
-def swap(lines, prefix, replacement=None):
-    """Replace, or drop, the one line of a rig that starts with prefix."""
-    found = [index for index, line in enumerate(lines) if line.startswith(prefix)]
-    if len(found) != 1:
-        raise harness.SimulationError(f"rig holds {len(found)} lines starting {prefix!r}, expected 1")
-    return lines[: found[0]] + ([replacement] if replacement else []) + lines[found[0] + 1 :]
-
-
 def small_signal_rig(vdd, enable):
-    """The rig for an operating point, with EN at a DC level and no imbalance.
-
-    The rig's EN edge starts low, so its own operating point has the pair off."""
-    lines = swap(harness.rig(vdd, TUNE, CAP, TAIL), "iseed ")
-    return swap(lines, "ven ", "ven en_s 0 {vsup}" if enable else "ven en_s 0 0")
+    """The rig for an operating point, with EN held at its level and no imbalance."""
+    return harness.rig(TUNE, CAP, TAIL, vdd, imbalance=0, idle=int(enable))
 
 
 def transient_deck(env, vdd, vtune, tail):
-    body = harness.rig(vdd, vtune, CAP, tail) + harness.transient(STOP, VECTORS)
+    body = harness.rig(vtune, CAP, tail, vdd) + harness.transient(STOP, VECTORS)
     return harness.deck(f"vco4488 pn transient at {vtune:g} V, tail {tail}", body, env)
 
 
@@ -223,13 +211,16 @@ def tank_deck(env, vdd):
 
 def fm_deck(env, vdd):
     gates = " + ".join(f"v({DUT_CORE}.{gate})" for gate in VARACTOR_GATES)
-    body = swap(small_signal_rig(vdd, enable=True), "vtune ", f"vtune vtune_s 0 dc {TUNE} ac 1")
+    # noise needs an input source with an ac value, and the references have none, so a
+    # separate source serves as the input; its resistor is off the output's path
     # sparse solver, because .noise reads wrong under KLU
-    body += [
+    body = small_signal_rig(vdd, enable=True) + [
+        "vnoisein noisein 0 dc 0 ac 1",
+        "rnoisein noisein 0 1k",
         ".option sparse",
         f"bmean vmean 0 v=({gates}) / {len(VARACTOR_GATES)} - v({DUT_CORE}.{VARACTOR_WELL})",
         ".control",
-        f"noise v(vmean) vtune lin 1 {OFFSET:g} {OFFSET:g} 1",
+        f"noise v(vmean) vnoisein lin 1 {OFFSET:g} {OFFSET:g} 1",
         "setplot noise1",
         "set filetype=ascii",
         "write noise.raw all",
@@ -277,16 +268,6 @@ def balance_deck(env, vdd, output, source, frequency):
 # runs
 
 
-def run(jobs, env):
-    """Run the decks BATCH at a time."""
-    folders = {}
-    names = list(jobs)
-    for first in range(0, len(names), BATCH):
-        batch = {name: jobs[name] for name in names[first : first + BATCH]}
-        folders.update(harness.simulate_all(batch, env))
-    return folders
-
-
 def oscillation(folder):
     t, tank, supply = measure.read_wrdata(folder / "wave.txt", 2)
     start, stop = STEADY
@@ -316,14 +297,14 @@ def main():
     jobs = {name: transient_deck(env, vdd, *setting) for name, setting in tunes.items()}
     jobs["tank_ac"] = tank_deck(env, vdd)
     jobs["fm_noise"] = fm_deck(env, vdd)
-    folders = run(jobs, env)
+    folders = harness.simulate_all(jobs, env)
     runs = {name: oscillation(folders[name]) for name in tunes}
     f0, v_peak, current = runs["tran_mid"]
     kvco = secant(TUNE - TUNE_STEP, runs["tran_low"][0], TUNE + TUNE_STEP, runs["tran_high"][0])
     dfdi = secant(current, f0, runs["tran_tail"][2], runs["tran_tail"][0])
 
     # small-signal runs
-    folders.update(run({"tail_noise": balance_deck(env, vdd, "sum", "itail", OFFSET),
+    folders.update(harness.simulate_all({"tail_noise": balance_deck(env, vdd, "sum", "itail", OFFSET),
                         "active_noise": balance_deck(env, vdd, "diff", "itest", f0)}, env))
     freq, z_mag = measure.read_wrdata(folders["tank_ac"] / "tank.txt", 1)
     _, rp_diff, q_loaded = resonance(freq, z_mag)

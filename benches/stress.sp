@@ -1,6 +1,7 @@
 vco4488 device stress at cap 0, tail 15, both tuning ends
 .param cap=0 tail=15 tune=0.2 idle=0 enable=1 seed=1m
 .include benches/rig.sp
+.include benches/codes.sp
 .tran 2p 30n 0 4p
 .save v(xdut.tp) v(xdut.tn) v(xdut.tailn) v(xdut.xcore.gatep) v(xdut.xcore.gaten) v(xdut.xcore.well)
 + v(xdut.xbank.xbit0.drainp) v(xdut.xbank.xbit0.drainn) v(xdut.xbuf.gp) v(xdut.xbuf.gn) v(xdut.xbuf.cs) v(lop) v(lon)

@@ -42,13 +42,13 @@ def schedule(codes, first, step):
 def stepped(name, env, vtune, cap, tail, vsup, steps):
     edges = [time for time, _ in steps]
     stop = edges[-1] + (CAP_STEP if cap is None else TAIL_STEP)
-    body = harness.rig(vsup, vtune, steps if cap is None else cap, steps if tail is None else tail)
+    body = harness.rig(vtune, steps if cap is None else cap, steps if tail is None else tail, vsup)
     body += harness.transient(stop + TAIL_SETTLE, VECTORS[:3])
     return harness.deck(f"vco4488 trim {name}", body, env), edges, stop
 
 
 def steady(name, env, vtune, cap, tail, vsup, imbalance=1e-3):
-    body = harness.rig(vsup, vtune, cap, tail, imbalance)
+    body = harness.rig(vtune, cap, tail, vsup, imbalance)
     items = [DEVICE.format(device) for devices in ITEMS.values() for device in devices]
     body += [".save " + " ".join(VECTORS + REFERENCES + items)]
     body += harness.transient(STARTUP_STOP, VECTORS + REFERENCES + items)

@@ -18,22 +18,22 @@ xcnf NC VSS cap_cmim w=25u l=25u                      $ 0.94 pF, pole near 17 MH
 
 * base units, always on
 xmb0 yb NB sb VSS sg13_lv_nmos w=192u l=0.5u ng=48    $ 48 units, 2.4 mA, 0.67 of code 8
-xmbc y IREF yb VSS sg13_lv_nmos w=192u l=0.5u ng=48
-xmbs sb VDD VSS VSS sg13_lv_nmos w=192u l=0.13u ng=48
+xmbc y IREF yb VSS sg13_lv_nmos w=192u l=0.5u ng=48        $ unit cascodes, one a mirror unit
+xmbs sb VDD VSS VSS sg13_lv_nmos w=192u l=0.13u ng=48      $ always-on switches, same drop as xmsr
 
 * binary units, 3 units (150 uA) a step
-xm0 y0 NB s0 VSS sg13_lv_nmos w=12u l=0.5u ng=3
-xm0c y IREF y0 VSS sg13_lv_nmos w=12u l=0.5u ng=3
-xm0s s0 TAIL0 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=3
-xm1 y1 NB s1 VSS sg13_lv_nmos w=24u l=0.5u ng=6
-xm1c y IREF y1 VSS sg13_lv_nmos w=24u l=0.5u ng=6
-xm1s s1 TAIL1 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6
-xm2 y2 NB s2 VSS sg13_lv_nmos w=48u l=0.5u ng=12
-xm2c y IREF y2 VSS sg13_lv_nmos w=48u l=0.5u ng=12
-xm2s s2 TAIL2 VSS VSS sg13_lv_nmos w=48u l=0.13u ng=12
-xm3 y3 NB s3 VSS sg13_lv_nmos w=96u l=0.5u ng=24
-xm3c y IREF y3 VSS sg13_lv_nmos w=96u l=0.5u ng=24
-xm3s s3 TAIL3 VSS VSS sg13_lv_nmos w=96u l=0.13u ng=24
+xm0 y0 NB s0 VSS sg13_lv_nmos w=12u l=0.5u ng=3            $ bit 0, 3 units
+xm0c y IREF y0 VSS sg13_lv_nmos w=12u l=0.5u ng=3          $ unit cascodes
+xm0s s0 TAIL0 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=3      $ code switch, unit density
+xm1 y1 NB s1 VSS sg13_lv_nmos w=24u l=0.5u ng=6            $ bit 1, 6 units
+xm1c y IREF y1 VSS sg13_lv_nmos w=24u l=0.5u ng=6          $ unit cascodes
+xm1s s1 TAIL1 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6      $ code switch, unit density
+xm2 y2 NB s2 VSS sg13_lv_nmos w=48u l=0.5u ng=12           $ bit 2, 12 units
+xm2c y IREF y2 VSS sg13_lv_nmos w=48u l=0.5u ng=12         $ unit cascodes
+xm2s s2 TAIL2 VSS VSS sg13_lv_nmos w=48u l=0.13u ng=12     $ code switch, unit density
+xm3 y3 NB s3 VSS sg13_lv_nmos w=96u l=0.5u ng=24           $ bit 3, 24 units
+xm3c y IREF y3 VSS sg13_lv_nmos w=96u l=0.5u ng=24         $ unit cascodes
+xm3s s3 TAIL3 VSS VSS sg13_lv_nmos w=96u l=0.13u ng=24     $ code switch, unit density
 xwy y VSS cparasitic c=60f                            $ cascode drains to the steering pair
 
 * enable steering
@@ -44,8 +44,8 @@ xmoff VDD enb y VSS sg13_lv_nmos w=80u l=0.13u ng=16        $ dump path only nee
 xwt TAIL VSS cparasitic c=30f
 
 * enable inverters
-xip1 enb EN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-xin1 enb EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xip1 enb EN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2         $ first stage, drives only the second inverter
+xin1 enb EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1         $ half the pmos width
 xip2 enb_n enb VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4      $ drives 0.3 pF of steering gate in tens of ps
-xin2 enb_n enb VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+xin2 enb_n enb VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2      $ half the pmos width
 .ends vco_tail

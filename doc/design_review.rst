@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and again later by reading the plan and the specification. Each finding below was worked as a concrete failing case. The table keeps the case, its severity, the fix or the reason for none, and the run that covers it. Figures from these runs are listed in the README's results table with the run that made them.
+The plan was reviewed before design work, and again later, by reading the plan and the specification. Each finding below was worked as a concrete failing case by hand arithmetic, and its numbers are the review's, not a simulation's. The table keeps the case, its severity, the fix or the reason for none, and the run that covers it. Figures from these runs are listed in the README's results table with the run that made them.
 
 First review
 ------------

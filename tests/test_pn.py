@@ -214,18 +214,3 @@ def test_secant():
 def test_secant_fails(args):
     with pytest.raises(ValueError):
         pn_bench.secant(*args)
-
-
-# decks
-
-
-def test_swap():
-    lines = ["vdd vdd 0 1.2", "ven en_s 0 pwl(0 0 1e-10 1.2)", ".ic v(x)=1"]
-    assert pn_bench.swap(lines, "ven ", "ven en_s 0 1.2") == ["vdd vdd 0 1.2", "ven en_s 0 1.2", ".ic v(x)=1"]
-    assert pn_bench.swap(lines, ".ic ") == lines[:2]
-
-
-@pytest.mark.parametrize("lines", [["vdd vdd 0 1.2"], ["ven a 0 1", "ven b 0 1"]])
-def test_swap_fails(lines):
-    with pytest.raises(pn_bench.harness.SimulationError):
-        pn_bench.swap(lines, "ven ", "ven en_s 0 1.2")
