@@ -83,3 +83,63 @@ Second review
      - medium
      - The isolbox pair is kept, and the fallback is not used. The isolbox must pass DRC, LVS and extraction before the core is drawn.
      - Open until the layout exists.
+
+Third review
+------------
+
+The first circuit was run at crossings of the transistor and passive corners, and the revised plan was then read again by a reviewer who had only the specification and the plan. Figures in the failing cases are from those schematic runs and from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+   * - RR1
+     - With ss transistors, bcs passives, -40 C and 1.08 V the loop rails (PCTL at 0.08 V), the bleed runs 5.7 % high and the quad's gates get 0.40 Vppd, because the rppd loads that set the quad's gate bias drop more than the PMOS currents can make up.
+     - high
+     - The buffer reaches the quad through couplers, and the loop sets the quad's gate bias through rppd from a bias node of its own.
+     - ``function`` and ``bleed_idle`` at ``ss_bcs_cold`` in the crossing configuration.
+   * - RR2
+     - With ff transistors, wcs passives, 85 C and 1.08 V, trimmed to CAP 1 and TAIL 7, the pair is voltage-limited and pushing reaches 39 MHz/V.
+     - high
+     - A flatter varactor at 0.6 V and a pair that stays current-limited, with pushing budgeted at 20 MHz/V.
+     - ``pushing`` at the codes that trim chose, at ``ff_wcs_hot`` in the crossing configuration; the whole trim bench there as ``make trim-crossings``.
+   * - RR3
+     - Phase noise at ss_hot is 0.36 dB inside its limit, set by the FM of the varactor bias resistors through a slope of 1525 MHz/V.
+     - high
+     - Overlapping varactor sections and a varactor no larger than the margins need lower the slope at 0.6 V, with -105 dBc/Hz budgeted on the schematic.
+     - ``pn`` terms at every corner, schematic and then extracted.
+   * - RR4
+     - With 0 Ohm on VTUNE the ripple share across the varactors is 0.039 at ff_cold, a sideband near -44.6 dBc before any other path adds.
+     - high
+     - The matched time constant is centred on 50 Ohm of VTUNE source, and the varactor share is budgeted at 20 MHz/V.
+     - ``ripple`` at both source ends over 12 mismatch samples at every corner; the model's spur at both ends.
+   * - RR5
+     - The bias-node PMOS adds gain and a pole, so with the first loop's compensation the crossover moves past 100 MHz and the phase margin goes negative.
+     - high
+     - A Miller capacitor from the bias node to the OTA's output and a smaller OTA current put the crossover near 5 MHz at every node voltage.
+     - ``cmloop`` loop break at both ends of the node's range, at every corner and at the crossings.
+   * - RR6
+     - Lower bias resistors at the same time constant raise the VTUNE source's share of the well resistance, so 0 and 100 Ohm of source miss by 14 %.
+     - high
+     - Rt plus 50 Ohm stays at 1 kOhm or more, and the FM cut comes from the slope.
+     - ``ripple`` at both source ends over 12 mismatch samples.
+   * - RR7
+     - The tail's FM term at ss_cold stays above the tank term whatever the varactor does, because the reference branch's noise is mirrored 1 to 72.
+     - medium
+     - The tail mirror's gate line is filtered at tens of kHz, with the filter resistor's own noise counted.
+     - ``pn`` tail term against the tank term at ss_cold and ff_cold.
+   * - RR8
+     - A -50 dBc varactor sideband, 20 MHz/V of static pushing and the bank's 10 MHz/V add to -44.2 dBc.
+     - medium
+     - The supply sensitivity at 25 MHz is budgeted at 50 MHz/V in sum, of which the varactors take at most 20 MHz/V.
+     - ``ripple`` sensitivity rows at both source ends; the model's spur row, with the transistor ripple transient at tt beside it.
+   * - RR9
+     - With EN low at ss transistors, bcs passives, -40 C and 1.08 V the quad's gates need about 1.05 V, which a bias node that stops 0.1 V under VDD cannot give.
+     - medium
+     - The bias-node PMOS reaches VDD less 20 mV in triode at that crossing.
+     - ``bleed_idle`` at ``ss_bcs_cold`` in the crossing configuration.
