@@ -7,8 +7,8 @@ xbank TP TN CAP2 CAP1 CAP0 VBSW VSS vco4488_bank
 xtail TAILN EN TAIL3 TAIL2 TAIL1 TAIL0 IREF NB NC VDD VSS vco_tail
 
 * lo path
-xbuf TP TN LOP LON VBBUF PCTL NB NC VDD VSS vco_buffer
-xcm LOP LON PCTL NB NC VDD VSS vco_cmloop
+xbuf TP TN LOP LON LOBIAS VBBUF NB VDD VSS vco_buffer
+xcm LOP LON LOBIAS NB NC VDD VSS vco_cmloop
 
 * wire loads between blocks
 xwtp TP VSS cparasitic c=15f                    $ core to bank and buffer taps
@@ -16,4 +16,5 @@ xwtn TN VSS cparasitic c=15f
 xwtail TAILN VSS cparasitic c=20f
 xwlop LOP VSS cparasitic c=10f                  $ buffer to replica
 xwlon LON VSS cparasitic c=10f
+xwlob LOBIAS VSS cparasitic c=10f                 $ loop to the buffer's bias resistors
 .ends vco4488

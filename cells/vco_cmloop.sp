@@ -1,4 +1,4 @@
-.subckt vco_cmloop LOP LON PCTL NB NC VDD VSS
+.subckt vco_cmloop LOP LON LOBIAS NB NC VDD VSS
 
 * replica switching pair, 1/5 of one quad pair
 * the quad switch is w=40u l=0.3u ng=20 in its own p-well on the common source, and
@@ -23,23 +23,29 @@ xmrefs fus VDD VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2      $ always-on switch, a
 * ota tail bias
 xmbias bu NB VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1         $ 1 unit, 50 uA
 xmbiasc pb NC bu VSS sg13_lv_nmos w=4u l=0.5u ng=1         $ cascode, same unit
-xmpd pb pb VDD VDD sg13_lv_pmos w=32u l=2u ng=8            $ diode of the ota tail, 1:1 with xmtail
+xmpd pb pb VDD VDD sg13_lv_pmos w=40u l=2u ng=10           $ diode, 20 to 1 onto xmtail
 
 * ota
 * pmos inputs in their own n-well, because the switch sources sit at 0.42 V at ss_cold and an nmos pair
 * would leave its tail below VSS
-xmtail ot pb VDD VDD sg13_lv_pmos w=32u l=2u ng=8              $ 1:1 with the bias diode
+xmtail ot pb VDD VDD sg13_lv_pmos w=2u l=2u ng=1               $ 2.5 uA, sets the crossover with xcm
 xminp od rs ot ot sg13_lv_pmos w=32u l=2u ng=8                $ weak inversion, 0.4 mV offset sigma for the pair
-xminn PCTL rf ot ot sg13_lv_pmos w=32u l=2u ng=8           $ same as xminp
+xminn ctl rf ot ot sg13_lv_pmos w=32u l=2u ng=8               $ same as xminp
 xmmd od od VSS VSS sg13_lv_nmos w=4u l=6u ng=1                 $ long, for output resistance and low offset
-xmmo PCTL od VSS VSS sg13_lv_nmos w=4u l=6u ng=1           $ same as xmmd
+xmmo ctl od VSS VSS sg13_lv_nmos w=4u l=6u ng=1                $ same as xmmd
 
-* dominant pole on the load gates, returned to VDD so the loads see no supply ripple
-xcc PCTL VDD cap_cmim w=32u l=32u                        $ 1.5 pF
+* bias node
+* the pmos only sets the dc of LOBIAS, and the lo reaches the quad through the buffer's couplers
+xmsrc LOBIAS ctl VDD VDD sg13_lv_pmos w=40u l=0.3u ng=10      $ 20 mV from VDD in triode at 55 uA, ss -40 C
+xrsink LOBIAS VSS VSS rppd w=0.5u l=38u b=0                  $ 20k, 53 uA at 1.06 V
+
+* miller compensation around xmsrc
+xcm LOBIAS ctl cap_cmim w=26u l=26u                          $ 1.0 pF, crossover near 5 MHz with 2.5 uA in the ota
 
 * wire loads
 xwrs rs VSS cparasitic c=5f
 xwrf rf VSS cparasitic c=5f
-xwpctl PCTL VSS cparasitic c=10f
+xwctl ctl VSS cparasitic c=5f
+xwlob LOBIAS VSS cparasitic c=10f
 
 .ends vco_cmloop
