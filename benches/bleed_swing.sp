@@ -3,7 +3,7 @@ vco4488 bleed current against lo amplitude, cap 4, vtune 0.6 V
 .include benches/rig.sp
 .include benches/codes.sp
 
-.tran 2p 70n 0 4p
+.tran 2p 150n 0 4p
 .save v(lop) v(lon) i(v.xload.vbleedp) i(v.xload.vbleedn)
 
 .control
@@ -25,11 +25,11 @@ foreach case 0 1 2 3
   end
   reset
   run
-  meas tran bleedp avg i(v.xload.vbleedp) from=55n to=70n
-  meas tran bleedn avg i(v.xload.vbleedn) from=55n to=70n
+  meas tran bleedp avg i(v.xload.vbleedp) from=135n to=150n
+  meas tran bleedn avg i(v.xload.vbleedn) from=135n to=150n
   let lo = v(lop) - v(lon)
-  meas tran lo_max max lo from=55n to=70n
-  meas tran lo_min min lo from=55n to=70n
+  meas tran lo_max max lo from=135n to=150n
+  meas tran lo_min min lo from=135n to=150n
   let errp = abs(bleedp - 0.5m)
   let errn = abs(bleedn - 0.5m)
   let bleed_error_pct = 100 * errp / 0.5m

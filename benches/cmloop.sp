@@ -49,7 +49,7 @@ vinject inject 0 dc 0 ac 1
 * low end of the range
 * a large lo makes the replica pair follow the higher gate, so the loop pulls LOBIAS down.
 * A dc current from LON to LOP through the buffer's bias resistors holds the gates apart
-* in the same way without the lo. 107 uA puts LOBIAS at 1.05 V at ff_cold, where the whole
+* in the same way without the lo. 107 uA puts LOBIAS at 1.04 V at ff_cold, where the whole
 * circuit settles at tail code 15 (1.06 Vppd of lo), and every other corner gets the same split.
 ilow lon lop dc 0
 rlowp lop 0 1g

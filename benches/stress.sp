@@ -5,6 +5,7 @@ vco4488 device stress at cap 0, tail 15, both tuning ends
 .tran 2p 30n 0 4p
 .save v(xdut.tp) v(xdut.tn) v(xdut.tailn) v(xdut.xcore.gatep) v(xdut.xcore.gaten) v(xdut.xcore.well)
 + v(xdut.xbank.xbit0.drainp) v(xdut.xbank.xbit0.drainn) v(xdut.xbuf.gp) v(xdut.xbuf.gn) v(xdut.xbuf.cs) v(lop) v(lon)
++ v(vdd) v(xdut.xbuf.dp) v(xdut.xbuf.dn) v(xdut.lobias) v(xdut.xcm.ctl) v(xdut.xcm.rs) v(xdut.xcm.rd) v(xload.srcp) v(xload.srcn) v(xload.ifp) v(xload.ifn)
 
 .control
 let worst = 0
@@ -26,18 +27,37 @@ foreach tune 0.2 1.0
   let d = d + (abs(v(xdut.xbank.xbit0.drainn)) - d) * (abs(v(xdut.xbank.xbit0.drainn)) gt d)
   let bank_v = vecmax(d)
   * buffer input pair, bulk at VSS
-  let d = abs(v(xdut.xbuf.gp) - v(lon))
-  let d = d + (abs(v(xdut.xbuf.gn) - v(lop)) - d) * (abs(v(xdut.xbuf.gn) - v(lop)) gt d)
-  let d = d + (abs(v(lop) - v(xdut.xbuf.cs)) - d) * (abs(v(lop) - v(xdut.xbuf.cs)) gt d)
-  let d = d + (abs(v(lon) - v(xdut.xbuf.cs)) - d) * (abs(v(lon) - v(xdut.xbuf.cs)) gt d)
-  let d = d + (abs(v(lop)) - d) * (abs(v(lop)) gt d)
-  let d = d + (abs(v(lon)) - d) * (abs(v(lon)) gt d)
+  let d = abs(v(xdut.xbuf.gp) - v(xdut.xbuf.dn))
+  let d = d + (abs(v(xdut.xbuf.gn) - v(xdut.xbuf.dp)) - d) * (abs(v(xdut.xbuf.gn) - v(xdut.xbuf.dp)) gt d)
+  let d = d + (abs(v(xdut.xbuf.dp) - v(xdut.xbuf.cs)) - d) * (abs(v(xdut.xbuf.dp) - v(xdut.xbuf.cs)) gt d)
+  let d = d + (abs(v(xdut.xbuf.dn) - v(xdut.xbuf.cs)) - d) * (abs(v(xdut.xbuf.dn) - v(xdut.xbuf.cs)) gt d)
+  let d = d + (abs(v(xdut.xbuf.dp)) - d) * (abs(v(xdut.xbuf.dp)) gt d)
+  let d = d + (abs(v(xdut.xbuf.dn)) - d) * (abs(v(xdut.xbuf.dn)) gt d)
   let buffer_v = vecmax(d)
-  echo tune $tune: pair $&pair_v varactor $&varactor_v bank $&bank_v buffer $&buffer_v
+  * lo path: replica and quad switches with their wells on the sources, and the bias pmos
+  let d = abs(v(lop) - v(xdut.xcm.rs))
+  let d = d + (abs(v(lon) - v(xdut.xcm.rs)) - d) * (abs(v(lon) - v(xdut.xcm.rs)) gt d)
+  let d = d + (abs(v(lop) - v(xdut.xcm.rd)) - d) * (abs(v(lop) - v(xdut.xcm.rd)) gt d)
+  let d = d + (abs(v(lon) - v(xdut.xcm.rd)) - d) * (abs(v(lon) - v(xdut.xcm.rd)) gt d)
+  let d = d + (abs(v(lop) - v(xload.srcp)) - d) * (abs(v(lop) - v(xload.srcp)) gt d)
+  let d = d + (abs(v(lon) - v(xload.srcp)) - d) * (abs(v(lon) - v(xload.srcp)) gt d)
+  let d = d + (abs(v(lop) - v(xload.srcn)) - d) * (abs(v(lop) - v(xload.srcn)) gt d)
+  let d = d + (abs(v(lon) - v(xload.srcn)) - d) * (abs(v(lon) - v(xload.srcn)) gt d)
+  let d = d + (abs(v(lop) - v(xload.ifp)) - d) * (abs(v(lop) - v(xload.ifp)) gt d)
+  let d = d + (abs(v(lop) - v(xload.ifn)) - d) * (abs(v(lop) - v(xload.ifn)) gt d)
+  let d = d + (abs(v(lon) - v(xload.ifp)) - d) * (abs(v(lon) - v(xload.ifp)) gt d)
+  let d = d + (abs(v(lon) - v(xload.ifn)) - d) * (abs(v(lon) - v(xload.ifn)) gt d)
+  let d = d + (abs(v(vdd) - v(xdut.lobias)) - d) * (abs(v(vdd) - v(xdut.lobias)) gt d)
+  let d = d + (abs(v(vdd) - v(xdut.xcm.ctl)) - d) * (abs(v(vdd) - v(xdut.xcm.ctl)) gt d)
+  let d = d + (abs(v(xdut.lobias) - v(xdut.xcm.ctl)) - d) * (abs(v(xdut.lobias) - v(xdut.xcm.ctl)) gt d)
+  let lo_v = vecmax(d)
+  let buffer_v = vecmax(d)
+  echo tune $tune: pair $&pair_v varactor $&varactor_v bank $&bank_v buffer $&buffer_v lo $&lo_v
   let worst = worst + (pair_v - worst) * (pair_v gt worst)
   let worst = worst + (varactor_v - worst) * (varactor_v gt worst)
   let worst = worst + (bank_v - worst) * (bank_v gt worst)
   let worst = worst + (buffer_v - worst) * (buffer_v gt worst)
+  let worst = worst + (lo_v - worst) * (lo_v gt worst)
 end
 let max_terminal_v = worst
 print max_terminal_v

@@ -30,7 +30,7 @@ DEVICE = "@n.xdut.{}[ids]"
 ITEMS = {
     "tail": ["xtail.xmon.nsg13_lv_nmos"],
     "buffer": ["xbuf.xmt.nsg13_lv_nmos"],
-    "loop": ["xcm.xrgm.nsg13_lv_nmos", "xcm.xmref.nsg13_lv_nmos", "xcm.xmbias.nsg13_lv_nmos", "xcm.xmtail.nsg13_lv_pmos"],
+    "loop": ["xcm.xrgm.nsg13_lv_nmos", "xcm.xmref.nsg13_lv_nmos", "xcm.xmtail.nsg13_lv_nmos", "xcm.xmsrc.nsg13_lv_pmos"],
 }
 COLUMNS = len(VECTORS) + len(REFERENCES) + sum(map(len, ITEMS.values()))
 

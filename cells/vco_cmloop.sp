@@ -7,7 +7,8 @@ xrswp rd LOP rs rs sg13_lv_nmos w=8u l=0.3u ng=4           $ 4 of the quad pair'
 xrswn rd LON rs rs sg13_lv_nmos w=8u l=0.3u ng=4           $ same as xrswp
 xriso rs VDD VSS isolbox w=12u l=6u                        $ encloses the replica pair
 xrif VDD rd VSS rppd w=1u l=5.3u b=0                     $ 1/10 of the if load, both drains on it
-xrbleed VDD rs VSS rppd w=1u l=23u b=0                   $ 6k, five times the quad bleed resistor
+xrbleedt VDD rt VSS rppd w=1u l=15.24u b=0              $ upper 4k of 6k, five times the quad bleed resistor
+xrbleedb rt rs VSS rppd w=1u l=7.49u b=0                 $ lower 2k, the two parts match one l=23u bar
 xrgm rgm NB rgms VSS sg13_lv_nmos w=16u l=0.5u ng=4      $ 4 units, 200 uA, 1/5 of one transconductor
 xrgmc rs NC rgm VSS sg13_lv_nmos w=16u l=0.5u ng=4         $ cascode, same units
 xrgms rgms VDD VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4     $ always-on switch, as in the tail reference
@@ -15,36 +16,35 @@ xrgms rgms VDD VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4     $ always-on switch, a
 * reference drop, the nominal replica bleed current in a matched resistor
 * the units carry the always-on source switch of the tail's reference branch, because
 * without it they run 6% above 50 uA and the bleed current follows
-xrref VDD rf VSS rppd w=1u l=23u b=0                       $ 6k, matched to xrbleed
+xrreft VDD ft VSS rppd w=1u l=15.24u b=0                   $ matched to xrbleedt
+xrrefb ft rf VSS rppd w=1u l=7.49u b=0                     $ matched to xrbleedb
 xmref fu NB fus VSS sg13_lv_nmos w=8u l=0.5u ng=2         $ 2 units, 100 uA
 xmrefc rf NC fu VSS sg13_lv_nmos w=8u l=0.5u ng=2          $ cascode, same units
 xmrefs fus VDD VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2      $ always-on switch, as in the tail reference
 
-* ota tail bias
-xmbias bu NB VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1         $ 1 unit, 50 uA
-xmbiasc pb NC bu VSS sg13_lv_nmos w=4u l=0.5u ng=1         $ cascode, same unit
-xmpd pb pb VDD VDD sg13_lv_pmos w=40u l=2u ng=10           $ diode, 20 to 1 onto xmtail
-
 * ota
-* pmos inputs in their own n-well, because the switch sources sit at 0.42 V at ss_cold and an nmos pair
-* would leave its tail below VSS
-xmtail ot pb VDD VDD sg13_lv_pmos w=2u l=2u ng=1               $ 2.5 uA, sets the crossover with xcm
-xminp od rs ot ot sg13_lv_pmos w=32u l=2u ng=8                $ weak inversion, 0.4 mV offset sigma for the pair
-xminn ctl rf ot ot sg13_lv_pmos w=32u l=2u ng=8               $ same as xminp
-xmmd od od VSS VSS sg13_lv_nmos w=4u l=6u ng=1                 $ long, for output resistance and low offset
-xmmo ctl od VSS VSS sg13_lv_nmos w=4u l=6u ng=1                $ same as xmmd
+* nmos inputs on the midpoints of the bleed and reference resistors, 0.3 V under VDD, leave the
+* output from 0.4 V to 0.1 V under VDD, because the pmos below needs a low gate in triode at
+* ss -40 C and a high one at ff 85 C
+xmtail ot NB VSS VSS sg13_lv_nmos w=1u l=2.6u ng=1            $ about 5 uA, sets the crossover with xcm
+xminp od rt ot VSS sg13_lv_nmos w=32u l=2u ng=8               $ weak inversion, low offset
+xminn ctl ft ot VSS sg13_lv_nmos w=32u l=2u ng=8              $ same as xminp
+xmmd od od VDD VDD sg13_lv_pmos w=32u l=2u ng=8                $ weak inversion, so od stays 0.3 V above the input sources
+xmmo ctl od VDD VDD sg13_lv_pmos w=32u l=2u ng=8                $ same as xmmd
 
 * bias node
 * the pmos only sets the dc of LOBIAS, and the lo reaches the quad through the buffer's couplers
-xmsrc LOBIAS ctl VDD VDD sg13_lv_pmos w=40u l=0.3u ng=10      $ 20 mV from VDD in triode at 55 uA, ss -40 C
+xmsrc LOBIAS ctl VDD VDD sg13_lv_pmos w=192u l=0.13u ng=48     $ 20 mV from VDD in triode at 60 uA, ss -40 C, gate 0.4 V
 xrsink LOBIAS VSS VSS rppd w=0.5u l=38u b=0                  $ 20k, 53 uA at 1.06 V
 
 * miller compensation around xmsrc
-xcm LOBIAS ctl cap_cmim w=26u l=26u                          $ 1.0 pF, crossover near 5 MHz with 2.5 uA in the ota
+xcm LOBIAS ctl cap_cmim w=26u l=26u                          $ 1.0 pF, crossover near 5 MHz with 5 uA in the ota
 
 * wire loads
 xwrs rs VSS cparasitic c=5f
 xwrf rf VSS cparasitic c=5f
+xwrt rt VSS cparasitic c=3f
+xwft ft VSS cparasitic c=3f
 xwctl ctl VSS cparasitic c=5f
 xwlob LOBIAS VSS cparasitic c=10f
 
