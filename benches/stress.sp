@@ -51,7 +51,6 @@ foreach tune 0.2 1.0
   let d = d + (abs(v(vdd) - v(xdut.xcm.ctl)) - d) * (abs(v(vdd) - v(xdut.xcm.ctl)) gt d)
   let d = d + (abs(v(xdut.lobias) - v(xdut.xcm.ctl)) - d) * (abs(v(xdut.lobias) - v(xdut.xcm.ctl)) gt d)
   let lo_v = vecmax(d)
-  let buffer_v = vecmax(d)
   echo tune $tune: pair $&pair_v varactor $&varactor_v bank $&bank_v buffer $&buffer_v lo $&lo_v
   let worst = worst + (pair_v - worst) * (pair_v gt worst)
   let worst = worst + (varactor_v - worst) * (varactor_v gt worst)

@@ -11,8 +11,8 @@ xmp dn gp cs VSS sg13_lv_nmos w=96u l=0.2u ng=48          $ l=0.2u for a lower v
 xmn dp gn cs VSS sg13_lv_nmos w=96u l=0.2u ng=48          $ same as xmp
 
 * loads
-xrlp VDD dp VSS rppd w=2u l=2.2u b=0                  $ 320 ohm, 0.5 V drop, well above the drain's 130 ohm at 4.5 GHz
-xrln VDD dn VSS rppd w=2u l=2.2u b=0                      $ same as xrlp
+xrlp VDD dp VSS rppd w=2u l=1.8u b=0                  $ 270 ohm, 0.45 V drop, so the pair keeps 0.28 V at ff 85 C 1.08 V
+xrln VDD dn VSS rppd w=2u l=1.8u b=0                      $ same as xrlp
 
 * tail, 56 units
 * no cascode here, because the pair sources sit near 0.18 V at ss_cold with the gates on VBBUF

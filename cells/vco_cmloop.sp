@@ -26,7 +26,7 @@ xmrefs fus VDD VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2      $ always-on switch, a
 * nmos inputs on the midpoints of the bleed and reference resistors, 0.3 V under VDD, leave the
 * output from 0.4 V to 0.1 V under VDD, because the pmos below needs a low gate in triode at
 * ss -40 C and a high one at ff 85 C
-xmtail ot NB VSS VSS sg13_lv_nmos w=1u l=2.6u ng=1            $ about 5 uA, sets the crossover with xcm
+xmtail ot NB VSS VSS sg13_lv_nmos w=1u l=2.9u ng=1            $ about 4.4 uA, sets the crossover with xcm
 xminp od rt ot VSS sg13_lv_nmos w=32u l=2u ng=8               $ weak inversion, low offset
 xminn ctl ft ot VSS sg13_lv_nmos w=32u l=2u ng=8              $ same as xminp
 xmmd od od VDD VDD sg13_lv_pmos w=32u l=2u ng=8                $ weak inversion, so od stays 0.3 V above the input sources
@@ -34,11 +34,11 @@ xmmo ctl od VDD VDD sg13_lv_pmos w=32u l=2u ng=8                $ same as xmmd
 
 * bias node
 * the pmos only sets the dc of LOBIAS, and the lo reaches the quad through the buffer's couplers
-xmsrc LOBIAS ctl VDD VDD sg13_lv_pmos w=192u l=0.13u ng=48     $ 20 mV from VDD in triode at 60 uA, ss -40 C, gate 0.4 V
+xmsrc LOBIAS ctl VDD VDD sg13_lv_pmos w=288u l=0.2u ng=72      $ within 25 mV of VDD in triode at 60 uA, ss, bcs, -40 C
 xrsink LOBIAS VSS VSS rppd w=0.5u l=38u b=0                  $ 20k, 53 uA at 1.06 V
 
 * miller compensation around xmsrc
-xcm LOBIAS ctl cap_cmim w=26u l=26u                          $ 1.0 pF, crossover near 5 MHz with 5 uA in the ota
+xcm LOBIAS ctl cap_cmim w=26u l=26u                          $ 1.0 pF, crossover 3 to 6 MHz with 4.4 uA in the ota
 
 * wire loads
 xwrs rs VSS cparasitic c=5f
