@@ -16,14 +16,14 @@ xrln VDD dn VSS rppd w=2u l=1.8u b=0                      $ same as xrlp
 
 * tail, 56 units
 * no cascode here, because the pair sources sit near 0.18 V at ss_cold with the gates on VBBUF
-xmt cs NB VSS VSS sg13_lv_nmos w=224u l=0.5u ng=56         $ 56 units, about 3.2 mA, gain 1.2 at ss_hot
+xmt cs NB VSS VSS sg13_lv_nmos w=224u l=0.5u ng=56         $ 56 units, about 3.3 mA, gain 1.25 at ss_hot
 
 * couplers to the quad's gates
 xcop LOP dp cap_cmim w=27u l=27u                      $ 1.09 pF, 7.5 times the 146 fF gate load, bottom plate on the drain
 xcon LON dn cap_cmim w=27u l=27u                          $ same as xcop
 
 * quad gate bias from the loop
-xrgp LOBIAS LOP VSS rppd w=1u l=7.5u b=0              $ 2.0k, corner with the coupler near 65 MHz
+xrgp LOBIAS LOP VSS rppd w=1u l=7.5u b=0              $ 2.0k, corner with the coupler near 64 MHz
 xrgn LOBIAS LON VSS rppd w=1u l=7.5u b=0                  $ same as xrgp
 
 * wire loads

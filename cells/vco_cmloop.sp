@@ -23,9 +23,9 @@ xmrefc rf NC fu VSS sg13_lv_nmos w=8u l=0.5u ng=2          $ cascode, same units
 xmrefs fus VDD VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2      $ always-on switch, as in the tail reference
 
 * ota
-* nmos inputs on the midpoints of the bleed and reference resistors, 0.3 V under VDD, leave the
-* output from 0.4 V to 0.1 V under VDD, because the pmos below needs a low gate in triode at
-* ss -40 C and a high one at ff 85 C
+* nmos inputs on taps 4k down the bleed and reference resistors, about 0.4 V under VDD, let the
+* output swing from about 0.45 V to 0.1 V under VDD, because the pmos below needs a low gate in
+* triode at ss -40 C and a high one at ff 85 C
 xmtail ot NB VSS VSS sg13_lv_nmos w=1u l=2.9u ng=1            $ about 4.4 uA, sets the crossover with xcm
 xminp od rt ot VSS sg13_lv_nmos w=32u l=2u ng=8               $ weak inversion, low offset
 xminn ctl ft ot VSS sg13_lv_nmos w=32u l=2u ng=8              $ same as xminp
@@ -38,7 +38,7 @@ xmsrc LOBIAS ctl VDD VDD sg13_lv_pmos w=288u l=0.2u ng=72      $ within 25 mV of
 xrsink LOBIAS VSS VSS rppd w=0.5u l=38u b=0                  $ 20k, 53 uA at 1.06 V
 
 * miller compensation around xmsrc
-xcm LOBIAS ctl cap_cmim w=26u l=26u                          $ 1.0 pF, crossover 3 to 6 MHz with 4.4 uA in the ota
+xcm ctl LOBIAS cap_cmim w=26u l=26u                          $ 1.0 pF, crossover 3 to 6 MHz with 4.4 uA in the ota, bottom plate on LOBIAS
 
 * wire loads
 xwrs rs VSS cparasitic c=5f
