@@ -18,19 +18,22 @@ CAP = 4
 TAIL = 8
 TUNE = 0.6
 TUNE_STEP = 0.05
+VBVAR = 0.25
 STOP = 30e-9
 STEADY = (15e-9, 30e-9)
 DRIFT = 0.02
 VECTORS = ["v(xdut.tp,xdut.tn)", "i(vdd)"]
 SWEEP = "dec 4000 2e9 10e9"
 
-# core instances and nets, as named in the core cell
+# core and tail instances and nets, as named in their cells
 DUT_CORE = "xdut.xcore"
 PAIR = ("xpairp", "xpairn")
-GATE_RESISTORS = ("xgatep", "xgaten")
+GATE_RESISTORS = ("xtuneup", "xbiasup", "xtuneun", "xbiasun", "xgatelp", "xgateln")
 WELL_RESISTORS = ("xtunea", "xtuneb")
-VARACTOR_GATES = ("gatep", "gaten")
+UPPER_GATES = ("gateup", "gateun")
+LOWER_GATES = ("gatelp", "gateln")
 VARACTOR_WELL = "well"
+TAIL_FILTER = "xtail.xrfilt"
 
 
 # pure helpers
@@ -123,17 +126,28 @@ def instance_path(device):
     return tuple(part.lower() for part in parts)
 
 
-def group_density(densities, instances):
-    """Return the rss density of every device under the given instance paths; each path must hold one at least."""
+def group_density(densities, instances, excluding=()):
+    """Return the rss density of every device under the given instance paths, less those under
+    the excluded paths; each path of either list must hold one device at least."""
     if isinstance(instances, str) or not instances:
         raise ValueError(f"{instances!r} is not a list of instances")
-    total = 0.0
-    for instance in instances:
+    if isinstance(excluding, str):
+        raise ValueError(f"{excluding!r} is not a list of instances")
+
+    def under(instance):
         prefix = tuple(part.lower() for part in instance.split("."))
-        found = [value for device, value in densities.items() if instance_path(device)[: len(prefix)] == prefix]
+        found = {device for device in densities if instance_path(device)[: len(prefix)] == prefix}
         if not found:
             raise ValueError(f"no noise from {instance} among {len(densities)} devices")
-        total += sum(value**2 for value in found)
+        return found
+
+    left_out = set().union(*(under(instance) for instance in excluding))
+    total = 0.0
+    for instance in instances:
+        kept = under(instance) - left_out
+        if not kept:
+            raise ValueError(f"every device under {instance} is excluded")
+        total += sum(densities[device] ** 2 for device in kept)
     return math.sqrt(total)
 
 
@@ -191,9 +205,13 @@ def small_signal_rig(vdd, enable):
     return harness.rig(TUNE, CAP, TAIL, vdd, imbalance=0, idle=int(enable))
 
 
-def transient_deck(env, vdd, vtune, tail):
-    body = harness.rig(vtune, CAP, tail, vdd) + harness.transient(STOP, VECTORS)
-    return harness.deck(f"vco4488 pn transient at {vtune:g} V, tail {tail}", body, env)
+def transient_deck(env, vdd, vtune, tail, vbvar=VBVAR):
+    # the reference deck sets VBVAR, so a step of it is an alter ahead of the run
+    run = harness.transient(STOP, VECTORS)
+    start = run.index(".control") + 1
+    run[start:start] = [f"alter vbvar dc = {vbvar:g}"]
+    body = harness.rig(vtune, CAP, tail, vdd) + run
+    return harness.deck(f"vco4488 pn transient at {vtune:g} V, tail {tail}, VBVAR {vbvar:g} V", body, env)
 
 
 def tank_deck(env, vdd):
@@ -209,8 +227,12 @@ def tank_deck(env, vdd):
     return harness.deck("vco4488 pn tank impedance, pair off", body, env)
 
 
-def fm_deck(env, vdd):
-    gates = " + ".join(f"v({DUT_CORE}.{gate})" for gate in VARACTOR_GATES)
+def fm_deck(env, vdd, upper_hz_per_v, lower_hz_per_v):
+    """Noise of the frequency itself, each section's gate-to-well voltage weighted by that
+    section's own slope, so that a resistor reaching both sections is counted once."""
+    upper = " + ".join(f"v({DUT_CORE}.{gate})" for gate in UPPER_GATES)
+    lower = " + ".join(f"v({DUT_CORE}.{gate})" for gate in LOWER_GATES)
+    well = f"v({DUT_CORE}.{VARACTOR_WELL})"
     # noise needs an input source with an ac value, and the references have none, so a
     # separate source serves as the input; its resistor is off the output's path
     # sparse solver, because .noise reads wrong under KLU
@@ -218,15 +240,16 @@ def fm_deck(env, vdd):
         "vnoisein noisein 0 dc 0 ac 1",
         "rnoisein noisein 0 1k",
         ".option sparse",
-        f"bmean vmean 0 v=({gates}) / {len(VARACTOR_GATES)} - v({DUT_CORE}.{VARACTOR_WELL})",
+        f"bfm vfm 0 v={upper_hz_per_v:.6e} * ({well} - ({upper}) / {len(UPPER_GATES)})"
+        f" + {lower_hz_per_v:.6e} * ({well} - ({lower}) / {len(LOWER_GATES)})",
         ".control",
-        f"noise v(vmean) vnoisein lin 1 {OFFSET:g} {OFFSET:g} 1",
+        f"noise v(vfm) vnoisein lin 1 {OFFSET:g} {OFFSET:g} 1",
         "setplot noise1",
         "set filetype=ascii",
         "write noise.raw all",
         ".endc",
     ]
-    return harness.deck("vco4488 pn varactor voltage noise", body, env)
+    return harness.deck("vco4488 pn frequency noise through the varactor sections", body, env)
 
 
 def balance_deck(env, vdd, output, source, frequency):
@@ -291,21 +314,27 @@ def main():
     vdd = env["vdd"]
     temp_k = corner_temperature()
 
-    # oscillation, tuning slope and tail slope
+    # oscillation, tuning slopes and tail slope
+    # the upper sections' gates sit at the midpoint of VTUNE and VBVAR, so a VBVAR step
+    # moves only them, by half; VTUNE moves the well under both sections
     tunes = {"tran_mid": (TUNE, TAIL), "tran_tail": (TUNE, TAIL + 1),
-             "tran_low": (TUNE - TUNE_STEP, TAIL), "tran_high": (TUNE + TUNE_STEP, TAIL)}
+             "tran_low": (TUNE - TUNE_STEP, TAIL), "tran_high": (TUNE + TUNE_STEP, TAIL),
+             "tran_bias_low": (TUNE, TAIL, VBVAR - TUNE_STEP), "tran_bias_high": (TUNE, TAIL, VBVAR + TUNE_STEP)}
     jobs = {name: transient_deck(env, vdd, *setting) for name, setting in tunes.items()}
     jobs["tank_ac"] = tank_deck(env, vdd)
-    jobs["fm_noise"] = fm_deck(env, vdd)
     folders = harness.simulate_all(jobs, env)
     runs = {name: oscillation(folders[name]) for name in tunes}
     f0, v_peak, current = runs["tran_mid"]
     kvco = secant(TUNE - TUNE_STEP, runs["tran_low"][0], TUNE + TUNE_STEP, runs["tran_high"][0])
+    kbias = secant(VBVAR - TUNE_STEP, runs["tran_bias_low"][0], VBVAR + TUNE_STEP, runs["tran_bias_high"][0])
     dfdi = secant(current, f0, runs["tran_tail"][2], runs["tran_tail"][0])
+    k_upper = -2 * kbias
+    k_lower = kvco - k_upper / 2
 
     # small-signal runs
-    folders.update(harness.simulate_all({"tail_noise": balance_deck(env, vdd, "sum", "itail", OFFSET),
-                        "active_noise": balance_deck(env, vdd, "diff", "itest", f0)}, env))
+    folders.update(harness.simulate_all({"fm_noise": fm_deck(env, vdd, k_upper, k_lower),
+                                         "tail_noise": balance_deck(env, vdd, "sum", "itail", OFFSET),
+                                         "active_noise": balance_deck(env, vdd, "diff", "itest", f0)}, env))
     freq, z_mag = measure.read_wrdata(folders["tank_ac"] / "tank.txt", 1)
     _, rp_diff, q_loaded = resonance(freq, z_mag)
     fm = device_densities(read_noise_raw(folders["fm_noise"] / "noise.raw"))
@@ -320,7 +349,7 @@ def main():
     power = measure.tank_signal_power_w(v_peak, rp_diff)
     terms = {"pn_tank_dbc_hz": measure.leeson_dbc_hz(f0, OFFSET, q_loaded, power, factor, temp_k)}
 
-    # fm terms through the tuning slope
+    # fm terms, already in Hz per root Hz
     sources = {
         "pn_rg_dbc_hz": [f"{DUT_CORE}.{name}" for name in GATE_RESISTORS],
         "pn_rt_dbc_hz": [f"{DUT_CORE}.{name}" for name in WELL_RESISTORS],
@@ -328,12 +357,14 @@ def main():
         "pn_vbvar_source_dbc_hz": ["rbvar"],
     }
     for name, instances in sources.items():
-        terms[name] = measure.fm_dbc_hz(kvco, group_density(fm, instances), OFFSET)
+        terms[name] = measure.fm_dbc_hz(1.0, group_density(fm, instances), OFFSET)
 
-    # tail term, the tail's output current read through the pair into the held
-    # tank nodes, with the reference's 1 MOhm that it mirrors
-    i_tail = group_density(tail, ["xtail", "rref"])
+    # tail terms, the tail's output current read through the pair into the held
+    # tank nodes, with the reference's 1 MOhm that it mirrors; the gate filter's
+    # own resistor is a term of its own
+    i_tail = group_density(tail, ["xtail", "rref"], excluding=[TAIL_FILTER])
     terms["pn_tail_dbc_hz"] = measure.fm_dbc_hz(dfdi, i_tail, OFFSET)
+    terms["pn_tail_filter_dbc_hz"] = measure.fm_dbc_hz(dfdi, group_density(tail, [TAIL_FILTER]), OFFSET)
 
     # results
     report("pn_1mhz_dbc_hz", measure.power_sum_dbc(list(terms.values())))
@@ -345,6 +376,8 @@ def main():
     report("q_loaded", q_loaded)
     report("noise_factor", factor)
     report("kvco_mhz_per_v", kvco / 1e6)
+    report("k_upper_mhz_per_v", k_upper / 1e6)
+    report("k_lower_mhz_per_v", k_lower / 1e6)
     report("dfdi_mhz_per_ma", dfdi / 1e9)
 
 

@@ -3,43 +3,54 @@
 * cross-coupled pair in its own p-well
 * the p-well is the tail node, so drain to bulk stays near the tank peak above
 * the tail and the drain junctions follow VDD with the tank
-xpairp TP TN TAIL TAIL sg13_lv_nmos w=150u l=0.13u ng=30    $ gm/id 12 at 1.8 ma, 5 um fingers
-xpairn TN TP TAIL TAIL sg13_lv_nmos w=150u l=0.13u ng=30    $ same as xpairp
+xpairp TP TN TAIL TAIL sg13_lv_nmos w=90u l=0.13u ng=18     $ the tail node stays 0.17 v under the drain trough at the ff, wcs, 85 c crossing
+xpairn TN TP TAIL TAIL sg13_lv_nmos w=90u l=0.13u ng=18     $ same as xpairp
 xisol TAIL VDD VSS isolbox w=50u l=20u                      $ encloses the pair and its dummies
 
-* fixed tank capacitance
-* the two plates face opposite ways so TP and TN carry the same bottom-plate load
-xfixp TP TN cap_cmim w=6.0u l=6.0u                          $ sets cap 4, vtune 0.6 v at 4488 mhz
-xfixn TN TP cap_cmim w=6.0u l=6.0u                          $ same as xfixp
+* upper varactor sections
+* the gate sits at the midpoint of VTUNE and VBVAR, so the section's C-V step is
+* twice as wide and centred near VTUNE 0.95 V; the divider draws (VTUNE - VBVAR) / 6.6 kohm a side
+xvarupp well gateup well well sg13_lv_pmos w=240u l=0.5u ng=48 $ with the lower section, 4% margins at the ff, wcs, 85 c crossing
+xvarupn well gateun well well sg13_lv_pmos w=240u l=0.5u ng=48 $ same as xvarupp
+xcoupup gateup TP cap_cmim w=74.4u l=74.4u                  $ 8.3 pf, 2.5 times the section's largest c
+xcoupun gateun TN cap_cmim w=74.4u l=74.4u                  $ same as xcoupup
+xtuneup VTUNE gateup VSS rppd w=2u l=24.5u                   $ 3.3 kohm, with xbiasup 1.7 kohm at 14 ns
+xbiasup VBVAR gateup VSS rppd w=2u l=24.5u                   $ 3.3 kohm
+xtuneun VTUNE gateun VSS rppd w=2u l=24.5u                   $ same as xtuneup
+xbiasun VBVAR gateun VSS rppd w=2u l=24.5u                   $ same as xbiasup
+xshuntup gateup VSS cap_cmim w=7.9u l=7.9u                  $ 95 ff, divides the ripple as the well's junctions do
+xshuntun gateun VSS cap_cmim w=7.9u l=7.9u                  $ same as xshuntup
 
-* varactors, gate on the coupler and well on the shared node
-xvarp well gatep well well sg13_lv_pmos w=290u l=0.5u ng=58 $ 12% span for one code
-xvarn well gaten well well sg13_lv_pmos w=290u l=0.5u ng=58 $ same as xvarp
-
-* couplers, bottom plate on the tank
-xcoupp gatep TP cap_cmim w=50.6u l=50.6u                    $ 4 pf
-xcoupn gaten TN cap_cmim w=50.6u l=50.6u                    $ 4 pf
-
-* gate bias
-xgatep VBVAR gatep VSS rppd w=2u l=15u                      $ 2 kohm, gate pole near 20 mhz
-xgaten VBVAR gaten VSS rppd w=2u l=15u                      $ 2 kohm
+* lower varactor sections, gate on VSS, step centred near VTUNE 0.35 V
+xvarlop well gatelp well well sg13_lv_pmos w=100u l=0.5u ng=20 $ fills the low end of the tuning range
+xvarlon well gateln well well sg13_lv_pmos w=100u l=0.5u ng=20 $ same as xvarlop
+xcouplp gatelp TP cap_cmim w=48u l=48u                      $ 3.5 pf, 2.5 times the section's largest c
+xcoupln gateln TN cap_cmim w=48u l=48u                      $ same as xcouplp
+xgatelp VSS gatelp VSS rppd w=2u l=31.5u                     $ 4.2 kohm, 14 ns with xcouplp
+xgateln VSS gateln VSS rppd w=2u l=31.5u                     $ same as xgatelp
+xshuntlp gatelp VSS cap_cmim w=4.5u l=4.5u                  $ 31 ff, as xshuntup
+xshuntln gateln VSS cap_cmim w=4.5u l=4.5u                  $ same as xshuntlp
 
 * well feed and return
-* Rt and Ct are two copies of Rg and Cc in parallel, so Rt Ct equals Rg Cc and
-* stays equal once the 100 ohm sources are added (VBVAR's is shared by two gates)
-xtunea VTUNE well VSS rppd w=2u l=15u                       $ half of rt, copy of the gate resistor
+* Rt Ct is matched to the gates' 14 ns with 50 ohm of VTUNE source, halfway
+* through its allowed range, so 0 and 100 ohm miss by the same share
+xtunea VTUNE well VSS rppd w=2u l=15u                       $ half of rt, 2 kohm
 xtuneb VTUNE well VSS rppd w=2u l=15u                       $ half of rt
-xreturna well VDD cap_cmim w=50.6u l=50.6u                  $ half of ct, copy of the coupler
-xreturnb well VDD cap_cmim w=50.6u l=50.6u                  $ half of ct
+xreturna well VDD cap_cmim w=47.1u l=47.1u                  $ quarter of ct, 3.3 pf
+xreturnb well VDD cap_cmim w=47.1u l=47.1u                  $ quarter of ct
+xreturnc well VDD cap_cmim w=47.1u l=47.1u                  $ quarter of ct
+xreturnd well VDD cap_cmim w=47.1u l=47.1u                  $ quarter of ct
 
 * wire loads
 xloadtp TP VSS cparasitic c=30f
 xloadtn TN VSS cparasitic c=30f
-xloadgp gatep VSS cparasitic c=15f
-xloadgn gaten VSS cparasitic c=15f
+xloadup gateup VSS cparasitic c=15f
+xloadun gateun VSS cparasitic c=15f
+xloadlp gatelp VSS cparasitic c=10f
+xloadln gateln VSS cparasitic c=10f
 
-* the well node also carries both varactors' n-well junctions to the substrate,
-* about 100 fF, which the device model leaves out
-xloadwell well VSS cparasitic c=130f
+* the well node also carries the varactors' n-well junctions to the substrate,
+* about 150 fF, which the device model leaves out
+xloadwell well VSS cparasitic c=190f
 
 .ends vco4488_core

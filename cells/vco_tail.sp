@@ -9,29 +9,37 @@ xmr xr NB sr VSS sg13_lv_nmos w=4u l=0.5u ng=1       $ unit mirror device, 50 uA
 xmsr sr VDD VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1   $ always-on copy of the code switches, same drop in every branch
 xcnb NB VSS cap_cmim w=30u l=30u                      $ 1.35 pF, holds the mirror gates against coupling from the tail
 xcnc IREF VSS cap_cmim w=30u l=30u                    $ 1.35 pF on the cascode gates
-xwnb NB VSS cparasitic c=40f                          $ wire to 93 mirror units
+xwnb NB VSS cparasitic c=20f                          $ wire to the filter and the other blocks
 xwnc IREF VSS cparasitic c=40f
 
 * cascode bias for the other blocks, filtered so their kickback stays off the reference
 xrnc IREF NC VSS rppd w=1u l=40u b=0                  $ 10k, no dc current
 xcnf NC VSS cap_cmim w=25u l=25u                      $ 0.94 pF, pole near 17 MHz
 
+* gate line filter
+* the output units take their gate from a 16 khz low-pass, so the reference branch's noise,
+* mirrored 1 to 72, stays off the tail current at the phase-noise offset; the mirror
+* stays biased with EN low, so the filter never delays start-up
+xrfilt NB NF VSS rppd w=0.5u l=960u b=0                $ 500k, 1.4 nV/rtHz at 1 MHz into xcfilt
+xcfilt NF VSS cap_cmim w=115u l=115u                   $ 20 pF
+xwnf NF VSS cparasitic c=40f                           $ wire to 93 mirror units
+
 * base units, always on
-xmb0 yb NB sb VSS sg13_lv_nmos w=192u l=0.5u ng=48    $ 48 units, 2.4 mA, 0.67 of code 8
+xmb0 yb NF sb VSS sg13_lv_nmos w=192u l=0.5u ng=48    $ 48 units, 2.4 mA, 0.67 of code 8
 xmbc y IREF yb VSS sg13_lv_nmos w=192u l=0.5u ng=48        $ unit cascodes, one a mirror unit
 xmbs sb VDD VSS VSS sg13_lv_nmos w=192u l=0.13u ng=48      $ always-on switches, same drop as xmsr
 
 * binary units, 3 units (150 uA) a step
-xm0 y0 NB s0 VSS sg13_lv_nmos w=12u l=0.5u ng=3            $ bit 0, 3 units
+xm0 y0 NF s0 VSS sg13_lv_nmos w=12u l=0.5u ng=3            $ bit 0, 3 units
 xm0c y IREF y0 VSS sg13_lv_nmos w=12u l=0.5u ng=3          $ unit cascodes
 xm0s s0 TAIL0 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=3      $ code switch, unit density
-xm1 y1 NB s1 VSS sg13_lv_nmos w=24u l=0.5u ng=6            $ bit 1, 6 units
+xm1 y1 NF s1 VSS sg13_lv_nmos w=24u l=0.5u ng=6            $ bit 1, 6 units
 xm1c y IREF y1 VSS sg13_lv_nmos w=24u l=0.5u ng=6          $ unit cascodes
 xm1s s1 TAIL1 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6      $ code switch, unit density
-xm2 y2 NB s2 VSS sg13_lv_nmos w=48u l=0.5u ng=12           $ bit 2, 12 units
+xm2 y2 NF s2 VSS sg13_lv_nmos w=48u l=0.5u ng=12           $ bit 2, 12 units
 xm2c y IREF y2 VSS sg13_lv_nmos w=48u l=0.5u ng=12         $ unit cascodes
 xm2s s2 TAIL2 VSS VSS sg13_lv_nmos w=48u l=0.13u ng=12     $ code switch, unit density
-xm3 y3 NB s3 VSS sg13_lv_nmos w=96u l=0.5u ng=24           $ bit 3, 24 units
+xm3 y3 NF s3 VSS sg13_lv_nmos w=96u l=0.5u ng=24           $ bit 3, 24 units
 xm3c y IREF y3 VSS sg13_lv_nmos w=96u l=0.5u ng=24         $ unit cascodes
 xm3s s3 TAIL3 VSS VSS sg13_lv_nmos w=96u l=0.13u ng=24     $ code switch, unit density
 xwy y VSS cparasitic c=60f                            $ cascode drains to the steering pair

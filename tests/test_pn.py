@@ -214,3 +214,19 @@ def test_secant():
 def test_secant_fails(args):
     with pytest.raises(ValueError):
         pn_bench.secant(*args)
+
+
+def test_group_density_excluding():
+    densities = pn_bench.device_densities(plot(NOISE))
+    both = pn_bench.group_density(densities, ["xdut.xcore"])
+    left = pn_bench.group_density(densities, ["xdut.xcore"], excluding=["xdut.xcore.xgaten"])
+    gate = math.sqrt(3e-9**2 + 4e-9**2)
+    assert left == pytest.approx(math.sqrt(both**2 - gate**2))
+    assert left == pytest.approx(math.sqrt(gate**2 + 1e-10**2 + 2e-10**2))
+
+
+@pytest.mark.parametrize("excluding", [["xdut.xcore"], ["xdut.xcore.xtunea"], "xdut.xcore.xgaten"])
+def test_group_density_bad_exclusion(excluding):
+    densities = pn_bench.device_densities(plot(NOISE))
+    with pytest.raises(ValueError):
+        pn_bench.group_density(densities, ["xdut.xcore"], excluding=excluding)
