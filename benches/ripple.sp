@@ -79,17 +79,17 @@ set ratio0 = $&ratio0
 * tuning slope of this tank from 0.55 to 0.65 V, on the 100 ohm copy
 alterparam tune = 0.55
 reset
-tran 2p 24n 0 4p
-meas tran lowstart when v(tp)=v(tn) rise=1 td=14n
-meas tran lowstop when v(tp)=v(tn) rise=41 td=14n
-let flow = 40 / (lowstop - lowstart)
+tran 2p 16n 0 4p
+meas tran lowstart when v(tp)=v(tn) rise=1 td=9n
+meas tran lowstop when v(tp)=v(tn) rise=21 td=9n
+let flow = 20 / (lowstop - lowstart)
 set flow = $&flow
 alterparam tune = 0.65
 reset
-tran 2p 24n 0 4p
-meas tran highstart when v(tp)=v(tn) rise=1 td=14n
-meas tran highstop when v(tp)=v(tn) rise=41 td=14n
-let fhigh = 40 / (highstop - highstart)
+tran 2p 16n 0 4p
+meas tran highstart when v(tp)=v(tn) rise=1 td=9n
+meas tran highstop when v(tp)=v(tn) rise=21 td=9n
+let fhigh = 20 / (highstop - highstart)
 let kvco_mhz_per_v = ($flow - fhigh) / 0.1 / 1e6
 let ripple_ratio = $ratio
 let ripple_ratio_vtune0 = $ratio0
