@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv sim unit signoff pending test inductor ripple faults-list clean
+.PHONY: all venv sim unit signoff pending test inductor ripple faults-list layout layout-png clean
 
 all: test
 
@@ -31,6 +31,17 @@ test: unit signoff pending
 
 inductor ripple: $(PYTHON)
 	signoff sim signoff/vco4488.toml $@ --corner tt
+
+# drawn blocks, from the Magic script, with the marker layers added
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := vco4488_bank vco4488_pair
+
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco4488.tcl > build/magic.log 2>&1 || (tail build/magic.log; false)
+	$(PYTHON_EXE) layout/finish_gds.py $(DRAWN:%=build/gds/%.gds)
+
+layout-png: layout
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/plot_gds.py build/gds/$$cell.gds doc/$$cell.png; done
 
 clean:
 	rm -rf build spec

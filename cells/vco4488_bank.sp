@@ -9,8 +9,6 @@ xswp drainp CAP VSS VSS sg13_lv_nmos w=180u l=0.13u ng=36  $ q 40 at ss_hot
 xswn drainn CAP VSS VSS sg13_lv_nmos w=180u l=0.13u ng=36  $ same as xswp
 xbiasp VBSW drainp VSS rppd w=0.5u l=120u                  $ 61 kohm, over 50 kohm at bcs
 xbiasn VBSW drainn VSS rppd w=0.5u l=120u                  $ same as xbiasp
-xwirep drainp VSS cparasitic c=8f
-xwiren drainn VSS cparasitic c=8f
 .ends vco4488_bank_unit
 
 .subckt vco4488_bank TP TN CAP2 CAP1 CAP0 VBSW VSS
@@ -27,9 +25,5 @@ xbit2a TP TN CAP2 VBSW VSS vco4488_bank_unit
 xbit2b TP TN CAP2 VBSW VSS vco4488_bank_unit
 xbit2c TP TN CAP2 VBSW VSS vco4488_bank_unit
 xbit2d TP TN CAP2 VBSW VSS vco4488_bank_unit
-
-* tank wiring across the array
-xwiretp TP VSS cparasitic c=20f
-xwiretn TN VSS cparasitic c=20f
 
 .ends vco4488_bank
