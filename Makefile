@@ -13,14 +13,14 @@ $(PYTHON):
 venv: $(PYTHON)
 
 # whole circuit at tt
-sim: $(PYTHON)
+sim: $(PYTHON) layout
 	signoff sim signoff/vco4488.toml function --corner tt
 	signoff sim signoff/vco4488.toml trim --corner tt
 
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(PYTHON)
+signoff: $(PYTHON) layout
 	signoff run signoff/vco4488.toml
 
 pending:
@@ -29,16 +29,19 @@ pending:
 
 test: unit signoff pending
 
-inductor ripple: $(PYTHON)
+inductor ripple: $(PYTHON) layout
 	signoff sim signoff/vco4488.toml $@ --corner tt
 
 # drawn blocks, from the Magic script, with the marker layers added
+PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := vco4488_bank vco4488_pair
 
 layout:
+	mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco4488.tcl > build/magic.log 2>&1 || (tail build/magic.log; false)
 	$(PYTHON_EXE) layout/finish_gds.py $(DRAWN:%=build/gds/%.gds)
+	$(PYTHON_EXE) layout/extract_isolbox.py vco4488_pair layout/vco4488_pair.sp
 
 layout-png: layout
 	for cell in $(DRAWN); do $(PYTHON_EXE) layout/plot_gds.py build/gds/$$cell.gds doc/$$cell.png; done

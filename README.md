@@ -21,7 +21,7 @@ vco4488 is a 4488 MHz LC oscillator hard macro in IHP SG13G2 for the band-3 loca
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and comes from `signoff run signoff/vco4488.toml` as CI runs it, with the worst corner named. The model rows have no figure yet. The binding rows are the specification's; the rows marked "own" are the project's from its design review.
+Every figure below is from the schematic, from before any block was drawn, and comes from `signoff run signoff/vco4488.toml` as CI runs it, with the worst corner named. The model rows have no figure yet. The binding rows are the specification's; the rows marked "own" are the project's from its design review.
 
 | Row | Limit | Worst | Corner | Run |
 |---|---|---|---|---|
@@ -114,12 +114,33 @@ Wall time of each bench at one corner, taken from a whole `signoff run` on an 8-
 | cells/ | one subcircuit a file, the top level `vco4488.sp` and the inductor model `vco4488_ind.sp` |
 | benches/ | the decks, the bench load `mixer_quad.sp`, the shared rig and the command benches with their measurement code |
 | trim/ | the production trim procedure |
-| signoff/ | `vco4488.toml`, the locked `vco4488.limits.toml` and `pending` |
+| layout/ | the Magic script that draws the blocks and the scripts that finish, extract and plot their GDS |
+| signoff/ | `vco4488.toml`, the locked `vco4488.limits.toml`, one configuration for each drawn block and `pending` |
 | tests/ | unit tests, `cases/` (reading sets written here) and `faults/` (planted bugs) |
-| doc/ | `design_review.rst` and `notes/`, one design failure a file |
+| doc/ | `design_review.rst`, `notes/` (one design failure a file) and a PNG of each drawn block |
 
 The inductor is a lumped model of ideal elements, because the PDK has no inductor model. Its series resistance carries the TopMetal2 temperature coefficient of the SG13G2 process specification (section 2.13).
 
+## Layout
+
+`make layout` runs `layout/vco4488.tcl` in Magic, which draws each block from the PDK's device generators into `build/gds/`. `layout/finish_gds.py` then adds EXTBlock (111/0) over every rppd, which Magic does not write, and `layout/extract_isolbox.py` writes the netlist of the isolbox pair. `make layout-png` renders `doc/CELL.png` from each GDS, so those PNGs are generated files. A drawn block is listed with its GDS in `signoff/vco4488.toml`, and every bench then simulates its extracted netlist, with no estimated wire loads left in its schematic.
+
+| Block | Configuration | DRC | LVS | Area | Wiring capacitance | `signoff run` |
+|---|---|---|---|---|---|---|
+| vco4488_bank | `signoff/vco4488_bank.toml` | clean | match, 42 devices after merging | 10221 um2 | 1231 fF | 13 s |
+| vco4488_pair | `signoff/vco4488_pair.toml` | clean | open, see `signoff/pending` | 1183 um2 | 105 fF | 8 s |
+
+The bank is seven unit columns of 22 um, one unit each, with the bits in the order 2 1 2 0 2 1 2 so that every bit is centred on the middle column. A column holds a cap_cmim and a 36-finger switch a side, mirrored about the tank's axis. CAP[2:0] and VSS run on Metal4 along the axis, TP and TN on TopMetal1 across the capacitors, and VBSW on Metal3 along both outer edges. Each 120 um drain-bias rppd is folded into six 20 um segments in series, which LVS merges into one. The bank bench (`benches/bank.sp`) drives TP and TN through 50 Ohm a side with every bit on and then off.
+
+| Bank, extracted | tt | ss_hot | ff_cold | schematic, tt |
+|---|---|---|---|---|
+| Q with every bit on, 4488 MHz | 61.9 | 41.0 | 84.8 | 61.7 |
+| step of one unit, a side | 0.086 pF | 0.098 pF | 0.074 pF | 0.102 pF |
+
+With the bank extracted and every other block on its schematic, the function bench gives 4452.9 MHz and 0.82 Vppd at tt (CAP 4, TAIL 8, 0.6 V), against 4495 MHz with the bank on its schematic.
+
+The isolbox pair is the core's cross-coupled pair drawn alone (`layout/vco4488_pair.sp`), in the order dummy A B B A dummy, with 15 fingers of 5 um a segment. The isolbox is 50 by 20 um, as in the core's schematic, and its p-well is tapped by a ring onto TAIL. TP and TN run on Metal4 along the row, and each gate reaches the opposite bus over a Metal5 jumper of the same shape. Magic has no isolbox device, so `layout/extract_isolbox.py` takes Magic's flat extraction, adds the schematic's isolbox sized from the drawn NBuLay, and checks that every nfet's bulk is the isolbox's p-well net. Extracted, TP and TN each carry 38 fF to TAIL and 19 fF to each other.
+
 ## Open items
 
-Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The layout, the Verilog-A model, the ripple transient, the datasheet and two of the planted faults are not built, and every row is judged on the schematic.
+Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The core, tail and buffer layouts, the Verilog-A model, the ripple transient, the datasheet and two of the planted faults are not built, and every row but those of the bank is judged on the schematic.
