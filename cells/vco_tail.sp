@@ -9,8 +9,6 @@ xmr xr NB sr VSS sg13_lv_nmos w=4u l=0.5u ng=1       $ unit mirror device, 50 uA
 xmsr sr VDD VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1   $ always-on copy of the code switches, same drop in every branch
 xcnb NB VSS cap_cmim w=30u l=30u                      $ 1.35 pF, holds the mirror gates against coupling from the tail
 xcnc IREF VSS cap_cmim w=30u l=30u                    $ 1.35 pF on the cascode gates
-xwnb NB VSS cparasitic c=40f                          $ wire to 93 mirror units
-xwnc IREF VSS cparasitic c=40f
 
 * cascode bias for the other blocks, filtered so their kickback stays off the reference
 xrnc IREF NC VSS rppd w=1u l=40u b=0                  $ 10k, no dc current
@@ -34,14 +32,12 @@ xm2s s2 TAIL2 VSS VSS sg13_lv_nmos w=48u l=0.13u ng=12     $ code switch, unit d
 xm3 y3 NB s3 VSS sg13_lv_nmos w=96u l=0.5u ng=24           $ bit 3, 24 units
 xm3c y IREF y3 VSS sg13_lv_nmos w=96u l=0.5u ng=24         $ unit cascodes
 xm3s s3 TAIL3 VSS VSS sg13_lv_nmos w=96u l=0.13u ng=24     $ code switch, unit density
-xwy y VSS cparasitic c=60f                            $ cascode drains to the steering pair
 
 * enable steering
 * the mirror keeps running with EN low and its current goes to VDD, so the pair gets its
 * current within the inverters' delay of the EN edge
 xmon TAIL enb_n y VSS sg13_lv_nmos w=160u l=0.13u ng=32     $ about 5 ohm on, 25 mV at 4.65 mA
 xmoff VDD enb y VSS sg13_lv_nmos w=80u l=0.13u ng=16        $ dump path only needs to keep y up
-xwt TAIL VSS cparasitic c=30f
 
 * enable inverters
 xip1 enb EN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2         $ first stage, drives only the second inverter

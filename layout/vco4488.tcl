@@ -23,8 +23,14 @@ proc pin {name layer x1 y1 x2 y2} {
 
 # generator instance centred on (x, y); the kit's generators draw about the origin
 proc device {generator name x y params {turn 0}} {
+    units microns
     box 0 0 0 0
     magic::gencell sg13g2::$generator $name {*}$params
+
+    # The generator's cell names can collide across parameter sets, and a collision silently
+    # reuses the older layout, so every instance gets a cell of its own.
+    set def [instance list celldef $name]
+    cellname rename $def ${::prefix}_$name
     select cell $name
     if {$turn} {
         clockwise 90
@@ -37,7 +43,6 @@ proc device {generator name x y params {turn 0}} {
     select clear
 }
 
-# ------------------------------------------------------------------
 # vco4488_bank
 
 # bank unit column, 22 um wide, axis of the tank at y = 0
@@ -129,6 +134,7 @@ proc bank_half {sign tag} {
     mrect $sign metal6 0 [expr {$yc - 3.0}] $bank(pitch) [expr {$yc + 3.0}]
 }
 
+set prefix bank
 cellname create vco4488_bank_unit
 load vco4488_bank_unit
 bank_half 1 p
@@ -181,7 +187,6 @@ pin TN metal6 0 [expr {-$bank(cap_y) - 3.0}] 2.0 [expr {-$bank(cap_y) + 3.0}]
 
 gds write $out/vco4488_bank.gds
 
-# ------------------------------------------------------------------
 # vco4488_pair, the cross-coupled pair in its isolbox
 
 set pair(fingers) 15
@@ -296,6 +301,7 @@ proc draw_pair {} {
     rect nwell -$bx $iy $bx $by
 }
 
+set prefix pair
 cellname create vco4488_pair
 load vco4488_pair
 draw_pair
@@ -311,5 +317,359 @@ pin TAIL metal3 -1.0 -2.2 1.0 -0.3
 set ring [expr {-$pair(box_w) / 2.0 - 0.03}]
 pin VDD metal1 [expr {$ring - 0.08}] -2 [expr {$ring + 0.08}] 2
 gds write $out/vco4488_pair.gds
+
+# vco_tail
+
+# generated fet centred on (xc, yc) with gate straps on both ends
+proc fet {kind name xc yc w l nf {guard 0}} {
+    device sg13_lv_$kind $name $xc $yc \
+        "w $w l $l nf $nf m 1 guard $guard conn_gates 1 viasrc 0 viadrn 0"
+
+    # a single finger's gate straps are under the Metal2 area rule
+    if {$nf == 1} {
+        foreach side {-1 1} {
+            gate_bar [expr {$xc - 0.5}] [expr {$xc + 0.5}] $yc $w $side
+        }
+    }
+}
+
+# drains (even columns) to a Metal3 strap above the centre line, sources below;
+# with tie set, every column goes to one strap
+proc fet_straps {xc yc w l nf reach {tie 0}} {
+    set pitch [expr {$l + 0.38}]
+    set top [expr {$w / 2.0 - 0.25}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {$xc + ($i - $nf / 2.0) * $pitch}]
+        if {$tie} {
+            set band [list [expr {-$top}] $top]
+        } elseif {$i % 2 == 0} {
+            set band [list 0.2 $top]
+        } else {
+            set band [list [expr {-$top}] -0.2]
+        }
+        lassign $band y1 y2
+        set cap [expr {max(0.06, (0.75 - ($y2 - $y1)) / 2.0)}]
+        rect metal2 [expr {$x - 0.1}] [expr {$yc + $y1 - $cap}] [expr {$x + 0.1}] [expr {$yc + $y2 + $cap}]
+        rect via1 [expr {$x - 0.1}] [expr {$yc + $y1}] [expr {$x + 0.1}] [expr {$yc + $y2}]
+        rect via2 [expr {$x - 0.1}] [expr {$yc + $y1}] [expr {$x + 0.1}] [expr {$yc + $y2}]
+    }
+    set half [expr {max($nf / 2.0 * $pitch + 0.35, $reach)}]
+    if {$tie} {
+        rect metal3 [expr {$xc - $half}] [expr {$yc - $top}] [expr {$xc + $half}] [expr {$yc + $top}]
+    } else {
+        rect metal3 [expr {$xc - $half}] [expr {$yc + 0.2}] [expr {$xc + $half}] [expr {$yc + $top}]
+        rect metal3 [expr {$xc - $half}] [expr {$yc - $top}] [expr {$xc + $half}] [expr {$yc - 0.2}]
+    }
+}
+
+# Metal2 bar over the gate straps on the top (side 1) or bottom (-1) end; returns its centre line
+proc gate_bar {x1 x2 yc w side} {
+    set near [expr {$yc + $side * ($w / 2.0 + 0.06)}]
+    set far [expr {$yc + $side * ($w / 2.0 + 0.75)}]
+    rect metal2 $x1 $near $x2 $far
+    return [expr {($near + $far) / 2.0}]
+}
+
+# via stack from a Metal2 bar up to Metal4
+proc gate_tap {x y} {
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+# Metal4 stub between two Metal3 shapes, with a via at each end
+proc link {x y1 y2} {
+    rect metal4 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
+    foreach y [list $y1 $y2] {
+        rect via3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    }
+}
+
+# Metal4 stub from a Metal4 shape down to a track, with a via at the track only
+proc drop {x y_top y_track} {
+    rect metal4 [expr {$x - 0.2}] [expr {$y_track - 0.2}] [expr {$x + 0.2}] $y_top
+    rect via3 [expr {$x - 0.15}] [expr {$y_track - 0.15}] [expr {$x + 0.15}] [expr {$y_track + 0.15}]
+}
+
+proc track {name y x1 x2} {
+    global track
+    set track($name) $y
+    rect metal3 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+}
+
+# substrate tap strip, tied to a Metal3 pad at each x in ties
+proc ptap_strip {y x1 x2 ties} {
+    rect psd $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect psc [expr {$x1 + 0.2}] [expr {$y - 0.08}] [expr {$x2 - 0.2}] [expr {$y + 0.08}]
+    rect metal1 [expr {$x1 + 0.2}] [expr {$y - 0.15}] [expr {$x2 - 0.2}] [expr {$y + 0.15}]
+    foreach x $ties {
+        rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        rect metal3 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.2}]
+        rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+
+# rppd lying along x, centred on (xc, yc); returns the x of its two heads
+proc resistor {name xc yc w l} {
+    device rppd $name $xc $yc "w $w l $l bar 0 guard 0" 1
+    set head [expr {$l / 2.0 + 0.24}]
+    set heads {}
+    foreach x [list [expr {$xc - $head}] [expr {$xc + $head}]] {
+        rect metal3 [expr {$x - 0.25}] [expr {$yc - 0.25}] [expr {$x + 0.25}] [expr {$yc + 0.25}]
+        rect via2 [expr {$x - 0.1}] [expr {$yc - 0.1}] [expr {$x + 0.1}] [expr {$yc + 0.1}]
+        lappend heads $x
+    }
+    return $heads
+}
+
+# cap_cmim with its lower-left corner at (x, y); the bottom plate has a tab below its left
+# side and the top plate reaches a Metal5 island on its right; returns the x of both stubs
+proc capacitor {name x y size} {
+    set plate [expr {$size / 2.0 + 0.6}]
+    set xc [expr {$x + $plate}]
+    set yc [expr {$y + $plate}]
+    device cap_cmim $name $xc $yc "w $size l $size"
+    set tab [expr {$x + 1.5}]
+    rect metal5 [expr {$tab - 1.0}] [expr {$y - 2.5}] [expr {$tab + 1.0}] [expr {$y + 0.1}]
+    rect metal4 [expr {$tab - 0.6}] [expr {$y - 2.4}] [expr {$tab + 0.6}] [expr {$y - 1.4}]
+    rect via4 [expr {$tab - 0.3}] [expr {$y - 2.2}] [expr {$tab + 0.3}] [expr {$y - 1.6}]
+    set island [expr {$xc + $plate + 2.0}]
+    rect metal6 $xc [expr {$yc - 1.2}] [expr {$island + 1.0}] [expr {$yc + 1.2}]
+    rect metal5 [expr {$island - 0.8}] [expr {$y}] [expr {$island + 0.8}] [expr {$yc + 1.0}]
+    rect via5 [expr {$island - 0.5}] [expr {$yc - 0.9}] [expr {$island + 0.5}] [expr {$yc + 0.9}]
+    rect metal4 [expr {$island - 0.6}] [expr {$y}] [expr {$island + 0.6}] [expr {$y + 1.2}]
+    rect via4 [expr {$island - 0.3}] [expr {$y + 0.2}] [expr {$island + 0.3}] [expr {$y + 0.8}]
+    return [list $tab [expr {$y - 1.9}] $island [expr {$y + 0.5}]]
+}
+
+# mirror array: switch, mirror and cascode rows, one slot of each a segment
+# group: switch gate, switch drain, mirror drain, cascode drain
+set group(base) {VDD s_base y_base y}
+set group(b3) {TAIL3 s3 y3 y}
+set group(b2) {TAIL2 s2 y2 y}
+set group(b1) {TAIL1 s1 y1 y}
+set group(b0) {TAIL0 s0 y0 y}
+set group(ref) {VDD s_ref xr NB}
+
+# mirror-symmetric about the middle except for bit 0 and the reference unit, which sit at it
+set segments {
+    dummy 2 base 12 b3 6 base 12 b3 6 b2 6 b1 3
+    b0 3 ref 1
+    b1 3 b2 6 b3 6 base 12 b3 6 base 12 dummy 2
+}
+
+set tail(w) 4
+set tail(l) 0.5
+set tail(switch_l) 0.13
+set tail(stub) 0.6
+set tail(row) 11.5
+set tail(y_switch) 0.0
+set tail(y_mirror) [expr {$tail(y_switch) + $tail(row)}]
+set tail(y_cascode) [expr {$tail(y_mirror) + $tail(row)}]
+
+proc draw_tail {} {
+    global tail group segments track
+    set w $tail(w)
+    set l $tail(l)
+    set q $tail(stub)
+    set ys $tail(y_switch)
+    set ym $tail(y_mirror)
+    set yc $tail(y_cascode)
+
+    # slot centres
+    set x 0.0
+    set slots {}
+    foreach {name nf} $segments {
+        set slot [expr {max(2.8, $nf * ($l + 0.38) + 1.2)}]
+        lappend slots $name $nf [expr {$x + $slot / 2.0}] $slot
+        set x [expr {$x + $slot}]
+    }
+    set width $x
+    set tail(width) $width
+
+    # tracks
+    set left -3.0
+    set right [expr {$width + 3.0}]
+    set names {VSS VDD TAIL0 TAIL1 TAIL2 TAIL3}
+    for {set k 0} {$k < 6} {incr k} {
+        track [lindex $names $k] [expr {$ys - 4.2 - $k}] $left $right
+    }
+    set names {s_base s3 s2 s1 s0 s_ref}
+    for {set k 0} {$k < 6} {incr k} {
+        track [lindex $names $k] [expr {$ys + 4.0 + $k}] $left $right
+    }
+    set names {y_base y3 y2 y1 y0 xr}
+    for {set k 0} {$k < 6} {incr k} {
+        track [lindex $names $k] [expr {$ym + 4.0 + $k}] $left $right
+    }
+    set tail(top_tracks) {y NB IREF NC TAIL VDDT VSST enb enb_n EN}
+    set k 0
+    foreach name $tail(top_tracks) {
+        track $name [expr {$yc + 4.0 + $k}] $left $tail(right)
+        incr k
+    }
+
+    # dummy positions carry the VSS spines
+    set spines {}
+    foreach {name nf xc slot} $slots {
+        if {$name eq "dummy"} { lappend spines $xc }
+    }
+    ptap_strip [expr {$ys - 3.3}] $left $right $spines
+    ptap_strip [expr {$ys + 2.9}] $left $right $spines
+    ptap_strip [expr {$ym + 3.3}] $left $right $spines
+    ptap_strip [expr {$yc + 3.3}] $left $tail(right) $spines
+    ptap_strip [expr {$yc + 13.9}] $left $tail(right) $spines
+
+    # segments
+    set first 0
+    set last 0
+    set index 0
+    foreach {name nf xc slot} $slots {
+        incr index
+        set reach [expr {$q + 0.3}]
+        if {$name eq "dummy"} {
+            # gate bar on the side of the row's nearer substrate strip, joined to its tie
+            foreach {row y length side strip} [list s $ys $tail(switch_l) -1 [expr {$ys - 3.3}] \
+                                                   m $ym $l 1 [expr {$ym + 3.3}] c $yc $l 1 [expr {$yc + 3.3}]] {
+                fet nmos dummy$row$index $xc $y $w $length $nf
+                fet_straps $xc $y $w $length $nf $reach 1
+                set bar [gate_bar [expr {$xc - 0.9}] [expr {$xc + 0.9}] $y $w $side]
+                gate_tap $xc $bar
+                rect metal3 [expr {$xc - 0.25}] [expr {min($bar, $strip)}] [expr {$xc + 0.25}] [expr {max($bar, $strip)}]
+                rect via3 [expr {$xc - 0.15}] [expr {$bar - 0.15}] [expr {$xc + 0.15}] [expr {$bar + 0.15}]
+                rect via3 [expr {$xc - 0.15}] [expr {$y - 0.15}] [expr {$xc + 0.15}] [expr {$y + 0.15}]
+            }
+            rect metal4 [expr {$xc - 0.2}] [expr {$track(VSS) - 0.2}] [expr {$xc + 0.2}] [expr {$yc + 14.15}]
+            foreach y [list $track(VSS) $track(VSST) [expr {$ys - 3.3}] [expr {$ys + 2.9}] \
+                           [expr {$ym + 3.3}] [expr {$yc + 3.3}] [expr {$yc + 13.9}]] {
+                rect via3 [expr {$xc - 0.15}] [expr {$y - 0.15}] [expr {$xc + 0.15}] [expr {$y + 0.15}]
+            }
+            continue
+        }
+        if {!$first} { set first [expr {$xc - $slot / 2.0}] }
+        set last [expr {$xc + $slot / 2.0}]
+        lassign $group($name) gate source drain out
+
+        fet nmos sw$index $xc $ys $w $tail(switch_l) $nf
+        fet_straps $xc $ys $w $tail(switch_l) $nf $reach
+        set bar [gate_bar [expr {$xc - $slot / 2.0 + 0.35}] [expr {$xc + $slot / 2.0 - 0.35}] $ys $w -1]
+        gate_tap [expr {$xc + $q}] $bar
+        link [expr {$xc - $q}] [expr {$ys - 1.0}] $track(VSS)
+        link [expr {$xc + $q}] $bar $track($gate)
+        link [expr {$xc + $q}] [expr {$ys + 1.0}] $track($source)
+
+        fet nmos mir$index $xc $ym $w $l $nf
+        fet_straps $xc $ym $w $l $nf $reach
+        link [expr {$xc - $q}] [expr {$ym - 1.0}] $track($source)
+        link [expr {$xc + $q}] [expr {$ym + 1.0}] $track($drain)
+
+        fet nmos cas$index $xc $yc $w $l $nf
+        fet_straps $xc $yc $w $l $nf $reach
+        link [expr {$xc - $q}] [expr {$yc - 1.0}] $track($drain)
+        link [expr {$xc + $q}] [expr {$yc + 1.0}] $track($out)
+
+        if {$name eq "ref"} { set ref_edge [expr {$xc + $slot / 2.0}] }
+        if {$name eq "b0"} { set b0_edge [expr {$xc + $slot / 2.0}] }
+    }
+
+    # mirror gates on NB and cascode gates on IREF, each reaching its track at a slot edge
+    set nb [gate_bar [expr {$first + 0.35}] [expr {$last - 0.35}] $ym $w 1]
+    gate_tap $ref_edge $nb
+    link $ref_edge $nb $track(NB)
+    set iref [gate_bar [expr {$first + 0.35}] [expr {$last - 0.35}] $yc $w 1]
+    gate_tap $b0_edge $iref
+    link $b0_edge $iref $track(IREF)
+
+    # VDD from the switch channel to the upper rows, outside the right dummy
+    set xv [expr {$width + 2.2}]
+    link $xv $track(VDD) $track(VDDT)
+}
+
+# upper row: steering pair, enable inverters and the reference resistors
+# each entry: kind, name, w, l, fingers, guard, slot, source, gate, drain
+set tail(devices) {
+    nmos mon 5 0.13 32 0 18.0 y enb_n TAIL
+    nmos moff 5 0.13 16 0 10.0 y enb VDDT
+    nmos in1 2 0.13 1 0 3.4 VSST EN enb
+    pmos ip1 2 0.13 2 1 4.4 VDDT EN enb
+    nmos in2 4 0.13 2 0 3.4 VSST enb enb_n
+    pmos ip2 4 0.13 4 1 5.4 VDDT enb enb_n
+}
+
+# each entry: name, w, l, first net, second net
+set tail(resistors) {
+    rnc 1 40 IREF NC
+    rb 1 12 IREF NB
+}
+
+# each entry: name, side, top plate net; the bottom plates are on VSS
+set tail(capacitors) {
+    cnb 30 NB
+    cnc 30 IREF
+    cnf 25 NC
+}
+
+proc draw_tail_top {} {
+    global tail track
+    set yt [expr {$tail(y_cascode) + 18.5}]
+    set q 0.7
+    set x 0.0
+    foreach {kind name w l nf guard slot source gate drain} $tail(devices) {
+        set xc [expr {$x + $slot / 2.0}]
+        set x [expr {$x + $slot}]
+        fet $kind $name $xc $yt $w $l $nf $guard
+        fet_straps $xc $yt $w $l $nf [expr {$q + 0.3}]
+        set bar [gate_bar [expr {$xc - max($nf * 0.255, 0.5)}] [expr {$xc + max($nf * 0.255, 0.5)}] $yt $w 1]
+        gate_tap $xc $bar
+        link [expr {$xc - $q}] [expr {$yt - 0.5}] $track($source)
+        link $xc $bar $track($gate)
+        link [expr {$xc + $q}] [expr {$yt + 0.5}] $track($drain)
+
+        # n-well ring onto the source strap
+        if {$guard} {
+            set ring [expr {$xc + $nf * 0.255 + 0.43}]
+            set bottom [expr {$yt - $w / 2.0 + 0.25}]
+            rect metal3 [expr {$xc - $q - 0.3}] $bottom [expr {$ring + 0.7}] [expr {$yt - 0.2}]
+            rect metal1 $ring $bottom [expr {$ring + 0.7}] [expr {$yt - 0.2}]
+            rect metal2 [expr {$ring + 0.25}] [expr {$bottom - 0.06}] [expr {$ring + 0.55}] [expr {$yt - 0.14}]
+            rect via1 [expr {$ring + 0.3}] $bottom [expr {$ring + 0.5}] [expr {$yt - 0.2}]
+            rect via2 [expr {$ring + 0.3}] $bottom [expr {$ring + 0.5}] [expr {$yt - 0.2}]
+        }
+    }
+
+    set x [expr {$x + 1.5}]
+    foreach {name w l first second} $tail(resistors) {
+        set xc [expr {$x + $l / 2.0 + 0.5}]
+        lassign [resistor $name $xc $yt $w $l] left right
+        link $left $yt $track($first)
+        link $right $yt $track($second)
+        set x [expr {$xc + $l / 2.0 + 1.5}]
+    }
+
+    set x [expr {max($x, $tail(width) + 3.0)}]
+    set y [expr {$tail(y_cascode) + 17.0}]
+    foreach {name size net} $tail(capacitors) {
+        lassign [capacitor $name $x $y $size] tab tab_y island island_y
+        drop $tab $tab_y $track(VSST)
+        drop $island $island_y $track($net)
+        set x [expr {$island + 3.0}]
+    }
+}
+
+set prefix tail
+cellname create vco_tail
+load vco_tail
+set tail(right) 210.0
+draw_tail
+draw_tail_top
+
+set left -3.0
+foreach name {TAIL0 TAIL1 TAIL2 TAIL3 VSS} {
+    pin $name metal3 $left [expr {$track($name) - 0.25}] [expr {$left + 1.0}] [expr {$track($name) + 0.25}]
+}
+foreach {name net} {TAIL TAIL IREF IREF NB NB NC NC EN EN VDD VDDT} {
+    pin $name metal3 $left [expr {$track($net) - 0.25}] [expr {$left + 1.0}] [expr {$track($net) + 0.25}]
+}
+gds write $out/vco_tail.gds
 
 quit -noprompt
