@@ -20,7 +20,11 @@ sim: $(PYTHON) layout
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
+# drawn blocks first, each on its own configuration
+BLOCKS := vco4488_bank vco_tail vco4488_pair
+
 signoff: $(PYTHON) layout
+	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
 	signoff run signoff/vco4488.toml
 
 pending:

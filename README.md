@@ -128,7 +128,8 @@ The inductor is a lumped model of ideal elements, because the PDK has no inducto
 | Block | Configuration | DRC | LVS | Area | Wiring capacitance | `signoff run` |
 |---|---|---|---|---|---|---|
 | vco4488_bank | `signoff/vco4488_bank.toml` | clean | match, 42 devices after merging | 10221 um2 | 1231 fF | 13 s |
-| vco4488_pair | `signoff/vco4488_pair.toml` | clean | open, see `signoff/pending` | 1183 um2 | 105 fF | 8 s |
+| vco_tail | `signoff/vco_tail.toml` | clean | match, 29 devices after merging | 17242 um2 | 966 fF | 11 s |
+| vco4488_pair | `signoff/vco4488_pair.toml` | clean | open, see `signoff/pending` | 1183 um2 | 105 fF | 10 s |
 
 The bank is seven unit columns of 22 um, one unit each, with the bits in the order 2 1 2 0 2 1 2 so that every bit is centred on the middle column. A column holds a cap_cmim and a 36-finger switch a side, mirrored about the tank's axis. CAP[2:0] and VSS run on Metal4 along the axis, TP and TN on TopMetal1 across the capacitors, and VBSW on Metal3 along both outer edges. Each 120 um drain-bias rppd is folded into six 20 um segments in series, which LVS merges into one. The bank bench (`benches/bank.sp`) drives TP and TN through 50 Ohm a side with every bit on and then off.
 
@@ -137,7 +138,9 @@ The bank is seven unit columns of 22 um, one unit each, with the bits in the ord
 | Q with every bit on, 4488 MHz | 61.9 | 41.0 | 84.8 | 61.7 |
 | step of one unit, a side | 0.086 pF | 0.098 pF | 0.074 pF | 0.102 pF |
 
-With the bank extracted and every other block on its schematic, the function bench gives 4452.9 MHz and 0.82 Vppd at tt (CAP 4, TAIL 8, 0.6 V), against 4495 MHz with the bank on its schematic.
+The function bench at tt (CAP 4, TAIL 8, 0.6 V) gives 4495 MHz with every block on its schematic, 4452.9 MHz and 0.82 Vppd with the bank extracted, and 4442.2 MHz and 0.82 Vppd with the bank and the tail extracted. The core, buffer and loop stay on their schematics.
+
+The tail's mirror units are drawn as three rows, switches at the bottom, mirror devices in the middle and cascodes on top, with each unit a finger of 4 um in every row. The rows are cut into segments in the order base, bit 3, base, bit 3, bit 2, bit 1, then bit 0 and the reference unit at the middle, then the same order mirrored, with a two-finger dummy at each end. Every group other than bit 0 and the reference is therefore centred on the middle, and those two sit beside it. Each channel between rows carries one Metal3 track for each net that the rows share, and each segment reaches its tracks through Metal4 stubs. Substrate strips under the channels and the dummies' Metal4 spines carry VSS. The steering pair, the enable inverters and the two reference resistors stand in one row above the array, and the three capacitors to its right. The devices, resistors and capacitors of that row are lists in the script, so a resistor and a capacitor of the gate-line filter are one entry each, and a new net is one more name in the list of upper tracks. The tail bench (`benches/tail.sp`) holds the output at 0.45 V and gives 3.52 mA at code 8 at tt (3.45 at ss_hot, 3.55 at ff_cold, extracted), with codes 0 and 15 at 0.67 and 1.29 times code 8.
 
 The isolbox pair is the core's cross-coupled pair drawn alone (`layout/vco4488_pair.sp`), in the order dummy A B B A dummy, with 15 fingers of 5 um a segment. The isolbox is 50 by 20 um, as in the core's schematic, and its p-well is tapped by a ring onto TAIL. TP and TN run on Metal4 along the row, and each gate reaches the opposite bus over a Metal5 jumper of the same shape. Magic has no isolbox device, so `layout/extract_isolbox.py` takes Magic's flat extraction, adds the schematic's isolbox sized from the drawn NBuLay, and checks that every nfet's bulk is the isolbox's p-well net. Extracted, TP and TN each carry 38 fF to TAIL and 19 fF to each other.
 
