@@ -45,7 +45,8 @@ layout:
 	mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco4488.tcl > build/magic.log 2>&1 || (tail build/magic.log; false)
 	$(PYTHON_EXE) layout/finish_gds.py $(DRAWN:%=build/gds/%.gds)
-	$(PYTHON_EXE) layout/extract_isolbox.py vco4488_pair layout/vco4488_pair.sp
+	for cell in $(filter-out vco4488_pair,$(DRAWN)); do $(PYTHON_EXE) layout/extract.py $$cell || exit 1; done
+	$(PYTHON_EXE) layout/extract.py vco4488_pair layout/vco4488_pair.sp
 
 layout-png: layout
 	for cell in $(DRAWN); do $(PYTHON_EXE) layout/plot_gds.py build/gds/$$cell.gds doc/$$cell.png; done
