@@ -21,7 +21,7 @@ unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 # drawn blocks first, each on its own configuration
-BLOCKS := vco4488_bank vco_tail vco4488_pair
+BLOCKS := vco4488_bank vco_tail vco_buffer vco4488_pair
 
 signoff: $(PYTHON) layout
 	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
@@ -39,7 +39,7 @@ inductor ripple: $(PYTHON) layout
 # drawn blocks, from the Magic script, with the marker layers added
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := vco4488_bank vco4488_pair vco_tail
+DRAWN := vco4488_bank vco4488_pair vco_tail vco_buffer
 
 layout:
 	mkdir -p build

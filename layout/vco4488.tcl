@@ -423,18 +423,20 @@ proc resistor {name xc yc w l} {
 }
 
 # cap_cmim with its lower-left corner at (x, y); the bottom plate has a tab below its left
-# side and the top plate reaches a Metal5 island on its right; returns the x of both stubs
-proc capacitor {name x y size} {
+# side and the top plate reaches a Metal5 island on its right, or the other way round with
+# side -1; returns the x and y of both stubs
+proc capacitor {name x y size {side 1}} {
     set plate [expr {$size / 2.0 + 0.6}]
     set xc [expr {$x + $plate}]
     set yc [expr {$y + $plate}]
     device cap_cmim $name $xc $yc "w $size l $size"
-    set tab [expr {$x + 1.5}]
+    set tab [expr {$xc - $side * ($plate - 1.5)}]
     rect metal5 [expr {$tab - 1.0}] [expr {$y - 2.5}] [expr {$tab + 1.0}] [expr {$y + 0.1}]
     rect metal4 [expr {$tab - 0.6}] [expr {$y - 2.4}] [expr {$tab + 0.6}] [expr {$y - 1.4}]
     rect via4 [expr {$tab - 0.3}] [expr {$y - 2.2}] [expr {$tab + 0.3}] [expr {$y - 1.6}]
-    set island [expr {$xc + $plate + 2.0}]
-    rect metal6 $xc [expr {$yc - 1.2}] [expr {$island + 1.0}] [expr {$yc + 1.2}]
+    set island [expr {$xc + $side * ($plate + 2.0)}]
+    set reach [expr {$island + $side * 1.0}]
+    rect metal6 [expr {min($xc, $reach)}] [expr {$yc - 1.2}] [expr {max($xc, $reach)}] [expr {$yc + 1.2}]
     rect metal5 [expr {$island - 0.8}] [expr {$y}] [expr {$island + 0.8}] [expr {$yc + 1.0}]
     rect via5 [expr {$island - 0.5}] [expr {$yc - 0.9}] [expr {$island + 0.5}] [expr {$yc + 0.9}]
     rect metal4 [expr {$island - 0.6}] [expr {$y}] [expr {$island + 0.6}] [expr {$y + 1.2}]
@@ -671,5 +673,201 @@ foreach {name net} {TAIL TAIL IREF IREF NB NB NC NC EN EN VDD VDDT} {
     pin $name metal3 $left [expr {$track($net) - 0.25}] [expr {$left + 1.0}] [expr {$track($net) + 0.25}]
 }
 gds write $out/vco_tail.gds
+
+# vco_buffer
+
+set buf(q) 0.7
+set buf(y_tail) 0.0
+set buf(y_pair) 8.0
+set buf(y_res) 22.0
+set buf(y_cap) 28.0
+
+# interdigitated pair, common centroid: A is xmp (gate gp, drain dn), B is xmn (gate gn, drain dp)
+set buf(pair) {dummy 2 a 24 b 24 b 24 a 24 dummy 2}
+set buf(a) {gp dn}
+set buf(b) {gn dp}
+
+# one entry a side: name, distance of the centre from the axis, w, l, inner net, outer net;
+# the right side takes the second name of each pair
+set buf(resistors) {
+    {xrlp xrln} 7.0 2 1.8 {dp dn} VDD
+    {xrgp xrgn} 14.0 1 7.5 {LOP LON} LOBIAS
+    {xrbp xrbn} 45.0 0.5 38 {gp gn} VBBUF
+}
+
+# one entry a side, inner first: name, side, top plate net, bottom plate net, whether the
+# top plate's island is on the inner side, gap to the next
+set buf(capacitors) {
+    {xcop xcon} 27 {LOP LON} {dp dn} 0 6.5
+    {xccp xccn} 28 {gp gn} {TP TN} 1 3.0
+}
+
+# upper tracks from the pair up: name, left end, right end
+# quiet nets stand between the gates and between the drains
+set buf(tracks) {
+    gp -38.5 23.5
+    VBBUF -65.0 65.0
+    gn -23.5 38.5
+    LOBIAS -18.8 18.8
+    dp -9.0 9.0
+    VDD -9.0 9.0
+    dn -24.2 24.2
+}
+
+# tracks of one side each, left and right net, with their inner and outer reach from the axis
+set buf(side_tracks) {
+    LOP LON {9.2 34.2}
+    TP TN {66.5 69.0}
+}
+
+proc draw_buffer {} {
+    global buf track
+    set q $buf(q)
+    set yt $buf(y_tail)
+    set yp $buf(y_pair)
+
+    # tracks below, between and above the transistor rows; each upper track reaches only
+    # the taps of its net, which keeps the drain and gate capacitance low
+    set low 33.5
+    track VSS [expr {$yt - 4.6}] -$low $low
+    track NB [expr {$yt - 3.6}] -$low $low
+    track cs [expr {$yt + 4.0}] -$low $low
+    set y [expr {$yp + 3.0}]
+    foreach {name left right} $buf(tracks) {
+        track $name $y $left $right
+        set y [expr {$y + 1.0}]
+    }
+    foreach {left right reach} $buf(side_tracks) {
+        track $left $y -[lindex $reach 1] -[lindex $reach 0]
+        track $right $y [lindex $reach 0] [lindex $reach 1]
+        set y [expr {$y + 1.0}]
+    }
+
+    # substrate taps under the tail row and between the rows, both onto VSS
+    set ties {-28.7 28.7}
+    ptap_strip $track(VSS) -$low $low $ties
+    set strip [expr {$yt + 5.3}]
+    ptap_strip $strip -$low $low $ties
+    foreach x $ties {
+        link $x $strip $track(VSS)
+    }
+
+    # tail, one device of 56 fingers, gate on NB below, drain up to cs
+    set nf 56
+    set pitch 0.88
+    set half [expr {$nf * $pitch / 2.0 + 0.25}]
+    fet nmos xmt 0 $yt 4 0.5 $nf
+    fet_straps 0 $yt 4 0.5 $nf [expr {$q + 0.3}]
+    set bar [gate_bar -$half $half $yt 4 -1]
+    foreach x {-18 -6 6 18} {
+        set side [expr {$x < 0 ? -1 : 1}]
+        gate_tap $x $bar
+        link $x $bar $track(NB)
+        link [expr {$x - $side * $q}] [expr {$yt + 1.0}] $track(cs)
+        link [expr {$x + $side * $q}] [expr {$yt - 1.0}] $track(VSS)
+    }
+    set xd [expr {$nf * $pitch / 2.0 + 0.6 + 1.48}]
+    foreach {name xc} [list tdl -$xd tdr $xd] {
+        fet nmos $name $xc $yt 4 0.5 2
+        fet_straps $xc $yt 4 0.5 2 [expr {$q + 0.3}] 1
+        set bar [gate_bar [expr {$xc - 0.9}] [expr {$xc + 0.9}] $yt 4 -1]
+        gate_tap $xc $bar
+        rect metal3 [expr {$xc - 0.25}] $bar [expr {$xc + 0.25}] $yt
+        link $xc $bar $track(VSS)
+    }
+
+    # pair row, dummies at both ends tied to cs
+    set x 0.0
+    set slots {}
+    foreach {name nf} $buf(pair) {
+        set slot [expr {max(2.8, $nf * 0.58 + 1.2)}]
+        lappend slots $name $nf [expr {$x + $slot / 2.0}] $slot
+        set x [expr {$x + $slot}]
+    }
+    set shift [expr {$x / 2.0}]
+    set index 0
+    foreach {name nf xc slot} $slots {
+        incr index
+        set xc [expr {$xc - $shift}]
+        set side [expr {$xc < 0 ? -1 : 1}]
+        if {$name eq "dummy"} {
+            fet nmos pair$index $xc $yp 2 0.2 $nf
+            fet_straps $xc $yp 2 0.2 $nf [expr {$q + 0.3}] 1
+            set bar [gate_bar [expr {$xc - 0.9}] [expr {$xc + 0.9}] $yp 2 1]
+            gate_tap $xc $bar
+            rect metal3 [expr {$xc - 0.25}] $yp [expr {$xc + 0.25}] $bar
+            link $xc $yp $track(cs)
+            continue
+        }
+        lassign $buf($name) gate drain
+
+        # Gate contacts at the bottom end only, away from the drain straps. Without the top
+        # contacts the generator's diffusion sits 0.095 um above its cell's centre.
+        device sg13_lv_nmos pair$index $xc [expr {$yp - 0.095}] \
+            "w 2 l 0.2 nf $nf m 1 guard 0 conn_gates 1 topc 0 viasrc 0 viadrn 0"
+        fet_straps $xc $yp 2 0.2 $nf [expr {$q + 0.3}]
+        # gate bar under the row, beside the sources, so that it does not couple to the drains
+        set bar [gate_bar [expr {$xc - $slot / 2.0 + 0.35}] [expr {$xc + $slot / 2.0 - 0.35}] $yp 2 -1]
+        gate_tap $xc $bar
+        link $xc $bar $track($gate)
+        link [expr {$xc + $side * $q}] [expr {$yp + 0.5}] $track($drain)
+        link [expr {$xc - $side * $q}] [expr {$yp - 0.5}] $track(cs)
+    }
+
+    # loads and bias resistors, mirrored about the axis
+    set yr $buf(y_res)
+    foreach {names distance w l inner outer} $buf(resistors) {
+        foreach side {-1 1} name $names net $inner {
+            lassign [resistor $name [expr {$side * $distance}] $yr $w $l] left right
+
+            # a narrow resistor's contact heads are under the Metal2 area rule
+            if {$w < 1} {
+                foreach x [list $left $right] {
+                    rect metal2 [expr {$x - 0.18}] [expr {$yr - 0.3}] [expr {$x + 0.18}] [expr {$yr + 0.3}]
+                }
+            }
+            if {$side < 0} {
+                set near $right
+                set far $left
+            } else {
+                set near $left
+                set far $right
+            }
+            link $near $yr $track($net)
+            link $far $yr $track($outer)
+        }
+    }
+
+    # couplers, the right side as drawn by capacitor and the left side its mirror image
+    set yc $buf(y_cap)
+    set x 3.0
+    foreach {names size top bottom inward gap} $buf(capacitors) {
+        set span [expr {$size + 1.2}]
+        foreach side {-1 1} name $names top_net $top bottom_net $bottom {
+            set corner [expr {$side > 0 ? $x : -$x - $span}]
+            set turn [expr {$inward ? -$side : $side}]
+            lassign [capacitor $name $corner $yc $size $turn] tab tab_y island island_y
+            drop $tab $tab_y $track($bottom_net)
+            drop $island $island_y $track($top_net)
+        }
+        set x [expr {$x + $span + ($inward ? 0.0 : 2.0) + $gap}]
+    }
+}
+
+set prefix buf
+cellname create vco_buffer
+load vco_buffer
+draw_buffer
+
+foreach {name y} [list VSS $track(VSS) NB $track(NB)] {
+    pin $name metal3 -33.5 [expr {$y - 0.25}] -32.5 [expr {$y + 0.25}]
+}
+foreach {name x} {VDD -9.0 LOBIAS -18.8 VBBUF -65.0 LOP -34.2 TP -69.0} {
+    pin $name metal3 $x [expr {$track($name) - 0.25}] [expr {$x + 1.0}] [expr {$track($name) + 0.25}]
+}
+foreach {name x} {LON 34.2 TN 69.0} {
+    pin $name metal3 [expr {$x - 1.0}] [expr {$track($name) - 0.25}] $x [expr {$track($name) + 0.25}]
+}
+gds write $out/vco_buffer.gds
 
 quit -noprompt
