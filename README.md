@@ -123,26 +123,36 @@ The inductor is a lumped model of ideal elements, because the PDK has no inducto
 
 ## Layout
 
-`make layout` runs `layout/vco4488.tcl` in Magic, which draws each block from the PDK's device generators into `build/gds/`. `layout/finish_gds.py` then adds EXTBlock (111/0) over every rppd, which Magic does not write, and `layout/extract_isolbox.py` writes the netlist of the isolbox pair. `make layout-png` renders `doc/CELL.png` from each GDS, so those PNGs are generated files. A drawn block is listed with its GDS in `signoff/vco4488.toml`, and every bench then simulates its extracted netlist, with no estimated wire loads left in its schematic.
+`make layout` runs `layout/vco4488.tcl` in Magic, which draws each block from the PDK's device generators into `build/gds/`. `layout/finish_gds.py` then adds EXTBlock (111/0) over every rppd, which Magic does not write, and `layout/extract.py` writes the netlist of every drawn block into `build/pex/`. That script takes Magic's flat extraction with every wiring capacitor, merges the fingers that share all four nets and the length into one device with the summed w, as, ad, ps and pd and ng set to the finger count, and adds the schematic's isolbox where the cell has one. The cell's `extracted` key names this netlist in the block's own configuration and in `signoff/vco4488.toml`, and every bench then simulates it, with no estimated wire loads left in the block's schematic. `make layout-png` renders `doc/CELL.png` from each GDS, so those PNGs are generated files.
 
-| Block | Configuration | DRC | LVS | Area | Wiring capacitance | `signoff run` |
-|---|---|---|---|---|---|---|
-| vco4488_bank | `signoff/vco4488_bank.toml` | clean | match, 42 devices after merging | 10221 um2 | 1231 fF | 13 s |
-| vco_tail | `signoff/vco_tail.toml` | clean | match, 29 devices after merging | 17242 um2 | 966 fF | 11 s |
-| vco4488_pair | `signoff/vco4488_pair.toml` | clean | open, see `signoff/pending` | 1183 um2 | 105 fF | 10 s |
+| Block | Configuration | DRC | LVS | Area | Wiring capacitance | Devices simulated | `signoff run` |
+|---|---|---|---|---|---|---|---|
+| vco4488_bank | `signoff/vco4488_bank.toml` | clean | match, 42 devices | 10221 um2 | 1231 fF | 112 | PASS, 29 s with its fault |
+| vco_tail | `signoff/vco_tail.toml` | clean | match, 29 devices | 17242 um2 | 966 fF | 31 | PASS, 11 s |
+| vco_buffer | `signoff/vco_buffer.toml` | clean | match, 13 devices | 8567 um2 | 285 fF | 15 | PASS, 11 s |
+| vco4488_pair | `signoff/vco4488_pair.toml` | clean | open, see `signoff/pending` | 1183 um2 | 105 fF | 4 | OPEN, 11 s |
+
+Merging matters for more than run time. The kit's PSP model gives a single-finger device a diffusion of its own on each side, so Magic's finger-by-finger netlist gives an off switch 47% more drain capacitance (110 fF against 75 fF for 36 fingers of 5 um at 0.9 V) than one device of 36 fingers with the same areas. The merged device is the form that the model expects. The function bench at tt (CAP 4, TAIL 8, 0.6 V) gives 4481.5 MHz and 0.813 Vppd in 1 min 28 s with the bank and the tail extracted and merged, against 4452.3 MHz, 0.819 Vppd and 5 min 29 s on Magic's own netlists. The core and the loop stay on their schematics.
 
 The bank is seven unit columns of 22 um, one unit each, with the bits in the order 2 1 2 0 2 1 2 so that every bit is centred on the middle column. A column holds a cap_cmim and a 36-finger switch a side, mirrored about the tank's axis. CAP[2:0] and VSS run on Metal4 along the axis, TP and TN on TopMetal1 across the capacitors, and VBSW on Metal3 along both outer edges. Each 120 um drain-bias rppd is folded into six 20 um segments in series, which LVS merges into one. The bank bench (`benches/bank.sp`) drives TP and TN through 50 Ohm a side with every bit on and then off.
 
 | Bank, extracted | tt | ss_hot | ff_cold | schematic, tt |
 |---|---|---|---|---|
-| Q with every bit on, 4488 MHz | 61.9 | 41.0 | 84.8 | 61.7 |
-| step of one unit, a side | 0.086 pF | 0.098 pF | 0.074 pF | 0.102 pF |
-
-The function bench at tt (CAP 4, TAIL 8, 0.6 V) gives 4495 MHz with every block on its schematic, 4452.9 MHz and 0.82 Vppd with the bank extracted, and 4442.2 MHz and 0.82 Vppd with the bank and the tail extracted. The core, buffer and loop stay on their schematics.
+| Q with every bit on, 4488 MHz | 61.8 | 41.0 | 84.8 | 61.7 |
+| step of one unit, a side | 0.096 pF | 0.109 pF | 0.083 pF | 0.102 pF |
 
 The tail's mirror units are drawn as three rows, switches at the bottom, mirror devices in the middle and cascodes on top, with each unit a finger of 4 um in every row. The rows are cut into segments in the order base, bit 3, base, bit 3, bit 2, bit 1, then bit 0 and the reference unit at the middle, then the same order mirrored, with a two-finger dummy at each end. Every group other than bit 0 and the reference is therefore centred on the middle, and those two sit beside it. Each channel between rows carries one Metal3 track for each net that the rows share, and each segment reaches its tracks through Metal4 stubs. Substrate strips under the channels and the dummies' Metal4 spines carry VSS. The steering pair, the enable inverters and the two reference resistors stand in one row above the array, and the three capacitors to its right. The devices, resistors and capacitors of that row are lists in the script, so a resistor and a capacitor of the gate-line filter are one entry each, and a new net is one more name in the list of upper tracks. The tail bench (`benches/tail.sp`) holds the output at 0.45 V and gives 3.52 mA at code 8 at tt (3.45 at ss_hot, 3.55 at ff_cold, extracted), with codes 0 and 15 at 0.67 and 1.29 times code 8.
 
-The isolbox pair is the core's cross-coupled pair drawn alone (`layout/vco4488_pair.sp`), in the order dummy A B B A dummy, with 15 fingers of 5 um a segment. The isolbox is 50 by 20 um, as in the core's schematic, and its p-well is tapped by a ring onto TAIL. TP and TN run on Metal4 along the row, and each gate reaches the opposite bus over a Metal5 jumper of the same shape. Magic has no isolbox device, so `layout/extract_isolbox.py` takes Magic's flat extraction, adds the schematic's isolbox sized from the drawn NBuLay, and checks that every nfet's bulk is the isolbox's p-well net. Extracted, TP and TN each carry 38 fF to TAIL and 19 fF to each other.
+The buffer is mirrored about its vertical axis. Its tail device (56 fingers of 4 um) is the bottom row, with a two-finger dummy at each end, and the input pair is the row above it, drawn in the order dummy A B B A dummy with 24 fingers of 2 um a segment, where A is xmp and B is xmn. The pair has gate contacts at its bottom end only, beside the sources. Metal3 tracks above the pair carry the gates, drains and bias nets, each only as far as the taps of its own net, with VBBUF, LOBIAS and VDD between the two gate tracks and between the two drain tracks. Above the tracks stand the loads, the gate-bias resistors and the VBBUF resistors, and above those the output couplers (inner) and the input couplers (outer), with every left-side element the mirror image of its right-side twin. The buffer bench (`benches/buffer.sp`) drives TP and TN at VDD through 50 Ohm a side, takes NB from a vco_tail at code 8 and loads LOP and LON with the mixer quad and 21 fF of replica gate and wire.
+
+| Buffer gain, TP-TN to LOP-LON at 4488 MHz | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| extracted | 1.320 | 1.211 | 1.398 |
+| schematic | 1.430 | 1.323 | |
+
+The isolbox pair is the core's cross-coupled pair drawn alone (`layout/vco4488_pair.sp`), in the order dummy A B B A dummy, with 15 fingers of 5 um a segment. The isolbox is 50 by 20 um, as in the core's schematic, and its p-well is tapped by a ring onto TAIL. TP and TN run on Metal4 along the row, and each gate reaches the opposite bus over a Metal5 jumper of the same shape. Magic has no isolbox device, so `layout/extract.py` adds the schematic's isolbox sized from the drawn NBuLay, and checks that every nfet's bulk is the isolbox's p-well net. Extracted, TP and TN each carry 38 fF to TAIL and 19 fF to each other.
+
+The bank's configuration plants a layout fault (`tests/faults/bank_bias_via_unmirrored.patch`), a drain-bias via drawn without its mirror, which leaves every TN-side drain of the bank without its bias resistor. LVS catches it.
 
 ## Open items
 
