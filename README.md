@@ -132,7 +132,7 @@ The inductor is a lumped model of ideal elements, because the PDK has no inducto
 | vco_buffer | `signoff/vco_buffer.toml` | clean | match, 13 devices | 8567 um2 | 285 fF | 15 | PASS, 11 s |
 | vco4488_pair | `signoff/vco4488_pair.toml` | clean | open, see `signoff/pending` | 1183 um2 | 105 fF | 4 | OPEN, 11 s |
 
-Merging matters for more than run time. The kit's PSP model gives a single-finger device a diffusion of its own on each side, so Magic's finger-by-finger netlist gives an off switch 47% more drain capacitance (110 fF against 75 fF for 36 fingers of 5 um at 0.9 V) than one device of 36 fingers with the same areas. The merged device is the form that the model expects. The function bench at tt (CAP 4, TAIL 8, 0.6 V) gives 4481.5 MHz and 0.813 Vppd in 1 min 28 s with the bank and the tail extracted and merged, against 4452.3 MHz, 0.819 Vppd and 5 min 29 s on Magic's own netlists. The core and the loop stay on their schematics.
+Merging matters for more than run time. With the kit's PSP model, 36 single-finger devices of 5 um give an off drain 110 fF at 0.9 V, and one device of 36 fingers with the same summed areas and perimeters gives 75 fF, as does the schematic's device, so Magic's finger-by-finger netlist puts 47% more capacitance on an off switch's drain. The merged device, with ng and the total areas, is the form that the kit's model asks of an extractor. The function bench at tt (CAP 4, TAIL 8, 0.6 V) gives 4481.5 MHz and 0.813 Vppd in 1 min 28 s with the bank and the tail extracted and merged, against 4452.3 MHz, 0.819 Vppd and 5 min 29 s on Magic's own netlists. The core and the loop stay on their schematics.
 
 The bank is seven unit columns of 22 um, one unit each, with the bits in the order 2 1 2 0 2 1 2 so that every bit is centred on the middle column. A column holds a cap_cmim and a 36-finger switch a side, mirrored about the tank's axis. CAP[2:0] and VSS run on Metal4 along the axis, TP and TN on TopMetal1 across the capacitors, and VBSW on Metal3 along both outer edges. Each 120 um drain-bias rppd is folded into six 20 um segments in series, which LVS merges into one. The bank bench (`benches/bank.sp`) drives TP and TN through 50 Ohm a side with every bit on and then off.
 
