@@ -333,9 +333,9 @@ proc fet {kind name xc yc w l nf {guard 0}} {
     }
 }
 
-# drains (even columns) to a Metal3 strap above the centre line, sources below;
-# with tie set, every column goes to one strap
-proc fet_straps {xc yc w l nf reach {tie 0}} {
+# drains (even columns) to a Metal3 strap above the centre line, sources below, each strap
+# starting inner from the line; with tie set, every column goes to one strap
+proc fet_straps {xc yc w l nf reach {tie 0} {inner 0.2}} {
     set pitch [expr {$l + 0.38}]
     set top [expr {$w / 2.0 - 0.25}]
     for {set i 0} {$i <= $nf} {incr i} {
@@ -343,13 +343,26 @@ proc fet_straps {xc yc w l nf reach {tie 0}} {
         if {$tie} {
             set band [list [expr {-$top}] $top]
         } elseif {$i % 2 == 0} {
-            set band [list 0.2 $top]
+            set band [list $inner $top]
         } else {
-            set band [list [expr {-$top}] -0.2]
+            set band [list [expr {-$top}] -$inner]
         }
         lassign $band y1 y2
-        set cap [expr {max(0.06, (0.75 - ($y2 - $y1)) / 2.0)}]
-        rect metal2 [expr {$x - 0.1}] [expr {$yc + $y1 - $cap}] [expr {$x + 0.1}] [expr {$yc + $y2 + $cap}]
+
+        # Metal2 area: at most 0.1 um past the outer end, which keeps clear of the gate
+        # contacts, and the rest towards the centre line
+        set short [expr {0.75 - ($y2 - $y1)}]
+        set outer [expr {max(0.06, min(0.1, $short / 2.0))}]
+        set inward [expr {max(0.06, $short - $outer)}]
+        if {$tie} {
+            set inward $outer
+        }
+        if {$y1 < 0 && !$tie} {
+            lassign [list $outer $inward] below above
+        } else {
+            lassign [list $inward $outer] below above
+        }
+        rect metal2 [expr {$x - 0.1}] [expr {$yc + $y1 - $below}] [expr {$x + 0.1}] [expr {$yc + $y2 + $above}]
         rect via1 [expr {$x - 0.1}] [expr {$yc + $y1}] [expr {$x + 0.1}] [expr {$yc + $y2}]
         rect via2 [expr {$x - 0.1}] [expr {$yc + $y1}] [expr {$x + 0.1}] [expr {$yc + $y2}]
     }
@@ -357,8 +370,8 @@ proc fet_straps {xc yc w l nf reach {tie 0}} {
     if {$tie} {
         rect metal3 [expr {$xc - $half}] [expr {$yc - $top}] [expr {$xc + $half}] [expr {$yc + $top}]
     } else {
-        rect metal3 [expr {$xc - $half}] [expr {$yc + 0.2}] [expr {$xc + $half}] [expr {$yc + $top}]
-        rect metal3 [expr {$xc - $half}] [expr {$yc - $top}] [expr {$xc + $half}] [expr {$yc - 0.2}]
+        rect metal3 [expr {$xc - $half}] [expr {$yc + $inner}] [expr {$xc + $half}] [expr {$yc + $top}]
+        rect metal3 [expr {$xc - $half}] [expr {$yc - $top}] [expr {$xc + $half}] [expr {$yc - $inner}]
     }
 }
 
@@ -805,13 +818,14 @@ proc draw_buffer {} {
         # contacts the generator's diffusion sits 0.095 um above its cell's centre.
         device sg13_lv_nmos pair$index $xc [expr {$yp - 0.095}] \
             "w 2 l 0.2 nf $nf m 1 guard 0 conn_gates 1 topc 0 viasrc 0 viadrn 0"
-        fet_straps $xc $yp 2 0.2 $nf [expr {$q + 0.3}]
+        fet_straps $xc $yp 2 0.2 $nf [expr {$q + 0.3}] 0 0.35
+
         # gate bar under the row, beside the sources, so that it does not couple to the drains
         set bar [gate_bar [expr {$xc - $slot / 2.0 + 0.35}] [expr {$xc + $slot / 2.0 - 0.35}] $yp 2 -1]
         gate_tap $xc $bar
         link $xc $bar $track($gate)
-        link [expr {$xc + $side * $q}] [expr {$yp + 0.5}] $track($drain)
-        link [expr {$xc - $side * $q}] [expr {$yp - 0.5}] $track(cs)
+        link [expr {$xc + $side * $q}] [expr {$yp + 0.55}] $track($drain)
+        link [expr {$xc - $side * $q}] [expr {$yp - 0.55}] $track(cs)
     }
 
     # loads and bias resistors, mirrored about the axis

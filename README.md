@@ -129,7 +129,7 @@ The inductor is a lumped model of ideal elements, because the PDK has no inducto
 |---|---|---|---|---|---|---|---|
 | vco4488_bank | `signoff/vco4488_bank.toml` | clean | match, 42 devices | 10221 um2 | 1231 fF | 112 | PASS, 29 s with its fault |
 | vco_tail | `signoff/vco_tail.toml` | clean | match, 29 devices | 17242 um2 | 966 fF | 31 | PASS, 11 s |
-| vco_buffer | `signoff/vco_buffer.toml` | clean | match, 13 devices | 8567 um2 | 285 fF | 15 | PASS, 11 s |
+| vco_buffer | `signoff/vco_buffer.toml` | clean | match, 13 devices | 8567 um2 | 282 fF | 15 | PASS, 9 s |
 | vco4488_pair | `signoff/vco4488_pair.toml` | clean | open, see `signoff/pending` | 1183 um2 | 105 fF | 4 | OPEN, 11 s |
 
 Merging matters for more than run time. With the kit's PSP model, 36 single-finger devices of 5 um give an off drain 110 fF at 0.9 V, and one device of 36 fingers with the same summed areas and perimeters gives 75 fF, as does the schematic's device, so Magic's finger-by-finger netlist puts 47% more capacitance on an off switch's drain. The merged device, with ng and the total areas, is the form that the kit's model asks of an extractor. The function bench at tt (CAP 4, TAIL 8, 0.6 V) gives 4481.5 MHz and 0.813 Vppd in 1 min 28 s with the bank and the tail extracted and merged, against 4452.3 MHz, 0.819 Vppd and 5 min 29 s on Magic's own netlists. The core and the loop stay on their schematics.
@@ -143,11 +143,11 @@ The bank is seven unit columns of 22 um, one unit each, with the bits in the ord
 
 The tail's mirror units are drawn as three rows, switches at the bottom, mirror devices in the middle and cascodes on top, with each unit a finger of 4 um in every row. The rows are cut into segments in the order base, bit 3, base, bit 3, bit 2, bit 1, then bit 0 and the reference unit at the middle, then the same order mirrored, with a two-finger dummy at each end. Every group other than bit 0 and the reference is therefore centred on the middle, and those two sit beside it. Each channel between rows carries one Metal3 track for each net that the rows share, and each segment reaches its tracks through Metal4 stubs. Substrate strips under the channels and the dummies' Metal4 spines carry VSS. The steering pair, the enable inverters and the two reference resistors stand in one row above the array, and the three capacitors to its right. The devices, resistors and capacitors of that row are lists in the script, so a resistor and a capacitor of the gate-line filter are one entry each, and a new net is one more name in the list of upper tracks. The tail bench (`benches/tail.sp`) holds the output at 0.45 V and gives 3.52 mA at code 8 at tt (3.45 at ss_hot, 3.55 at ff_cold, extracted), with codes 0 and 15 at 0.67 and 1.29 times code 8.
 
-The buffer is mirrored about its vertical axis. Its tail device (56 fingers of 4 um) is the bottom row, with a two-finger dummy at each end, and the input pair is the row above it, drawn in the order dummy A B B A dummy with 24 fingers of 2 um a segment, where A is xmp and B is xmn. The pair has gate contacts at its bottom end only, beside the sources. Metal3 tracks above the pair carry the gates, drains and bias nets, each only as far as the taps of its own net, with VBBUF, LOBIAS and VDD between the two gate tracks and between the two drain tracks. Above the tracks stand the loads, the gate-bias resistors and the VBBUF resistors, and above those the output couplers (inner) and the input couplers (outer), with every left-side element the mirror image of its right-side twin. The buffer bench (`benches/buffer.sp`) drives TP and TN at VDD through 50 Ohm a side, takes NB from a vco_tail at code 8 and loads LOP and LON with the mixer quad and 21 fF of replica gate and wire.
+The buffer is mirrored about its vertical axis. Its tail device (56 fingers of 4 um) is the bottom row, with a two-finger dummy at each end, and the input pair is the row above it, drawn in the order dummy A B B A dummy with 24 fingers of 2 um a segment, where A is xmp and B is xmn. The pair has gate contacts at its bottom end only, beside the sources, and its drain and source straps on Metal3 keep 0.7 um apart. Metal3 tracks above the pair carry the gates, drains and bias nets, each only as far as the taps of its own net, with VBBUF, LOBIAS and VDD between the two gate tracks and between the two drain tracks. Above the tracks stand the loads, the gate-bias resistors and the VBBUF resistors, and above those the output couplers (inner) and the input couplers (outer), with every left-side element the mirror image of its right-side twin. The buffer bench (`benches/buffer.sp`) drives TP and TN at VDD through 50 Ohm a side, takes NB from a vco_tail at code 8 and loads LOP and LON with the mixer quad and 21 fF of replica gate and wire.
 
 | Buffer gain, TP-TN to LOP-LON at 4488 MHz | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| extracted | 1.320 | 1.211 | 1.398 |
+| extracted | 1.325 | 1.216 | 1.403 |
 | schematic | 1.430 | 1.323 | |
 
 The isolbox pair is the core's cross-coupled pair drawn alone (`layout/vco4488_pair.sp`), in the order dummy A B B A dummy, with 15 fingers of 5 um a segment. The isolbox is 50 by 20 um, as in the core's schematic, and its p-well is tapped by a ring onto TAIL. TP and TN run on Metal4 along the row, and each gate reaches the opposite bus over a Metal5 jumper of the same shape. Magic has no isolbox device, so `layout/extract.py` adds the schematic's isolbox sized from the drawn NBuLay, and checks that every nfet's bulk is the isolbox's p-well net. Extracted, TP and TN each carry 38 fF to TAIL and 19 fF to each other.
