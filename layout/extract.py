@@ -153,7 +153,7 @@ def main():
     if missing:
         fail(f"ports not labelled in the layout: {' '.join(missing)}")
 
-    devices, wires = [], []
+    devices, wires, held = [], [], set(ports)
     for line in text.splitlines():
         words = line.split()
         if not words or words[0].startswith("*") or words[0].lower() in (".subckt", ".ends", ".end"):
@@ -162,6 +162,7 @@ def main():
         if words[0][0] in "Xx":
             model = next((n for n, word in enumerate(words) if "=" in word), len(words)) - 1
             words[1:model] = [net_name(net) for net in words[1:model]]
+            held.update(words[1:model])
             devices.append(words)
         else:
             words[1:3] = [net_name(net) for net in words[1:3]]
@@ -181,7 +182,6 @@ def main():
         boxed.append(f"{name} {isosub} {nwell} {substrate} isolbox w={width:.3f}u l={length:.3f}u")
 
     # ngspice needs a dc path from metal that only capacitors reach
-    held = {net for words in devices for net in words[1:-1] if "=" not in net} | set(ports)
     loose = sorted({net for line in wires for net in line.split()[1:3]} - held)
     floats = [f"Rfloat{n} {net} 0 1e15" for n, net in enumerate(loose)]
 
