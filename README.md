@@ -127,10 +127,10 @@ The inductor is a lumped model of ideal elements, because the PDK has no inducto
 
 | Block | Configuration | DRC | LVS | Area | Wiring capacitance | Devices simulated | `signoff run` |
 |---|---|---|---|---|---|---|---|
-| vco4488_bank | `signoff/vco4488_bank.toml` | clean | match, 42 devices | 10221 um2 | 1231 fF | 112 | PASS, 29 s with its fault |
-| vco_tail | `signoff/vco_tail.toml` | clean | match, 29 devices | 17242 um2 | 966 fF | 31 | PASS, 11 s |
+| vco4488_bank | `signoff/vco4488_bank.toml` | clean | match, 42 devices | 10221 um2 | 1231 fF | 112 | PASS, 23 s with its fault |
+| vco_tail | `signoff/vco_tail.toml` | clean | match, 29 devices | 17242 um2 | 966 fF | 31 | PASS, 9 s |
 | vco_buffer | `signoff/vco_buffer.toml` | clean | match, 13 devices | 8567 um2 | 282 fF | 15 | PASS, 9 s |
-| vco4488_pair | `signoff/vco4488_pair.toml` | clean | open, see `signoff/pending` | 1183 um2 | 105 fF | 4 | OPEN, 11 s |
+| vco4488_pair | `signoff/vco4488_pair.toml` | clean | open, see `signoff/pending` | 1183 um2 | 105 fF | 4 | OPEN, 7 s |
 
 Merging matters for more than run time. With the kit's PSP model, 36 single-finger devices of 5 um give an off drain 110 fF at 0.9 V, and one device of 36 fingers with the same summed areas and perimeters gives 75 fF, as does the schematic's device, so Magic's finger-by-finger netlist puts 47% more capacitance on an off switch's drain. The merged device, with ng and the total areas, is the form that the kit's model asks of an extractor. The function bench at tt (CAP 4, TAIL 8, 0.6 V) gives 4481.5 MHz and 0.813 Vppd in 1 min 28 s with the bank and the tail extracted and merged, against 4452.3 MHz, 0.819 Vppd and 5 min 29 s on Magic's own netlists. The core and the loop stay on their schematics.
 
