@@ -18,22 +18,24 @@ CAP = 4
 TAIL = 8
 TUNE = 0.6
 TUNE_STEP = 0.05
-VBVAR = 0.25
 STOP = 30e-9
 STEADY = (15e-9, 30e-9)
 DRIFT = 0.02
-VECTORS = ["v(xdut.tp,xdut.tn)", "i(vdd)"]
 SWEEP = "dec 4000 2e9 10e9"
 
 # core and tail instances and nets, as named in their cells
 DUT_CORE = "xdut.xcore"
 PAIR = ("xpairp", "xpairn")
-GATE_RESISTORS = ("xtuneup", "xbiasup", "xtuneun", "xbiasun", "xgatelp", "xgateln")
+GATE_RESISTORS = ("xgatelp", "xgateln", "xgatemp", "xgatemn", "xtapup", "xbiasup", "xtapun", "xbiasun")
 WELL_RESISTORS = ("xtunea", "xtuneb", "xtunec")
-UPPER_GATES = ("gateup", "gateun")
-LOWER_GATES = ("gatelp", "gateln")
+SECTIONS = {"low": ("gatelp", "gateln"), "mid": ("gatemp", "gatemn"), "up": ("gateup", "gateun")}
 VARACTOR_WELL = "well"
 TAIL_FILTER = "xtail.xrfilt"
+
+# a dc current into both gates of a section moves them by about 50 mV through
+# their bias resistance; the mean gate voltage is read from the run itself
+INJECTION = {"mid": 3.5e-6, "up": 15e-6}
+VECTORS = ["v(xdut.tp,xdut.tn)", "i(vdd)"] + [f"v({DUT_CORE}.{SECTIONS[name][0]})" for name in INJECTION]
 
 
 # pure helpers
@@ -205,13 +207,15 @@ def small_signal_rig(vdd, enable):
     return harness.rig(TUNE, CAP, TAIL, vdd, imbalance=0, idle=int(enable))
 
 
-def transient_deck(env, vdd, vtune, tail, vbvar=VBVAR):
-    # the reference deck sets VBVAR, so a step of it is an alter ahead of the run
-    run = harness.transient(STOP, VECTORS)
-    start = run.index(".control") + 1
-    run[start:start] = [f"alter vbvar dc = {vbvar:g}"]
-    body = harness.rig(vtune, CAP, tail, vdd) + run
-    return harness.deck(f"vco4488 pn transient at {vtune:g} V, tail {tail}, VBVAR {vbvar:g} V", body, env)
+def transient_deck(env, vdd, vtune, tail, section=None, current=0.0):
+    sources = []
+    if section:
+        sources = [f"iinject{gate} 0 {DUT_CORE}.{gate} dc {current:g}" for gate in SECTIONS[section]]
+    body = harness.rig(vtune, CAP, tail, vdd) + sources + harness.transient(STOP, VECTORS)
+    title = f"vco4488 pn transient at {vtune:g} V, tail {tail}"
+    if section:
+        title += f", {current:g} A into the {section} gates"
+    return harness.deck(title, body, env)
 
 
 def tank_deck(env, vdd):
@@ -227,12 +231,14 @@ def tank_deck(env, vdd):
     return harness.deck("vco4488 pn tank impedance, pair off", body, env)
 
 
-def fm_deck(env, vdd, upper_hz_per_v, lower_hz_per_v):
+def fm_deck(env, vdd, slopes):
     """Noise of the frequency itself, each section's gate-to-well voltage weighted by that
-    section's own slope, so that a resistor reaching both sections is counted once."""
-    upper = " + ".join(f"v({DUT_CORE}.{gate})" for gate in UPPER_GATES)
-    lower = " + ".join(f"v({DUT_CORE}.{gate})" for gate in LOWER_GATES)
+    section's own slope {section: Hz/V}, so that a resistor reaching several sections is counted once."""
     well = f"v({DUT_CORE}.{VARACTOR_WELL})"
+    terms = []
+    for name, gates in SECTIONS.items():
+        mean = " + ".join(f"v({DUT_CORE}.{gate})" for gate in gates)
+        terms.append(f"{slopes[name]:.6e} * ({well} - ({mean}) / {len(gates)})")
     # noise needs an input source with an ac value, and the references have none, so a
     # separate source serves as the input; its resistor is off the output's path
     # sparse solver, because .noise reads wrong under KLU
@@ -240,8 +246,7 @@ def fm_deck(env, vdd, upper_hz_per_v, lower_hz_per_v):
         "vnoisein noisein 0 dc 0 ac 1",
         "rnoisein noisein 0 1k",
         ".option sparse",
-        f"bfm vfm 0 v={upper_hz_per_v:.6e} * ({well} - ({upper}) / {len(UPPER_GATES)})"
-        f" + {lower_hz_per_v:.6e} * ({well} - ({lower}) / {len(LOWER_GATES)})",
+        f"bfm vfm 0 v={' + '.join(terms)}",
         ".control",
         f"noise v(vfm) vnoisein lin 1 {OFFSET:g} {OFFSET:g} 1",
         "setplot noise1",
@@ -267,12 +272,14 @@ def balance_deck(env, vdd, output, source, frequency):
         "rtune vtune_s vtune 100",
         "vbvar vbvar_s 0 0.25",
         "rbvar vbvar_s vbvar 100",
+        "vbsw vbsw_s 0 0.9",
+        "rbsw vbsw_s vbsw 100",
         "iref 0 iref 50u",
         "rref iref 0 1meg",
         "ven en_s 0 {vsup}",
         "ren en_s en 100",
         *harness.code_sources("tail", 4, [(0.0, TAIL)], vdd),
-        "xcore tp tn tailn vtune vbvar vdd 0 vco4488_core",
+        "xcore tp tn tailn vtune vbvar vbsw vdd 0 vco4488_core",
         "xtail tailn en tail3 tail2 tail1 tail0 iref nb nc vdd 0 vco_tail",
         "itest tn tp dc 0 ac 1",
         "itail 0 tailn dc 0 ac 1",
@@ -292,11 +299,14 @@ def balance_deck(env, vdd, output, source, frequency):
 
 
 def oscillation(folder):
-    t, tank, supply = measure.read_wrdata(folder / "wave.txt", 2)
+    """Return frequency, differential peak, supply current and the mean of each injected section's gate."""
+    t, tank, supply, *gates = measure.read_wrdata(folder / "wave.txt", len(VECTORS))
     start, stop = STEADY
     inside = (t >= start) & (t <= stop)
-    current = -np.trapezoid(supply[inside], t[inside]) / (t[inside][-1] - t[inside][0])
-    return measure.frequency(t, tank, start, stop), steady_peak(t, tank, start, stop), current
+    span = t[inside][-1] - t[inside][0]
+    current = -np.trapezoid(supply[inside], t[inside]) / span
+    means = {name: np.trapezoid(gate[inside], t[inside]) / span for name, gate in zip(INJECTION, gates)}
+    return measure.frequency(t, tank, start, stop), steady_peak(t, tank, start, stop), current, means
 
 
 def corner_temperature():
@@ -315,24 +325,28 @@ def main():
     temp_k = corner_temperature()
 
     # oscillation, tuning slopes and tail slope
-    # the upper sections' gates sit at the midpoint of VTUNE and VBVAR, so a VBVAR step
-    # moves only them, by half; VTUNE moves the well under both sections
+    # VTUNE moves the well under every section; a current into one section's gates moves
+    # only those gates, and the low section's slope is what VTUNE leaves over
     tunes = {"tran_mid": (TUNE, TAIL), "tran_tail": (TUNE, TAIL + 1),
-             "tran_low": (TUNE - TUNE_STEP, TAIL), "tran_high": (TUNE + TUNE_STEP, TAIL),
-             "tran_bias_low": (TUNE, TAIL, VBVAR - TUNE_STEP), "tran_bias_high": (TUNE, TAIL, VBVAR + TUNE_STEP)}
+             "tran_low": (TUNE - TUNE_STEP, TAIL), "tran_high": (TUNE + TUNE_STEP, TAIL)}
+    for name, current in INJECTION.items():
+        tunes[f"tran_{name}_low"] = (TUNE, TAIL, name, -current)
+        tunes[f"tran_{name}_high"] = (TUNE, TAIL, name, current)
     jobs = {name: transient_deck(env, vdd, *setting) for name, setting in tunes.items()}
     jobs["tank_ac"] = tank_deck(env, vdd)
     folders = harness.simulate_all(jobs, env)
     runs = {name: oscillation(folders[name]) for name in tunes}
-    f0, v_peak, current = runs["tran_mid"]
+    f0, v_peak, current, _ = runs["tran_mid"]
     kvco = secant(TUNE - TUNE_STEP, runs["tran_low"][0], TUNE + TUNE_STEP, runs["tran_high"][0])
-    kbias = secant(VBVAR - TUNE_STEP, runs["tran_bias_low"][0], VBVAR + TUNE_STEP, runs["tran_bias_high"][0])
     dfdi = secant(current, f0, runs["tran_tail"][2], runs["tran_tail"][0])
-    k_upper = -2 * kbias
-    k_lower = kvco - k_upper / 2
+    slopes = {}
+    for name in INJECTION:
+        low, high = runs[f"tran_{name}_low"], runs[f"tran_{name}_high"]
+        slopes[name] = -secant(low[3][name], low[0], high[3][name], high[0])
+    slopes["low"] = kvco - sum(slopes.values())
 
     # small-signal runs
-    folders.update(harness.simulate_all({"fm_noise": fm_deck(env, vdd, k_upper, k_lower),
+    folders.update(harness.simulate_all({"fm_noise": fm_deck(env, vdd, slopes),
                                          "tail_noise": balance_deck(env, vdd, "sum", "itail", OFFSET),
                                          "active_noise": balance_deck(env, vdd, "diff", "itest", f0)}, env))
     freq, z_mag = measure.read_wrdata(folders["tank_ac"] / "tank.txt", 1)
@@ -355,6 +369,7 @@ def main():
         "pn_rt_dbc_hz": [f"{DUT_CORE}.{name}" for name in WELL_RESISTORS],
         "pn_vtune_source_dbc_hz": ["rtune"],
         "pn_vbvar_source_dbc_hz": ["rbvar"],
+        "pn_vbsw_source_dbc_hz": ["rbsw"],
     }
     for name, instances in sources.items():
         terms[name] = measure.fm_dbc_hz(1.0, group_density(fm, instances), OFFSET)
@@ -376,8 +391,8 @@ def main():
     report("q_loaded", q_loaded)
     report("noise_factor", factor)
     report("kvco_mhz_per_v", kvco / 1e6)
-    report("k_upper_mhz_per_v", k_upper / 1e6)
-    report("k_lower_mhz_per_v", k_lower / 1e6)
+    for name in SECTIONS:
+        report(f"k_{name}_mhz_per_v", slopes[name] / 1e6)
     report("dfdi_mhz_per_ma", dfdi / 1e9)
 
 

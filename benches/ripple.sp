@@ -9,13 +9,13 @@ vdd vdd 0 dc {vdd} ac 1
 
 * tank at cap 4, tail 8, VTUNE behind 100 ohm
 xind tp tn vdd 0 vco4488_ind
-xcore tp tn tail vtune vbvar vdd 0 vco4488_core
+xcore tp tn tail vtune vbvar vbsw vdd 0 vco4488_core
 xbank tp tn cap2 cap1 cap0 vbsw 0 vco4488_bank
 xtail tail en tail3 tail2 tail1 tail0 iref nb nc vdd 0 vco_tail
 
 * second copy with VTUNE driven straight from its source
 xind0 tp0 tn0 vdd 0 vco4488_ind
-xcore0 tp0 tn0 tailn0 vtune0 vbvar0 vdd 0 vco4488_core
+xcore0 tp0 tn0 tailn0 vtune0 vbvar0 vbsw0 vdd 0 vco4488_core
 xbank0 tp0 tn0 cap2 cap1 cap0 vbsw0 0 vco4488_bank
 xtail0 tailn0 en tail3 tail2 tail1 tail0 iref0 nb0 nc0 vdd 0 vco_tail
 
@@ -51,28 +51,22 @@ ren en_s en 100
 iseed tn tp pulse(0 {seed * 1.257p / 90p} 0 10p 10p 80p 1 1)
 iseed0 tn0 tp0 pulse(0 {seed * 1.257p / 90p} 0 10p 10p 80p 1 1)
 
-.save v(vdd) v(tp) v(tn) v(xcore.gateup) v(xcore.gateun) v(xcore.gatelp) v(xcore.gateln) v(xcore.well)
-+ v(xcore0.gateup) v(xcore0.gateun) v(xcore0.gatelp) v(xcore0.gateln) v(xcore0.well)
+.save v(vdd) v(tp) v(tn) v(xcore.well) v(xcore0.well)
++ v(xcore.gatelp) v(xcore.gateln) v(xcore.gatemp) v(xcore.gatemn) v(xcore.gateup) v(xcore.gateun)
++ v(xcore0.gatelp) v(xcore0.gateln) v(xcore0.gatemp) v(xcore0.gatemn) v(xcore0.gateup) v(xcore0.gateun)
 
 .control
 * share at 0.6 V: the worst gate of each copy against its well
 ac lin 1 25e6 25e6
-let share = mag(v(xcore.gateup) - v(xcore.well)) / mag(v(vdd))
-let part = mag(v(xcore.gateun) - v(xcore.well)) / mag(v(vdd))
-let share = share + (part - share) * (part gt share)
-let part = mag(v(xcore.gatelp) - v(xcore.well)) / mag(v(vdd))
-let share = share + (part - share) * (part gt share)
-let part = mag(v(xcore.gateln) - v(xcore.well)) / mag(v(vdd))
-let ripple_ratio = share + (part - share) * (part gt share)
-let share = mag(v(xcore0.gateup) - v(xcore0.well)) / mag(v(vdd))
-let part = mag(v(xcore0.gateun) - v(xcore0.well)) / mag(v(vdd))
-let share = share + (part - share) * (part gt share)
-let part = mag(v(xcore0.gatelp) - v(xcore0.well)) / mag(v(vdd))
-let share = share + (part - share) * (part gt share)
-let part = mag(v(xcore0.gateln) - v(xcore0.well)) / mag(v(vdd))
-let ripple_ratio_vtune0 = share + (part - share) * (part gt share)
-let ratio = ripple_ratio
-let ratio0 = ripple_ratio_vtune0
+let ratio = 0
+let ratio0 = 0
+foreach gate gatelp gateln gatemp gatemn gateup gateun
+  let part = mag(v(xcore.$gate) - v(xcore.well)) / mag(v(vdd))
+  let part0 = mag(v(xcore0.$gate) - v(xcore0.well)) / mag(v(vdd))
+  echo share $gate $&part $&part0
+  let ratio = ratio + (part - ratio) * (part gt ratio)
+  let ratio0 = ratio0 + (part0 - ratio0) * (part0 gt ratio0)
+end
 set ratio = $&ratio
 set ratio0 = $&ratio0
 

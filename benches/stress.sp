@@ -3,7 +3,7 @@ vco4488 device stress at cap 0, tail 15, both tuning ends
 .include benches/rig.sp
 .include benches/codes.sp
 .tran 2p 30n 0 4p
-.save v(xdut.tp) v(xdut.tn) v(xdut.tailn) v(xdut.xcore.gateup) v(xdut.xcore.gateun) v(xdut.xcore.gatelp) v(xdut.xcore.gateln) v(xdut.xcore.well)
+.save v(xdut.tp) v(xdut.tn) v(xdut.tailn) v(xdut.xcore.gateup) v(xdut.xcore.gateun) v(xdut.xcore.gatelp) v(xdut.xcore.gateln) v(xdut.xcore.gatemp) v(xdut.xcore.gatemn) v(xdut.xcore.well)
 + v(xdut.xbank.xbit0.drainp) v(xdut.xbank.xbit0.drainn) v(xdut.xbuf.gp) v(xdut.xbuf.gn) v(xdut.xbuf.cs) v(lop) v(lon)
 + v(vdd) v(xdut.xbuf.dp) v(xdut.xbuf.dn) v(xdut.lobias) v(xdut.xcm.ctl) v(xdut.xcm.rs) v(xdut.xcm.rd) v(xload.srcp) v(xload.srcn) v(xload.ifp) v(xload.ifn)
 
@@ -23,6 +23,8 @@ foreach tune 0.2 1.0
   let d = d + (abs(v(xdut.xcore.gateun) - v(xdut.xcore.well)) - d) * (abs(v(xdut.xcore.gateun) - v(xdut.xcore.well)) gt d)
   let d = d + (abs(v(xdut.xcore.gatelp) - v(xdut.xcore.well)) - d) * (abs(v(xdut.xcore.gatelp) - v(xdut.xcore.well)) gt d)
   let d = d + (abs(v(xdut.xcore.gateln) - v(xdut.xcore.well)) - d) * (abs(v(xdut.xcore.gateln) - v(xdut.xcore.well)) gt d)
+  let d = d + (abs(v(xdut.xcore.gatemp) - v(xdut.xcore.well)) - d) * (abs(v(xdut.xcore.gatemp) - v(xdut.xcore.well)) gt d)
+  let d = d + (abs(v(xdut.xcore.gatemn) - v(xdut.xcore.well)) - d) * (abs(v(xdut.xcore.gatemn) - v(xdut.xcore.well)) gt d)
   let varactor_v = vecmax(d)
   * off bank switches, drain to gate, source and bulk at VSS
   let d = abs(v(xdut.xbank.xbit0.drainp))

@@ -2,7 +2,7 @@
 
 * tank
 xind TP TN VDD VSS vco4488_ind
-xcore TP TN TAILN VTUNE VBVAR VDD VSS vco4488_core
+xcore TP TN TAILN VTUNE VBVAR VBSW VDD VSS vco4488_core
 xbank TP TN CAP2 CAP1 CAP0 VBSW VSS vco4488_bank
 xtail TAILN EN TAIL3 TAIL2 TAIL1 TAIL0 IREF NB NC VDD VSS vco_tail
 

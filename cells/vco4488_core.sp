@@ -1,4 +1,4 @@
-.subckt vco4488_core TP TN TAIL VTUNE VBVAR VDD VSS
+.subckt vco4488_core TP TN TAIL VTUNE VBVAR VBSW VDD VSS
 
 * cross-coupled pair in its own p-well
 * the p-well is the tail node, so drain to bulk stays near the tank peak above
@@ -9,32 +9,41 @@ xisol TAIL VDD VSS isolbox w=50u l=20u                      $ encloses the pair 
 
 * fixed tank capacitance
 * the two plates face opposite ways so TP and TN carry the same bottom-plate load
-xfixp TP TN cap_cmim w=3.7u l=3.7u                          $ sets cap 4, vtune 0.6 v at 4488 mhz
-xfixn TN TP cap_cmim w=3.7u l=3.7u                          $ same as xfixp
+xfixp TP TN cap_cmim w=4.7u l=4.7u                          $ sets cap 4, vtune 0.6 v at 4488 mhz
+xfixn TN TP cap_cmim w=4.7u l=4.7u                          $ same as xfixp
 
-* upper varactor sections
-* the gate sits at the midpoint of VTUNE and VBVAR, so the section's C-V step is
-* twice as wide and centred near VTUNE 0.95 V; the divider draws (VTUNE - VBVAR) / 6.6 kohm a side
-xvarupp well gateup well well sg13_lv_pmos w=240u l=0.5u ng=48 $ with the lower section, 4% margins at the ff, wcs, 85 c crossing
-xvarupn well gateun well well sg13_lv_pmos w=240u l=0.5u ng=48 $ same as xvarupp
-xcoupup gateup TP cap_cmim w=74.4u l=74.4u                  $ 8.3 pf, 2.5 times the section's largest c
-xcoupun gateun TN cap_cmim w=74.4u l=74.4u                  $ same as xcoupup
-xtuneup VTUNE gateup VSS rppd w=2u l=24.9u                   $ 3.3 kohm, with xbiasup 1.7 kohm at 14 ns
-xbiasup VBVAR gateup VSS rppd w=2u l=24.9u                   $ 3.3 kohm
-xtuneun VTUNE gateun VSS rppd w=2u l=24.9u                   $ same as xtuneup
-xbiasun VBVAR gateun VSS rppd w=2u l=24.9u                   $ same as xbiasup
-xshuntup gateup VSS cap_cmim w=9.5u l=9.5u                  $ 137 ff, divides the ripple as the well's junctions do
-xshuntun gateun VSS cap_cmim w=9.5u l=9.5u                  $ same as xshuntup
+* varactor sections
+* each section's gate sits on a fixed reference, so its C-V step is placed at
+* VTUNE 0.35 V (gate on VSS), 0.6 V (VBVAR) or 0.9 V (a 0.55 V tap between VBSW
+* and VBVAR); every gate has Rg Cc near the well's 14 ns, and its shunt and Rg
+* are trimmed so that 0 and 100 ohm of VTUNE source leave the same ripple across it
+xvarlop well gatelp well well sg13_lv_pmos w=120u l=0.5u ng=24 $ low end of the tuning range, 4% margins at the ff, wcs, 85 c crossing
+xvarlon well gateln well well sg13_lv_pmos w=120u l=0.5u ng=24 $ same as xvarlop
+xcouplp gatelp TP cap_cmim w=52.6u l=52.6u                  $ 4.15 pf, 2.5 times the section's largest c
+xcoupln gateln TN cap_cmim w=52.6u l=52.6u                  $ same as xcouplp
+xgatelp VSS gatelp VSS rppd w=2u l=25.7u                     $ 3.36 kohm, 14 ns with xcouplp
+xgateln VSS gateln VSS rppd w=2u l=25.7u                     $ same as xgatelp
+xshuntlp gatelp VSS cap_cmim w=6.5u l=6.5u                  $ 63 ff, balances the 25 mhz ripple against the well
+xshuntln gateln VSS cap_cmim w=6.5u l=6.5u                  $ same as xshuntlp
 
-* lower varactor sections, gate on VSS, step centred near VTUNE 0.35 V
-xvarlop well gatelp well well sg13_lv_pmos w=100u l=0.5u ng=20 $ fills the low end of the tuning range
-xvarlon well gateln well well sg13_lv_pmos w=100u l=0.5u ng=20 $ same as xvarlop
-xcouplp gatelp TP cap_cmim w=48u l=48u                      $ 3.5 pf, 2.5 times the section's largest c
-xcoupln gateln TN cap_cmim w=48u l=48u                      $ same as xcouplp
-xgatelp VSS gatelp VSS rppd w=2u l=31.8u                     $ 4.2 kohm, 14 ns with xcouplp
-xgateln VSS gateln VSS rppd w=2u l=31.8u                     $ same as xgatelp
-xshuntlp gatelp VSS cap_cmim w=5.9u l=5.9u                  $ 53 ff, as xshuntup
-xshuntln gateln VSS cap_cmim w=5.9u l=5.9u                  $ same as xshuntlp
+xvarmip well gatemp well well sg13_lv_pmos w=20u l=0.5u ng=4   $ fills the dip between the outer steps at mid-tune
+xvarmin well gatemn well well sg13_lv_pmos w=20u l=0.5u ng=4   $ same as xvarmip
+xcoupmp gatemp TP cap_cmim w=25u l=25u                      $ 0.94 pf, larger than 2.5 times the section's c in place of a shunt
+xcoupmn gatemn TN cap_cmim w=25u l=25u                      $ same as xcoupmp
+xgatemp VBVAR gatemp VSS rppd w=2u l=109.1u                 $ 14.2 kohm, 13 ns with xcoupmp
+xgatemn VBVAR gatemn VSS rppd w=2u l=109.1u                 $ same as xgatemp
+
+* the tap draws 0.65 V / 13 kohm from VBSW into VBVAR, 100 uA for both sides
+xvarupp well gateup well well sg13_lv_pmos w=120u l=0.5u ng=24 $ high end of the tuning range
+xvarupn well gateun well well sg13_lv_pmos w=120u l=0.5u ng=24 $ same as xvarupp
+xcoupup gateup TP cap_cmim w=52.6u l=52.6u                  $ as xcouplp
+xcoupun gateun TN cap_cmim w=52.6u l=52.6u                  $ same as xcoupup
+xtapup VBSW gateup VSS rppd w=2u l=53.7u                     $ 7 kohm, with xbiasup 0.55 v and 3.23 kohm
+xbiasup VBVAR gateup VSS rppd w=2u l=46u                     $ 6 kohm
+xtapun VBSW gateun VSS rppd w=2u l=53.7u                     $ same as xtapup
+xbiasun VBVAR gateun VSS rppd w=2u l=46u                     $ same as xbiasup
+xshuntup gateup VSS cap_cmim w=6.1u l=6.1u                  $ 56 ff, as xshuntlp
+xshuntun gateun VSS cap_cmim w=6.1u l=6.1u                  $ same as xshuntup
 
 * well feed and return
 * Rt Ct is matched to the gates' 14 ns with 50 ohm of VTUNE source, halfway
@@ -49,13 +58,15 @@ xreturnc well VDD cap_cmim w=43.4u l=43.4u                  $ third of ct
 * wire loads
 xloadtp TP VSS cparasitic c=30f
 xloadtn TN VSS cparasitic c=30f
-xloadup gateup VSS cparasitic c=15f
-xloadun gateun VSS cparasitic c=15f
 xloadlp gatelp VSS cparasitic c=10f
 xloadln gateln VSS cparasitic c=10f
+xloadmp gatemp VSS cparasitic c=5f
+xloadmn gatemn VSS cparasitic c=5f
+xloadup gateup VSS cparasitic c=10f
+xloadun gateun VSS cparasitic c=10f
 
 * the well node also carries the varactors' n-well junctions to the substrate,
-* about 150 fF, which the device model leaves out
-xloadwell well VSS cparasitic c=190f
+* about 115 fF, which the device model leaves out
+xloadwell well VSS cparasitic c=155f
 
 .ends vco4488_core
