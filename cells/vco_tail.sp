@@ -19,7 +19,9 @@ xcnf NC VSS cap_cmim w=25u l=25u                      $ 0.94 pF, pole near 17 MH
 * mirrored 1 to 72, stays off the tail current at the phase-noise offset; the mirror
 * stays biased with EN low, so the filter never delays start-up
 xrfilt NB NF VSS rppd w=0.5u l=960u b=0                $ 500k, 1.4 nV/rtHz at 1 MHz into xcfilt
-xcfilt NF VSS cap_cmim w=115u l=115u                   $ 20 pF
+xcfilta NF VSS cap_cmim w=66.4u l=66.4u                $ third of 20 pF, the kit allows 5625 um2 a device
+xcfiltb NF VSS cap_cmim w=66.4u l=66.4u                $ third of 20 pF
+xcfiltc NF VSS cap_cmim w=66.4u l=66.4u                $ third of 20 pF
 
 * base units, always on
 xmb0 yb NF sb VSS sg13_lv_nmos w=192u l=0.5u ng=48    $ 48 units, 2.4 mA, 0.67 of code 8

@@ -442,7 +442,8 @@ proc capacitor {name x y size {side 1}} {
     set plate [expr {$size / 2.0 + 0.6}]
     set xc [expr {$x + $plate}]
     set yc [expr {$y + $plate}]
-    device cap_cmim $name $xc $yc "w $size l $size"
+    # Magic's generator clamps a side at 30 um, a limit that the kit's rules do not have
+    device cap_cmim $name $xc $yc "w $size l $size wmax 0 lmax 0"
     set tab [expr {$xc - $side * ($plate - 1.5)}]
     rect metal5 [expr {$tab - 1.0}] [expr {$y - 2.5}] [expr {$tab + 1.0}] [expr {$y + 0.1}]
     rect metal4 [expr {$tab - 0.6}] [expr {$y - 2.4}] [expr {$tab + 0.6}] [expr {$y - 1.4}]
@@ -455,6 +456,30 @@ proc capacitor {name x y size {side 1}} {
     rect metal4 [expr {$island - 0.6}] [expr {$y}] [expr {$island + 0.6}] [expr {$y + 1.2}]
     rect via4 [expr {$island - 0.3}] [expr {$y + 0.2}] [expr {$island + 0.3}] [expr {$y + 0.8}]
     return [list $tab [expr {$y - 1.9}] $island [expr {$y + 0.5}]]
+}
+
+# rppd folded into segments in series along x, the first at (xc, y0) and each next one
+# pitch above; returns the x and y of both free ends, each with a Metal3 pad
+proc folded_resistor {name xc y0 w l segments pitch} {
+    set head [expr {$l / 2.0 + 0.24}]
+    for {set k 0} {$k < $segments} {incr k} {
+        set y [expr {$y0 + $k * $pitch}]
+        device rppd $name$k $xc $y "w $w l $l bar 0 guard 0" 1
+        if {$k > 0} {
+            set xh [expr {$xc + ($k % 2 ? 1 : -1) * $head}]
+            rect metal2 [expr {$xh - 0.18}] [expr {$y - $pitch - 0.18}] [expr {$xh + 0.18}] [expr {$y + 0.18}]
+        }
+    }
+    set last [expr {$segments - 1}]
+    set ylast [expr {$y0 + $last * $pitch}]
+    set xlast [expr {$xc + ($last % 2 ? -1 : 1) * $head}]
+    set ends [list [expr {$xc - $head}] $y0 $xlast $ylast]
+    foreach {x y} $ends {
+        rect metal2 [expr {$x - 0.18}] [expr {$y - 0.3}] [expr {$x + 0.18}] [expr {$y + 0.3}]
+        rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    }
+    return $ends
 }
 
 # mirror array: switch, mirror and cascode rows, one slot of each a segment
@@ -481,6 +506,7 @@ set tail(row) 11.5
 set tail(y_switch) 0.0
 set tail(y_mirror) [expr {$tail(y_switch) + $tail(row)}]
 set tail(y_cascode) [expr {$tail(y_mirror) + $tail(row)}]
+set tail(top_strip) 14.9
 
 proc draw_tail {} {
     global tail group segments track
@@ -517,7 +543,7 @@ proc draw_tail {} {
     for {set k 0} {$k < 6} {incr k} {
         track [lindex $names $k] [expr {$ym + 4.0 + $k}] $left $right
     }
-    set tail(top_tracks) {y NB IREF NC TAIL VDDT VSST enb enb_n EN}
+    set tail(top_tracks) {y NB NF IREF NC TAIL VDDT VSST enb enb_n EN}
     set k 0
     foreach name $tail(top_tracks) {
         track $name [expr {$yc + 4.0 + $k}] $left $tail(right)
@@ -533,12 +559,13 @@ proc draw_tail {} {
     ptap_strip [expr {$ys + 2.9}] $left $right $spines
     ptap_strip [expr {$ym + 3.3}] $left $right $spines
     ptap_strip [expr {$yc + 3.3}] $left $tail(right) $spines
-    ptap_strip [expr {$yc + 13.9}] $left $tail(right) $spines
+    ptap_strip [expr {$yc + $tail(top_strip)}] $left $tail(right) $spines
 
     # segments
     set first 0
     set last 0
     set index 0
+    set edges {}
     foreach {name nf xc slot} $slots {
         incr index
         set reach [expr {$q + 0.3}]
@@ -554,9 +581,9 @@ proc draw_tail {} {
                 rect via3 [expr {$xc - 0.15}] [expr {$bar - 0.15}] [expr {$xc + 0.15}] [expr {$bar + 0.15}]
                 rect via3 [expr {$xc - 0.15}] [expr {$y - 0.15}] [expr {$xc + 0.15}] [expr {$y + 0.15}]
             }
-            rect metal4 [expr {$xc - 0.2}] [expr {$track(VSS) - 0.2}] [expr {$xc + 0.2}] [expr {$yc + 14.15}]
+            rect metal4 [expr {$xc - 0.2}] [expr {$track(VSS) - 0.2}] [expr {$xc + 0.2}] [expr {$yc + $tail(top_strip) + 0.25}]
             foreach y [list $track(VSS) $track(VSST) [expr {$ys - 3.3}] [expr {$ys + 2.9}] \
-                           [expr {$ym + 3.3}] [expr {$yc + 3.3}] [expr {$yc + 13.9}]] {
+                           [expr {$ym + 3.3}] [expr {$yc + 3.3}] [expr {$yc + $tail(top_strip)}]] {
                 rect via3 [expr {$xc - 0.15}] [expr {$y - 0.15}] [expr {$xc + 0.15}] [expr {$y + 0.15}]
             }
             continue
@@ -583,14 +610,29 @@ proc draw_tail {} {
         link [expr {$xc - $q}] [expr {$yc - 1.0}] $track($drain)
         link [expr {$xc + $q}] [expr {$yc + 1.0}] $track($out)
 
+        lappend edges [expr {$xc + $slot / 2.0}]
         if {$name eq "ref"} { set ref_edge [expr {$xc + $slot / 2.0}] }
-        if {$name eq "b0"} { set b0_edge [expr {$xc + $slot / 2.0}] }
+        if {$name eq "b0"} {
+            set b0_edge [expr {$xc + $slot / 2.0}]
+            set b0_left [expr {$xc - $slot / 2.0}]
+        }
     }
 
-    # mirror gates on NB and cascode gates on IREF, each reaching its track at a slot edge
-    set nb [gate_bar [expr {$first + 0.35}] [expr {$last - 0.35}] $ym $w 1]
+    # The reference mirror gate stays on NB and every output unit's gate is on NF, so the
+    # mirror row's gate bar is cut on both sides of the reference unit.
+    set ref_left $b0_edge
+    set nf_right [lindex $edges [expr {[lsearch $edges $ref_edge] + 1}]]
+    set nf [gate_bar [expr {$first + 0.35}] [expr {$ref_left - 0.25}] $ym $w 1]
+    gate_tap $b0_left $nf
+    link $b0_left $nf $track(NF)
+    gate_bar [expr {$ref_edge + 0.55}] [expr {$last - 0.35}] $ym $w 1
+    gate_tap $nf_right $nf
+    link $nf_right $nf $track(NF)
+    set nb [gate_bar [expr {$ref_left + 0.3}] [expr {$ref_edge + 0.3}] $ym $w 1]
     gate_tap $ref_edge $nb
     link $ref_edge $nb $track(NB)
+
+    # cascode gates on IREF
     set iref [gate_bar [expr {$first + 0.35}] [expr {$last - 0.35}] $yc $w 1]
     gate_tap $b0_edge $iref
     link $b0_edge $iref $track(IREF)
@@ -624,9 +666,18 @@ set tail(capacitors) {
     cnf 25 NC
 }
 
+# gate-line filter: resistor name, w, l, segments, first net, second net, then the capacitor's
+# name, side, count and top plate net; the resistor is folded over the upper row and the
+# capacitors stand in a row over everything
+set tail(filter) {
+    rfilt 0.5 960 15 NB NF
+    cfilt 66.4 3 NF
+}
+set tail(fold_pitch) 1.2
+
 proc draw_tail_top {} {
     global tail track
-    set yt [expr {$tail(y_cascode) + 18.5}]
+    set yt [expr {$tail(y_cascode) + $tail(top_strip) + 4.6}]
     set q 0.7
     set x 0.0
     foreach {kind name w l nf guard slot source gate drain} $tail(devices) {
@@ -662,19 +713,44 @@ proc draw_tail_top {} {
     }
 
     set x [expr {max($x, $tail(width) + 3.0)}]
-    set y [expr {$tail(y_cascode) + 17.0}]
+    set y [expr {$tail(y_cascode) + $tail(top_strip) + 4.1}]
+    set first_cap $x
+    set top $y
     foreach {name size net} $tail(capacitors) {
         lassign [capacitor $name $x $y $size] tab tab_y island island_y
         drop $tab $tab_y $track(VSST)
         drop $island $island_y $track($net)
         set x [expr {$island + 3.0}]
+        set top [expr {max($top, $y + $size + 1.2)}]
+    }
+    set last_cap $x
+
+    # Filter resistor over the upper row, its first end left of every device and its last end
+    # over the body of rnc, so that both drops meet no other Metal4.
+    lassign $tail(filter) name w l segments first second cname csize count cnet
+    set length [expr {$l / $segments}]
+    set xc [expr {$length / 2.0 + 0.24 - 1.5}]
+    lassign [folded_resistor $name $xc [expr {$yt + 5.0}] $w $length $segments $tail(fold_pitch)] \
+        x1 y1 x2 y2
+    link $x1 $y1 $track($first)
+    link $x2 $y2 $track($second)
+
+    # filter capacitors, their stubs dropping past the resistor and the upper row
+    set x 0.0
+    set y [expr {$top + 5.3}]
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [capacitor $cname$k $x $y $csize] tab tab_y island island_y
+        drop $tab $tab_y $track(VSST)
+        drop $island $island_y $track($cnet)
+        # wider than the small capacitors' gap, which keeps each stub clear of theirs
+        set x [expr {$island + 5.0}]
     }
 }
 
 set prefix tail
 cellname create vco_tail
 load vco_tail
-set tail(right) 210.0
+set tail(right) 220.0
 draw_tail
 draw_tail_top
 
