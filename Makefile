@@ -39,7 +39,7 @@ inductor ripple: $(PYTHON) layout
 # drawn blocks, from the Magic script, with the marker layers added
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := vco4488_bank vco4488_pair vco_tail vco_buffer
+DRAWN := vco4488_bank vco4488_pair vco_tail vco_buffer vco4488_core
 
 layout:
 	mkdir -p build

@@ -46,16 +46,4 @@ xreturna well VDD cap_cmim w=43.4u l=43.4u                  $ third of ct, 2.8 p
 xreturnb well VDD cap_cmim w=43.4u l=43.4u                  $ third of ct
 xreturnc well VDD cap_cmim w=43.4u l=43.4u                  $ third of ct
 
-* wire loads
-xloadtp TP VSS cparasitic c=30f
-xloadtn TN VSS cparasitic c=30f
-xloadup gateup VSS cparasitic c=15f
-xloadun gateun VSS cparasitic c=15f
-xloadlp gatelp VSS cparasitic c=10f
-xloadln gateln VSS cparasitic c=10f
-
-* the well node also carries the varactors' n-well junctions to the substrate,
-* about 150 fF, which the device model leaves out
-xloadwell well VSS cparasitic c=190f
-
 .ends vco4488_core

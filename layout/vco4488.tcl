@@ -189,7 +189,7 @@ gds write $out/vco4488_bank.gds
 
 # vco4488_pair, the cross-coupled pair in its isolbox
 
-set pair(fingers) 15
+set pair(fingers) 9
 set pair(pitch) 9.0
 set pair(box_w) 50.0
 set pair(box_l) 20.0
@@ -959,5 +959,233 @@ foreach {name x} {LON 34.2 TN 69.0} {
     pin $name metal3 [expr {$x - 1.0}] [expr {$track($name) - 0.25}] $x [expr {$track($name) + 0.25}]
 }
 gds write $out/vco_buffer.gds
+
+# vco4488_core
+
+# The varactor sections are the only part of the core that follows the tank's design, so they
+# are one list: name, varactor w, l and fingers, coupler side, gate shunt side, then the gate
+# bias resistors as w, l and far net each. Every section is drawn as a column on both sides.
+set core(sections) {
+    up 240 0.5 48 74.4 9.5 {2 24.9 VTUNE 2 24.9 VBVAR}
+    lo 100 0.5 20 48 5.9 {2 31.8 VSS}
+}
+
+# well feed Rt and return Ct, three of each; fixed capacitor side
+set core(rt) {2 36.7 3}
+set core(ct) {43.4 3}
+set core(fixed) 3.7
+
+set core(y_dev) 37.0
+set core(res_pitch) 4.0
+set core(x_first) 27.0
+set core(strap) 17.2
+set core(shared) {VSS VTUNE VBVAR well VDD}
+
+# rectangle given on the right of the axis, drawn on the side of sign
+proc xrect {sign layer x1 y1 x2 y2} {
+    set a [expr {$sign * $x1}]
+    set b [expr {$sign * $x2}]
+    rect $layer [expr {min($a, $b)}] $y1 [expr {max($a, $b)}] $y2
+}
+
+# Metal4 from a pad up or down to a track, with a via at the track only
+proc stub {x y y_track} {
+    rect metal4 [expr {$x - 0.2}] [expr {min($y, $y_track) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $y_track) + 0.2}]
+    rect via3 [expr {$x - 0.15}] [expr {$y_track - 0.15}] [expr {$x + 0.15}] [expr {$y_track + 0.15}]
+}
+
+# capacitor given by its inner corner on the right of the axis, drawn on the side of sign
+# with its island outward
+proc side_capacitor {sign name x y size} {
+    set span [expr {$size + 1.2}]
+    set corner [expr {$sign > 0 ? $x : -$x - $span}]
+    return [capacitor $name $corner $y $size $sign]
+}
+
+# column widths of a section: coupler, and varactor, shunt and resistors in the device row
+proc section_widths {nf coupler shunt resistors} {
+    set varactor [expr {$nf * 0.88 + 3.0}]
+    set longest 0
+    foreach {w l net} $resistors { set longest [expr {max($longest, $l)}] }
+    set count [expr {[llength $resistors] / 3}]
+    set row [expr {$varactor + 1.5 + $shunt + 5.0 + 1.5 + $longest + 1.0 + 1.5 * ($count - 1)}]
+    return [list [expr {max($row, $coupler + 5.0)}] $varactor]
+}
+
+proc core_side {sign suffix} {
+    global core track
+    set yd $core(y_dev)
+    set tank [expr {$sign > 0 ? "TN" : "TP"}]
+    set x $core(x_first)
+    foreach {name w l nf coupler shunt resistors} $core(sections) {
+        lassign [section_widths $nf $coupler $shunt $resistors] width vwidth
+        set gate gate$name$suffix
+        track $gate $track(gate) [expr {$sign * $x}] [expr {$sign * ($x + $width)}]
+
+        # varactor, every diffusion and the n-well ring on the well strap
+        set xv [expr {$sign * ($x + $vwidth / 2.0)}]
+        set finger [expr {$w / $nf}]
+        fet pmos var$name$suffix $xv $yd $finger $l $nf 1
+        fet_straps $xv $yd $finger $l $nf 1.0 1
+        set bar [gate_bar [expr {$xv - $nf * 0.44 - 0.25}] [expr {$xv + $nf * 0.44 + 0.25}] $yd $finger 1]
+        gate_tap $xv $bar
+        link $xv $bar $track($gate)
+        foreach offset {-4.0 4.0} {
+            link [expr {$xv + $offset}] [expr {$yd + 0.5}] $track(well)
+        }
+        set ring [expr {$nf * 0.44 + 0.51}]
+        set bottom [expr {$yd - $finger / 2.0 + 0.25}]
+        xrect 1 metal3 [expr {$xv - $ring - 0.7}] $bottom [expr {$xv + $ring + 0.7}] [expr {$yd - 0.2}]
+        foreach side {-1 1} {
+            set xr [expr {$xv + $side * $ring}]
+            rect metal1 [expr {$xr - 0.13}] $bottom [expr {$xr + 0.13}] [expr {$yd - 0.2}]
+            rect metal2 [expr {$xr - 0.15}] [expr {$bottom - 0.06}] [expr {$xr + 0.15}] [expr {$yd - 0.14}]
+            rect via1 [expr {$xr - 0.1}] $bottom [expr {$xr + 0.1}] [expr {$yd - 0.2}]
+            rect via2 [expr {$xr - 0.1}] $bottom [expr {$xr + 0.1}] [expr {$yd - 0.2}]
+        }
+
+        # gate shunt to VSS
+        set xs [expr {$x + $vwidth + 1.5}]
+        lassign [side_capacitor $sign shunt$name$suffix $xs [expr {$yd - ($shunt + 1.2) / 2.0}] $shunt] \
+            tab tab_y island island_y
+        stub $tab $tab_y $track(VSS)
+        stub $island $island_y $track($gate)
+
+        # gate bias resistors, stacked, inner head on the gate
+        set xr [expr {$xs + $shunt + 5.0 + 1.5}]
+        set count [expr {[llength $resistors] / 3}]
+        set k 0
+        foreach {rw rl far} $resistors {
+            set yr [expr {$yd + ($k - ($count - 1) / 2.0) * $core(res_pitch)}]
+            set xc [expr {$sign * ($xr + $rl / 2.0 + 0.74 + 1.5 * $k)}]
+            lassign [resistor rg$name$k$suffix $xc $yr $rw $rl] left right
+            lassign [expr {$sign > 0 ? [list $left $right] : [list $right $left]}] inner outer
+            link $inner $yr $track($gate)
+            link $outer $yr $track($far)
+            incr k
+        }
+
+        # coupler, its bottom plate on the tank bus
+        lassign [side_capacitor $sign coup$name$suffix $x $core(y_cap) $coupler] tab tab_y island island_y
+        drop $island $island_y $track($gate)
+
+        set x [expr {$x + $width + 3.0}]
+    }
+
+    # tank bus on Metal5 from the pair's strap to the last coupler
+    xrect $sign metal5 [expr {$core(strap) - 1.0}] $core(y_bus) [expr {$x - 4.0}] [expr {$core(y_bus) + 3.0}]
+    xrect $sign metal5 [expr {$core(strap) - 1.0}] 0.3 [expr {$core(strap) + 1.0}] [expr {$core(y_bus) + 3.0}]
+    set core(end) $x
+}
+
+proc draw_core {} {
+    global core pair track
+    set yd $core(y_dev)
+
+    # pair in its isolbox at the foot of the axis
+    draw_pair
+    set tap_y [expr {-$pair(box_l) / 2.0 - 2.5}]
+    rect psd -10 [expr {$tap_y - 0.3}] 10 [expr {$tap_y + 0.3}]
+    rect psc -9.7 [expr {$tap_y - 0.08}] 9.7 [expr {$tap_y + 0.08}]
+    rect metal1 -9.7 [expr {$tap_y - 0.15}] 9.7 [expr {$tap_y + 0.15}]
+
+    # pair buses up to the tank straps
+    set s $core(strap)
+    rect via4 [expr {-$s - 0.3}] 0.45 [expr {-$s + 0.3}] 1.0
+    rect via4 [expr {$s - 0.3}] 1.55 [expr {$s + 0.3}] 2.05
+
+    # tracks over the device row; the gate row is cut into one piece a section and side
+    set rows [concat $core(shared) gate]
+    set y [expr {$yd + 7.5}]
+    foreach name $rows {
+        set track($name) $y
+        set y [expr {$y + 1.0}]
+    }
+    set core(y_bus) [expr {$y + 0.5}]
+    set core(y_cap) [expr {$core(y_bus) + 4.5}]
+
+    core_side -1 p
+    core_side 1 n
+    set end $core(end)
+
+    # well return caps, one on the axis and one at each outer end, clear of the tank buses
+    lassign $core(ct) size count
+    set yc [expr {$core(y_cap) + 3.0}]
+    set plate [expr {$size / 2.0 + 0.6}]
+    lassign [capacitor ctb -$plate $yc $size] tab tab_y island island_y
+    drop $tab $tab_y $track(VDD)
+    drop $island $island_y $track(well)
+    foreach sign {-1 1} name {cta ctc} {
+        lassign [side_capacitor $sign $name $end $yc $size] tab tab_y island island_y
+        drop $tab $tab_y $track(VDD)
+        drop $island $island_y $track(well)
+    }
+    set outer [expr {$end + 2.0 * $plate + 4.0}]
+    foreach name $core(shared) {
+        rect metal3 -$outer [expr {$track($name) - 0.25}] $outer [expr {$track($name) + 0.25}]
+    }
+
+    # well feed, stacked on the axis, VTUNE heads on the TP side
+    lassign $core(rt) w l count
+    set head [expr {$l / 2.0 + 0.24}]
+    for {set k 0} {$k < $count} {incr k} {
+        set y [expr {$yd + ($k - ($count - 1) / 2.0) * $core(res_pitch)}]
+        resistor rt$k 0 $y $w $l
+        foreach x [list -$head $head] {
+            rect via3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        }
+    }
+    set low [expr {$yd - ($count - 1) / 2.0 * $core(res_pitch)}]
+    stub -$head $low $track(VTUNE)
+    stub $head $low $track(well)
+
+    # fixed caps across the axis, plates facing opposite ways
+    set size $core(fixed)
+    set plate [expr {$size / 2.0 + 0.6}]
+    lassign [capacitor fixp -$plate 14.0 $size -1] tab tab_y island island_y
+    rect metal5 [expr {-$s - 1.0}] 14.5 $island 16.5
+    rect metal5 $tab 11.5 [expr {$s + 1.0}] 12.5
+    lassign [capacitor fixn -$plate 24.0 $size 1] tab tab_y island island_y
+    rect metal5 [expr {-$s - 1.0}] 21.5 $tab 22.5
+    rect metal5 $island 24.5 [expr {$s + 1.0}] 26.5
+
+    # isolbox ring onto VDD
+    foreach x {-8.0 8.0} {
+        rect metal1 [expr {$x - 0.3}] 9.75 [expr {$x + 0.3}] 10.45
+        rect via1 [expr {$x - 0.1}] 10.0 [expr {$x + 0.1}] 10.2
+        rect metal2 [expr {$x - 0.25}] 9.85 [expr {$x + 0.25}] 10.35
+        rect via2 [expr {$x - 0.1}] 10.0 [expr {$x + 0.1}] 10.2
+        rect metal3 [expr {$x - 0.25}] 9.85 [expr {$x + 0.25}] 10.35
+        link $x 10.1 $track(VDD)
+    }
+
+    # substrate strip under the tracks onto VSS
+    set strip [expr {$yd + 6.5}]
+    ptap_strip $strip -$outer $outer {0.0}
+    link 0.0 $strip $track(VSS)
+
+    # landing pads for the inductor on TopMetal2, over the straps
+    foreach sign {-1 1} name {TP TN} {
+        xrect $sign metal6 [expr {$s - 2.0}] 3.0 [expr {$s + 2.0}] 8.0
+        xrect $sign via5 [expr {$s - 0.8}] 4.0 [expr {$s + 0.8}] 7.0
+        xrect $sign via6 [expr {$s - 1.5}] 4.0 [expr {$s + 1.5}] 7.0
+        xrect $sign metal7 [expr {$s - 2.5}] 2.5 [expr {$s + 2.5}] 8.5
+        set x1 [expr {min($sign * ($s - 2.5), $sign * ($s + 2.5))}]
+        pin $name metal7 $x1 2.5 [expr {$x1 + 5.0}] 8.5
+    }
+    set core(outer) $outer
+}
+
+set prefix core
+cellname create vco4488_core
+load vco4488_core
+draw_core
+
+set outer $core(outer)
+pin TAIL metal3 -1.0 -2.2 1.0 -0.3
+foreach name {VSS VTUNE VBVAR VDD} {
+    pin $name metal3 -$outer [expr {$track($name) - 0.25}] [expr {1.0 - $outer}] [expr {$track($name) + 0.25}]
+}
+gds write $out/vco4488_core.gds
 
 quit -noprompt
