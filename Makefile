@@ -21,7 +21,7 @@ unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 # drawn blocks first, each on its own configuration
-BLOCKS := vco4488_bank vco_tail vco_buffer vco4488_pair
+BLOCKS := vco4488_bank vco_tail vco_buffer vco4488_pair vco4488_core
 
 signoff: $(PYTHON) layout
 	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done

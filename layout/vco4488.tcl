@@ -1094,7 +1094,13 @@ proc draw_core {} {
     rect via4 [expr {-$s - 0.3}] 0.45 [expr {-$s + 0.3}] 1.0
     rect via4 [expr {$s - 0.3}] 1.55 [expr {$s + 0.3}] 2.05
 
-    # tracks over the device row; the gate row is cut into one piece a section and side
+    # tracks over the device row, one more for every new far net of a bias resistor; the gate
+    # row is cut into one piece a section and side
+    foreach {name w l nf coupler shunt resistors} $core(sections) {
+        foreach {rw rl far} $resistors {
+            if {[lsearch $core(shared) $far] < 0} { lappend core(shared) $far }
+        }
+    }
     set rows [concat $core(shared) gate]
     set y [expr {$yd + 7.5}]
     foreach name $rows {
@@ -1183,7 +1189,7 @@ draw_core
 
 set outer $core(outer)
 pin TAIL metal3 -1.0 -2.2 1.0 -0.3
-foreach name {VSS VTUNE VBVAR VDD} {
+foreach name [lsearch -all -inline -not $core(shared) well] {
     pin $name metal3 -$outer [expr {$track($name) - 0.25}] [expr {1.0 - $outer}] [expr {$track($name) + 0.25}]
 }
 gds write $out/vco4488_core.gds

@@ -128,11 +128,12 @@ The inductor is a lumped model of ideal elements, because the PDK has no inducto
 | Block | Configuration | DRC | LVS | Area | Wiring capacitance | Devices simulated | `signoff run` |
 |---|---|---|---|---|---|---|---|
 | vco4488_bank | `signoff/vco4488_bank.toml` | clean | match, 42 devices | 10221 um2 | 1231 fF | 112 | PASS, 23 s with its fault |
-| vco_tail | `signoff/vco_tail.toml` | clean | match, 29 devices | 17242 um2 | 966 fF | 31 | PASS, 9 s |
+| vco_tail | `signoff/vco_tail.toml` | clean | match, 33 devices | 34697 um2 | 1181 fF | 49 | PASS, 10 s |
 | vco_buffer | `signoff/vco_buffer.toml` | clean | match, 13 devices | 8567 um2 | 282 fF | 15 | PASS, 9 s |
-| vco4488_pair | `signoff/vco4488_pair.toml` | clean | open, see `signoff/pending` | 1183 um2 | 105 fF | 4 | OPEN, 7 s |
+| vco4488_core | `signoff/vco4488_core.toml` | clean | open, see `signoff/pending` | 68819 um2 | 937 fF | 29 | OPEN, 10 s |
+| vco4488_pair | `signoff/vco4488_pair.toml` | clean | open, see `signoff/pending` | 1183 um2 | 73 fF | 4 | OPEN, 10 s |
 
-Merging matters for more than run time. With the kit's PSP model, 36 single-finger devices of 5 um give an off drain 110 fF at 0.9 V, and one device of 36 fingers with the same summed areas and perimeters gives 75 fF, as does the schematic's device, so Magic's finger-by-finger netlist puts 47% more capacitance on an off switch's drain. The merged device, with ng and the total areas, is the form that the kit's model asks of an extractor. The function bench at tt (CAP 4, TAIL 8, 0.6 V) gives 4481.5 MHz and 0.813 Vppd in 1 min 28 s with the bank and the tail extracted and merged, against 4452.3 MHz, 0.819 Vppd and 5 min 29 s on Magic's own netlists. The core and the loop stay on their schematics.
+Merging matters for more than run time. With the kit's PSP model, 36 single-finger devices of 5 um give an off drain 110 fF at 0.9 V, and one device of 36 fingers with the same summed areas and perimeters gives 75 fF, as does the schematic's device, so Magic's finger-by-finger netlist puts 47% more capacitance on an off switch's drain. The merged device, with ng and the total areas, is the form that the kit's model asks of an extractor. With the bank and the tail extracted, the function bench at tt (CAP 4, TAIL 8, 0.6 V) took 1 min 28 s on the merged netlists against 5 min 29 s on Magic's own. With the core, the bank, the tail and the buffer all extracted it gives 4336.4 MHz and 0.924 Vppd in 2 min 42 s. Only the loop stays on its schematic.
 
 The bank is seven unit columns of 22 um, one unit each, with the bits in the order 2 1 2 0 2 1 2 so that every bit is centred on the middle column. A column holds a cap_cmim and a 36-finger switch a side, mirrored about the tank's axis. CAP[2:0] and VSS run on Metal4 along the axis, TP and TN on TopMetal1 across the capacitors, and VBSW on Metal3 along both outer edges. Each 120 um drain-bias rppd is folded into six 20 um segments in series, which LVS merges into one. The bank bench (`benches/bank.sp`) drives TP and TN through 50 Ohm a side with every bit on and then off.
 
@@ -141,7 +142,7 @@ The bank is seven unit columns of 22 um, one unit each, with the bits in the ord
 | Q with every bit on, 4488 MHz | 61.8 | 41.0 | 84.8 | 61.7 |
 | step of one unit, a side | 0.096 pF | 0.109 pF | 0.083 pF | 0.102 pF |
 
-The tail's mirror units are drawn as three rows, switches at the bottom, mirror devices in the middle and cascodes on top, with each unit a finger of 4 um in every row. The rows are cut into segments in the order base, bit 3, base, bit 3, bit 2, bit 1, then bit 0 and the reference unit at the middle, then the same order mirrored, with a two-finger dummy at each end. Every group other than bit 0 and the reference is therefore centred on the middle, and those two sit beside it. Each channel between rows carries one Metal3 track for each net that the rows share, and each segment reaches its tracks through Metal4 stubs. Substrate strips under the channels and the dummies' Metal4 spines carry VSS. The steering pair, the enable inverters and the two reference resistors stand in one row above the array, and the three capacitors to its right. The devices, resistors and capacitors of that row are lists in the script, so a resistor and a capacitor of the gate-line filter are one entry each, and a new net is one more name in the list of upper tracks. The tail bench (`benches/tail.sp`) holds the output at 0.45 V and gives 3.52 mA at code 8 at tt (3.45 at ss_hot, 3.55 at ff_cold, extracted), with codes 0 and 15 at 0.67 and 1.29 times code 8.
+The tail's mirror units are drawn as three rows, switches at the bottom, mirror devices in the middle and cascodes on top, with each unit a finger of 4 um in every row. The rows are cut into segments in the order base, bit 3, base, bit 3, bit 2, bit 1, then bit 0 and the reference unit at the middle, then the same order mirrored, with a two-finger dummy at each end. Every group other than bit 0 and the reference is therefore centred on the middle, and those two sit beside it. Each channel between rows carries one Metal3 track for each net that the rows share, and each segment reaches its tracks through Metal4 stubs. Substrate strips under the channels and the dummies' Metal4 spines carry VSS. The steering pair, the enable inverters and the two reference resistors stand in one row above the array, and the three capacitors to its right. The devices, resistors and capacitors of that row are lists in the script. The gate-line filter is one more list. Its 500 kOhm rppd is folded into 15 segments of 64 um in series over the upper row, which LVS merges into one, and its 20 pF are three cap_cmim of 66.4 um in a row over the whole block, because the kit allows 5625 um2 for one MIM device. The mirror row's gate bar is cut on both sides of the reference unit, so the reference mirror device stays on NB and every output unit's gate reaches NF through its own upper track. The tail bench (`benches/tail.sp`) holds the output at 0.45 V and gives 3.52 mA at code 8 at tt (3.45 at ss_hot, 3.55 at ff_cold, extracted), with codes 0 and 15 at 0.67 and 1.29 times code 8.
 
 The buffer is mirrored about its vertical axis. Its tail device (56 fingers of 4 um) is the bottom row, with a two-finger dummy at each end, and the input pair is the row above it, drawn in the order dummy A B B A dummy with 24 fingers of 2 um a segment, where A is xmp and B is xmn. The pair has gate contacts at its bottom end only, beside the sources, and its drain and source straps on Metal3 keep 0.7 um apart. Metal3 tracks above the pair carry the gates, drains and bias nets, each only as far as the taps of its own net, with VBBUF, LOBIAS and VDD between the two gate tracks and between the two drain tracks. Above the tracks stand the loads, the gate-bias resistors and the VBBUF resistors, and above those the output couplers (inner) and the input couplers (outer), with every left-side element the mirror image of its right-side twin. The buffer bench (`benches/buffer.sp`) drives TP and TN at VDD through 50 Ohm a side, takes NB from a vco_tail at code 8 and loads LOP and LON with the mixer quad and 21 fF of replica gate and wire.
 
@@ -150,7 +151,18 @@ The buffer is mirrored about its vertical axis. Its tail device (56 fingers of 4
 | extracted | 1.325 | 1.216 | 1.403 |
 | schematic | 1.430 | 1.323 | |
 
-The isolbox pair is the core's cross-coupled pair drawn alone (`layout/vco4488_pair.sp`), in the order dummy A B B A dummy, with 15 fingers of 5 um a segment. The isolbox is 50 by 20 um, as in the core's schematic, and its p-well is tapped by a ring onto TAIL. TP and TN run on Metal4 along the row, and each gate reaches the opposite bus over a Metal5 jumper of the same shape. Magic has no isolbox device, so `layout/extract.py` adds the schematic's isolbox sized from the drawn NBuLay, and checks that every nfet's bulk is the isolbox's p-well net. Extracted, TP and TN each carry 38 fF to TAIL and 19 fF to each other.
+The isolbox pair is the core's cross-coupled pair drawn alone (`layout/vco4488_pair.sp`), in the order dummy A B B A dummy, with 9 fingers of 5 um a segment. The isolbox is 50 by 20 um, as in the core's schematic, and its p-well is tapped by a ring onto TAIL. TP and TN run on Metal4 along the row, and each gate reaches the opposite bus over a Metal5 jumper of the same shape. Magic has no isolbox device, so `layout/extract.py` adds the schematic's isolbox sized from the drawn NBuLay, and checks that every nfet's bulk is the isolbox's p-well net. Extracted, TP and TN each carry 24 fF to TAIL and 15 fF to each other.
+
+The core is drawn about a vertical axis, with TP on the left and TN on the right. The isolbox pair stands at the foot of the axis, and two Metal5 straps take TP and TN from its buses up to the tank buses, with the inductor's landing pads on TopMetal2 over the straps. The two fixed capacitors bridge the straps, one above the other with their plates facing opposite ways. Above them are the device row, a channel of Metal3 tracks (VSS, VTUNE, VBVAR, the well node, VDD and a gate row) and the Metal5 tank buses, and the couplers stand on those buses, so each coupler's bottom plate is a piece of its bus. Every varactor section is a column on each side, mirrored about the axis, holding its varactor, gate shunt capacitor and stacked bias resistors in the device row and its coupler above. The sections are one list in the script (name, varactor size, coupler, shunt, and each bias resistor with its far net), so a change in their number or size changes no drawing code, and the gate row is cut into one piece for each section and side. The three Rt resistors are stacked on the axis, one Ct stands on the axis and the other two at the outer ends.
+
+The core bench (`benches/core.sp`) drives TP and TN in antiphase at VDD through 10 Ohm a side, with VTUNE at 0.6 V and the pair biased by 3.6 mA on TAIL, and reads the tank capacitance a side at 4488 MHz.
+
+| Core, capacitance a side | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| extracted | 1502.2 fF | 1490.9 fF | 1505.0 fF |
+| schematic, no wire loads | 1434.8 fF | 1405.5 fF | 1442.8 fF |
+
+The two sides differ by less than 0.3 fF extracted. Each tank node carries 83 fF to VSS, mostly its Metal5 bus, 25 fF to TAIL and 17 fF to the other side. The extracted well node carries 27 fF to VSS, where the schematic's wire load gave it 190 fF for its wiring and the n-well junctions, which the device model leaves out, so the extracted well node is light by up to 150 fF against 8.4 pF of Ct.
 
 The bank's configuration plants a layout fault (`tests/faults/bank_bias_via_unmirrored.patch`), a drain-bias via drawn without its mirror, which leaves every TN-side drain of the bank without its bias resistor. LVS catches it.
 
