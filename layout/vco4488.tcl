@@ -965,9 +965,11 @@ gds write $out/vco_buffer.gds
 # The varactor sections are the only part of the core that follows the tank's design, so they
 # are one list: name, varactor w, l and fingers, coupler side, gate shunt side, then the gate
 # bias resistors as w, l and far net each. Every section is drawn as a column on both sides.
+# Its gate nets are labelled gate, name and side (gateup), as in the schematic, so that benches
+# reach them in the extracted netlist too.
 set core(sections) {
-    up 240 0.5 48 74.4 9.5 {2 24.9 VTUNE 2 24.9 VBVAR}
-    lo 100 0.5 20 48 5.9 {2 31.8 VSS}
+    u 240 0.5 48 74.4 9.5 {2 24.9 VTUNE 2 24.9 VBVAR}
+    l 100 0.5 20 48 5.9 {2 31.8 VSS}
 }
 
 # well feed Rt and return Ct, three of each; fixed capacitor side
@@ -980,6 +982,12 @@ set core(res_pitch) 4.0
 set core(x_first) 27.0
 set core(strap) 17.2
 set core(shared) {VSS VTUNE VBVAR well VDD}
+
+# names an inner net for the benches' probes; no port
+proc net_label {name x y} {
+    box values [expr {$x - 0.25}]um [expr {$y - 0.25}]um [expr {$x + 0.25}]um [expr {$y + 0.25}]um
+    label $name c metal3
+}
 
 # rectangle given on the right of the axis, drawn on the side of sign
 proc xrect {sign layer x1 y1 x2 y2} {
@@ -1021,6 +1029,7 @@ proc core_side {sign suffix} {
         lassign [section_widths $nf $coupler $shunt $resistors] width vwidth
         set gate gate$name$suffix
         track $gate $track(gate) [expr {$sign * $x}] [expr {$sign * ($x + $width)}]
+        net_label $gate [expr {$sign * ($x + $width / 2.0)}] $track(gate)
 
         # varactor, every diffusion and the n-well ring on the well strap
         set xv [expr {$sign * ($x + $vwidth / 2.0)}]
@@ -1130,6 +1139,7 @@ proc draw_core {} {
     foreach name $core(shared) {
         rect metal3 -$outer [expr {$track($name) - 0.25}] $outer [expr {$track($name) + 0.25}]
     }
+    net_label well 0.0 $track(well)
 
     # well feed, stacked on the axis, VTUNE heads on the TP side
     lassign $core(rt) w l count

@@ -153,7 +153,7 @@ The buffer is mirrored about its vertical axis. Its tail device (56 fingers of 4
 
 The isolbox pair is the core's cross-coupled pair drawn alone (`layout/vco4488_pair.sp`), in the order dummy A B B A dummy, with 9 fingers of 5 um a segment. The isolbox is 50 by 20 um, as in the core's schematic, and its p-well is tapped by a ring onto TAIL. TP and TN run on Metal4 along the row, and each gate reaches the opposite bus over a Metal5 jumper of the same shape. Magic has no isolbox device, so `layout/extract.py` adds the schematic's isolbox sized from the drawn NBuLay, and checks that every nfet's bulk is the isolbox's p-well net. Extracted, TP and TN each carry 24 fF to TAIL and 15 fF to each other.
 
-The core is drawn about a vertical axis, with TP on the left and TN on the right. The isolbox pair stands at the foot of the axis, and two Metal5 straps take TP and TN from its buses up to the tank buses, with the inductor's landing pads on TopMetal2 over the straps. The two fixed capacitors bridge the straps, one above the other with their plates facing opposite ways. Above them are the device row, a channel of Metal3 tracks (VSS, VTUNE, VBVAR, the well node, VDD and a gate row) and the Metal5 tank buses, and the couplers stand on those buses, so each coupler's bottom plate is a piece of its bus. Every varactor section is a column on each side, mirrored about the axis, holding its varactor, gate shunt capacitor and stacked bias resistors in the device row and its coupler above. The sections are one list in the script (name, varactor size, coupler, shunt, and each bias resistor with its far net), so a change in their number or size changes no drawing code, and the gate row is cut into one piece for each section and side. The three Rt resistors are stacked on the axis, one Ct stands on the axis and the other two at the outer ends.
+The core is drawn about a vertical axis, with TP on the left and TN on the right. The isolbox pair stands at the foot of the axis, and two Metal5 straps take TP and TN from its buses up to the tank buses, with the inductor's landing pads on TopMetal2 over the straps. The two fixed capacitors bridge the straps, one above the other with their plates facing opposite ways. Above them are the device row, a channel of Metal3 tracks (VSS, VTUNE, VBVAR, the well node, VDD and a gate row) and the Metal5 tank buses, and the couplers stand on those buses, so each coupler's bottom plate is a piece of its bus. Every varactor section is a column on each side, mirrored about the axis, holding its varactor, gate shunt capacitor and stacked bias resistors in the device row and its coupler above. The sections are one list in the script (name, varactor size, coupler, shunt, and each bias resistor with its far net), so a change in their number or size changes no drawing code, and the gate row is cut into one piece for each section and side. The gate nets and the well node are labelled with their schematic names (gateup, gateun, gatelp, gateln, well), so benches that probe them reach them in the extracted netlist too. The pair's devices are renumbered there, so `benches/pair.sp`, which reads @n.xdut.xcore.xpairp, needs the core's schematic. The three Rt resistors are stacked on the axis, one Ct stands on the axis and the other two at the outer ends.
 
 The core bench (`benches/core.sp`) drives TP and TN in antiphase at VDD through 10 Ohm a side, with VTUNE at 0.6 V and the pair biased by 3.6 mA on TAIL, and reads the tank capacitance a side at 4488 MHz.
 
