@@ -26,11 +26,13 @@ GROWTH = (5e-3, 0.15)
 STARTUP_STOP = 35e-9
 VECTORS = ["v(lop,lon)", "v(xdut.tp,xdut.tn)", "i(vdd)", "v(iref)"]
 REFERENCES = ["i(vtune)", "i(vbvar)", "i(vbsw)", "i(vbbuf)"]
-DEVICE = "@n.xdut.{}[ids]"
+# power items, by vectors that keep their names when blocks are extracted: the tail's
+# current from the inductor halves (the model is no listed cell) and the loop's
+# devices while it stays a schematic; the buffer and bias branches are the rest
 ITEMS = {
-    "tail": ["xtail.xmon.nsg13_lv_nmos"],
-    "buffer": ["xbuf.xmt.nsg13_lv_nmos"],
-    "loop": ["xcm.xrgm.nsg13_lv_nmos", "xcm.xmref.nsg13_lv_nmos", "xcm.xmtail.nsg13_lv_nmos", "xcm.xmsrc.nsg13_lv_pmos"],
+    "tail": ["i(l.xdut.xind.lhalfp)", "i(l.xdut.xind.lhalfn)"],
+    "loop": [f"@n.xdut.xcm.{device}[ids]" for device in
+             ("xrgm.nsg13_lv_nmos", "xmref.nsg13_lv_nmos", "xmtail.nsg13_lv_nmos", "xmsrc.nsg13_lv_pmos")],
 }
 COLUMNS = len(VECTORS) + len(REFERENCES) + sum(map(len, ITEMS.values()))
 
@@ -49,7 +51,7 @@ def stepped(name, env, vtune, cap, tail, vsup, steps):
 
 def steady(name, env, vtune, cap, tail, vsup, imbalance=1e-3):
     body = harness.rig(vtune, cap, tail, vsup, imbalance)
-    items = [DEVICE.format(device) for devices in ITEMS.values() for device in devices]
+    items = [vector for vectors in ITEMS.values() for vector in vectors]
     body += [".save " + " ".join(VECTORS + REFERENCES + items)]
     body += harness.transient(STARTUP_STOP, VECTORS + REFERENCES + items)
     return harness.deck(f"vco4488 trim {name}", body, env)
@@ -174,7 +176,7 @@ def main():
     report("supply_ma", pin * 1e3)
     for item, current in items.items():
         report(f"power_{item}_mw", vdd * current * 1e3)
-    report("power_bias_mw", vdd * (pin - sum(items.values()) + reference + sources) * 1e3)
+    report("power_buffer_bias_mw", vdd * (pin - sum(items.values()) + reference + sources) * 1e3)
     report("power_mw", power * 1e3)
 
 
