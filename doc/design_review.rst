@@ -143,3 +143,68 @@ The first circuit was run at crossings of the transistor and passive corners, an
      - medium
      - The bias-node PMOS reaches VDD less 20 mV in triode at that crossing.
      - ``bleed_idle`` at ``ss_bcs_cold`` in the crossing configuration.
+
+Fourth review
+-------------
+
+The sized LO path and the varactor split from fixed references were read by a reviewer who had only the specification and the plan, and worked by hand arithmetic. One further fault was found by simulation before the review and is listed first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+   * - CR0
+     - At tt, CAP 4, TAIL 7 the whole circuit pushes 83 MHz/V, against 6.6 MHz/V before the LO path changed. The buffer's 1.18 pF input couplers put about 0.87 of the tank swing on a wide pair whose drains, on rppd loads to VDD, fall into triode for part of each cycle, and that part follows VDD. Shrinking the couplers alone trades the pushing against LO swing (23 MHz/V at 0.85 Vppd, 8 MHz/V at 0.66 Vppd).
+     - high
+     - The buffer is resized so that the capacitance it hangs on the tank no longer depends on VDD.
+     - ``pushing`` at the trimmed codes at every corner in the trim bench and at the crossings; ``function`` for the LO swing.
+   * - CR1
+     - A divider that draws only 100 uA from VBSW has a Thevenin resistance far below the upper section's Rg at 14 ns, so either the section's coupler grows four-fold or its gate carries most of the ripple.
+     - high
+     - The tap is 7 kOhm from VBSW and 6 kOhm from VBVAR a side (3.23 kOhm Thevenin), and the section's coupler (4.15 pF) and shunt are sized to that resistance, so the time constant and the ripple balance hold.
+     - ``ripple`` with 12 samples at every corner, both VTUNE source ends.
+   * - CR2
+     - With fixed gate references the steps move 0.16 V up at ss_cold while trim centres the code at 0.6 V, so the range below 0.6 V could fall under the 3 % row.
+     - high
+     - The low and high sections are each six times the middle one, so each end of the range keeps a full section.
+     - ``trim`` margins at every corner and at the crossings.
+   * - CR3
+     - VBVAR's 100 Ohm source carries the ripple currents of both sides' middle and upper gates, which the time-constant match leaves out.
+     - medium
+     - The gates' Rg and shunts are balanced with the bench's 100 Ohm on VBVAR and VBSW in place.
+     - ``ripple`` with the bench's source impedances.
+   * - CR4
+     - A PLL's loop filter drives VTUNE. At 25 MHz its last capacitor (10 to 20 pF) is 318 to 637 Ohm, which unbalances the well's time constant and leaves 7 to 12 % of the ripple across the varactors.
+     - medium
+     - The pin table bounds VTUNE's source impedance at 100 Ohm from 10 to 100 MHz (for example 100 pF or more at the pin).
+     - ``ripple`` at 0 and 100 Ohm; the model's spur with the source impedance as a parameter.
+   * - CR5
+     - The loop's crossover of 3 to 6 MHz and its slew through the Miller capacitor make the bleed current settle 100 to 200 ns after EN, so the bleed runs grow from 70 to 150 ns and dominate CI's time.
+     - medium
+     - The bleed benches average over 135 to 150 ns. The run time is recorded against the 30-minute aim.
+     - CI wall time.
+   * - CR6
+     - Pushing of 21.6 MHz/V at ff transistors, wcs passives, 85 C and 1.08 V exceeds the 20 MHz/V budget.
+     - medium
+     - That crossing is a corner of the crossing configuration, whose pushing row runs at the codes that trim chose there.
+     - ``pushing`` in ``signoff/vco4488_crossings.toml``.
+   * - CR7
+     - The tail's gate filter (500 kOhm into 20 pF) settles in about 60 us after power-up, so an EN asserted earlier starts the oscillator with part of its tail current.
+     - low
+     - The pin table asks that EN follow VDD and IREF by at least 60 us.
+     - none, a pin requirement.
+   * - CR8
+     - The buffer's 56 units give 2.8 mA at 50 uA each, not the 3.3 mA of the plan.
+     - low
+     - The buffer is resized under CR0 and its current is read from the trim bench's power items.
+     - ``trim`` power items.
+   * - CR9
+     - The pin table does not say that VBSW sources and VBVAR sinks the tap current.
+     - low
+     - The pin table gives each reference's DC current.
+     - none, a pin requirement.
