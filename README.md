@@ -66,17 +66,17 @@ The project needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with v
 | Pin | Direction | Range | Use |
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | shared with the baseband logic |
-| VTUNE | input | 0.2 to 1.0 V, source impedance at most 100 Ohm at 25 MHz | tuning voltage, through Rt to the varactor well node |
-| EN | input | 1.2 V CMOS | steers the tail current into the pair |
+| VTUNE | input | 0.2 to 1.0 V, no DC current, source impedance at most 100 Ohm from 10 to 100 MHz | tuning voltage, through Rt to the varactor well node |
+| EN | input | 1.2 V CMOS, asserted at least 60 us after VDD and IREF are up | steers the tail current into the pair |
 | CAP[2:0] | input | 1.2 V CMOS | capacitor code, 1 adds capacitance |
 | TAIL[3:0] | input | 1.2 V CMOS | tail current code, 150 uA a step from 2.4 mA |
 | IREF | input | 50 uA into the pin | reference current for every mirror |
-| VBVAR | input | 0.25 V, source impedance at most 100 Ohm at 25 MHz | varactor gate bias through Rg |
-| VBSW | input | 0.9 V | off-switch drain bias |
+| VBVAR | input | 0.25 V, sinks 100 uA, source impedance at most 100 Ohm at 25 MHz | gate bias of the middle varactor sections, lower leg of the upper sections' taps |
+| VBSW | input | 0.9 V, sources up to 0.31 mA, source impedance at most 100 Ohm at 25 MHz | off-switch drain bias, upper leg of the upper sections' taps |
 | VBBUF | input | 0.8 V | buffer gate bias |
 | LOP, LON | output | common mode set by the loop | to the mixer quad's gates |
 
-Supply rejection relies on equal time constants at the varactor's gate (Rg Cc) and well (Rt Ct), and the source impedance of VTUNE and VBVAR adds to Rt and Rg. Rt and Rg are sized with the benches' 100 Ohm sources. The ripple bench holds the varactor's share of a 25 MHz supply ripple under 0.05 at both ends of the VTUNE range (0 and 100 Ohm).
+Supply rejection relies on equal time constants at the varactor gates (Rg Cc) and at the well (Rt Ct), and the source impedance of VTUNE, VBVAR and VBSW adds to Rt and Rg. The matched time constant is centred on 50 Ohm of VTUNE source, and the ripple bench holds the varactors' share of a 25 MHz supply ripple at both ends of the allowed range (0 and 100 Ohm). A PLL's loop filter must therefore present 100 pF or more at the VTUNE pin, so that its impedance stays inside that range at 25 MHz. The tail's gate-line filter settles about 60 us after power-up, which sets the delay before EN.
 
 ## Trim
 
