@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv sim unit signoff pending test inductor ripple faults-list layout layout-png clean
+.PHONY: all venv sim unit signoff pending test inductor ripple trim-crossings faults-list layout layout-png clean
 
 all: test
 
@@ -20,12 +20,12 @@ sim: $(PYTHON) layout
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-# drawn blocks first, each on its own configuration
+# drawn blocks first, each on its own configuration, then the macro and its crossings
 BLOCKS := vco4488_bank vco_tail vco_buffer vco4488_pair vco4488_core
+CONFIGS := $(BLOCKS) vco4488 vco4488_crossings
 
 signoff: $(PYTHON) layout
-	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
-	signoff run signoff/vco4488.toml
+	status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
@@ -35,6 +35,16 @@ test: unit signoff pending
 
 inductor ripple: $(PYTHON) layout
 	signoff sim signoff/vco4488.toml $@ --corner tt
+
+# the whole trim bench at each crossing, one corner at a time; its figures are recorded in the README
+CROSSINGS := ss_bcs_cold ff_wcs_hot ff_hot_low fs_hot sf_hot
+
+build/crossings_trim.toml: signoff/vco4488_crossings.toml
+	mkdir -p build
+	printf 'include = "signoff/vco4488_crossings.toml"\n\n[[bench]]\nname = "trim"\ncommand = "python3 benches/trim_bench.py"\ncell = ["vco4488_core", "vco4488_bank", "vco_tail", "vco_buffer", "vco_cmloop"]\n' > $@
+
+trim-crossings: $(PYTHON) layout build/crossings_trim.toml
+	for corner in $(CROSSINGS); do signoff sim build/crossings_trim.toml trim --corner $$corner --out build/trim_$$corner > build/trim_$$corner.log 2>&1; status=$$?; cat build/trim_$$corner.log; [ $$status = 0 ] || exit 1; done
 
 # drawn blocks, from the Magic script, with the marker layers added
 PYTHON_EXE ?= python3
