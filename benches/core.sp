@@ -9,6 +9,8 @@ vtune vtune_s 0 {tune}
 rtune vtune_s vtune 50
 vbvar vbvar_s 0 0.25
 rbvar vbvar_s vbvar 100
+vbsw vbsw_s 0 0.9
+rbsw vbsw_s vbsw 100
 
 vtp tp_s 0 dc {vdd} ac 0.5
 rtp tp_s tp 10
@@ -18,7 +20,7 @@ rtn tn_s tn 10
 * the tail's output at code 8
 itail tail 0 3.6m
 
-xcore tp tn tail vtune vbvar vdd 0 vco4488_core
+xcore tp tn tail vtune vbvar vbsw vdd 0 vco4488_core
 
 .control
 ac lin 1 4488meg 4488meg

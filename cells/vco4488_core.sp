@@ -19,31 +19,31 @@ xfixn TN TP cap_cmim w=4.7u l=4.7u                          $ same as xfixp
 * are trimmed so that 0 and 100 ohm of VTUNE source leave the same ripple across it
 xvarlop well gatelp well well sg13_lv_pmos w=120u l=0.5u ng=24 $ low end of the tuning range, 4% margins at the ff, wcs, 85 c crossing
 xvarlon well gateln well well sg13_lv_pmos w=120u l=0.5u ng=24 $ same as xvarlop
-xcouplp gatelp TP cap_cmim w=52.6u l=52.6u                  $ 4.15 pf, 2.5 times the section's largest c
-xcoupln gateln TN cap_cmim w=52.6u l=52.6u                  $ same as xcouplp
+xcouplp TP gatelp cap_cmim w=52.6u l=52.6u                  $ 4.15 pf, 2.5 times the section's largest c
+xcoupln TN gateln cap_cmim w=52.6u l=52.6u                  $ same as xcouplp
 xgatelp VSS gatelp VSS rppd w=2u l=25.7u                     $ 3.36 kohm, 14 ns with xcouplp
 xgateln VSS gateln VSS rppd w=2u l=25.7u                     $ same as xgatelp
-xshuntlp gatelp VSS cap_cmim w=6.5u l=6.5u                  $ 63 ff, balances the 25 mhz ripple against the well
-xshuntln gateln VSS cap_cmim w=6.5u l=6.5u                  $ same as xshuntlp
+xshuntlp gatelp VSS cap_cmim w=5.6u l=5.6u                  $ 48 ff, with xcouplp's 16 ff bottom plate balances the 25 mhz ripple against the well
+xshuntln gateln VSS cap_cmim w=5.6u l=5.6u                  $ same as xshuntlp
 
 xvarmip well gatemp well well sg13_lv_pmos w=20u l=0.5u ng=4   $ fills the dip between the outer steps at mid-tune
 xvarmin well gatemn well well sg13_lv_pmos w=20u l=0.5u ng=4   $ same as xvarmip
-xcoupmp gatemp TP cap_cmim w=25u l=25u                      $ 0.94 pf, larger than 2.5 times the section's c in place of a shunt
-xcoupmn gatemn TN cap_cmim w=25u l=25u                      $ same as xcoupmp
+xcoupmp TP gatemp cap_cmim w=25u l=25u                      $ 0.94 pf, larger than 2.5 times the section's c in place of a shunt
+xcoupmn TN gatemn cap_cmim w=25u l=25u                      $ same as xcoupmp
 xgatemp VBVAR gatemp VSS rppd w=2u l=109.1u                 $ 14.2 kohm, 13 ns with xcoupmp
 xgatemn VBVAR gatemn VSS rppd w=2u l=109.1u                 $ same as xgatemp
 
 * the tap draws 0.65 V / 13 kohm from VBSW into VBVAR, 100 uA for both sides
 xvarupp well gateup well well sg13_lv_pmos w=120u l=0.5u ng=24 $ high end of the tuning range
 xvarupn well gateun well well sg13_lv_pmos w=120u l=0.5u ng=24 $ same as xvarupp
-xcoupup gateup TP cap_cmim w=52.6u l=52.6u                  $ as xcouplp
-xcoupun gateun TN cap_cmim w=52.6u l=52.6u                  $ same as xcoupup
+xcoupup TP gateup cap_cmim w=52.6u l=52.6u                  $ as xcouplp
+xcoupun TN gateun cap_cmim w=52.6u l=52.6u                  $ same as xcoupup
 xtapup VBSW gateup VSS rppd w=2u l=53.7u                     $ 7 kohm, with xbiasup 0.55 v and 3.23 kohm
 xbiasup VBVAR gateup VSS rppd w=2u l=46u                     $ 6 kohm
 xtapun VBSW gateun VSS rppd w=2u l=53.7u                     $ same as xtapup
 xbiasun VBVAR gateun VSS rppd w=2u l=46u                     $ same as xbiasup
-xshuntup gateup VSS cap_cmim w=6.1u l=6.1u                  $ 56 ff, as xshuntlp
-xshuntun gateun VSS cap_cmim w=6.1u l=6.1u                  $ same as xshuntup
+xshuntup gateup VSS cap_cmim w=5.14u l=5.14u                $ 40 ff, as xshuntlp
+xshuntun gateun VSS cap_cmim w=5.14u l=5.14u                $ same as xshuntup
 
 * well feed and return
 * Rt Ct is matched to the gates' 14 ns with 50 ohm of VTUNE source, halfway

@@ -968,14 +968,15 @@ gds write $out/vco_buffer.gds
 # Its gate nets are labelled gate, name and side (gateup), as in the schematic, so that benches
 # reach them in the extracted netlist too.
 set core(sections) {
-    u 240 0.5 48 74.4 9.5 {2 24.9 VTUNE 2 24.9 VBVAR}
-    l 100 0.5 20 48 5.9 {2 31.8 VSS}
+    l 120 0.5 24 52.6 5.6 {2 25.7 VSS}
+    m 20 0.5 4 25 0 {2 109.1 VBVAR}
+    u 120 0.5 24 52.6 5.14 {2 53.7 VBSW 2 46 VBVAR}
 }
 
 # well feed Rt and return Ct, three of each; fixed capacitor side
 set core(rt) {2 36.7 3}
 set core(ct) {43.4 3}
-set core(fixed) 3.7
+set core(fixed) 4.7
 
 set core(y_dev) 37.0
 set core(res_pitch) 4.0
@@ -1010,13 +1011,26 @@ proc side_capacitor {sign name x y size} {
     return [capacitor $name $corner $y $size $sign]
 }
 
+# a bias resistor longer than 60 um is folded into an odd number of segments, so that its two
+# ends stay on opposite sides like a straight one's
+proc segments {l} {
+    if {$l <= 60.0} { return 1 }
+    set count [expr {int(ceil($l / 40.0))}]
+    return [expr {$count % 2 ? $count : $count + 1}]
+}
+
+# width that a shunt capacitor takes in the device row, none without a shunt
+proc shunt_width {shunt} {
+    return [expr {$shunt > 0 ? $shunt + 5.0 : 0.0}]
+}
+
 # column widths of a section: coupler, and varactor, shunt and resistors in the device row
 proc section_widths {nf coupler shunt resistors} {
     set varactor [expr {$nf * 0.88 + 3.0}]
     set longest 0
-    foreach {w l net} $resistors { set longest [expr {max($longest, $l)}] }
+    foreach {w l net} $resistors { set longest [expr {max($longest, $l / [segments $l])}] }
     set count [expr {[llength $resistors] / 3}]
-    set row [expr {$varactor + 1.5 + $shunt + 5.0 + 1.5 + $longest + 1.0 + 1.5 * ($count - 1)}]
+    set row [expr {$varactor + 1.5 + [shunt_width $shunt] + 1.5 + $longest + 1.0 + 1.5 * ($count - 1)}]
     return [list [expr {max($row, $coupler + 5.0)}] $varactor]
 }
 
@@ -1039,7 +1053,8 @@ proc core_side {sign suffix} {
         set bar [gate_bar [expr {$xv - $nf * 0.44 - 0.25}] [expr {$xv + $nf * 0.44 + 0.25}] $yd $finger 1]
         gate_tap $xv $bar
         link $xv $bar $track($gate)
-        foreach offset {-4.0 4.0} {
+        set reach [expr {min(4.0, $nf * 0.44 - 0.3)}]
+        foreach offset [list -$reach $reach] {
             link [expr {$xv + $offset}] [expr {$yd + 0.5}] $track(well)
         }
         set ring [expr {$nf * 0.44 + 0.51}]
@@ -1055,28 +1070,45 @@ proc core_side {sign suffix} {
 
         # gate shunt to VSS
         set xs [expr {$x + $vwidth + 1.5}]
-        lassign [side_capacitor $sign shunt$name$suffix $xs [expr {$yd - ($shunt + 1.2) / 2.0}] $shunt] \
-            tab tab_y island island_y
-        stub $tab $tab_y $track(VSS)
-        stub $island $island_y $track($gate)
+        if {$shunt > 0} {
+            lassign [side_capacitor $sign shunt$name$suffix $xs [expr {$yd - ($shunt + 1.2) / 2.0}] $shunt] \
+                tab tab_y island island_y
+            stub $tab $tab_y $track(VSS)
+            stub $island $island_y $track($gate)
+        }
 
         # gate bias resistors, stacked, inner head on the gate
-        set xr [expr {$xs + $shunt + 5.0 + 1.5}]
+        set xr [expr {$xs + [shunt_width $shunt] + 1.5}]
         set count [expr {[llength $resistors] / 3}]
         set k 0
         foreach {rw rl far} $resistors {
             set yr [expr {$yd + ($k - ($count - 1) / 2.0) * $core(res_pitch)}]
-            set xc [expr {$sign * ($xr + $rl / 2.0 + 0.74 + 1.5 * $k)}]
-            lassign [resistor rg$name$k$suffix $xc $yr $rw $rl] left right
-            lassign [expr {$sign > 0 ? [list $left $right] : [list $right $left]}] inner outer
-            link $inner $yr $track($gate)
-            link $outer $yr $track($far)
+            set folds [segments $rl]
+            set piece [expr {$rl / $folds}]
+            set xc [expr {$sign * ($xr + $piece / 2.0 + 0.74 + 1.5 * $k)}]
+            if {$folds > 1} {
+                set pitch [expr {$rw + 1.0}]
+                set y0 [expr {$yr - ($folds - 1) * $pitch / 2.0}]
+                lassign [folded_resistor rg$name$k$suffix $xc $y0 $rw $piece $folds $pitch] left y_left right y_right
+            } else {
+                lassign [resistor rg$name$k$suffix $xc $yr $rw $rl] left right
+                lassign [list $yr $yr] y_left y_right
+            }
+            if {$sign > 0} {
+                link $left $y_left $track($gate)
+                link $right $y_right $track($far)
+            } else {
+                link $right $y_right $track($gate)
+                link $left $y_left $track($far)
+            }
             incr k
         }
 
-        # coupler, its bottom plate on the tank bus
+        # coupler, its top plate on the tank bus and its bottom plate on the gate, so that the
+        # bottom plate's load to the substrate falls on the gate and not on the tank
         lassign [side_capacitor $sign coup$name$suffix $x $core(y_cap) $coupler] tab tab_y island island_y
-        drop $island $island_y $track($gate)
+        drop $tab $tab_y $track($gate)
+        rect metal5 [expr {$island - 0.8}] [expr {$core(y_bus) + 1.0}] [expr {$island + 0.8}] $core(y_cap)
 
         set x [expr {$x + $width + 3.0}]
     }
@@ -1117,7 +1149,8 @@ proc draw_core {} {
         set y [expr {$y + 1.0}]
     }
     set core(y_bus) [expr {$y + 0.5}]
-    set core(y_cap) [expr {$core(y_bus) + 4.5}]
+    # the couplers' bottom-plate tabs stay 1 um clear of the tank bus
+    set core(y_cap) [expr {$core(y_bus) + 6.5}]
 
     core_side -1 p
     core_side 1 n

@@ -130,10 +130,10 @@ The inductor is a lumped model of ideal elements, because the PDK has no inducto
 | vco4488_bank | `signoff/vco4488_bank.toml` | clean | match, 42 devices | 10221 um2 | 1231 fF | 112 | PASS, 23 s with its fault |
 | vco_tail | `signoff/vco_tail.toml` | clean | match, 33 devices | 34697 um2 | 1181 fF | 49 | PASS, 10 s |
 | vco_buffer | `signoff/vco_buffer.toml` | clean | match, 13 devices | 8567 um2 | 282 fF | 15 | PASS, 9 s |
-| vco4488_core | `signoff/vco4488_core.toml` | clean | open, see `signoff/pending` | 68819 um2 | 937 fF | 29 | OPEN, 10 s |
+| vco4488_core | `signoff/vco4488_core.toml` | clean | open, see `signoff/pending` | 72424 um2 | 1095 fF | 40 | FAIL on the isolbox LVS item only, 8 s |
 | vco4488_pair | `signoff/vco4488_pair.toml` | clean | open, see `signoff/pending` | 1183 um2 | 73 fF | 4 | OPEN, 10 s |
 
-Merging matters for more than run time. With the kit's PSP model, 36 single-finger devices of 5 um give an off drain 110 fF at 0.9 V, and one device of 36 fingers with the same summed areas and perimeters gives 75 fF, as does the schematic's device, so Magic's finger-by-finger netlist puts 47% more capacitance on an off switch's drain. The merged device, with ng and the total areas, is the form that the kit's model asks of an extractor. With the bank and the tail extracted, the function bench at tt (CAP 4, TAIL 8, 0.6 V) took 1 min 28 s on the merged netlists against 5 min 29 s on Magic's own. With the core, the bank, the tail and the buffer all extracted it gives 4336.4 MHz and 0.924 Vppd in 2 min 42 s. Only the loop stays on its schematic.
+Merging matters for more than run time. With the kit's PSP model, 36 single-finger devices of 5 um give an off drain 110 fF at 0.9 V, and one device of 36 fingers with the same summed areas and perimeters gives 75 fF, as does the schematic's device, so Magic's finger-by-finger netlist puts 47% more capacitance on an off switch's drain. The merged device, with ng and the total areas, is the form that the kit's model asks of an extractor. With the bank and the tail extracted, the function bench at tt (CAP 4, TAIL 8, 0.6 V) took 1 min 28 s on the merged netlists against 5 min 29 s on Magic's own. With the core, the bank, the tail and the buffer all extracted it gives 4449.8 MHz and 0.927 Vppd in 2 min 40 s, against 4564.8 MHz and 1.005 Vppd with every block on its schematic. Only the loop stays on its schematic.
 
 The bank is seven unit columns of 22 um, one unit each, with the bits in the order 2 1 2 0 2 1 2 so that every bit is centred on the middle column. A column holds a cap_cmim and a 36-finger switch a side, mirrored about the tank's axis. CAP[2:0] and VSS run on Metal4 along the axis, TP and TN on TopMetal1 across the capacitors, and VBSW on Metal3 along both outer edges. Each 120 um drain-bias rppd is folded into six 20 um segments in series, which LVS merges into one. The bank bench (`benches/bank.sp`) drives TP and TN through 50 Ohm a side with every bit on and then off.
 
@@ -153,16 +153,29 @@ The buffer is mirrored about its vertical axis. Its tail device (56 fingers of 4
 
 The isolbox pair is the core's cross-coupled pair drawn alone (`layout/vco4488_pair.sp`), in the order dummy A B B A dummy, with 9 fingers of 5 um a segment. The isolbox is 50 by 20 um, as in the core's schematic, and its p-well is tapped by a ring onto TAIL. TP and TN run on Metal4 along the row, and each gate reaches the opposite bus over a Metal5 jumper of the same shape. Magic has no isolbox device, so `layout/extract.py` adds the schematic's isolbox sized from the drawn NBuLay, and checks that every nfet's bulk is the isolbox's p-well net. Extracted, TP and TN each carry 24 fF to TAIL and 15 fF to each other.
 
-The core is drawn about a vertical axis, with TP on the left and TN on the right. The isolbox pair stands at the foot of the axis, and two Metal5 straps take TP and TN from its buses up to the tank buses, with the inductor's landing pads on TopMetal2 over the straps. The two fixed capacitors bridge the straps, one above the other with their plates facing opposite ways. Above them are the device row, a channel of Metal3 tracks (VSS, VTUNE, VBVAR, the well node, VDD and a gate row) and the Metal5 tank buses, and the couplers stand on those buses, so each coupler's bottom plate is a piece of its bus. Every varactor section is a column on each side, mirrored about the axis, holding its varactor, gate shunt capacitor and stacked bias resistors in the device row and its coupler above. The sections are one list in the script (name, varactor size, coupler, shunt, and each bias resistor with its far net), so a change in their number or size changes no drawing code, and the gate row is cut into one piece for each section and side. The gate nets and the well node are labelled with their schematic names (gateup, gateun, gatelp, gateln, well), so benches that probe them reach them in the extracted netlist too. The pair's devices are renumbered there, so `benches/pair.sp`, which reads @n.xdut.xcore.xpairp, needs the core's schematic. The three Rt resistors are stacked on the axis, one Ct stands on the axis and the other two at the outer ends.
+The core is drawn about a vertical axis, with TP on the left and TN on the right. The isolbox pair stands at the foot of the axis, and two Metal5 straps take TP and TN from its buses up to the tank buses, with the inductor's landing pads on TopMetal2 over the straps. The two fixed capacitors bridge the straps, one above the other with their plates facing opposite ways. Above them are the device row, a channel of Metal3 tracks (VSS, VTUNE, VBVAR, the well node, VDD, VBSW and a gate row) and the Metal5 tank buses, and the couplers stand above the buses. Each coupler's top plate reaches its bus through the Metal5 island beside it, and its bottom plate drops from its tab to the section's gate track, so the bottom plate's load to the substrate is on the varactor gate and not on the tank (the schematic's couplers take the tank node first for that reason). Every varactor section is a column on each side, mirrored about the axis, holding its varactor, gate shunt capacitor and bias resistors in the device row and its coupler above, in the order low, middle, high from the axis outward. The sections are one list in the script (name, varactor size, coupler, shunt, and each bias resistor with its far net), so a change in their number or size changes no drawing code. A section without a shunt is drawn without one, a bias resistor longer than 60 um is folded into an odd number of segments in series, and the gate row is cut into one piece for each section and side. The gate nets and the well node are labelled with their schematic names (gatelp to gateun, well), so benches that probe them reach them in the extracted netlist too. The pair's devices are renumbered there, so `benches/pair.sp`, which reads @n.xdut.xcore.xpairp, needs the core's schematic. The three Rt resistors are stacked on the axis, one Ct stands on the axis and the other two at the outer ends.
 
-The core bench (`benches/core.sp`) drives TP and TN in antiphase at VDD through 10 Ohm a side, with VTUNE at 0.6 V and the pair biased by 3.6 mA on TAIL, and reads the tank capacitance a side at 4488 MHz.
+| Varactor section | Varactor a side | Gate bias | Coupler | Gate shunt | Coupler bottom plate on the gate, extracted |
+|---|---|---|---|---|---|
+| low | 120 um, 24 fingers | 3.36 kOhm to VSS | 52.6 um | 5.6 um | 16.4 fF |
+| middle | 20 um, 4 fingers | 14.2 kOhm to VBVAR, 3 segments | 25 um | none | 2.7 fF |
+| high | 120 um, 24 fingers | 7 kOhm to VBSW, 6 kOhm to VBVAR | 52.6 um | 5.14 um | 16.3 fF |
+
+The core bench (`benches/core.sp`) drives TP and TN in antiphase at VDD through 10 Ohm a side, with VTUNE at 0.6 V, VBVAR and VBSW behind 100 Ohm and the pair biased by 3.6 mA on TAIL, and reads the tank capacitance a side at 4488 MHz.
 
 | Core, capacitance a side | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| extracted | 1502.2 fF | 1490.9 fF | 1505.0 fF |
-| schematic, no wire loads | 1434.8 fF | 1405.5 fF | 1442.8 fF |
+| extracted | 1432.0 fF | 1409.5 fF | 1447.1 fF |
+| schematic | 1372.6 fF | 1332.1 fF | 1393.0 fF |
 
-The two sides differ by less than 0.3 fF extracted. Each tank node carries 83 fF to VSS, mostly its Metal5 bus, 25 fF to TAIL and 17 fF to the other side. The extracted well node carries 27 fF to VSS, where the schematic's wire load gave it 190 fF for its wiring and the n-well junctions, which the device model leaves out, so the extracted well node is light by up to 150 fF against 8.4 pF of Ct.
+The two sides differ by less than 0.4 fF extracted. Each tank node carries 41.6 fF to VSS, mostly its Metal5 bus and strap, 25 fF to TAIL and 17 fF to the other side. With the couplers' bottom plates on the tank, the same drawing put 77 fF on each tank node to VSS. The extracted well node carries 34 fF to VSS. The varactors' n-well junctions to the substrate are not in the device model, and that figure suggests that the wiring extraction leaves them out too. The schematic once gave the well 155 fF for wiring and junctions together, which is small against 8.4 pF of Ct.
+
+With the core, the bank and the tail extracted, the ripple bench at tt (no mismatch) gives the following, in 9 min 42 s against 20 s on the schematics.
+
+| Ripple bench, tt | Share, 100 Ohm | Share, 0 Ohm | Tuning slope | MHz/V, 100 Ohm | MHz/V, 0 Ohm |
+|---|---|---|---|---|---|
+| extracted | 0.0139 | 0.0150 | 745 MHz/V | 10.4 | 11.2 |
+| schematic | 0.0126 | 0.0126 | 899 MHz/V | 11.4 | 11.3 |
 
 The bank's configuration plants a layout fault (`tests/faults/bank_bias_via_unmirrored.patch`), a drain-bias via drawn without its mirror, which leaves every TN-side drain of the bank without its bias resistor. LVS catches it.
 
