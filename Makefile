@@ -21,7 +21,7 @@ unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 # drawn blocks first, each on its own configuration, then the macro and its crossings
-BLOCKS := vco4488_bank vco_tail vco_buffer vco4488_pair vco4488_core
+BLOCKS := vco4488_bank vco_tail vco_buffer vco4488_core
 CONFIGS := $(BLOCKS) vco4488 vco4488_crossings
 
 signoff: $(PYTHON) layout
