@@ -3,8 +3,17 @@
 * tank coupling and gate bias
 xccp gp TP cap_cmim w=28u l=28u                       $ 1.18 pF, 0.87 of the tank swing onto the gate, bottom plate on the tank
 xccn gn TN cap_cmim w=28u l=28u                            $ same as xccp
-xrbp VBBUF gp VSS rppd w=0.5u l=38u b=0                $ 20k, corner near 7 MHz
-xrbn VBBUF gn VSS rppd w=0.5u l=38u b=0                    $ same as xrbp
+xrbp gb gp VSS rppd w=0.5u l=38u b=0                   $ 20k, corner near 7 MHz
+xrbn gb gn VSS rppd w=0.5u l=38u b=0                       $ same as xrbp
+
+* gate bias level
+* the gates sit a fixed drop under VDD, so the pair's gate to drain voltage, and with it
+* the share of each cycle that the pair spends in triode, no longer follows the supply
+* xrbot keeps about a tenth of the level on VBBUF, which cancels the rise of the tail
+* current with VDD, and sinks 7 uA at tt and 13 uA at ff_cold into that pin
+xrtop VDD gb VSS rppd w=1u l=10u b=0                  $ 2.6k, 0.22 V under VDD at tt with xmsink
+xrbot gb VBBUF VSS rppd w=1u l=100u b=0               $ 26k, level moves 0.91 V per volt of VDD
+xmsink gb NB VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1    $ one tail unit, near 75 uA at its high drain voltage
 
 * input pair
 xmp dn gp cs VSS sg13_lv_nmos w=96u l=0.2u ng=48          $ l=0.2u for a lower vth than minimum length, wide for gm/I
@@ -15,8 +24,7 @@ xrlp VDD dp VSS rppd w=2u l=1.8u b=0                  $ 270 ohm, 0.45 V drop, so
 xrln VDD dn VSS rppd w=2u l=1.8u b=0                      $ same as xrlp
 
 * tail, 56 units
-* no cascode here, because the pair sources sit near 0.18 V at ss_cold with the gates on VBBUF
-xmt cs NB VSS VSS sg13_lv_nmos w=224u l=0.5u ng=56         $ 56 units, about 3.2 mA, gain 1.2 at ss_hot
+xmt cs NB VSS VSS sg13_lv_nmos w=224u l=0.5u ng=56         $ 56 units, about 3.6 mA at tt, gain 1.3 at ss_hot
 
 * couplers to the quad's gates
 xcop LOP dp cap_cmim w=27u l=27u                      $ 1.09 pF, 7.5 times the 146 fF gate load, bottom plate on the drain
