@@ -161,7 +161,7 @@ The sized LO path and the varactor split from fixed references were read by a re
    * - CR0
      - At tt, CAP 4, TAIL 7 the whole circuit pushes 83 MHz/V, against 6.6 MHz/V before the LO path changed. The buffer's 1.18 pF input couplers put about 0.87 of the tank swing on a wide pair whose drains, on rppd loads to VDD, fall into triode for part of each cycle, and that part follows VDD. Shrinking the couplers alone trades the pushing against LO swing (23 MHz/V at 0.85 Vppd, 8 MHz/V at 0.66 Vppd).
      - high
-     - The buffer is resized so that the capacitance it hangs on the tank no longer depends on VDD.
+     - The buffer pair's gates take their DC level from a node 0.22 V under VDD that moves 0.91 V per volt of supply, so the pair's gate-to-drain voltage and its share of each cycle in triode no longer follow VDD (pushing 3.5 MHz/V at tt, schematic).
      - ``pushing`` at the trimmed codes at every corner in the trim bench and at the crossings; ``function`` for the LO swing.
    * - CR1
      - A divider that draws only 100 uA from VBSW has a Thevenin resistance far below the upper section's Rg at 14 ns, so either the section's coupler grows four-fold or its gate carries most of the ripple.
