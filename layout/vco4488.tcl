@@ -781,7 +781,7 @@ set buf(b) {gn dp}
 set buf(resistors) {
     {xrlp xrln} 7.0 2 1.8 {dp dn} VDD
     {xrgp xrgn} 14.0 1 7.5 {LOP LON} LOBIAS
-    {xrbp xrbn} 45.0 0.5 38 {gp gn} VBBUF
+    {xrbp xrbn} 45.0 0.5 38 {gp gn} gb
 }
 
 # one entry a side, inner first: name, side, top plate net, bottom plate net, whether the
@@ -795,7 +795,7 @@ set buf(capacitors) {
 # quiet nets stand between the gates and between the drains
 set buf(tracks) {
     gp -38.5 23.5
-    VBBUF -65.0 65.0
+    gb -65.0 65.0
     gn -23.5 38.5
     LOBIAS -18.8 18.8
     dp -9.0 9.0
@@ -809,6 +809,15 @@ set buf(side_tracks) {
     TP TN {66.5 69.0}
 }
 
+# gate bias level, reaching gb through a Metal4 column at each end of its track, clear of
+# the gate and drain tracks: xrtop over the left gate-bias resistor, xrbot folded in the lower
+# left corner and xmsink beside the tail row on the right
+set buf(x_column) 64.24
+set buf(y_top) 25.0
+set buf(rtop) {xrtop 1 10 59.0}
+set buf(rbot) {xrbot 1 100 4 -49.0 -2.0 1.8}
+set buf(sink) {xmsink 4 0.5 58.0}
+
 proc draw_buffer {} {
     global buf track
     set q $buf(q)
@@ -818,8 +827,9 @@ proc draw_buffer {} {
     # tracks below, between and above the transistor rows; each upper track reaches only
     # the taps of its net, which keeps the drain and gate capacitance low
     set low 33.5
-    track VSS [expr {$yt - 4.6}] -$low $low
-    track NB [expr {$yt - 3.6}] -$low $low
+    set wide [expr {[lindex $buf(sink) 3] + 1.0}]
+    track VSS [expr {$yt - 4.6}] -$low $wide
+    track NB [expr {$yt - 3.6}] -$low $wide
     track cs [expr {$yt + 4.0}] -$low $low
     set y [expr {$yp + 3.0}]
     foreach {name left right} $buf(tracks) {
@@ -834,7 +844,7 @@ proc draw_buffer {} {
 
     # substrate taps under the tail row and between the rows, both onto VSS
     set ties {-28.7 28.7}
-    ptap_strip $track(VSS) -$low $low $ties
+    ptap_strip $track(VSS) -$low $wide $ties
     set strip [expr {$yt + 5.3}]
     ptap_strip $strip -$low $low $ties
     foreach x $ties {
@@ -928,6 +938,45 @@ proc draw_buffer {} {
         }
     }
 
+    # xrtop
+    set xg $buf(x_column)
+    set yg $buf(y_top)
+    lassign $buf(rtop) name w l distance
+    lassign [resistor $name -$distance $yg $w $l] left right
+    link $left $yg $track(gb)
+
+    # VDD reaches xrtop from the loads' heads, on both sides so that the gates and the
+    # couplers' drops see the same crossings
+    set load_head [expr {[lindex $buf(resistors) 1] + [lindex $buf(resistors) 3] / 2.0 + 0.24}]
+    foreach side {-1 1} {
+        set x1 [expr {$side * $load_head}]
+        set x2 [expr {$side * ($distance - $l / 2.0 - 0.24)}]
+        rect metal3 [expr {min($x1, $x2) - 0.25}] [expr {$yg - 0.25}] [expr {max($x1, $x2) + 0.25}] [expr {$yg + 0.25}]
+        link $x1 $buf(y_res) $yg
+    }
+
+    # xrbot, VBBUF at its lower end
+    lassign $buf(rbot) name w l segments xc y0 pitch
+    lassign [folded_resistor $name $xc $y0 $w [expr {$l / $segments}] $segments $pitch] \
+        x1 y1 x2 y2
+    rect metal3 -[expr {$xg + 0.25}] [expr {$y2 - 0.25}] $x2 [expr {$y2 + 0.25}]
+    link -$xg $y2 $track(gb)
+    rect metal3 -69.0 [expr {$y1 - 0.25}] $x1 [expr {$y1 + 0.25}]
+    set track(VBBUF) $y1
+
+    # xmsink
+    lassign $buf(sink) name w l xs
+    fet nmos $name $xs $yt $w $l 1
+    fet_straps $xs $yt $w $l 1 [expr {$q + 0.3}]
+    set bar [gate_bar [expr {$xs - 0.5}] [expr {$xs + 0.5}] $yt $w -1]
+    gate_tap $xs $bar
+    link $xs $bar $track(NB)
+    link [expr {$xs - $q}] [expr {$yt - 1.0}] $track(VSS)
+    rect metal3 $xs [expr {$yt + 0.75}] [expr {$xg + 0.25}] [expr {$yt + 1.25}]
+    link $xg [expr {$yt + 1.0}] $track(gb)
+    box values [expr {$xg - 0.25}]um [expr {$track(gb) - 0.25}]um [expr {$xg + 0.25}]um [expr {$track(gb) + 0.25}]um
+    label gb c metal3
+
     # couplers, the right side as drawn by capacitor and the left side its mirror image
     set yc $buf(y_cap)
     set x 3.0
@@ -952,7 +1001,7 @@ draw_buffer
 foreach {name y} [list VSS $track(VSS) NB $track(NB)] {
     pin $name metal3 -33.5 [expr {$y - 0.25}] -32.5 [expr {$y + 0.25}]
 }
-foreach {name x} {VDD -9.0 LOBIAS -18.8 VBBUF -65.0 LOP -34.2 TP -69.0} {
+foreach {name x} {VDD -9.0 LOBIAS -18.8 VBBUF -69.0 LOP -34.2 TP -69.0} {
     pin $name metal3 $x [expr {$track($name) - 0.25}] [expr {$x + 1.0}] [expr {$track($name) + 0.25}]
 }
 foreach {name x} {LON 34.2 TN 69.0} {

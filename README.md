@@ -129,11 +129,10 @@ The inductor is a lumped model of ideal elements, because the PDK has no inducto
 |---|---|---|---|---|---|---|---|
 | vco4488_bank | `signoff/vco4488_bank.toml` | clean | match, 42 devices | 10221 um2 | 1231 fF | 112 | PASS, 23 s with its fault |
 | vco_tail | `signoff/vco_tail.toml` | clean | match, 33 devices | 34697 um2 | 1181 fF | 49 | PASS, 10 s |
-| vco_buffer | `signoff/vco_buffer.toml` | clean | match, 13 devices | 8567 um2 | 282 fF | 15 | PASS, 9 s |
+| vco_buffer | `signoff/vco_buffer.toml` | clean | match, 16 devices | 8567 um2 | 330 fF | 21 | PASS, 10 s |
 | vco4488_core | `signoff/vco4488_core.toml` | clean | open, see `signoff/pending` | 72424 um2 | 1095 fF | 40 | FAIL on the isolbox LVS item only, 8 s |
-| vco4488_pair | `signoff/vco4488_pair.toml` | clean | open, see `signoff/pending` | 1183 um2 | 73 fF | 4 | OPEN, 10 s |
 
-Merging matters for more than run time. With the kit's PSP model, 36 single-finger devices of 5 um give an off drain 110 fF at 0.9 V, and one device of 36 fingers with the same summed areas and perimeters gives 75 fF, as does the schematic's device, so Magic's finger-by-finger netlist puts 47% more capacitance on an off switch's drain. The merged device, with ng and the total areas, is the form that the kit's model asks of an extractor. With the bank and the tail extracted, the function bench at tt (CAP 4, TAIL 8, 0.6 V) took 1 min 28 s on the merged netlists against 5 min 29 s on Magic's own. With the core, the bank, the tail and the buffer all extracted it gives 4449.8 MHz and 0.927 Vppd in 2 min 40 s, against 4564.8 MHz and 1.005 Vppd with every block on its schematic. Only the loop stays on its schematic.
+Merging matters for more than run time. With the kit's PSP model, 36 single-finger devices of 5 um give an off drain 110 fF at 0.9 V, and one device of 36 fingers with the same summed areas and perimeters gives 75 fF, as does the schematic's device, so Magic's finger-by-finger netlist puts 47% more capacitance on an off switch's drain. The merged device, with ng and the total areas, is the form that the kit's model asks of an extractor. With the bank and the tail extracted, the function bench at tt (CAP 4, TAIL 8, 0.6 V) took 1 min 28 s on the merged netlists against 5 min 29 s on Magic's own. Magic also writes thousands of coupling capacitors under 1 fF, mostly on resistor folds and straps, and `layout/extract.py` puts each of them to VSS at both ends. That made the whole-circuit transients about five times faster for under 0.1 % of frequency. With the core, the bank, the tail and the buffer all extracted, the function bench at tt gives 4435.2 MHz and 0.873 Vppd in 36 s, against 4546.0 MHz and 0.935 Vppd in 16 s with every block on its schematic. Only the loop stays on its schematic.
 
 The bank is seven unit columns of 22 um, one unit each, with the bits in the order 2 1 2 0 2 1 2 so that every bit is centred on the middle column. A column holds a cap_cmim and a 36-finger switch a side, mirrored about the tank's axis. CAP[2:0] and VSS run on Metal4 along the axis, TP and TN on TopMetal1 across the capacitors, and VBSW on Metal3 along both outer edges. Each 120 um drain-bias rppd is folded into six 20 um segments in series, which LVS merges into one. The bank bench (`benches/bank.sp`) drives TP and TN through 50 Ohm a side with every bit on and then off.
 
@@ -144,16 +143,18 @@ The bank is seven unit columns of 22 um, one unit each, with the bits in the ord
 
 The tail's mirror units are drawn as three rows, switches at the bottom, mirror devices in the middle and cascodes on top, with each unit a finger of 4 um in every row. The rows are cut into segments in the order base, bit 3, base, bit 3, bit 2, bit 1, then bit 0 and the reference unit at the middle, then the same order mirrored, with a two-finger dummy at each end. Every group other than bit 0 and the reference is therefore centred on the middle, and those two sit beside it. Each channel between rows carries one Metal3 track for each net that the rows share, and each segment reaches its tracks through Metal4 stubs. Substrate strips under the channels and the dummies' Metal4 spines carry VSS. The steering pair, the enable inverters and the two reference resistors stand in one row above the array, and the three capacitors to its right. The devices, resistors and capacitors of that row are lists in the script. The gate-line filter is one more list. Its 500 kOhm rppd is folded into 15 segments of 64 um in series over the upper row, which LVS merges into one, and its 20 pF are three cap_cmim of 66.4 um in a row over the whole block, because the kit allows 5625 um2 for one MIM device. The mirror row's gate bar is cut on both sides of the reference unit, so the reference mirror device stays on NB and every output unit's gate reaches NF through its own upper track. The tail bench (`benches/tail.sp`) holds the output at 0.45 V and gives 3.52 mA at code 8 at tt (3.45 at ss_hot, 3.55 at ff_cold, extracted), with codes 0 and 15 at 0.67 and 1.29 times code 8.
 
-The buffer is mirrored about its vertical axis. Its tail device (56 fingers of 4 um) is the bottom row, with a two-finger dummy at each end, and the input pair is the row above it, drawn in the order dummy A B B A dummy with 24 fingers of 2 um a segment, where A is xmp and B is xmn. The pair has gate contacts at its bottom end only, beside the sources, and its drain and source straps on Metal3 keep 0.7 um apart. Metal3 tracks above the pair carry the gates, drains and bias nets, each only as far as the taps of its own net, with VBBUF, LOBIAS and VDD between the two gate tracks and between the two drain tracks. Above the tracks stand the loads, the gate-bias resistors and the VBBUF resistors, and above those the output couplers (inner) and the input couplers (outer), with every left-side element the mirror image of its right-side twin. The buffer bench (`benches/buffer.sp`) drives TP and TN at VDD through 50 Ohm a side, takes NB from a vco_tail at code 8 and loads LOP and LON with the mixer quad and 21 fF of replica gate and wire.
+The buffer is mirrored about its vertical axis. Its tail device (56 fingers of 4 um) is the bottom row, with a two-finger dummy at each end, and the input pair is the row above it, drawn in the order dummy A B B A dummy with 24 fingers of 2 um a segment, where A is xmp and B is xmn. The pair has gate contacts at its bottom end only, beside the sources, and its drain and source straps on Metal3 keep 0.7 um apart. Metal3 tracks above the pair carry the gates, drains and bias nets, each only as far as the taps of its own net, with gb, LOBIAS and VDD between the two gate tracks and between the two drain tracks. Above the tracks stand the loads, the LO bias resistors and the gate-bias resistors, and above those the output couplers (inner) and the input couplers (outer), with every left-side element the mirror image of its right-side twin.
+
+The gate-bias level (xrtop, xrbot and xmsink) stands outside the rows and tracks of the pair, so that gb adds no wire beside a gate or drain track. The gb track spans the block, and at each end a Metal4 column drops from the gate-bias resistor's outer head past the ends of the other tracks. On the left it also rises to xrtop, which lies above that resistor, and falls to xrbot, folded into four segments of 25 um in series in the lower left corner, which LVS merges into one. VBBUF enters there at the left edge. On the right the column falls to xmsink, which stands beside the tail row on the extended NB and VSS tracks. VDD reaches xrtop on a Metal3 line above the resistor row, taken from the loads' heads, and the line is drawn on both sides so that the couplers' drops to the gates and drains each cross it once. Those crossings add about 0.1 fF to each gate and drain. The buffer bench (`benches/buffer.sp`) drives TP and TN at VDD through 50 Ohm a side, takes NB from a vco_tail at code 8 and loads LOP and LON with the mixer quad and 21 fF of replica gate and wire.
 
 | Buffer gain, TP-TN to LOP-LON at 4488 MHz | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| extracted | 1.325 | 1.216 | 1.403 |
-| schematic | 1.430 | 1.323 | |
+| extracted | 1.331 | 1.225 | 1.417 |
+| schematic | 1.424 | 1.324 | 1.498 |
 
-The isolbox pair is the core's cross-coupled pair drawn alone (`layout/vco4488_pair.sp`), in the order dummy A B B A dummy, with 9 fingers of 5 um a segment. The isolbox is 50 by 20 um, as in the core's schematic, and its p-well is tapped by a ring onto TAIL. TP and TN run on Metal4 along the row, and each gate reaches the opposite bus over a Metal5 jumper of the same shape. Magic has no isolbox device, so `layout/extract.py` adds the schematic's isolbox sized from the drawn NBuLay, and checks that every nfet's bulk is the isolbox's p-well net. Extracted, TP and TN each carry 24 fF to TAIL and 15 fF to each other.
+The isolbox pair is drawn inside the core, which holds it as a subcell, and has no configuration of its own. The script also writes it as a cell (`vco4488_pair`), which `layout/extract.py` matches against `layout/vco4488_pair.sp` and `make layout-png` renders. It is drawn in the order dummy A B B A dummy, with 9 fingers of 5 um a segment. The isolbox is 50 by 20 um, as in the core's schematic, and its p-well is tapped by a ring onto TAIL. TP and TN run on Metal4 along the row, and each gate reaches the opposite bus over a Metal5 jumper of the same shape. Magic has no isolbox device, so `layout/extract.py` adds the schematic's isolbox sized from the drawn NBuLay, and checks that every nfet's bulk is the isolbox's p-well net. Extracted, TP and TN each carry 24 fF to TAIL and 15 fF to each other.
 
-The core is drawn about a vertical axis, with TP on the left and TN on the right. The isolbox pair stands at the foot of the axis, and two Metal5 straps take TP and TN from its buses up to the tank buses, with the inductor's landing pads on TopMetal2 over the straps. The two fixed capacitors bridge the straps, one above the other with their plates facing opposite ways. Above them are the device row, a channel of Metal3 tracks (VSS, VTUNE, VBVAR, the well node, VDD, VBSW and a gate row) and the Metal5 tank buses, and the couplers stand above the buses. Each coupler's top plate reaches its bus through the Metal5 island beside it, and its bottom plate drops from its tab to the section's gate track, so the bottom plate's load to the substrate is on the varactor gate and not on the tank (the schematic's couplers take the tank node first for that reason). Every varactor section is a column on each side, mirrored about the axis, holding its varactor, gate shunt capacitor and bias resistors in the device row and its coupler above, in the order low, middle, high from the axis outward. The sections are one list in the script (name, varactor size, coupler, shunt, and each bias resistor with its far net), so a change in their number or size changes no drawing code. A section without a shunt is drawn without one, a bias resistor longer than 60 um is folded into an odd number of segments in series, and the gate row is cut into one piece for each section and side. The gate nets and the well node are labelled with their schematic names (gatelp to gateun, well), so benches that probe them reach them in the extracted netlist too. The pair's devices are renumbered there, so `benches/pair.sp`, which reads @n.xdut.xcore.xpairp, needs the core's schematic. The three Rt resistors are stacked on the axis, one Ct stands on the axis and the other two at the outer ends.
+The core is drawn about a vertical axis, with TP on the left and TN on the right. The isolbox pair stands at the foot of the axis, and two Metal5 straps take TP and TN from its buses up to the tank buses, with the inductor's landing pads on TopMetal2 over the straps. The two fixed capacitors bridge the straps, one above the other with their plates facing opposite ways. Above them are the device row, a channel of Metal3 tracks (VSS, VTUNE, VBVAR, the well node, VDD, VBSW and a gate row) and the Metal5 tank buses, and the couplers stand above the buses. Each coupler's top plate reaches its bus through the Metal5 island beside it, and its bottom plate drops from its tab to the section's gate track, so the bottom plate's load to the substrate is on the varactor gate and not on the tank (the schematic's couplers take the tank node first for that reason). Every varactor section is a column on each side, mirrored about the axis, holding its varactor, gate shunt capacitor and bias resistors in the device row and its coupler above, in the order low, middle, high from the axis outward. The sections are one list in the script (name, varactor size, coupler, shunt, and each bias resistor with its far net), so a change in their number or size changes no drawing code. A section without a shunt is drawn without one, a bias resistor longer than 60 um is folded into an odd number of segments in series, and the gate row is cut into one piece for each section and side. The gate nets and the well node are labelled with their schematic names (gatelp to gateun, well), so benches that probe them reach them in the extracted netlist too. The pair's devices are renumbered there, so `benches/pair.sp` reads no device. It takes the pair's conductance from the tank's differential admittance at its peak, with the pair biased and then unbiased, and therefore runs on the extracted core. The three Rt resistors are stacked on the axis, one Ct stands on the axis and the other two at the outer ends.
 
 | Varactor section | Varactor a side | Gate bias | Coupler | Gate shunt | Coupler bottom plate on the gate, extracted |
 |---|---|---|---|---|---|
