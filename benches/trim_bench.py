@@ -9,8 +9,8 @@ import measure
 import trim
 
 TARGET_MHZ = 4488.0
-# about the macro's supply current at tail code 8 at tt
-TARGET_MA = 6.0
+# the macro's supply current at tail code 8 at tt, schematic
+TARGET_MA = 7.4
 SUPPLIES = (1.08, 1.2, 1.32)
 TUNE_MID = 0.6
 TUNE_ENDS = (0.2, 1.0)

@@ -83,10 +83,10 @@ Supply rejection relies on equal time constants at the varactor gates (Rg Cc) an
 The production trim is the Python package `trim`. It reads tester readings, one line each of the capacitor code with the frequency at VTUNE = 0.6 V and of the tail code with the macro's supply current, and picks the capacitor code nearest 4488 MHz (ties to the lower code), then the lowest tail code whose current reaches the target. Any missing, repeated, non-numeric, non-finite or out-of-range reading, and a target that no code reaches, stops it with an error that names the reading.
 
 ```
-python3 -m trim readings.csv --target-ma 6.0
+python3 -m trim readings.csv --target-ma 7.4
 ```
 
-The trim bench simulates the readings at each corner with stepped-code transients, applies the same procedure with a target of 6.0 mA (about tail code 8 at tt), and measures the tuning ends, pushing over 1.08, 1.2 and 1.32 V, start-up and power at the chosen codes.
+The trim bench simulates the readings at each corner with stepped-code transients, applies the same procedure with a target of 7.4 mA (tail code 8 at tt on the schematic), and measures the tuning ends, pushing over 1.08, 1.2 and 1.32 V, start-up and power at the chosen codes.
 
 ## Benches
 
