@@ -94,18 +94,21 @@ The trim bench simulates the readings at each corner with stepped-code transient
 |---|---|---|
 | function | deck | freq_mhz, lo_vppd at CAP 4, TAIL 8, VTUNE 0.6 V, whole circuit from EN |
 | trim | command, `benches/trim_bench.py` | readings, chosen codes, f(0.2), f(0.6), f(1.0) for every code, margins, pushing, start-up from 1 mV and 0.1 mV, power itemised |
-| stress | deck | max_terminal_v over the pair, varactors, bank switches and buffer input at CAP 0, TAIL 15, VTUNE 0.2 and 1.0 V |
+| pushing | deck | frequency at 1.08, 1.2 and 1.32 V and pushing at the codes given by the corner's trim_cap and trim_tail |
+| stress | deck | max_terminal_v over the pair, varactors, bank switches, buffer and LO path at CAP 0, TAIL 15, VTUNE 0.2 and 1.0 V |
 | bleed | deck | bleed_error_pct, switch_source_v, gm_vds_v, lo_vppd with the quad loaded, 12 mismatch samples a corner |
 | bleed_swing | deck | bleed error with EN low and at TAIL 0, 8 and 15 |
-| pn | command, `benches/pn_bench.py` | pn_1mhz_dbc_hz, an estimate, and its terms (tank, Rg, Rt, VTUNE source, VBVAR source, tail) |
-| cmloop | deck | phase_margin_deg, loop_gain_db, unity_gain_mhz by loop break |
-| pair | deck | the pair's gm, gm/Id and capacitance per tank node at balance, and the start-up ratio |
-| ripple | deck | the varactor's share of 25 MHz supply ripple |
+| bleed_idle | deck | bleed error and switch-source voltage with EN low |
+| pn | command, `benches/pn_bench.py` | pn_1mhz_dbc_hz, an estimate, and its terms (tank, Rg, Rt, VTUNE, VBVAR and VBSW sources, tail, tail filter) |
+| cmloop | deck | phase_margin_deg, loop_gain_db, unity_gain_mhz by loop break, worse of the two ends of the bias node's range |
+| pair | deck | the pair's net negative conductance at balance against the unbiased tank's, read from the tank's admittance, and the start-up ratio |
+| ripple | deck | the varactors' share of 25 MHz supply ripple at 0 and 100 Ohm of VTUNE source, and the same in MHz/V through the bench's own tuning slope |
 | inductor | deck | the inductor model's Q, inductance and parallel resistance at 4.5 GHz |
+| bank, tail, buffer, core | decks | each drawn block's own row (switch Q, current at code 8, gain into the quad, tank capacitance a side) |
 
-The phase-noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the bench takes Leeson's tank term with a noise factor from `.noise` at the pair's balance point, and each bias resistor's FM term from `.noise` at 1 MHz times the measured tuning slope.
+The phase-noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the bench takes Leeson's tank term with a noise factor from `.noise` at the pair's balance point, and each bias resistor's FM term from `.noise` at 1 MHz times the measured slope of its own varactor section.
 
-Wall time of each bench at one corner, taken from a whole `signoff run` on an 8-core machine with all benches sharing it, is 35 s for function, 74 s for stress, 59 s for one bleed sample, 167 s for bleed_swing, 180 s for pn, and 2 s or less for pair, cmloop, ripple and inductor. The trim bench takes 7 to 8 minutes at one corner, run alone with three simulations at once. A whole `make test`, as CI runs it, took 21 minutes.
+`signoff/vco4488_crossings.toml` runs function, stress, cmloop, ripple, bleed_idle, pushing and the buffer's bench at five crossings of the transistor, passive, supply and temperature corners, those that failed or came within 20 % of a limit in single runs outside CI. Its pushing row uses the codes that the trim bench chose at each crossing on the schematic. `make trim-crossings` runs the whole trim bench at those crossings.
 
 ## Repository
 
