@@ -2,10 +2,12 @@ vco4488 device stress at cap 0, tail 15, both tuning ends
 .param cap=0 tail=15 tune=0.2 idle=0 enable=1 seed=1m
 .include benches/rig.sp
 .include benches/codes.sp
+* the bank and the buffer are simulated extracted, so their inner nets take the names
+* that Magic gives them: unit 3 of the bank is bit 0, pair2 is xmp and pair4 is xmn
 .tran 2p 30n 0 4p
 .save v(xdut.tp) v(xdut.tn) v(xdut.tailn) v(xdut.xcore.gateup) v(xdut.xcore.gateun) v(xdut.xcore.gatelp) v(xdut.xcore.gateln) v(xdut.xcore.gatemp) v(xdut.xcore.gatemn) v(xdut.xcore.well)
-+ v(xdut.xbank.xbit0.drainp) v(xdut.xbank.xbit0.drainn) v(xdut.xbuf.gp) v(xdut.xbuf.gn) v(xdut.xbuf.cs) v(lop) v(lon)
-+ v(vdd) v(xdut.xbuf.dp) v(xdut.xbuf.dn) v(xdut.lobias) v(xdut.xcm.ctl) v(xdut.xcm.rs) v(xdut.xcm.rd) v(xload.srcp) v(xload.srcn) v(xload.ifp) v(xload.ifn)
++ v(xdut.xbank.vco4488_bank_unit_3_resp0_R2) v(xdut.xbank.vco4488_bank_unit_3_capn_C2) v(xdut.xbuf.pair2_G) v(xdut.xbuf.pair4_G) v(xdut.xbuf.xmt_D0) v(lop) v(lon)
++ v(vdd) v(xdut.xbuf.pair4_D0) v(xdut.xbuf.pair2_D0) v(xdut.lobias) v(xdut.xcm.ctl) v(xdut.xcm.rs) v(xdut.xcm.rd) v(xload.srcp) v(xload.srcn) v(xload.ifp) v(xload.ifn)
 
 .control
 let worst = 0
@@ -27,16 +29,16 @@ foreach tune 0.2 1.0
   let d = d + (abs(v(xdut.xcore.gatemn) - v(xdut.xcore.well)) - d) * (abs(v(xdut.xcore.gatemn) - v(xdut.xcore.well)) gt d)
   let varactor_v = vecmax(d)
   * off bank switches, drain to gate, source and bulk at VSS
-  let d = abs(v(xdut.xbank.xbit0.drainp))
-  let d = d + (abs(v(xdut.xbank.xbit0.drainn)) - d) * (abs(v(xdut.xbank.xbit0.drainn)) gt d)
+  let d = abs(v(xdut.xbank.vco4488_bank_unit_3_resp0_R2))
+  let d = d + (abs(v(xdut.xbank.vco4488_bank_unit_3_capn_C2)) - d) * (abs(v(xdut.xbank.vco4488_bank_unit_3_capn_C2)) gt d)
   let bank_v = vecmax(d)
   * buffer input pair, bulk at VSS
-  let d = abs(v(xdut.xbuf.gp) - v(xdut.xbuf.dn))
-  let d = d + (abs(v(xdut.xbuf.gn) - v(xdut.xbuf.dp)) - d) * (abs(v(xdut.xbuf.gn) - v(xdut.xbuf.dp)) gt d)
-  let d = d + (abs(v(xdut.xbuf.dp) - v(xdut.xbuf.cs)) - d) * (abs(v(xdut.xbuf.dp) - v(xdut.xbuf.cs)) gt d)
-  let d = d + (abs(v(xdut.xbuf.dn) - v(xdut.xbuf.cs)) - d) * (abs(v(xdut.xbuf.dn) - v(xdut.xbuf.cs)) gt d)
-  let d = d + (abs(v(xdut.xbuf.dp)) - d) * (abs(v(xdut.xbuf.dp)) gt d)
-  let d = d + (abs(v(xdut.xbuf.dn)) - d) * (abs(v(xdut.xbuf.dn)) gt d)
+  let d = abs(v(xdut.xbuf.pair2_G) - v(xdut.xbuf.pair2_D0))
+  let d = d + (abs(v(xdut.xbuf.pair4_G) - v(xdut.xbuf.pair4_D0)) - d) * (abs(v(xdut.xbuf.pair4_G) - v(xdut.xbuf.pair4_D0)) gt d)
+  let d = d + (abs(v(xdut.xbuf.pair4_D0) - v(xdut.xbuf.xmt_D0)) - d) * (abs(v(xdut.xbuf.pair4_D0) - v(xdut.xbuf.xmt_D0)) gt d)
+  let d = d + (abs(v(xdut.xbuf.pair2_D0) - v(xdut.xbuf.xmt_D0)) - d) * (abs(v(xdut.xbuf.pair2_D0) - v(xdut.xbuf.xmt_D0)) gt d)
+  let d = d + (abs(v(xdut.xbuf.pair4_D0)) - d) * (abs(v(xdut.xbuf.pair4_D0)) gt d)
+  let d = d + (abs(v(xdut.xbuf.pair2_D0)) - d) * (abs(v(xdut.xbuf.pair2_D0)) gt d)
   let buffer_v = vecmax(d)
   * lo path: replica and quad switches with their wells on the sources, and the bias pmos
   let d = abs(v(lop) - v(xdut.xcm.rs))
