@@ -37,7 +37,7 @@ inductor ripple: $(PYTHON) layout
 	signoff sim signoff/vco4488.toml $@ --corner tt
 
 # the whole trim bench at each crossing, one corner at a time; its figures are recorded in the README
-CROSSINGS := ss_bcs_cold ff_wcs_hot ff_hot_low fs_hot sf_hot
+CROSSINGS := ss_bcs_cold ff_wcs_hot ff_hot_low fs_hot ss_cold_high
 
 build/crossings_trim.toml: signoff/vco4488_crossings.toml
 	mkdir -p build
