@@ -110,6 +110,35 @@ The phase-noise figure is an estimate. ngspice has no periodic noise analysis an
 
 `signoff/vco4488_crossings.toml` runs function, stress, cmloop, ripple, bleed_idle, pushing and the buffer's bench at five crossings of the transistor, passive, supply and temperature corners, those that failed or came within 20 % of a limit in single runs outside CI. Its pushing row uses the codes that the trim bench chose at each crossing on the schematic. `make trim-crossings` runs the whole trim bench at those crossings.
 
+## Crossings
+
+Each block's shortest benches were run once outside CI at eight crossings of the transistor corner, the passive corner, the supply and the temperature, with the core, the bank, the tail and the buffer extracted and the loop on its schematic (`signoff sim` with a scratch configuration that adds the corners). The function, pushing (CAP 4, TAIL 8), pair and ripple figures are the whole circuit's. The LO row, the loop's phase margin, stress, ripple, bleed and pushing hold at every crossing. The loop's gain misses the project's 40 dB at ss, bcs, -40 C, 1.08 V with EN low, and the buffer's gain misses the architecture's 1.2 at three hot crossings (both in `signoff/pending`).
+
+| Crossing (process, passives, temperature, supply) | LO, Vppd | f at CAP 4, MHz | stress, V | pushing, MHz/V | ripple, MHz/V at 100 / 0 Ohm | start-up ratio | buffer gain | loop gain, dB / margin, deg | bleed, EN low |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, bcs, -40 C, 1.08 V | 0.90 | 4630.8 | 1.405 | 11.3 | 14.7 / 16.7 | 2.48 | 1.44 | 20.5 / 66.5 | 0.15 % |
+| ff, wcs, 85 C, 1.08 V | 0.70 | 4267.8 | 1.290 | 1.0 | 7.4 / 7.6 | 1.57 | 1.10 | 42.9 / 71.1 | 1.55 % |
+| ff, bcs, 85 C, 1.08 V | 0.71 | 4452.0 | 1.286 | 0.8 | 9.8 / 10.8 | 1.65 | 1.11 | 42.9 / 72.0 | 0.59 % |
+| ss, wcs, -40 C, 1.32 V | 0.99 | 4434.4 | 1.418 | 10.6 | 11.2 / 11.5 | 2.44 | 1.51 | 48.7 / 66.1 | 0.52 % |
+| sf, typical, -40 C, 1.08 V | 0.92 | 4443.8 | 1.400 | 7.9 | 12.6 / 13.6 | 2.40 | 1.45 | 46.3 / 65.4 | 0.76 % |
+| sf, typical, 85 C, 1.08 V | 0.79 | 4393.6 | 1.307 | 2.0 | 8.6 / 9.1 | 1.60 | 1.20 | 43.3 / 72.1 | 1.46 % |
+| fs, typical, -40 C, 1.08 V | 0.88 | 4481.0 | 1.384 | 2.7 | 12.6 / 13.7 | 2.39 | 1.42 | 48.3 / 65.5 | 0.23 % |
+| fs, typical, 85 C, 1.08 V | 0.74 | 4420.4 | 1.299 | 3.0 | 8.7 / 9.3 | 1.61 | 1.15 | 43.0 / 72.0 | 0.74 % |
+
+The bank's switch Q at those crossings (schematic) is 44.6 at its lowest (ff, wcs, 85 C), and the tail's current at code 8 stays within 3.47 to 3.52 mA. The two crossings where the first circuit broke now hold: at ss, bcs, -40 C, 1.08 V the LO is 0.90 Vppd (0.40 before) and the bleed with EN low is 0.15 % off (5.7 % before), and at ff, wcs, 85 C, 1.08 V pushing at the trimmed codes is 3.7 MHz/V (39 before).
+
+`signoff/vco4488_crossings.toml` holds five of these, the ones that failed or came nearest a limit, and runs function, stress, cmloop, ripple, bleed_idle, pushing and the buffer bench there in CI. The trim bench chose each crossing's codes in a whole run of its own on the schematic (`signoff sim` with `--schematic`), which the table below records. `make trim-crossings` runs the same bench on the extracted blocks; it has not been run in full.
+
+| Crossing, trim bench, schematic | Codes (CAP, TAIL) | Margins below / above | Pushing, MHz/V | Start-up, ns | Power, mW |
+|---|---|---|---|---|---|
+| tt, for comparison | 5, 8 | 6.91 / 6.20 % | 3.8 | 4.35 | 9.62 |
+| ss, bcs, -40 C, 1.08 V | 7, 9 | 5.64 / 6.27 % | 7.3 | 3.37 | 8.78 |
+| ff, wcs, 85 C, 1.08 V | 3, 9 | 7.20 / 6.70 % | 3.7 | 5.68 | 8.61 |
+| ff, bcs, 85 C, 1.08 V | 5, 7 | 6.99 / 6.71 % | 2.8 | 6.55 | 8.70 |
+| fs, typical, 85 C, 1.08 V | 4, 8 | 5.75 / 7.94 % | 1.5 | 5.98 | 8.59 |
+| ss, wcs, -40 C, 1.32 V | 5, 9 | 6.91 / 4.82 % | 9.5 | 3.13 | 10.66 |
+| sf, typical, 85 C, 1.08 V | 4, 9 | 6.52 / 7.32 % | 1.5 | 5.63 | 8.64 |
+
 ## Repository
 
 | Folder | Holds |
