@@ -52,14 +52,17 @@ Power at tt is itemised by the trim bench as 4.12 mW in the tail, 2.98 mW in the
 
 ## Setting up and running
 
-The project needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, and the sign-off command `signoff`, which is a tool this project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+The project needs ngspice, Magic, a Python with the klayout module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, and the sign-off command `signoff`, which is a tool this project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
+| `make layout` | draws the bank, tail, buffer and core into `build/gds/` and writes their extracted netlists into `build/pex/` |
 | `make sim` | runs the whole circuit at tt (the function bench, then the trim bench with its rows) and prints its figures |
-| `make test` | runs the unit tests, then `signoff run` on `signoff/vco4488.toml`, then prints `signoff/pending` |
+| `make test` | runs the unit tests, then `signoff run` on each drawn block's configuration, on `signoff/vco4488.toml` and on `signoff/vco4488_crossings.toml`, then prints `signoff/pending` |
+| `make trim-crossings` | runs the whole trim bench at each corner of the crossing configuration |
+| `make layout-png` | renders `doc/CELL.png` from each block's GDS |
 
-`.ci/run` installs the Debian packages it uses and calls `make test`. `make ripple` and `make inductor` run single benches at tt.
+`.ci/run` installs the Debian packages it uses, checks for the tools above and calls `make test`. `make ripple` and `make inductor` run single benches at tt.
 
 ## Pins
 
@@ -147,7 +150,7 @@ The bank's switch Q at those crossings (schematic) is 44.6 at its lowest (ff, wc
 | benches/ | the decks, the bench load `mixer_quad.sp`, the shared rig and the command benches with their measurement code |
 | trim/ | the production trim procedure |
 | layout/ | the Magic script that draws the blocks and the scripts that finish, extract and plot their GDS |
-| signoff/ | `vco4488.toml`, the locked `vco4488.limits.toml`, one configuration for each drawn block and `pending` |
+| signoff/ | `vco4488.toml`, the locked `vco4488.limits.toml`, `vco4488_crossings.toml`, one configuration for each drawn block and `pending` |
 | tests/ | unit tests, `cases/` (reading sets written here) and `faults/` (planted bugs) |
 | doc/ | `design_review.rst`, `notes/` (one design failure a file) and a PNG of each drawn block |
 
