@@ -1,6 +1,6 @@
 # vco4488
 
-vco4488 is a 4488 MHz LC oscillator hard macro in IHP SG13G2 for the band-3 local oscillator of a multiband OFDM UWB receiver, with its production trim. It runs from the 1.2 V supply that it shares with the baseband logic, so its main figure is frequency pushing, which must stay at or below 30 MHz/V. A cross-coupled NMOS pair in an isolated p-well drives a centre-tapped inductor whose centre tap is on VDD. Every element that hangs on the tank is biased so that a supply change moves no voltage across it, and a differential buffer, AC-coupled from the tank, drives the gates of the radio's mixer quad. A common-mode loop sets the buffer's output so that the mixer's bleed resistor carries its nominal current under LO swing.
+vco4488 is a 4488 MHz LC oscillator hard macro in IHP SG13G2 for the band-3 local oscillator of a multiband OFDM UWB receiver, with its production trim. It runs from the 1.2 V supply that it shares with the baseband logic, so its main figure is frequency pushing, which must stay at or below 30 MHz/V. A cross-coupled NMOS pair in an isolated p-well drives a centre-tapped inductor whose centre tap is on VDD. Every element that hangs on the tank is biased so that a supply change moves no voltage across it. The varactor of each side is split into three sections whose gates sit on VSS, on VBVAR and on a tap between VBSW and VBVAR, so their C-V steps overlap over the tuning range and the slope at mid-tune stays near 700 MHz/V. A differential buffer, AC-coupled from the tank, drives the gates of the radio's mixer quad through couplers, and a common-mode loop sets the quad's gate bias through resistors from a node of its own, so that the mixer's bleed resistor carries its nominal current under LO swing.
 
 ```
              VDD (centre tap)
@@ -8,15 +8,15 @@ vco4488 is a 4488 MHz LC oscillator hard macro in IHP SG13G2 for the band-3 loca
         [lumped inductor, 1.0 nH diff, Q 10]
            TP   |            |   TN
    +------------+------------+------------+
-   | vco4488_core  pair in isolbox,       |<-- VTUNE, VBVAR
-   |               varactors, matched bias|
+   | vco4488_core  pair in isolbox,       |<-- VTUNE, VBVAR, VBSW
+   |               3 varactor sections    |
    | vco4488_bank  3-bit MIM bank         |<-- CAP[2:0], VBSW
    +-----------------+--------------------+
                      | TAIL
    vco_tail  cascoded mirror, 4-bit trim  <-- IREF, TAIL[3:0], EN
-   TP,TN --> vco_buffer --> LOP, LON --> mixer quad (bench load)
-                  ^           |
-   vco_cmloop  5T OTA <-- replica pair on LOP/LON and replica bleed resistor
+   TP,TN --> vco_buffer --couplers--> LOP, LON --> mixer quad (bench load)
+                              ^ LOBIAS
+   vco_cmloop  5T OTA, bias PMOS <-- replica pair on LOP/LON and replica bleed resistor
 ```
 
 ## Results
