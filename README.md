@@ -76,7 +76,7 @@ The project needs ngspice, Magic, a Python with the klayout module (`$PYTHON_EXE
 | IREF | input | 50 uA into the pin | reference current for every mirror |
 | VBVAR | input | 0.25 V, sinks 100 uA, source impedance at most 100 Ohm at 25 MHz | gate bias of the middle varactor sections, lower leg of the upper sections' taps |
 | VBSW | input | 0.9 V, sources up to 0.31 mA, source impedance at most 100 Ohm at 25 MHz | off-switch drain bias, upper leg of the upper sections' taps |
-| VBBUF | input | 0.8 V, sinks up to 13 uA | a tenth of the buffer gate bias, whose rest follows VDD |
+| VBBUF | input | 0.8 V, sinks up to 13 uA | lower leg of the buffer gate-bias divider, whose upper leg is VDD |
 | LOP, LON | output | common mode set by the loop | to the mixer quad's gates |
 
 Supply rejection relies on equal time constants at the varactor gates (Rg Cc) and at the well (Rt Ct), and the source impedance of VTUNE, VBVAR and VBSW adds to Rt and Rg. The matched time constant is centred on 50 Ohm of VTUNE source, and the ripple bench holds the varactors' share of a 25 MHz supply ripple at both ends of the allowed range (0 and 100 Ohm). A PLL's loop filter must therefore present 100 pF or more at the VTUNE pin, so that its impedance stays inside that range at 25 MHz. The tail's gate-line filter settles about 60 us after power-up, which sets the delay before EN.
