@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -23,14 +24,10 @@ STEADY = (15e-9, 30e-9)
 DRIFT = 0.02
 SWEEP = "dec 4000 2e9 10e9"
 
-# core and tail instances and nets, as named in their cells
+# core nets, as named in the core cell and labelled in its layout
 DUT_CORE = "xdut.xcore"
-PAIR = ("xpairp", "xpairn")
-GATE_RESISTORS = ("xgatelp", "xgateln", "xgatemp", "xgatemn", "xtapup", "xbiasup", "xtapun", "xbiasun")
-WELL_RESISTORS = ("xtunea", "xtuneb", "xtunec")
 SECTIONS = {"low": ("gatelp", "gateln"), "mid": ("gatemp", "gatemn"), "up": ("gateup", "gateun")}
 VARACTOR_WELL = "well"
-TAIL_FILTER = "xtail.xrfilt"
 
 # a dc current into both gates of a section moves them by about 50 mV through
 # their bias resistance; the mean gate voltage is read from the run itself
@@ -151,6 +148,82 @@ def group_density(densities, instances, excluding=()):
             raise ValueError(f"every device under {instance} is excluded")
         total += sum(densities[device] ** 2 for device in kept)
     return math.sqrt(total)
+
+
+def subcircuits(text):
+    """Return {name: (ports, [(instance, nets, model), ...])} of a SPICE netlist, names in lower case."""
+    text = re.sub(r"\n\+", " ", text)
+    found, inside = {}, None
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise ValueError(f"bad subcircuit line {line!r}")
+            inside = words[1].lower()
+            found[inside] = ([word.lower() for word in words[2:] if "=" not in word], [])
+        elif keyword == ".ends":
+            inside = None
+        elif inside and keyword[0] == "x":
+            bare = [word.lower() for word in words if "=" not in word]
+            if len(bare) < 3:
+                raise ValueError(f"bad instance line {line!r}")
+            found[inside][1].append((bare[0], bare[1:-1], bare[-1]))
+    return found
+
+
+def resistor_chains(ports, instances, terminals=lambda net: False):
+    """Return [(instances, end nets)] of the rppd in a cell, series segments joined through
+    nets that are neither ports nor terminals, so a folded resistor is one chain."""
+    resistors = [(name, nets[:2]) for name, nets, model in instances if model == "rppd"]
+    parent = {name: name for name, _ in resistors}
+
+    def root(name):
+        while parent[name] != name:
+            parent[name] = parent[parent[name]]
+            name = parent[name]
+        return name
+
+    owners = {}
+    for name, nets in resistors:
+        for net in nets:
+            if net in ports or terminals(net):
+                continue
+            if net in owners:
+                parent[root(name)] = root(owners[net])
+            owners[net] = name
+    chains = {}
+    for name, nets in resistors:
+        members, ends = chains.setdefault(root(name), ([], set()))
+        members.append(name)
+        ends.update(net for net in nets if net in ports or terminals(net))
+    return list(chains.values())
+
+
+def noise_roles(text):
+    """Instances of the pair, the gate and well resistors of the core, and the tail's gate
+    filter, found by their nets, so that an extracted netlist serves as well as a schematic."""
+    cells = subcircuits(text)
+    for cell in ("vco4488_core", "vco_tail"):
+        if cell not in cells:
+            raise ValueError(f"no subcircuit {cell} in the netlist")
+    ports, instances = cells["vco4488_core"]
+    gate = lambda net: net.startswith("gate") or net == VARACTOR_WELL
+    chains = resistor_chains(ports, instances, gate)
+    roles = {
+        "pair": [name for name, _, model in instances if model == "sg13_lv_nmos"],
+        "gate": [name for members, ends in chains if any(net.startswith("gate") for net in ends) for name in members],
+        "well": [name for members, ends in chains if VARACTOR_WELL in ends for name in members],
+    }
+    ports, instances = cells["vco_tail"]
+    roles["filter"] = [name for members, ends in resistor_chains(ports, instances)
+                       if "nb" in ends and "iref" not in ends for name in members]
+    for role, names in roles.items():
+        if not names:
+            raise ValueError(f"no {role} devices found in the netlist")
+    return roles
 
 
 def resonance(freq, z_mag):
@@ -358,15 +431,16 @@ def main():
     # tank term
     # the pair's noise is taken at its balanced operating point, which ignores the
     # cyclostationary reduction over the cycle, so F comes out high
-    s_active = group_density(active, [f"xcore.{name}" for name in PAIR] + ["xtail"]) ** 2
+    roles = noise_roles(env["netlist"].read_text())
+    s_active = group_density(active, [f"xcore.{name}" for name in roles["pair"]] + ["xtail"]) ** 2
     factor = noise_factor(s_active, rp_diff, temp_k)
     power = measure.tank_signal_power_w(v_peak, rp_diff)
     terms = {"pn_tank_dbc_hz": measure.leeson_dbc_hz(f0, OFFSET, q_loaded, power, factor, temp_k)}
 
     # fm terms, already in Hz per root Hz
     sources = {
-        "pn_rg_dbc_hz": [f"{DUT_CORE}.{name}" for name in GATE_RESISTORS],
-        "pn_rt_dbc_hz": [f"{DUT_CORE}.{name}" for name in WELL_RESISTORS],
+        "pn_rg_dbc_hz": [f"{DUT_CORE}.{name}" for name in roles["gate"]],
+        "pn_rt_dbc_hz": [f"{DUT_CORE}.{name}" for name in roles["well"]],
         "pn_vtune_source_dbc_hz": ["rtune"],
         "pn_vbvar_source_dbc_hz": ["rbvar"],
         "pn_vbsw_source_dbc_hz": ["rbsw"],
@@ -377,9 +451,10 @@ def main():
     # tail terms, the tail's output current read through the pair into the held
     # tank nodes, with the reference's 1 MOhm that it mirrors; the gate filter's
     # own resistor is a term of its own
-    i_tail = group_density(tail, ["xtail", "rref"], excluding=[TAIL_FILTER])
+    filters = [f"xtail.{name}" for name in roles["filter"]]
+    i_tail = group_density(tail, ["xtail", "rref"], excluding=filters)
     terms["pn_tail_dbc_hz"] = measure.fm_dbc_hz(dfdi, i_tail, OFFSET)
-    terms["pn_tail_filter_dbc_hz"] = measure.fm_dbc_hz(dfdi, group_density(tail, [TAIL_FILTER]), OFFSET)
+    terms["pn_tail_filter_dbc_hz"] = measure.fm_dbc_hz(dfdi, group_density(tail, filters), OFFSET)
 
     # results
     report("pn_1mhz_dbc_hz", measure.power_sum_dbc(list(terms.values())))

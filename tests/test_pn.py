@@ -230,3 +230,51 @@ def test_group_density_bad_exclusion(excluding):
     densities = pn_bench.device_densities(plot(NOISE))
     with pytest.raises(ValueError):
         pn_bench.group_density(densities, ["xdut.xcore"], excluding=excluding)
+
+
+# roles found by nets
+
+ROLES_NETLIST = """
+.subckt vco4488_core TP TN TAIL VTUNE VBVAR VBSW VDD VSS
+XM0 TP TN TAIL TAIL sg13_lv_nmos w=90u l=0.13u
+XM1 TN TP TAIL TAIL sg13_lv_nmos w=90u l=0.13u
+XM2 well gatelp well well sg13_lv_pmos w=120u l=0.5u
+X7 VSS gatelp VSS rppd l=25u w=2u
+X8 VBVAR fold_R1 VSS rppd l=36u w=2u
+X9 fold_R1 fold_R2 VSS
++ rppd l=36u w=2u
+X10 fold_R2 gatemp VSS rppd l=36u w=2u
+X11 VTUNE well VSS rppd l=36u w=2u
+X12 VBSW VBVAR VSS rppd l=5u w=1u
+.ends vco4488_core
+.subckt vco_tail TAIL EN TAIL3 TAIL2 TAIL1 TAIL0 IREF NB NC VDD VSS
+X1 IREF NB VSS rppd l=12u w=1u
+X2 NB seg_R1 VSS rppd l=64u w=0.5u
+X3 seg_R1 mir_G VSS rppd l=64u w=0.5u
+X4 IREF NC VSS rppd l=40u w=1u
+.ends vco_tail
+"""
+
+
+def test_roles_follow_nets_through_folded_resistors():
+    roles = pn_bench.noise_roles(ROLES_NETLIST)
+    assert roles["pair"] == ["xm0", "xm1"]
+    assert sorted(roles["gate"]) == ["x10", "x7", "x8", "x9"]
+    assert roles["well"] == ["x11"]
+    assert sorted(roles["filter"]) == ["x2", "x3"]
+
+
+def test_roles_need_both_cells():
+    text = ROLES_NETLIST.split(".subckt vco_tail")[0]
+    with pytest.raises(ValueError, match="vco_tail"):
+        pn_bench.noise_roles(text)
+
+
+def test_roles_refuse_a_garbled_instance():
+    with pytest.raises(ValueError, match="bad instance"):
+        pn_bench.noise_roles(ROLES_NETLIST.replace("X11 VTUNE well VSS rppd", "X11"))
+
+
+def test_roles_refuse_a_core_without_its_pair():
+    with pytest.raises(ValueError, match="no pair"):
+        pn_bench.noise_roles(ROLES_NETLIST.replace("sg13_lv_nmos", "sg13_lv_pmos"))
