@@ -217,4 +217,6 @@ The bank's configuration plants a layout fault (`tests/faults/bank_bias_via_unmi
 
 ## Open items
 
-Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The core, tail and buffer layouts, the Verilog-A model, the ripple transient, the datasheet and two of the planted faults are not built, and every row but those of the bank is judged on the schematic.
+Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The Verilog-A model with its spur and agreement rows, the transistor ripple transient, the datasheet and the planted fault that must move a model figure are not built. The core's LVS stands as a 'tool:' row, because signoff's schematic reader does not know the kit's isolbox. The start-up seed ratio (own row) falls to about 0.6 on the extracted circuit, and at the crossings the loop's gain with EN low at ss, bcs, -40 C, 1.08 V and the buffer's gain at three hot crossings miss their own budgets. The loop (vco_cmloop) is the one block still simulated from its schematic.
+
+The macro holds no clocked logic. EN and the trim codes drive transistor switches and the enable inverters, so there is no logic bench, reset test or OpenROAD flow.
