@@ -206,7 +206,7 @@ The core bench (`benches/core.sp`) drives TP and TN in antiphase at VDD through 
 
 The two sides differ by less than 0.4 fF extracted. Each tank node carries 41.6 fF to VSS, mostly its Metal5 bus and strap, 25 fF to TAIL and 17 fF to the other side. With the couplers' bottom plates on the tank, the same drawing put 77 fF on each tank node to VSS. The extracted well node carries 34 fF to VSS. The varactors' n-well junctions to the substrate are not in the device model, and that figure suggests that the wiring extraction leaves them out too. The schematic once gave the well 155 fF for wiring and junctions together, which is small against 8.4 pF of Ct.
 
-With the core, the bank and the tail extracted, the ripple bench at tt (no mismatch) gives the following, in 9 min 42 s against 20 s on the schematics.
+With the core, the bank and the tail extracted, the ripple bench at tt (no mismatch) gives the following. It took 9 min 42 s against 20 s on the schematics before the small coupling capacitors were grounded in the extraction, and 46 s after (0.0140 and 0.0151, 10.4 and 11.3 MHz/V).
 
 | Ripple bench, tt | Share, 100 Ohm | Share, 0 Ohm | Tuning slope | MHz/V, 100 Ohm | MHz/V, 0 Ohm |
 |---|---|---|---|---|---|
