@@ -21,34 +21,43 @@ vco4488 is a 4488 MHz LC oscillator hard macro in IHP SG13G2 for the band-3 loca
 
 ## Results
 
-Every figure below is from the schematic, from before any block was drawn, and comes from `signoff run signoff/vco4488.toml` as CI runs it, with the worst corner named. The model rows have no figure yet. The binding rows are the specification's; the rows marked "own" are the project's from its design review.
+Every figure below comes from one `.ci/run` on a clean clone of the project (`make test`, 34 min 24 s on 8 cores), with the core, the bank, the tail and the buffer simulated from their extracted layouts (capacitance only) and the common-mode loop from its schematic. The worst corner is named. The binding rows are the specification's; the rows marked "own" are the project's from its design review. The phase-noise figure is an estimate from `.noise` densities, tank Q and transient amplitude.
 
-| Row | Limit | Worst | Corner | Run |
+| Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
-| tuning margin below 4488 MHz | at least 3 % | 6.67 % | ss_hot | trim |
-| tuning margin above 4488 MHz | at least 3 % | 4.91 % | ss_cold | trim |
-| pushing, trimmed code, 0.6 V | at most 30 MHz/V | 17.3 MHz/V | ss_hot | trim |
+| tuning margin below 4488 MHz | at least 3 % | 4.79 % | ss_cold | trim |
+| tuning margin above 4488 MHz | at least 3 % | 4.93 % | tt | trim |
+| pushing, trimmed codes, 0.6 V | at most 30 MHz/V | 9.64 MHz/V | ss_hot | trim |
 | spur, 5 mV at 25 MHz (model) | at most -45 dBc | not built | | model |
-| phase noise at 1 MHz, an estimate | at most -102 dBc/Hz | -102.35 dBc/Hz | ss_hot | pn |
-| bleed current error, 12 mismatch samples | at most 10 % | 4.77 % | ff_cold, sample 10 | bleed |
-| start-up to 0.6 Vppd from 1 mV | at most 30 ns | 4.12 ns | ss_hot | trim |
-| power at the trimmed codes | at most 12 mW | 7.77 mW | tt | trim |
-| largest voltage across an lv device | at most 1.5 V | 1.33 V | ff_cold | stress |
+| phase noise at 1 MHz, an estimate | at most -102 dBc/Hz | -108.92 dBc/Hz | ss_cold | pn |
+| bleed current error, 12 mismatch samples | at most 10 % | 7.49 % | ff_cold, sample 6 | bleed |
+| start-up to 0.6 Vppd from 1 mV | at most 30 ns | 5.73 ns | ss_hot | trim |
+| power at the trimmed codes | at most 12 mW | 9.58 mW | tt | trim |
+| largest voltage across an lv device | at most 1.5 V | 1.416 V | ss_cold | stress |
 | model against transistors | at most 0.5 % | not built | | model |
-| function, CAP 4, TAIL 8, 0.6 V | 4353 to 4623 MHz | 4495 MHz | tt | function |
-| LO swing at the quad's gates | at least 0.6 Vppd | 0.78 Vppd | ff_cold | function |
-| common-mode loop phase margin | at least 45 deg | 62.9 deg | tt | cmloop |
-| ripple across the varactors, 100 Ohm VTUNE (own) | at most 0.05 | 0.0075 | ss_cold | ripple |
-| the same, 0 Ohm VTUNE (own) | at most 0.05 | 0.039 | ff_cold | ripple |
-| bleed error against LO amplitude (own) | at most 10 % | 1.47 % | tt | bleed_swing |
-| start-up ratio of the pair (own) | at least 1.5 | 2.18 | ss_hot | pair |
-| start-up delay, 0.1 mV against 1 mV, in ln(10) time constants (own) | 0.8 to 1.25 | 0.978 | tt | trim |
+| function, CAP 4, TAIL 8, 0.6 V | 4353 to 4623 MHz | 4435.2 MHz | tt | function |
+| LO swing at the quad's gates | at least 0.6 Vppd | 0.804 Vppd | ss_hot | function |
+| common-mode loop phase margin | at least 45 deg | 65.3 deg | ss_cold | cmloop |
+| ripple across the varactors, 100 Ohm VTUNE (own) | at most 0.05 | 0.0146 | tt, 12 samples | ripple |
+| the same, 0 Ohm VTUNE (own) | at most 0.05 | 0.0154 | tt, 12 samples | ripple |
+| varactor supply sensitivity at 25 MHz, 100 Ohm (own) | at most 20 MHz/V | 10.8 MHz/V | tt, 12 samples | ripple |
+| the same, 0 Ohm (own) | at most 20 MHz/V | 11.6 MHz/V | tt, 12 samples | ripple |
+| bleed error against LO amplitude (own) | at most 10 % | 1.01 % | tt | bleed_swing |
+| start-up ratio of the pair (own) | at least 1.5 | 1.58 | ss_hot | pair |
+| start-up delay, 0.1 mV against 1 mV, in ln(10) time constants (own) | 0.8 to 1.25 | 0.59, missed | tt | trim |
 | inductor Q at 4.5 GHz, 27 C (own) | 9.9 to 10.1 | 10.01 | tt | inductor |
-| common-mode loop gain (own) | at least 40 dB | 21.5 dB, missed | ss_hot | cmloop |
+| common-mode loop gain (own) | at least 40 dB | 43.7 dB | ss_hot | cmloop |
 
-The trim figures come from `signoff sim signoff/vco4488.toml trim` at tt, ss_hot and ff_cold in one run and at ss_cold in another. The other figures come from one whole `signoff run`. The phase-noise stretch row (-108 dBc/Hz) is missed at every corner, from -103.4 dBc/Hz at tt to -102.35 at ss_hot. The tuning slope at mid-tune is about 1500 MHz/V (pn bench, tt), well above the 840 MHz/V that the plan assumed, so the bias resistors' FM terms set the phase noise. The chosen codes were CAP 4 and TAIL 7 at tt, CAP 3 and TAIL 8 at ss_hot, CAP 4 and TAIL 8 at ss_cold, and CAP 5 and TAIL 7 at ff_cold.
+The phase-noise stretch row (-108 dBc/Hz) is met at every locked corner, from -110.25 dBc/Hz at ff_cold to -108.92 at ss_cold. The Rt and Rg terms (-112 to -116 dBc/Hz) and the tank term (-114 to -119.5) set it, and the tail term lies 6 dB or more under the tank term. The ripple rows above hold 12 samples at tt. Their samples at the other locked corners were added to the configuration after this run.
 
-Power at tt is itemised by the trim bench as 4.12 mW in the tail, 2.98 mW in the buffer, 0.47 mW in the common-mode loop and 0.20 mW of bias and references. The mixer quad has its own bench supply and is not counted.
+| Trim bench, extracted | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| chosen codes (CAP, TAIL) | 4, 8 | 3, 10 | 3, 10 | 4, 6 |
+| frequency at CAP 4, 0.6 V | 4439.0 MHz | 4432.3 MHz | 4364.2 MHz | 4496.9 MHz |
+| span of CAP 4 over 0.2 to 1.0 V | 11.8 % | 10.6 % | 11.3 % | 12.6 % |
+| power: tail, loop, buffer and bias | 4.27, 0.42, 4.89 mW | 4.11, 0.36, 4.10 mW | 4.07, 0.36, 4.12 mW | 4.34, 0.48, 5.73 mW |
+
+Power is the macro's VDD pin plus every bench reference current, times VDD. The mixer quad has its own bench supply and is not counted. The tail's part is read from the inductor's halves, and the buffer and the bias branches are taken together, because the extracted buffer's devices have no schematic names.
 
 ## Setting up and running
 
