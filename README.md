@@ -48,7 +48,7 @@ Every figure below comes from one `.ci/run` on a clean clone of the project (`ma
 | inductor Q at 4.5 GHz, 27 C (own) | 9.9 to 10.1 | 10.01 | tt | inductor |
 | common-mode loop gain (own) | at least 40 dB | 43.7 dB | ss_hot | cmloop |
 
-The phase-noise stretch row (-108 dBc/Hz) is met at every locked corner, from -110.25 dBc/Hz at ff_cold to -108.92 at ss_cold. The Rt and Rg terms (-112 to -116 dBc/Hz) and the tank term (-114 to -119.5) set it, and the tail term lies 6 dB or more under the tank term. The ripple rows above hold 12 samples at tt. Their samples at the other locked corners were added to the configuration after this run.
+The phase-noise stretch row (-108 dBc/Hz) is met at every locked corner, from -110.25 dBc/Hz at ff_cold to -108.92 at ss_cold. The Rt and Rg terms (-112 to -116 dBc/Hz) and the tank term (-114 to -119.5) set it, and the tail term lies 6 dB or more under the tank term. The ripple rows above hold 12 samples at tt in that run. The rows were then given the other locked corners too, and a run of the ripple bench alone with 12 samples at ss_cold, ss_hot and ff_cold (`signoff sim`, extracted) gave at worst 0.0162 and 0.0176 of share and 14.2 and 15.7 MHz/V at 100 and 0 Ohm, all at ff_cold. Those 36 runs took 28 CPU-minutes.
 
 | Trim bench, extracted | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
