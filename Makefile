@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv sim unit signoff pending test inductor ripple trim-crossings faults-list layout layout-png clean
+.PHONY: all venv sim unit signoff pending test inductor ripple trim-crossings spread faults-list layout layout-png clean
 
 all: test
 
@@ -20,12 +20,15 @@ sim: $(PYTHON) layout
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-# drawn blocks first, each on its own configuration, then the macro and its crossings
+# every configuration at once, so that one run's serial tail (faults, DRC) overlaps another's simulations
 BLOCKS := vco4488_bank vco_tail vco_buffer vco4488_core
 CONFIGS := $(BLOCKS) vco4488 vco4488_crossings
 
 signoff: $(PYTHON) layout
-	status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
+	mkdir -p build/logs
+	pids=""; for config in $(CONFIGS); do signoff run signoff/$$config.toml > build/logs/signoff_$$config.log 2>&1 & pids="$$pids $$!"; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "== signoff run signoff/$$config.toml"; cat build/logs/signoff_$$config.log; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
@@ -45,6 +48,14 @@ build/crossings_trim.toml: signoff/vco4488_crossings.toml
 
 trim-crossings: $(PYTHON) layout build/crossings_trim.toml
 	for corner in $(CROSSINGS); do signoff sim build/crossings_trim.toml trim --corner $$corner --out build/trim_$$corner > build/trim_$$corner.log 2>&1; status=$$?; cat build/trim_$$corner.log; [ $$status = 0 ] || exit 1; done
+
+# untrimmed frequency at CAP 4 and 0.6 V over 12 mismatch samples a corner, for the datasheet
+build/spread.toml: signoff/vco4488.toml
+	mkdir -p build
+	printf 'include = "signoff/vco4488.toml"\n\n[[spec]]\nname = "untrimmed_spread"\nfigure = "function.freq_mhz"\nmin = 0\nunit = "MHz"\nsamples = 12\nstretch = true\nabout = "frequency at CAP 4, TAIL 8 and 0.6 V before trim, fixed-seed mismatch"\n' > $@
+
+spread: $(PYTHON) layout build/spread.toml
+	for corner in tt ss_cold ss_hot ff_cold; do signoff sim build/spread.toml function --corner $$corner --out build/spread_$$corner > build/spread_$$corner.log 2>&1; status=$$?; cat build/spread_$$corner.log; [ $$status = 0 ] || exit 1; done
 
 # drawn blocks, from the Magic script, with the marker layers added
 PYTHON_EXE ?= python3
