@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv sim unit signoff pending test inductor ripple trim-crossings spread faults-list layout layout-png clean
+.PHONY: all venv sim unit signoff pending test inductor ripple trim-crossings spread datasheet faults-list layout layout-png clean
 
 all: test
 
@@ -56,6 +56,15 @@ build/spread.toml: signoff/vco4488.toml
 
 spread: $(PYTHON) layout build/spread.toml
 	for corner in tt ss_cold ss_hot ff_cold; do signoff sim build/spread.toml function --corner $$corner --out build/spread_$$corner > build/spread_$$corner.log 2>&1; status=$$?; cat build/spread_$$corner.log; [ $$status = 0 ] || exit 1; done
+
+# datasheet plots and result tables from one sign-off run's folders, written over the committed ones
+RUNS ?= build/signoff
+SPREAD ?= build
+LABEL ?= the sign-off run in $(RUNS)
+
+datasheet: $(PYTHON)
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/datasheet_plots.py $(RUNS) --spread $(SPREAD) --label "$(LABEL)"
 
 # drawn blocks, from the Magic script, with the marker layers added
 PYTHON_EXE ?= python3

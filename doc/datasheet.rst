@@ -1,0 +1,191 @@
+=====================================
+vco4488: 4488 MHz LC oscillator macro
+=====================================
+
+Design
+======
+
+vco4488 is the band-3 local oscillator of a multiband OFDM UWB receiver in IHP SG13G2. It runs from the 1.2 V supply that it shares with the baseband logic, so it is built for low frequency pushing and low supply-ripple sidebands. A cross-coupled sg13_lv_nmos pair in an isolated p-well drives a centre-tapped inductor whose centre tap is on VDD. The tank is tuned by sg13_lv_pmos inversion-mode varactors and a 3-bit binary bank of cap_cmim capacitors switched by NMOS. Each varactor side is split into three sections whose gates are coupled through cap_cmim and biased through rppd from VSS, VBVAR and a tap between VBSW and VBVAR, so that the sections' C-V steps overlap over the tuning range. The varactor well is fed from VTUNE through Rt and returned to VDD through Ct. The gate and well time constants are equal, so a supply change above a few MHz moves both terminals of a varactor together.
+
+A cascoded NMOS mirror with a 4-bit binary trim sets the tail current from the IREF pin. A differential buffer with rppd loads is AC-coupled from the tank and drives the gates of the radio's mixer quad through couplers. A common-mode loop compares a replica of the mixer's switching pair and bleed resistor with a reference drop, and sets the quad's gate bias through resistors from a node of its own, so that the bleed current stays at its nominal value under LO swing.
+
+::
+
+                VDD (centre tap)
+                   |
+           [inductor, 1.0 nH differential, Q 10]
+              TP   |            |   TN
+      +------------+------------+------------+
+      | vco4488_core  pair in an isolbox,    |<-- VTUNE, VBVAR, VBSW
+      |               three varactor sections|
+      | vco4488_bank  3-bit cap_cmim bank    |<-- CAP[2:0], VBSW
+      +-----------------+--------------------+
+                        | TAIL
+      vco_tail    cascoded mirror, 4-bit trim <-- IREF, TAIL[3:0], EN
+      TP, TN --> vco_buffer --couplers--> LOP, LON --> mixer quad
+                                  ^ LOBIAS
+      vco_cmloop  5T OTA and bias PMOS <-- replica pair and replica bleed resistor
+
+The inductor is a lumped model outside the drawn blocks, with Q of 10.0 at 4.5 GHz and 27 C, series resistance with the TopMetal2 temperature coefficient, oxide and substrate parasitics, and a winding capacitance.
+
+Pins
+====
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+     - supply, shared with the baseband logic, and the inductor's centre tap
+   * - VTUNE
+     - input
+     - 0.2 to 1.0 V
+     - tuning voltage into the varactor well through Rt, no DC current
+   * - CAP[2:0]
+     - input
+     - 1.2 V CMOS
+     - capacitor code, a 1 adds capacitance
+   * - TAIL[3:0]
+     - input
+     - 1.2 V CMOS
+     - tail current code, 150 uA a step from 2.4 mA
+   * - EN
+     - input
+     - 1.2 V CMOS
+     - steers the tail current into the pair
+   * - IREF
+     - input
+     - 50 uA into the pin
+     - reference current of every mirror
+   * - VBVAR
+     - input
+     - 0.25 V, sinks 100 uA
+     - gate bias of the middle varactor sections and lower leg of the upper sections' taps
+   * - VBSW
+     - input
+     - 0.9 V, sources up to 0.31 mA
+     - off-switch drain bias of the bank and upper leg of the upper sections' taps
+   * - VBBUF
+     - input
+     - 0.8 V, sinks up to 13 uA
+     - lower leg of the buffer's gate-bias divider
+   * - LOP, LON
+     - output
+     - common mode set by the loop
+     - LO to the mixer quad's gates
+
+Operating conditions
+====================
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - VDD
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - junction temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - VTUNE
+     - 0.2 V
+     - 0.6 V
+     - 1.0 V
+   * - VTUNE source impedance, 10 to 100 MHz
+     - 0 Ohm
+     -
+     - 100 Ohm
+   * - VBVAR and VBSW source impedance at 25 MHz
+     -
+     -
+     - 100 Ohm
+   * - delay from VDD and IREF up to EN asserted
+     - 60 us
+     -
+     -
+   * - load on LOP and LON
+     -
+     - the mixer quad
+     -
+
+The load is the radio's mixer quad: four switches sized as the loop's replica device, two transconductors of 1.0 mA, and two rppd bleed resistors that carry 0.5 mA each at nominal. Every bench loads the buffer with that quad.
+
+Supply rejection relies on equal time constants at the varactor gates (Rg Cc) and at the well (Rt Ct). The source impedance of VTUNE, VBVAR and VBSW adds to them, and the matched time constant is centred on 50 Ohm of VTUNE source. A PLL's loop filter must therefore present 100 pF or more at the VTUNE pin. The tail's gate-line filter settles about 60 us after power-up, which sets the delay before EN.
+
+Electrical characteristics
+==========================
+
+Every figure below names the run that made it and whether it comes from the model, the schematic or the extracted layout. "Extracted" means that the core, the bank, the tail and the buffer are simulated from their drawn layouts with capacitance only, while the common-mode loop is still its schematic. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot (1.08 V, 85 C, wcs passives) and ff_cold (1.32 V, -40 C, bcs passives). Trim is applied at each corner before the tuning margins, pushing, start-up and power are measured. Phase noise is an estimate from `.noise` densities, tank Q and transient amplitude, because ngspice has no periodic noise analysis.
+
+.. include:: datasheet_results.rst
+
+Plots
+=====
+
+.. figure:: datasheet_tuning.png
+
+   Tuning curves of the eight capacitor codes at tt, from the model (lines) with the extracted transistor frequencies at 0.2, 0.6 and 1.0 V from the trim bench (dots).
+
+.. figure:: datasheet_pn.png
+
+   Phase-noise terms at 1 MHz offset at each corner, an estimate from `.noise` (extracted). The tank term is Leeson's with a noise factor from the pair at balance; each bias resistor's term is its noise at 1 MHz times its own section's tuning slope.
+
+.. figure:: datasheet_startup.png
+
+   LO at the quad's gates after EN, from a 1 mV tank imbalance, at the trimmed codes of each corner (trim bench, extracted).
+
+.. figure:: datasheet_bleed.png
+
+   Bleed current error with EN low and at tail codes 0, 8 and 15, at tt, with the LO swing of each case (bleed_swing bench, extracted blocks, loop schematic).
+
+The plots and the tables above are generated by ``make datasheet RUNS=... LABEL=...`` (doc/datasheet_plots.py) from the folders that one sign-off run leaves, and from ``make spread`` for the untrimmed spread.
+
+Trim
+====
+
+Each part is trimmed on the tester in two steps at VTUNE = 0.6 V. The capacitor code whose frequency is nearest 4488 MHz is chosen, with ties to the lower code. Then, at that capacitor code, the lowest tail code whose supply current reaches the target is chosen. The procedure is the Python package ``trim``, which holds no simulator:
+
+::
+
+   python3 -m trim readings.csv --target-ma 7.4 [--target-mhz 4488]
+
+The readings file has the header ``kind,code,value`` and one line for each capacitor code (``cap``, 0 to 7, frequency in MHz) and each tail code (``tail``, 0 to 15, supply current in mA). The procedure prints ``cap_code = N`` and ``tail_code = N`` and exits 0. It stops with exit code 2 and a message that names the reading on any of the following:
+
+- a missing or repeated reading, or a missing header
+- a code that is not an integer or lies outside its range
+- a value that is not numeric, not finite, or outside 1000 to 10000 MHz or 0 to 50 mA
+- a line that does not have three fields, or an unknown kind
+- a target current that no tail code reaches, or a target outside its range.
+
+The target of 7.4 mA is the supply current at tail code 8 at tt on the schematic. The trim bench simulates the readings at each corner with stepped-code transients, as a tester takes them, applies the same procedure and measures the rows at the chosen codes. The chosen codes and the untrimmed spread are in the tables above.
+
+Model
+=====
+
+MODEL_SECTION
+
+Layout and area
+===============
+
+One Magic script draws the core, the bank, the tail and the buffer from the PDK's generators (``make layout``). The common-mode loop is not drawn yet. The pair sits in an isolbox, common-centroid with dummies, and the varactors, couplers and bias resistors are placed symmetrically about the tank's axis. The inductor is not drawn. Its ends and centre tap are the core's TopMetal2 pins.
+
+The areas of the drawn blocks are given in the tables above. The macro's footprint with the inductor is an estimate of about 0.24 mm2, since the blocks are not yet placed together in one drawn top cell. It adds a square of 300 um for the inductor and its keep-out to the drawn blocks, with a tenth more for the loop and the wiring between blocks. The square fits a two-turn octagonal spiral of 250 um outer diameter, which the modified Wheeler expression puts at 1.0 nH differential for 8 um turns at 2 um spacing.
+
+.. image:: vco4488_core.png
+   :width: 45%
+.. image:: vco4488_bank.png
+   :width: 45%
+.. image:: vco_tail.png
+   :width: 45%
+.. image:: vco_buffer.png
+   :width: 45%
