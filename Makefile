@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv sim unit signoff pending test inductor ripple trim-crossings faults-list layout layout-png clean
+.PHONY: all venv sim unit signoff pending test inductor ripple trim-crossings spur-transistor faults-list layout layout-png clean
 
 all: test
 
@@ -45,6 +45,14 @@ build/crossings_trim.toml: signoff/vco4488_crossings.toml
 
 trim-crossings: $(PYTHON) layout build/crossings_trim.toml
 	for corner in $(CROSSINGS); do signoff sim build/crossings_trim.toml trim --corner $$corner --out build/trim_$$corner > build/trim_$$corner.log 2>&1; status=$$?; cat build/trim_$$corner.log; [ $$status = 0 ] || exit 1; done
+
+# the whole circuit with 5 mV of 25 MHz ripple on VDD at tt; its figures are recorded in the README
+build/spur.toml: signoff/vco4488.toml
+	mkdir -p build
+	printf 'include = "signoff/vco4488.toml"\n\n[[bench]]\nname = "spur"\ncommand = "python3 benches/spur_bench.py"\ncell = ["vco4488_core", "vco4488_bank", "vco_tail", "vco_buffer", "vco_cmloop"]\n' > $@
+
+spur-transistor: $(PYTHON) layout build/spur.toml
+	signoff sim build/spur.toml spur --corner tt --out build/spur_tt
 
 # drawn blocks, from the Magic script, with the marker layers added
 PYTHON_EXE ?= python3

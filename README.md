@@ -48,6 +48,8 @@ Every figure below comes from one `.ci/run` on a clean clone of the project (`ma
 | inductor Q at 4.5 GHz, 27 C (own) | 9.9 to 10.1 | 10.01 | tt | inductor |
 | common-mode loop gain (own) | at least 40 dB | 43.7 dB | ss_hot | cmloop |
 
+The spur row is judged on the model. A transistor transient with the same ripple at tt (`make spur-transistor`, extracted) gives -52.1 dBc with VTUNE behind 100 Ohm and -53.1 dBc behind 0 Ohm, mostly FM (3.9 mrad, 19.3 MHz/V) with 0.11 % of AM, over a numerical floor of -81.4 dBc.
+
 The phase-noise stretch row (-108 dBc/Hz) is met at every locked corner, from -110.25 dBc/Hz at ff_cold to -108.92 at ss_cold. The Rt and Rg terms (-112 to -116 dBc/Hz) and the tank term (-114 to -119.5) set it, and the tail term lies 6 dB or more under the tank term. The ripple rows above hold 12 samples at tt in that run. The rows were then given the other locked corners too, and a run of the ripple bench alone with 12 samples at ss_cold, ss_hot and ff_cold (`signoff sim`, extracted) gave at worst 0.0162 and 0.0176 of share and 14.2 and 15.7 MHz/V at 100 and 0 Ohm, all at ff_cold. Those 36 runs took 28 CPU-minutes.
 
 | Trim bench, extracted | tt | ss_cold | ss_hot | ff_cold |
@@ -69,6 +71,7 @@ The project needs ngspice, Magic, a Python with the klayout module (`$PYTHON_EXE
 | `make sim` | runs the whole circuit at tt (the function bench, then the trim bench with its rows) and prints its figures |
 | `make test` | runs the unit tests, then `signoff run` on each drawn block's configuration, on `signoff/vco4488.toml` and on `signoff/vco4488_crossings.toml`, then prints `signoff/pending` |
 | `make trim-crossings` | runs the whole trim bench at each corner of the crossing configuration |
+| `make spur-transistor` | runs the whole circuit at tt with 5 mV of 25 MHz ripple on VDD, at both ends of the VTUNE source impedance |
 | `make layout-png` | renders `doc/CELL.png` from each block's GDS |
 
 `.ci/run` installs the Debian packages it uses, checks for the tools above and calls `make test`. `make ripple` and `make inductor` run single benches at tt.
@@ -116,6 +119,7 @@ The trim bench simulates the readings at each corner with stepped-code transient
 | pair | deck | the pair's net negative conductance at balance against the unbiased tank's, read from the tank's admittance, and the start-up ratio |
 | ripple | deck | the varactors' share of 25 MHz supply ripple at 0 and 100 Ohm of VTUNE source, and the same in MHz/V through the bench's own tuning slope |
 | inductor | deck | the inductor model's Q, inductance and parallel resistance at 4.5 GHz |
+| spur | command, `benches/spur_bench.py`, outside CI | sidebands of a 5 mV, 25 MHz supply ripple on the LO at 0 and 100 Ohm of VTUNE source, their FM and AM parts, and the same run without ripple as the floor |
 | bank, tail, buffer, core | decks | each drawn block's own row (switch Q, current at code 8, gain into the quad, tank capacitance a side) |
 
 The phase-noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the bench takes Leeson's tank term with a noise factor from `.noise` at the pair's balance point, and each bias resistor's FM term from `.noise` at 1 MHz times the measured slope of its own varactor section.
@@ -226,6 +230,6 @@ The bank's configuration plants a layout fault (`tests/faults/bank_bias_via_unmi
 
 ## Open items
 
-Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The Verilog-A model with its spur and agreement rows, the transistor ripple transient, the datasheet and the planted fault that must move a model figure are not built. The core's LVS stands as a 'tool:' row, because signoff's schematic reader does not know the kit's isolbox. The start-up seed ratio (own row) falls to about 0.6 on the extracted circuit, and at the crossings the loop's gain with EN low at ss, bcs, -40 C, 1.08 V and the buffer's gain at three hot crossings miss their own budgets. The loop (vco_cmloop) is the one block still simulated from its schematic.
+Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The Verilog-A model with its spur and agreement rows, the datasheet and the planted fault that must move a model figure are not built. The core's LVS stands as a 'tool:' row, because signoff's schematic reader does not know the kit's isolbox. The start-up seed ratio (own row) falls to about 0.6 on the extracted circuit, and at the crossings the loop's gain with EN low at ss, bcs, -40 C, 1.08 V and the buffer's gain at three hot crossings miss their own budgets. The loop (vco_cmloop) is the one block still simulated from its schematic.
 
 The macro holds no clocked logic. EN and the trim codes drive transistor switches and the enable inverters, so there is no logic bench, reset test or OpenROAD flow.
