@@ -3,14 +3,15 @@ vco4488 mixer bleed current with the quad loaded, cap 4, tail 8, vtune 0.6 V
 .include benches/rig.sp
 .include benches/codes.sp
 
-.tran 2p 150n 0 4p
+.tran 2p 146n 0 4p
 .save v(lop) v(lon) i(v.xload.vbleedp) i(v.xload.vbleedn) v(xload.srcp) v(xload.srcn)
 
 .control
 run
 let lo = v(lop) - v(lon)
 
-* 40 whole lo cycles after the loop has settled, which takes up to 110 ns from the enable edge
+* 40 whole lo cycles after the loop has settled, which takes up to 130 ns from the enable edge
+* they end by 144.5 ns at the slowest corner, so the run stops at 146 ns
 meas tran cycle_start when lo=0 rise=1 td=135n
 meas tran cycle_stop when lo=0 rise=41 td=135n
 meas tran bleedp avg i(v.xload.vbleedp) from=$&cycle_start to=$&cycle_stop

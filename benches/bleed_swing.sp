@@ -3,11 +3,11 @@ vco4488 bleed current against lo amplitude, cap 4, vtune 0.6 V
 .include benches/rig.sp
 .include benches/codes.sp
 
-.tran 2p 150n 0 4p
 .save v(lop) v(lon) i(v.xload.vbleedp) i(v.xload.vbleedn)
 
 .control
 * enable low, then three lo amplitudes from the tail code
+* with enable low nothing moves, so that case takes the short, coarse run of the idle bench
 foreach case 0 1 2 3
   if $case = 0
     alterparam enable = 0
@@ -24,12 +24,20 @@ foreach case 0 1 2 3
     alterparam tail = 15
   end
   reset
-  run
-  meas tran bleedp avg i(v.xload.vbleedp) from=135n to=150n
-  meas tran bleedn avg i(v.xload.vbleedn) from=135n to=150n
+  if $case = 0
+    tran 20p 40n 0 40p
+    set from = 30n
+    set to = 40n
+  else
+    tran 2p 150n 0 4p
+    set from = 135n
+    set to = 150n
+  end
+  meas tran bleedp avg i(v.xload.vbleedp) from=$from to=$to
+  meas tran bleedn avg i(v.xload.vbleedn) from=$from to=$to
   let lo = v(lop) - v(lon)
-  meas tran lo_max max lo from=135n to=150n
-  meas tran lo_min min lo from=135n to=150n
+  meas tran lo_max max lo from=$from to=$to
+  meas tran lo_min min lo from=$from to=$to
   let errp = abs(bleedp - 0.5m)
   let errn = abs(bleedn - 0.5m)
   let bleed_error_pct = 100 * errp / 0.5m

@@ -10,7 +10,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 EDGE = 100e-12
-WORKERS = 3
+# BENCH_WORKERS lowers the count on a shared machine
+WORKERS = int(os.environ.get("BENCH_WORKERS", "3"))
 FAILURES = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                       r"transient op finished|unable to open|undefined parameter|no such command|doAnalyses")
 
@@ -102,7 +103,7 @@ def simulate(name, text, env):
 
 
 def simulate_all(jobs, env):
-    """Run {name: deck text} with at most three ngspice processes at once."""
+    """Run {name: deck text} with at most WORKERS ngspice processes at once."""
     with ThreadPoolExecutor(WORKERS) as pool:
         futures = {name: pool.submit(simulate, name, text, env) for name, text in jobs.items()}
         return {name: future.result() for name, future in futures.items()}

@@ -5,11 +5,12 @@ vco4488 pushing at the trimmed codes, 0.6 V tuning, 1.08 to 1.32 V
 .include benches/rig.sp
 .include benches/codes.sp
 
-.tran 2p 32n 0 4p
+.tran 2p 30.5n 0 4p
 .save v(lop) v(lon)
 
 .control
 * each supply from its own operating point, with the same window and step
+* 40 cycles from 20 ns end by 29.6 ns at 4.27 GHz, the slowest crossing
 let freqs = vector(3)
 let index = 0
 foreach supply 1.08 1.2 1.32

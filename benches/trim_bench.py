@@ -23,7 +23,14 @@ TAIL_STEP = 6e-9
 TAIL_SETTLE = 3e-9
 STEADY = (20e-9, 30e-9)
 GROWTH = (5e-3, 0.15)
-STARTUP_STOP = 35e-9
+# each run stops just past its last window, and the 0.1 mV start-up needs only its rise
+RUN_OUT = 0.2e-9
+STARTUP_STOP = STEADY[1] + RUN_OUT
+SMALL_SEED_STOP = 20e-9
+# the tail readings are currents and take the decks' 4 ps step; every frequency keeps
+# 2 ps, because 4 ps reads about 0.3 % lower
+FREQUENCY_STEP = 2e-12
+CURRENT_STEP = 4e-12
 VECTORS = ["v(lop,lon)", "v(xdut.tp,xdut.tn)", "i(vdd)", "v(iref)"]
 REFERENCES = ["i(vtune)", "i(vbvar)", "i(vbsw)", "i(vbbuf)"]
 # power items, by vectors that keep their names when blocks are extracted: the tail's
@@ -45,15 +52,16 @@ def stepped(name, env, vtune, cap, tail, vsup, steps):
     edges = [time for time, _ in steps]
     stop = edges[-1] + (CAP_STEP if cap is None else TAIL_STEP)
     body = harness.rig(vtune, steps if cap is None else cap, steps if tail is None else tail, vsup)
-    body += harness.transient(stop + TAIL_SETTLE, VECTORS[:3])
+    step = CURRENT_STEP if tail is None else FREQUENCY_STEP
+    body += harness.transient(stop + RUN_OUT, VECTORS[:3], step=step)
     return harness.deck(f"vco4488 trim {name}", body, env), edges, stop
 
 
-def steady(name, env, vtune, cap, tail, vsup, imbalance=1e-3):
+def steady(name, env, vtune, cap, tail, vsup, imbalance=1e-3, stop=STARTUP_STOP):
     body = harness.rig(vtune, cap, tail, vsup, imbalance)
     items = [vector for vectors in ITEMS.values() for vector in vectors]
     body += [".save " + " ".join(VECTORS + REFERENCES + items)]
-    body += harness.transient(STARTUP_STOP, VECTORS + REFERENCES + items)
+    body += harness.transient(stop, VECTORS + REFERENCES + items, step=FREQUENCY_STEP)
     return harness.deck(f"vco4488 trim {name}", body, env)
 
 
@@ -122,7 +130,7 @@ def main():
         jobs[name], ends[name], _ = stepped(name, env, vtune, None, tail_code, vdd, cap_steps)
     for vsup in SUPPLIES:
         jobs[f"supply_{vsup:g}"] = steady(f"supply_{vsup:g}", env, TUNE_MID, cap_code, tail_code, vsup)
-    jobs["startup_0.1mv"] = steady("startup_0.1mv", env, TUNE_MID, cap_code, tail_code, vdd, 1e-4)
+    jobs["startup_0.1mv"] = steady("startup_0.1mv", env, TUNE_MID, cap_code, tail_code, vdd, 1e-4, SMALL_SEED_STOP)
     folders = harness.simulate_all(jobs, env)
 
     tuning = {vtune: cap_frequencies(folders[f"cap_tune_{vtune:g}"], ends[f"cap_tune_{vtune:g}"], stop) for vtune in TUNE_ENDS}
