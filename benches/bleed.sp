@@ -10,7 +10,7 @@ vco4488 mixer bleed current with the quad loaded, cap 4, tail 8, vtune 0.6 V
 run
 let lo = v(lop) - v(lon)
 
-* 40 whole lo cycles after the loop has settled, which takes up to 130 ns from the enable edge
+* 40 whole lo cycles from 135 ns, once the loop has settled after the enable edge
 * they end by 144.5 ns at the slowest corner, so the run stops at 146 ns
 meas tran cycle_start when lo=0 rise=1 td=135n
 meas tran cycle_stop when lo=0 rise=41 td=135n

@@ -47,11 +47,12 @@ The bleed_swing bench takes its EN-low case from a 40 ns run with a 40 ps step, 
 | | tuning slope | 574.70 MHz/V | 574.67 MHz/V |
 | trim, tt | every figure but the tail readings | | the same |
 | | tail readings | 6.40558 to 8.37771 mA | within 0.0072 mA (0.09 %) of before, code 8 at 7.45347 against 7.45342 |
+| tail readings alone, at the cap code of each corner | chosen tail code, ss_cold, ss_hot, ff_cold | 10, 10, 6 | the same, readings within 0.011 mA |
 | bleed, tt, samples 1 and 2 | bleed_error_pct | 0.66414 to 2.8563 | the same |
 | bleed_swing, tt | bleed_error_pct | 1.0092 | the same, and 0.68612 with EN low as before |
 | pushing, ff, wcs, 85 C, 1.08 V | pushing_mhz_per_v | 1.0282 | the same |
 
-The tuning slope of the ripple bench moved by up to 0.4 % at tt because the time step of the old deck followed both copies, whose frequencies differ by their mismatch. Its sample-to-sample spread fell from 1.3 to 0.07 MHz/V.
+At every locked corner each reading lies at least 0.035 mA from 7.4 mA, three times the largest change. The tuning slope of the ripple bench moved by up to 0.4 % at tt, most likely because the time step of the old deck followed both copies, whose frequencies differ by their mismatch. Its sample-to-sample spread fell from 1.3 to 0.07 MHz/V.
 
 ## What was tried and left
 
