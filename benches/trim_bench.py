@@ -27,8 +27,8 @@ GROWTH = (5e-3, 0.15)
 RUN_OUT = 0.2e-9
 STARTUP_STOP = STEADY[1] + RUN_OUT
 SMALL_SEED_STOP = 20e-9
-# the tail readings are currents and take the decks' 4 ps step; every frequency keeps
-# 2 ps, because 4 ps reads about 0.3 % lower
+# the tail readings are currents and take the decks' 4 ps step, while every frequency
+# keeps 2 ps because 4 ps reads about 0.3 % lower
 FREQUENCY_STEP = 2e-12
 CURRENT_STEP = 4e-12
 VECTORS = ["v(lop,lon)", "v(xdut.tp,xdut.tn)", "i(vdd)", "v(iref)"]

@@ -27,7 +27,7 @@ The bleed figure after is its run scaled by the shorter stop (146 ns against 150
 
 The ripple bench holds one tank in place of two. VTUNE carries no DC current, so the 0 Ohm case is the same tank with its VTUNE resistor set to 1 mOhm between the two AC runs, and the two tuning transients simulate one circuit instead of two. Each sample now reads both source ends on the same mismatch draw, where the two copies had drawn apart. Its tuning transients stop at 14.5 ns, because their 20 cycles end by 13.9 ns at the slowest crossing.
 
-The trim bench reads its tail currents with the 4 ps step of the decks, stops each run 0.2 ns after its last window in place of 3 ns (stepped runs) or 5 ns (supply runs), and stops the 0.1 mV start-up run at 20 ns. Every frequency keeps the 2 ps step and the supply runs keep one window and one step.
+The trim bench reads its tail currents with the 4 ps step of the decks, stops each run 0.2 ns after its last window in place of 3 ns (stepped runs) or 4.8 ns (supply runs), and stops the 0.1 mV start-up run at 20 ns. Every frequency keeps the 2 ps step and the supply runs keep one window and one step.
 
 The bleed_swing bench takes its EN-low case from a 40 ns run with a 40 ps step, as the bleed_idle bench does, because nothing moves with EN low. The bleed bench stops at 146 ns, after its 40 cycles from 135 ns. The pushing bench stops at 30.5 ns, because its 40 cycles from 20 ns end by 29.6 ns at the slowest crossing.
 
