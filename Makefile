@@ -21,7 +21,7 @@ unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 # every configuration at once, so that one run's serial tail (faults, DRC) overlaps another's simulations
-BLOCKS := vco4488_bank vco_tail vco_buffer vco4488_core
+BLOCKS := vco4488_bank vco_tail vco_buffer vco4488_core vco_cmloop
 CONFIGS := $(BLOCKS) vco4488 vco4488_crossings
 
 signoff: $(PYTHON) layout
@@ -77,7 +77,7 @@ spur-transistor: $(PYTHON) layout build/spur.toml
 # drawn blocks, from the Magic script, with the marker layers added
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := vco4488_bank vco4488_pair vco_tail vco_buffer vco4488_core
+DRAWN := vco4488_bank vco4488_pair vco_tail vco_buffer vco4488_core vco_cmloop
 
 layout:
 	mkdir -p build

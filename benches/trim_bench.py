@@ -26,13 +26,12 @@ GROWTH = (5e-3, 0.15)
 STARTUP_STOP = 35e-9
 VECTORS = ["v(lop,lon)", "v(xdut.tp,xdut.tn)", "i(vdd)", "v(iref)"]
 REFERENCES = ["i(vtune)", "i(vbvar)", "i(vbsw)", "i(vbbuf)"]
-# power items, by vectors that keep their names when blocks are extracted: the tail's
-# current from the inductor halves (the model is no listed cell) and the loop's
-# devices while it stays a schematic; the buffer and bias branches are the rest
+# power items, by vectors that keep their names when blocks are extracted
+# The tail's current is read from the inductor halves, because the inductor model is no
+# listed cell. Every extracted block renames its devices, so the loop, the buffer and the
+# bias branches are taken together as the rest.
 ITEMS = {
     "tail": ["i(l.xdut.xind.lhalfp)", "i(l.xdut.xind.lhalfn)"],
-    "loop": [f"@n.xdut.xcm.{device}[ids]" for device in
-             ("xrgm.nsg13_lv_nmos", "xmref.nsg13_lv_nmos", "xmtail.nsg13_lv_nmos", "xmsrc.nsg13_lv_pmos")],
 }
 COLUMNS = len(VECTORS) + len(REFERENCES) + sum(map(len, ITEMS.values()))
 

@@ -40,12 +40,4 @@ xrsink LOBIAS VSS VSS rppd w=0.5u l=38u b=0                  $ 20k, 53 uA at 1.0
 * miller compensation around xmsrc
 xcm ctl LOBIAS cap_cmim w=26u l=26u                          $ 1.0 pF, crossover 3 to 6 MHz with 4.4 uA in the ota, bottom plate on LOBIAS
 
-* wire loads
-xwrs rs VSS cparasitic c=5f
-xwrf rf VSS cparasitic c=5f
-xwrt rt VSS cparasitic c=3f
-xwft ft VSS cparasitic c=3f
-xwctl ctl VSS cparasitic c=5f
-xwlob LOBIAS VSS cparasitic c=10f
-
 .ends vco_cmloop

@@ -10,7 +10,8 @@ wiring capacitor is kept.
 Magic has no isolbox device, so the p-well inside an NBuLay is only a net of
 its own. For a cell whose schematic holds an isolbox, the schematic's line is
 added, sized from the drawn NBuLay and checked against the nets that Magic
-found.
+found. Every nfet's bulk must then be the isolbox's p-well or the substrate,
+and the p-well must hold at least one.
 
 Usage: $PYTHON_EXE layout/extract.py CELL [SCHEMATIC]
 writes build/pex/CELL.spice
@@ -180,11 +181,11 @@ def main():
             wires.append(" ".join(words))
     nfet_bulks = {words[4] for words in devices if len(words) > 5 and words[5].endswith("_nmos")}
 
-    # the p-well inside the NBuLay is the bulk of every nfet in these cells
+    # an nfet sits either in the isolbox's p-well or on the substrate
     boxed = []
     for (name, isosub, nwell, substrate), bbox in zip(boxes, drawn):
-        if nfet_bulks != {isosub}:
-            fail(f"nfet bulk nets {sorted(nfet_bulks)} are not the isolbox p-well {isosub}")
+        if isosub not in nfet_bulks or not nfet_bulks <= {isosub, substrate}:
+            fail(f"nfet bulk nets {sorted(nfet_bulks)} are not the isolbox p-well {isosub} and {substrate}")
         for net in (nwell, substrate):
             if net not in found:
                 fail(f"isolbox terminal {net} is not a labelled port")

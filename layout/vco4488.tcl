@@ -1286,4 +1286,344 @@ foreach name [lsearch -all -inline -not $core(shared) well] {
 }
 gds write $out/vco4488_core.gds
 
+# vco_cmloop
+
+# current source rows as in the tail: switch, mirror and cascode, with the replica branch (g)
+# split about the reference branch (r)
+set loop(segments) {g -18.4 r -15.2 g -12.0}
+set loop(source_drains) {g {rgms rgm rs} r {fus fu rf}}
+set loop(y_switch) 0.0
+set loop(y_mirror) 11.5
+set loop(y_cascode) 23.0
+
+# OTA rows, each segment four fingers: A is xminp and xmmd, B is xminn and xmmo
+set loop(ota) {a -16.08 b -5.36 b 5.36 a 16.08}
+set loop(a) {rt od}
+set loop(b) {ft ctl}
+set loop(y_input) 36.5
+set loop(y_mirror_p) 45.0
+set loop(y_source) 55.0
+
+# replica pair in its isolbox, fingers in the order A B B A A B B A, A on LOP
+set loop(box) {14.0 0.0 12.0 6.0}
+set loop(replica_gates) {a b b a a b b a}
+
+# matched resistors, one line each: upper part, lower part, first, tap and last net
+set loop(lines) {
+    9.0 xrbleedt xrbleedb rt rs
+    11.4 xrreft xrrefb ft rf
+}
+set loop(upper) {4.0 15.24}
+set loop(lower) {18.0 7.49}
+
+# Metal4 column with a via to each Metal3 shape at the given heights
+proc column {x ys} {
+    set low [tcl::mathfunc::min {*}$ys]
+    set high [tcl::mathfunc::max {*}$ys]
+    rect metal4 [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]
+    foreach y $ys {
+        rect via3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    }
+}
+
+# n-well tap strip, tied to a Metal3 pad at each x in ties
+proc ntap_strip {y x1 x2 ties} {
+    rect nsd $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect nsc [expr {$x1 + 0.2}] [expr {$y - 0.08}] [expr {$x2 - 0.2}] [expr {$y + 0.08}]
+    rect metal1 [expr {$x1 + 0.2}] [expr {$y - 0.15}] [expr {$x2 - 0.2}] [expr {$y + 0.15}]
+    foreach x $ties {
+        rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        rect metal3 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.2}]
+        rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+
+# single diffusion column of a one-finger device up to a Metal3 pad
+proc column_tap {x y} {
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.35}] [expr {$x + 0.15}] [expr {$y + 0.35}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.35}] [expr {$x + 0.25}] [expr {$y + 0.35}]
+}
+
+proc draw_replica {} {
+    global loop track
+    lassign $loop(box) xb yb bw bl
+    set nf [llength $loop(replica_gates)]
+    set pitch 0.68
+
+    device sg13_lv_nmos xrsw $xb $yb "w 2 l 0.3 nf $nf m 1 guard 0 conn_gates 0 viasrc 0 viadrn 0"
+    fet_straps $xb $yb 2 0.3 $nf 0
+
+    # A gates on a Metal3 bar over the top contacts, B gates under the bottom ones
+    set gate_y 1.22
+    foreach {net sign} {LOP 1 LON -1} {
+        set y [expr {$yb + $sign * $gate_y}]
+        rect metal3 [expr {$xb - $bw / 2.0 - 1.5}] [expr {$y - 0.2}] [expr {$xb + $nf / 2.0 * $pitch}] [expr {$y + 0.2}]
+        set track($net) $y
+    }
+    set k 0
+    foreach gate $loop(replica_gates) {
+        set x [expr {$xb + ($k - ($nf - 1) / 2.0) * $pitch}]
+        set y [expr {$yb + ($gate eq "a" ? $gate_y : -$gate_y)}]
+        rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+
+        # the generator's gate pads are under the Metal2 area rule, so each grows outward
+        foreach sign {-1 1} {
+            set inner [expr {$yb + $sign * 1.1}]
+            set outer [expr {$yb + $sign * 1.45}]
+            rect metal2 [expr {$x - 0.215}] [expr {min($inner, $outer)}] [expr {$x + 0.215}] [expr {max($inner, $outer)}]
+        }
+        incr k
+    }
+
+    # p-well taps at both ends onto the source strap
+    set inner_x [expr {$bw / 2.0 - 1.5}]
+    set inner_y [expr {$bl / 2.0 - 1.5}]
+    rect pwell [expr {$xb - $inner_x}] [expr {$yb - $inner_y}] [expr {$xb + $inner_x}] [expr {$yb + $inner_y}]
+    set tap [expr {$nf / 2.0 * $pitch + 0.08 + 0.4 + 0.25}]
+    foreach side {-1 1} {
+        set x [expr {$xb + $side * $tap}]
+        rect psd [expr {$x - 0.25}] [expr {$yb - 1.2}] [expr {$x + 0.25}] [expr {$yb + 1.2}]
+        rect psc [expr {$x - 0.08}] [expr {$yb - 0.9}] [expr {$x + 0.08}] [expr {$yb + 0.9}]
+        rect metal1 [expr {$x - 0.15}] [expr {$yb - 0.9}] [expr {$x + 0.15}] [expr {$yb + 0.9}]
+        rect metal2 [expr {$x - 0.13}] [expr {$yb + 0.14}] [expr {$x + 0.13}] [expr {$yb + 0.81}]
+        rect via1 [expr {$x - 0.1}] [expr {$yb + 0.2}] [expr {$x + 0.1}] [expr {$yb + 0.75}]
+        rect via2 [expr {$x - 0.1}] [expr {$yb + 0.2}] [expr {$x + 0.1}] [expr {$yb + 0.75}]
+    }
+
+    # source strap (rs) and drain strap (rd) out past the right edge
+    set right [expr {$xb + $bw / 2.0}]
+    rect metal3 [expr {$xb - $tap - 0.25}] [expr {$yb + 0.2}] [expr {$right + 2.2}] [expr {$yb + 0.75}]
+    rect metal3 $xb [expr {$yb - 0.75}] [expr {$right + 1.05}] [expr {$yb - 0.2}]
+    set track(rs_box) [expr {$yb + 0.475}]
+    set track(rd_box) [expr {$yb - 0.475}]
+    net_label rs [expr {$right + 1.8}] $track(rs_box)
+    net_label rd [expr {$right + 0.5}] $track(rd_box)
+
+    # isolbox, its n-well ring on VDD
+    set bx [expr {$bw / 2.0}]
+    set by [expr {$bl / 2.0}]
+    box values [expr {$xb - $bx}]um [expr {$yb - $by}]um [expr {$xb + $bx}]um [expr {$yb + $by}]um
+    sg13g2::deep_nwell_draw
+
+    # the generator's ring overlaps the NBuLay by less than the 0.62 um that nmosi.d asks
+    set ix [expr {$bx - 0.8}]
+    set iy [expr {$by - 0.8}]
+    rect nwell [expr {$xb - $bx}] [expr {$yb - $by}] [expr {$xb - $ix}] [expr {$yb + $by}]
+    rect nwell [expr {$xb + $ix}] [expr {$yb - $by}] [expr {$xb + $bx}] [expr {$yb + $by}]
+    rect nwell [expr {$xb - $bx}] [expr {$yb - $by}] [expr {$xb + $bx}] [expr {$yb - $iy}]
+    rect nwell [expr {$xb - $bx}] [expr {$yb + $iy}] [expr {$xb + $bx}] [expr {$yb + $by}]
+
+    set x [expr {$xb - 4.0}]
+    set y [expr {$yb - $by - 0.1}]
+    rect metal1 [expr {$x - 0.3}] [expr {$y - 0.35}] [expr {$x + 0.3}] [expr {$y + 0.35}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    link $x $y $track(VDD)
+}
+
+proc draw_cmloop {} {
+    global loop track
+    set q 0.6
+    set ys $loop(y_switch)
+    set ym $loop(y_mirror)
+    set yc $loop(y_cascode)
+    set yi $loop(y_input)
+    set yp $loop(y_mirror_p)
+    set yo $loop(y_source)
+    set left -25.5
+    set cs_left -21.0
+    set cs_right -10.0
+    set vss_x -22.5
+    set vdd_x -23.5
+
+    # tracks, lowest first
+    track VDD [expr {$ys - 5.2}] $left 15.3
+    track VSS [expr {$ys - 4.2}] $left -4.6
+    track rgms [expr {$ys + 4.0}] $cs_left $cs_right
+    track fus [expr {$ys + 5.0}] $cs_left $cs_right
+    track NB [expr {$ym + 4.0}] $left -6.2
+    track rgm [expr {$ym + 5.0}] $cs_left $cs_right
+    track fu [expr {$ym + 6.0}] $cs_left $cs_right
+    track NC [expr {$yc + 4.0}] $left $cs_right
+    track rs [expr {$yc + 5.0}] $cs_left 22.2
+    track rf [expr {$yc + 6.0}] $cs_left 23.4
+    track ot [expr {$yc + 7.0}] -17.0 16.5
+    track rt [expr {$yc + 8.0}] -15.6 16.9
+    track ft [expr {$yc + 9.0}] -5.0 13.7
+    track od [expr {$yi + 3.5}] -21.0 21.0
+    track ctl [expr {$yi + 4.5}] -10.0 23.7
+    track VDDP [expr {$yp + 4.0}] $vdd_x 21.0
+    track ctlp [expr {$yp + 5.0}] -21.0 23.7
+    track LOBIAS [expr {$yo + 4.0}] $left 19.0
+    track ctlc [expr {$yo + 5.0}] 19.9 23.7
+    track VSSC [expr {$yo + 6.0}] -22.8 -22.3
+
+    # inner nets keep their schematic names, so benches reach them in the extracted netlist
+    foreach {name x} {ctl 23.0 od -20.7 ot -16.7 rt 16.6 ft -4.7 rf -20.7} {
+        net_label $name $x $track($name)
+    }
+
+    # substrate taps under and between the current source rows and under the OTA, on the VSS spine
+    set strips [list [expr {$ys - 3.3}] [expr {$ys + 2.9}] [expr {$ym + 3.3}] [expr {$yc + 3.3}]]
+    foreach y [lrange $strips 0 2] {
+        ptap_strip $y [expr {$vss_x - 0.6}] $cs_right [list $vss_x]
+    }
+    ptap_strip [lindex $strips 3] [expr {$vss_x - 0.6}] 21.5 [list $vss_x]
+    column $vss_x [concat $track(VSS) $strips $track(VSSC)]
+    column $vdd_x [list $track(VDD) $track(VDDP)]
+
+    # current source rows
+    set index 0
+    foreach {name xc} $loop(segments) {
+        incr index
+        lassign [dict get $loop(source_drains) $name] switched mirrored out
+        fet nmos sw$index $xc $ys 4 0.13 2
+        fet_straps $xc $ys 4 0.13 2 [expr {$q + 0.3}]
+        link [expr {$xc - $q}] [expr {$ys - 1.0}] $track(VSS)
+        link [expr {$xc + $q}] [expr {$ys + 1.0}] $track($switched)
+
+        fet nmos mir$index $xc $ym 4 0.5 2
+        fet_straps $xc $ym 4 0.5 2 [expr {$q + 0.3}]
+        link [expr {$xc - $q}] [expr {$ym - 1.0}] $track($switched)
+        link [expr {$xc + $q}] [expr {$ym + 1.0}] $track($mirrored)
+
+        fet nmos cas$index $xc $yc 4 0.5 2
+        fet_straps $xc $yc 4 0.5 2 [expr {$q + 0.3}]
+        link [expr {$xc - $q}] [expr {$yc - 1.0}] $track($mirrored)
+        link [expr {$xc + $q}] [expr {$yc + 1.0}] $track($out)
+    }
+    set first [expr {[lindex $loop(segments) 1] - 1.6}]
+    set last [expr {[lindex $loop(segments) end] + 1.6}]
+    set taps [list [expr {$first + 3.2}] [expr {$first + 6.4}]]
+    foreach {y side net} [list $ys -1 VDD $ym 1 NB $yc 1 NC] {
+        set bar [gate_bar [expr {$first + 0.35}] [expr {$last - 0.35}] $y 4 $side]
+        foreach x $taps {
+            gate_tap $x $bar
+            link $x $bar $track($net)
+        }
+    }
+
+    # ota tail, one long finger beside the mirror row, drain straight up to ot
+    set xt -6.5
+    set half [expr {(2.9 + 0.38) / 2.0}]
+    fet nmos xmtail $xt $ym 1 2.9 1
+    column_tap [expr {$xt - $half}] $ym
+    column_tap [expr {$xt + $half}] $ym
+    link [expr {$xt - $half}] $ym $track(ot)
+    link [expr {$xt + $half}] $ym $track(VSS)
+    set bar [expr {$ym + 0.5 + 0.405}]
+    gate_tap $xt $bar
+    link $xt $bar $track(NB)
+
+    # input pair, gates below, sources down to ot and drains up
+    set index 0
+    foreach {name xc} $loop(ota) {
+        incr index
+        lassign $loop($name) gate drain
+        fet nmos in$index $xc $yi 4 2 4
+        fet_straps $xc $yi 4 2 4 [expr {$q + 0.3}]
+        set bar [gate_bar [expr {$xc - 5.0}] [expr {$xc + 5.0}] $yi 4 -1]
+        gate_tap [expr {$xc + $q}] $bar
+        link [expr {$xc + $q}] $bar $track($gate)
+        link [expr {$xc - $q}] [expr {$yi - 1.0}] $track(ot)
+        link [expr {$xc + $q}] [expr {$yi + 1.0}] $track($drain)
+    }
+
+    # pmos mirror, sources on the upper straps, every gate on od
+    set index 0
+    foreach {name xc} $loop(ota) {
+        incr index
+        set drain [lindex $loop($name) 1]
+        fet pmos load$index $xc $yp 4 2 4
+        fet_straps $xc $yp 4 2 4 [expr {$q + 0.3}]
+        link [expr {$xc - $q}] [expr {$yp - 1.0}] $track($drain)
+        link [expr {$xc + $q}] [expr {$yp + 1.0}] $track(VDDP)
+    }
+    set bar [gate_bar -21.0 21.0 $yp 4 -1]
+    foreach x {-10.72 0.0 10.72} {
+        gate_tap $x $bar
+        link $x $bar $track(od)
+    }
+
+    # bias pmos, drains up to LOBIAS, sources down to VDD, gate on ctl
+    fet pmos xmsrc 0.0 $yo 4 0.2 72
+    fet_straps 0.0 $yo 4 0.2 72 [expr {$q + 0.3}] 0 0.2
+    set bar [gate_bar -21.0 21.0 $yo 4 -1]
+    foreach x {-18.0 -6.0 6.0 18.0} {
+        link $x [expr {$yo - 1.0}] $track(VDDP)
+    }
+    foreach x {-12.0 0.0 12.0} {
+        gate_tap $x $bar
+        link $x $bar $track(ctlp)
+    }
+    foreach x {-18.0 -12.0 -6.0 0.0 6.0 12.0 18.0} {
+        link $x [expr {$yo + 1.0}] $track(LOBIAS)
+    }
+
+    # n-well over both pmos rows, tapped between them
+    rect nwell -23.0 [expr {$yp - 3.0}] 23.0 [expr {$yo + 3.0}]
+    set strip [expr {$yp + 3.3}]
+    ntap_strip $strip -22.0 22.0 {-10.72 0.0 10.72}
+    foreach x {-10.72 0.0 10.72} {
+        link $x $strip $track(VDDP)
+    }
+    column 23.5 [list $track(ctl) $track(ctlp) $track(ctlc)]
+
+    draw_replica
+
+    # matched resistor lines, upper parts on VDD at the left
+    lassign $loop(upper) upper_x upper_l
+    lassign $loop(lower) lower_x lower_l
+    set vdd_heads {}
+    foreach {y upper lower tap end} $loop(lines) {
+        lassign [resistor $upper $upper_x $y 1 $upper_l] head tap_left
+        lassign [resistor $lower $lower_x $y 1 $lower_l] tap_right tail
+        rect metal3 $tap_left [expr {$y - 0.25}] $tap_right [expr {$y + 0.25}]
+        lappend vdd_heads $y
+        set track(${tap}_line) $y
+        set track(${end}_line) $y
+        set vdd_head $head
+        set end_x $tail
+    }
+    column $vdd_head [concat $track(VDD) $vdd_heads]
+    link 12.3 $track(rt_line) $track(rt)
+    link 13.5 $track(ft_line) $track(ft)
+    column $end_x [list $track(rs_box) $track(rs_line) $track(rs)]
+    rect metal3 $end_x [expr {$track(rf_line) - 0.25}] 23.4 [expr {$track(rf_line) + 0.25}]
+    link 23.2 $track(rf_line) $track(rf)
+
+    # replica load, VDD at the left and rd at the right
+    lassign [resistor xrif 17.91 5.5 1 5.3] head tail
+    link $head 5.5 $track(VDD)
+    link $tail $track(rd_box) 5.5
+
+    # miller capacitor, bottom plate on LOBIAS
+    lassign [capacitor xcm -9.0 [expr {$yo + 9.0}] 26] tab tab_y island island_y
+    drop $tab $tab_y $track(LOBIAS)
+    drop $island $island_y $track(ctlc)
+
+    # LOBIAS sink, folded left of the capacitor
+    lassign [folded_resistor xrsink -16.0 [expr {$yo + 8.0}] 0.5 [expr {38.0 / 3}] 3 1.2] x1 y1 x2 y2
+    link $x1 $y1 $track(VSSC)
+    link $x2 $y2 $track(LOBIAS)
+}
+
+set prefix loop
+cellname create vco_cmloop
+load vco_cmloop
+draw_cmloop
+
+foreach name {VDD VSS NB NC LOBIAS} {
+    pin $name metal3 -25.5 [expr {$track($name) - 0.25}] -24.5 [expr {$track($name) + 0.25}]
+}
+foreach name {LOP LON} {
+    pin $name metal3 6.5 [expr {$track($name) - 0.2}] 7.5 [expr {$track($name) + 0.2}]
+}
+gds write $out/vco_cmloop.gds
+
 quit -noprompt
