@@ -1308,7 +1308,7 @@ set loop(y_source) 55.0
 set loop(box) {14.0 0.0 12.0 6.0}
 set loop(replica_gates) {a b b a a b b a}
 
-# matched resistors, one line each: upper part, lower part, first, tap and last net
+# matched resistors, one line each: height, upper part, lower part, tap net and end net
 set loop(lines) {
     9.0 xrbleedt xrbleedb rt rs
     11.4 xrreft xrrefb ft rf

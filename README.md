@@ -59,7 +59,7 @@ The phase-noise stretch row (-108 dBc/Hz) is met at every locked corner, from -1
 | span of CAP 4 over 0.2 to 1.0 V | 11.8 % | 10.6 % | 11.3 % | 12.6 % |
 | power: tail, loop, buffer and bias | 4.27, 0.42, 4.89 mW | 4.11, 0.36, 4.10 mW | 4.07, 0.36, 4.12 mW | 4.34, 0.48, 5.73 mW |
 
-Power is the macro's VDD pin plus every bench reference current, times VDD. The mixer quad has its own bench supply and is not counted. The tail's part is read from the inductor's halves, and the buffer and the bias branches are taken together, because the extracted buffer's devices have no schematic names.
+Power is the macro's VDD pin plus every bench reference current, times VDD. The mixer quad has its own bench supply and is not counted. The tail's part is read from the inductor's halves. The loop's part in the table above was read from its schematic devices. The loop is now extracted too, and extracted devices have no schematic names, so the trim bench reports the loop, the buffer and the bias branches together as `power_buffer_bias_mw`.
 
 ## Setting up and running
 
@@ -67,7 +67,7 @@ The project needs ngspice, Magic, a Python with the klayout module (`$PYTHON_EXE
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws the bank, tail, buffer and core into `build/gds/` and writes their extracted netlists into `build/pex/` |
+| `make layout` | draws the bank, tail, buffer, core and loop into `build/gds/` and writes their extracted netlists into `build/pex/` |
 | `make sim` | runs the whole circuit at tt (the function bench, then the trim bench with its rows) and prints its figures |
 | `make test` | runs the unit tests, then `signoff run` on each drawn block's configuration, on `signoff/vco4488.toml` and on `signoff/vco4488_crossings.toml`, then prints `signoff/pending` |
 | `make trim-crossings` | runs the whole trim bench at each corner of the crossing configuration |
@@ -179,8 +179,9 @@ The inductor is a lumped model of ideal elements, because the PDK has no inducto
 | vco_tail | `signoff/vco_tail.toml` | clean | match, 33 devices | 34697 um2 | 1181 fF | 49 | PASS, 10 s |
 | vco_buffer | `signoff/vco_buffer.toml` | clean | match, 16 devices | 8567 um2 | 330 fF | 21 | PASS, 10 s |
 | vco4488_core | `signoff/vco4488_core.toml` | clean | open, see `signoff/pending` | 72424 um2 | 1095 fF | 40 | OPEN, the isolbox LVS item stands in `signoff/pending`, 8 s |
+| vco_cmloop | `signoff/vco_cmloop.toml` | clean | open, see `signoff/pending` | 4755 um2 | 323 fF | 24 | not run whole, see below |
 
-Merging matters for more than run time. With the kit's PSP model, 36 single-finger devices of 5 um give an off drain 110 fF at 0.9 V, and one device of 36 fingers with the same summed areas and perimeters gives 75 fF, as does the schematic's device, so Magic's finger-by-finger netlist puts 47% more capacitance on an off switch's drain. The merged device, with ng and the total areas, is the form that the kit's model asks of an extractor. With the bank and the tail extracted, the function bench at tt (CAP 4, TAIL 8, 0.6 V) took 1 min 28 s on the merged netlists against 5 min 29 s on Magic's own. Magic also writes thousands of coupling capacitors under 1 fF, mostly on resistor folds and straps, and `layout/extract.py` puts each of them to VSS at both ends. That made the whole-circuit transients about five times faster for under 0.1 % of frequency. With the core, the bank, the tail and the buffer all extracted, the function bench at tt gives 4435.2 MHz and 0.873 Vppd in 36 s, against 4546.0 MHz and 0.935 Vppd in 16 s with every block on its schematic. Only the loop stays on its schematic.
+Merging matters for more than run time. With the kit's PSP model, 36 single-finger devices of 5 um give an off drain 110 fF at 0.9 V, and one device of 36 fingers with the same summed areas and perimeters gives 75 fF, as does the schematic's device, so Magic's finger-by-finger netlist puts 47% more capacitance on an off switch's drain. The merged device, with ng and the total areas, is the form that the kit's model asks of an extractor. With the bank and the tail extracted, the function bench at tt (CAP 4, TAIL 8, 0.6 V) took 1 min 28 s on the merged netlists against 5 min 29 s on Magic's own. Magic also writes thousands of coupling capacitors under 1 fF, mostly on resistor folds and straps, and `layout/extract.py` puts each of them to VSS at both ends. That made the whole-circuit transients about five times faster for under 0.1 % of frequency. With the core, the bank, the tail and the buffer all extracted, the function bench at tt gives 4435.2 MHz and 0.873 Vppd in 36 s, against 4546.0 MHz and 0.935 Vppd in 16 s with every block on its schematic. With the loop extracted as well it gives 4435.4 MHz and 0.868 Vppd.
 
 The bank is seven unit columns of 22 um, one unit each, with the bits in the order 2 1 2 0 2 1 2 so that every bit is centred on the middle column. A column holds a cap_cmim and a 36-finger switch a side, mirrored about the tank's axis. CAP[2:0] and VSS run on Metal4 along the axis, TP and TN on TopMetal1 across the capacitors, and VBSW on Metal3 along both outer edges. Each 120 um drain-bias rppd is folded into six 20 um segments in series, which LVS merges into one. The bank bench (`benches/bank.sp`) drives TP and TN through 50 Ohm a side with every bit on and then off.
 
@@ -226,10 +227,26 @@ With the core, the bank and the tail extracted, the ripple bench at tt (no misma
 | extracted | 0.0139 | 0.0150 | 745 MHz/V | 10.4 | 11.2 |
 | schematic | 0.0126 | 0.0126 | 899 MHz/V | 11.4 | 11.3 |
 
+The loop is drawn in rows, lowest first: the switch, mirror and cascode rows of its two current sources, the OTA's input pair, the OTA's PMOS mirror and the bias PMOS (xmsrc, 72 fingers), with the Miller capacitor and the folded LOBIAS sink resistor on top. Each current source row holds the replica branch's two segments on either side of the reference branch's one, as in the tail, and the OTA's tail device is one long finger beside the mirror row. The input pair and the PMOS mirror are each drawn in the order A B B A with four fingers of 4 um a segment, where A is xminp and xmmd and B is xminn and xmmo. The matched resistors stand in two lines to the right of the current sources, the bleed line (xrbleedt then xrbleedb) and the reference line (xrreft then xrrefb) directly above it, with the same orientation and their VDD ends on one Metal4 column. The tap between the two parts of each line feeds its input gate.
+
+The replica pair is one generated device of eight fingers of 2 um with separate gates, in the order A B B A A B B A, where A is xrswp on LOP and B is xrswn on LON. The A gates are joined by a Metal3 bar over their top contacts and the B gates by one under their bottom contacts. It sits in an isolbox of 12 by 6 um, as in the schematic, with its p-well tapped at both ends onto rs and its ring on VDD. `layout/extract.py` adds the isolbox as it does for the core, and accepts an nfet whose bulk is either the isolbox's p-well or the substrate. The inner nets rs, rd, rt, ft, rf, ot, od and ctl are labelled with their schematic names, so the stress bench's probes reach them in the extracted netlist. The schematic's estimated wire loads were removed, because LVS refuses them as ideal elements.
+
+The block's own row (`benches/cmloop_block.sp`) closes the loop through a vco_buffer's LO bias resistors into the mixer quad with EN low, takes NB and NC from a vco_tail at code 8, and compares the replica's bleed drop with the reference drop. The loop-break bench of the whole configuration gives the margin and gain.
+
+| Loop, extracted (schematic) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| bleed drop against the reference | -0.064 % (-0.057 %) | not run | -0.203 % (-0.198 %) | 0.109 % (0.115 %) |
+| phase margin, worse end | 69.0 deg (70.1) | 64.3 deg (65.4) | 71.3 deg (72.2) | 65.0 deg (66.1) |
+| open-loop gain, worse end | 46.0 dB (46.0) | 48.4 dB (48.4) | 43.7 dB (43.7) | 47.5 dB (47.5) |
+
+The figures in parentheses have every block on its schematic (`--schematic`). The loop's configuration was checked with DRC, LVS, pex and its bench at its three corners, one check at a time, and has not been run whole. Its LVS stands in `signoff/pending` as the core's does. At the crossing ss, bcs, -40 C, 1.08 V the extracted loop gives 20.6 dB of gain against 20.5 dB on its schematic, and a margin of 65.4 deg.
+
+With every block extracted, the bleed bench at tt without mismatch gives an error of 1.17 % (1.00 % with every block on its schematic), and the trim bench at tt chooses CAP 4 and TAIL 8 as before, with margins of 6.78 % below and 4.94 % above, pushing of 4.08 MHz/V, start-up in 4.36 ns and 9.58 mW. Its start-up seed ratio stays at 0.59.
+
 The bank's configuration plants a layout fault (`tests/faults/bank_bias_via_unmirrored.patch`), a drain-bias via drawn without its mirror, which leaves every TN-side drain of the bank without its bias resistor. LVS catches it.
 
 ## Open items
 
-Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The Verilog-A model with its spur and agreement rows, the datasheet and the planted fault that must move a model figure are not built. The core's LVS stands as a 'tool:' row, because signoff's schematic reader does not know the kit's isolbox. The start-up seed ratio (own row) falls to about 0.6 on the extracted circuit, and at the crossings the loop's gain with EN low at ss, bcs, -40 C, 1.08 V and the buffer's gain at three hot crossings miss their own budgets. The loop (vco_cmloop) is the one block still simulated from its schematic.
+Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The Verilog-A model with its spur and agreement rows, the datasheet and the planted fault that must move a model figure are not built. The LVS of the core and of the loop stands as a 'tool:' row, because signoff's schematic reader does not know the kit's isolbox. The start-up seed ratio (own row) falls to about 0.6 on the extracted circuit, and at the crossings the loop's gain with EN low at ss, bcs, -40 C, 1.08 V and the buffer's gain at three hot crossings miss their own budgets.
 
 The macro holds no clocked logic. EN and the trim codes drive transistor switches and the enable inverters, so there is no logic bench, reset test or OpenROAD flow.
