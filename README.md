@@ -179,7 +179,7 @@ The inductor is a lumped model of ideal elements, because the PDK has no inducto
 | vco_tail | `signoff/vco_tail.toml` | clean | match, 33 devices | 34697 um2 | 1181 fF | 49 | PASS, 10 s |
 | vco_buffer | `signoff/vco_buffer.toml` | clean | match, 16 devices | 8567 um2 | 330 fF | 21 | PASS, 10 s |
 | vco4488_core | `signoff/vco4488_core.toml` | clean | open, see `signoff/pending` | 72424 um2 | 1095 fF | 40 | OPEN, the isolbox LVS item stands in `signoff/pending`, 8 s |
-| vco_cmloop | `signoff/vco_cmloop.toml` | clean | open, see `signoff/pending` | 4755 um2 | 323 fF | 24 | not run whole, see below |
+| vco_cmloop | `signoff/vco_cmloop.toml` | clean | open, see `signoff/pending` | 4755 um2 | 323 fF | 24 | OPEN with `--only drc,lvs,pex,spec`, the isolbox LVS item stands in `signoff/pending`, 12 s |
 
 Merging matters for more than run time. With the kit's PSP model, 36 single-finger devices of 5 um give an off drain 110 fF at 0.9 V, and one device of 36 fingers with the same summed areas and perimeters gives 75 fF, as does the schematic's device, so Magic's finger-by-finger netlist puts 47% more capacitance on an off switch's drain. The merged device, with ng and the total areas, is the form that the kit's model asks of an extractor. With the bank and the tail extracted, the function bench at tt (CAP 4, TAIL 8, 0.6 V) took 1 min 28 s on the merged netlists against 5 min 29 s on Magic's own. Magic also writes thousands of coupling capacitors under 1 fF, mostly on resistor folds and straps, and `layout/extract.py` puts each of them to VSS at both ends. That made the whole-circuit transients about five times faster for under 0.1 % of frequency. With the core, the bank, the tail and the buffer all extracted, the function bench at tt gives 4435.2 MHz and 0.873 Vppd in 36 s, against 4546.0 MHz and 0.935 Vppd in 16 s with every block on its schematic. With the loop extracted as well it gives 4435.4 MHz and 0.868 Vppd.
 
@@ -239,7 +239,7 @@ The block's own row (`benches/cmloop_block.sp`) closes the loop through a vco_bu
 | phase margin, worse end | 69.0 deg (70.1) | 64.3 deg (65.4) | 71.3 deg (72.2) | 65.0 deg (66.1) |
 | open-loop gain, worse end | 46.0 dB (46.0) | 48.4 dB (48.4) | 43.7 dB (43.7) | 47.5 dB (47.5) |
 
-The figures in parentheses have every block on its schematic (`--schematic`). The loop's configuration was checked with DRC, LVS, pex and its bench at its three corners, one check at a time, and has not been run whole. Its LVS stands in `signoff/pending` as the core's does. At the crossing ss, bcs, -40 C, 1.08 V the extracted loop gives 20.6 dB of gain against 20.5 dB on its schematic, and a margin of 65.4 deg.
+The figures in parentheses have every block on its schematic (`--schematic`). The loop's configuration has been run with `--only drc,lvs,pex,spec` and not yet whole. Its LVS stands in `signoff/pending` as the core's does. At the crossing ss, bcs, -40 C, 1.08 V the extracted loop gives 20.6 dB of gain against 20.5 dB on its schematic, and a margin of 65.4 deg.
 
 With every block extracted, the bleed bench at tt without mismatch gives an error of 1.17 % (1.00 % with every block on its schematic), and the trim bench at tt chooses CAP 4 and TAIL 8 as before, with margins of 6.78 % below and 4.94 % above, pushing of 4.08 MHz/V, start-up in 4.36 ns and 9.58 mW. Its start-up seed ratio stays at 0.59.
 
