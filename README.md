@@ -179,7 +179,7 @@ The inductor is a lumped model of ideal elements, because the PDK has no inducto
 | vco_tail | `signoff/vco_tail.toml` | clean | match, 33 devices | 34697 um2 | 1181 fF | 49 | PASS, 10 s |
 | vco_buffer | `signoff/vco_buffer.toml` | clean | match, 16 devices | 8567 um2 | 330 fF | 21 | PASS, 10 s |
 | vco4488_core | `signoff/vco4488_core.toml` | clean | open, see `signoff/pending` | 72424 um2 | 1095 fF | 40 | OPEN, the isolbox LVS item stands in `signoff/pending`, 8 s |
-| vco_cmloop | `signoff/vco_cmloop.toml` | clean | open, see `signoff/pending` | 4755 um2 | 323 fF | 24 | OPEN with `--only drc,lvs,pex,spec`, the isolbox LVS item stands in `signoff/pending`, 12 s |
+| vco_cmloop | `signoff/vco_cmloop.toml` | clean | open, see `signoff/pending` | 4755 um2 | 323 fF | 24 | PARTIAL with `--only drc,lvs,pex,spec`, where DRC, pex and spec pass and the isolbox LVS item stands in `signoff/pending`, 12 s |
 
 Merging matters for more than run time. With the kit's PSP model, 36 single-finger devices of 5 um give an off drain 110 fF at 0.9 V, and one device of 36 fingers with the same summed areas and perimeters gives 75 fF, as does the schematic's device, so Magic's finger-by-finger netlist puts 47% more capacitance on an off switch's drain. The merged device, with ng and the total areas, is the form that the kit's model asks of an extractor. With the bank and the tail extracted, the function bench at tt (CAP 4, TAIL 8, 0.6 V) took 1 min 28 s on the merged netlists against 5 min 29 s on Magic's own. Magic also writes thousands of coupling capacitors under 1 fF, mostly on resistor folds and straps, and `layout/extract.py` puts each of them to VSS at both ends. That made the whole-circuit transients about five times faster for under 0.1 % of frequency. With the core, the bank, the tail and the buffer all extracted, the function bench at tt gives 4435.2 MHz and 0.873 Vppd in 36 s, against 4546.0 MHz and 0.935 Vppd in 16 s with every block on its schematic. With the loop extracted as well it gives 4435.4 MHz and 0.868 Vppd.
 
