@@ -79,7 +79,9 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := vco4488_bank vco4488_pair vco_tail vco_buffer vco4488_core vco_cmloop
 
+# magic exits 0 after a Tcl error in the script, so no GDS of an earlier run may stay behind
 layout:
+	rm -rf build/gds
 	mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco4488.tcl > build/magic.log 2>&1 || (tail build/magic.log; false)
 	$(PYTHON_EXE) layout/finish_gds.py $(DRAWN:%=build/gds/%.gds)
