@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
-BLOCKS = ["vco4488_core", "vco4488_bank", "vco_tail", "vco_buffer"]
+BLOCKS = ["vco4488_core", "vco4488_bank", "vco_tail", "vco_buffer", "vco_cmloop"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 SIZE = (5.6, 3.4)
 
@@ -84,15 +84,11 @@ def bench_log(folder, bench, corner):
 
 
 def basis(netlist, row=""):
-    """The run's netlist column says schematic while the loop, the one undrawn block, is in it."""
     if row == "inductor_q":
         return "inductor model"
-    text = netlist.lower()
-    if text == "layout":
+    if netlist.lower() == "layout":
         return "extracted"
-    if text == "schematic":
-        return "extracted, loop schematic"
-    raise ValueError(f"row {row} has an unknown netlist {netlist!r}")
+    raise ValueError(f"row {row} ran on {netlist!r}, not on the extracted blocks")
 
 
 # tables
@@ -172,7 +168,7 @@ def trim_table(runs, label):
 
 def spread_table(spread):
     lines = [
-        "Untrimmed frequency at CAP 4, TAIL 8 and 0.6 V, extracted blocks with the loop schematic (`make spread`, 12 fixed-seed mismatch samples a corner).",
+        "Untrimmed frequency at CAP 4, TAIL 8 and 0.6 V, extracted (`make spread`, 12 fixed-seed mismatch samples a corner).",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -307,7 +303,7 @@ def bleed_plot(runs, path):
     axes.axhline(10, color="0.3", lw=0.8, ls="--")
     axes.set_ylabel("bleed current error (%)")
     axes.set_ylim(0, 11)
-    axes.set_title("bleed current against tail code, tt (extracted, loop schematic)", fontsize=9)
+    axes.set_title("bleed current against tail code, tt (extracted)", fontsize=9)
     axes.grid(alpha=0.3, axis="y")
     figure.tight_layout()
     figure.savefig(path, dpi=110)
