@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv sim unit signoff pending test inductor ripple trim-crossings spread faults-list layout layout-png clean
+.PHONY: all venv osdi sim model unit signoff pending test inductor ripple trim-crossings spread faults-list layout layout-png clean
 
 all: test
 
@@ -12,10 +12,22 @@ $(PYTHON):
 
 venv: $(PYTHON)
 
+# the Verilog-A model, which every simulation of the macro's configurations loads
+OSDI := build/osdi/vco4488.osdi
+
+$(OSDI): models/vco4488.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+osdi: $(OSDI)
+
 # whole circuit at tt
-sim: $(PYTHON) layout
+sim: $(PYTHON) $(OSDI) layout
 	signoff sim signoff/vco4488.toml function --corner tt
 	signoff sim signoff/vco4488.toml trim --corner tt
+
+model: $(PYTHON) $(OSDI) layout
+	signoff sim signoff/vco4488.toml model --corner tt --out build/model_tt
 
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
@@ -24,7 +36,7 @@ unit: $(PYTHON)
 BLOCKS := vco4488_bank vco_tail vco_buffer vco4488_core
 CONFIGS := $(BLOCKS) vco4488 vco4488_crossings
 
-signoff: $(PYTHON) layout
+signoff: $(PYTHON) $(OSDI) layout
 	mkdir -p build/logs
 	pids=""; for config in $(CONFIGS); do signoff run signoff/$$config.toml > build/logs/signoff_$$config.log 2>&1 & pids="$$pids $$!"; done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
@@ -36,7 +48,7 @@ pending:
 
 test: unit signoff pending
 
-inductor ripple: $(PYTHON) layout
+inductor ripple: $(PYTHON) $(OSDI) layout
 	signoff sim signoff/vco4488.toml $@ --corner tt
 
 # the whole trim bench at each crossing, one corner at a time; its figures are recorded in the README
@@ -46,7 +58,7 @@ build/crossings_trim.toml: signoff/vco4488_crossings.toml
 	mkdir -p build
 	printf 'include = "signoff/vco4488_crossings.toml"\n\n[[bench]]\nname = "trim"\ncommand = "python3 benches/trim_bench.py"\ncell = ["vco4488_core", "vco4488_bank", "vco_tail", "vco_buffer", "vco_cmloop"]\n' > $@
 
-trim-crossings: $(PYTHON) layout build/crossings_trim.toml
+trim-crossings: $(PYTHON) $(OSDI) layout build/crossings_trim.toml
 	for corner in $(CROSSINGS); do signoff sim build/crossings_trim.toml trim --corner $$corner --out build/trim_$$corner > build/trim_$$corner.log 2>&1; status=$$?; cat build/trim_$$corner.log; [ $$status = 0 ] || exit 1; done
 
 # untrimmed frequency at CAP 4 and 0.6 V over 12 mismatch samples a corner, for the datasheet
@@ -54,7 +66,7 @@ build/spread.toml: signoff/vco4488.toml
 	mkdir -p build
 	printf 'include = "signoff/vco4488.toml"\n\n[[spec]]\nname = "untrimmed_spread"\nfigure = "function.freq_mhz"\nmin = 0\nunit = "MHz"\nsamples = 12\nstretch = true\nabout = "frequency at CAP 4, TAIL 8 and 0.6 V before trim, fixed-seed mismatch"\n' > $@
 
-spread: $(PYTHON) layout build/spread.toml
+spread: $(PYTHON) $(OSDI) layout build/spread.toml
 	for corner in tt ss_cold ss_hot ff_cold; do signoff sim build/spread.toml function --corner $$corner --out build/spread_$$corner > build/spread_$$corner.log 2>&1; status=$$?; cat build/spread_$$corner.log; [ $$status = 0 ] || exit 1; done
 
 # drawn blocks, from the Magic script, with the marker layers added

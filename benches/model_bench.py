@@ -1,0 +1,404 @@
+import csv
+import sys
+
+import numpy as np
+
+import harness
+from harness import report
+import measure
+import model_fit
+import sideband
+import trim_bench
+
+TUNE_MID = 0.6
+TAIL_NOMINAL = 8
+CODES = range(8)
+PROBE_HZ = 4488e6
+PROBE_OHM = 10e3
+INDUCTOR_HZ = (3.6e9, 4.0e9, PROBE_HZ, 5.0e9, 5.4e9)
+VTUNE_SWEEP = np.round(np.arange(0.1, 1.1001, 0.05), 3)
+SUPPLY_STEP = 0.02
+VBSW = 0.9
+VBSW_STEP = 0.05
+SOURCES = (1e-3, 100.0)
+RIPPLE_HZ = 25e6
+RIPPLE_V = 5e-3
+TUNING = np.round(np.arange(0.2, 1.0001, 0.05), 3)
+RESULTS = "results.txt"
+
+# core nets, as named in the core cell and labelled in its layout
+CORE = "xdut.xcore"
+SECTIONS = {"low": ("gatelp", "gateln"), "mid": ("gatemp", "gatemn"), "up": ("gateup", "gateun")}
+TAIL_CURRENT = "i(l.xdut.xind.lhalfn) - i(l.xdut.xind.lhalfp)"
+
+# model runs
+MODEL_STOP = 12e-9
+MODEL_WINDOW = (2e-9, 12e-9)
+SPUR_STOP = 300e-9
+SPUR_START = 100e-9
+SPUR_STEP = 50e-12
+
+UNITS = {
+    "inductance": "H", "cfixed": "F", "cbit0": "F", "cbit1": "F", "cbit2": "F", "clarge": "F", "csupply": "F/V",
+    "vnominal": "V", "swinglow": "F", "swingmid": "F", "swingup": "F", "reflow": "V", "refmid": "V", "refup": "V",
+    "threshold": "V", "width": "V", "gainlow": "", "gainmid": "", "gainup": "", "taulow": "s", "taumid": "s",
+    "tauup": "s", "rwell": "Ohm", "cwell": "F", "gainwell": "", "cdrain": "F/V", "gaindrain": "", "taudrain": "s",
+    "itailbase": "A", "itail0": "A", "itail1": "A", "itail2": "A", "itail3": "A", "isupply": "1/V", "ifit": "A",
+    "transresistance": "Ohm",
+}
+
+
+def code_alters(bus, width, code, vsup):
+    return [f"alter v{bus}{bit} dc = {vsup * ((code >> bit) & 1):g}" for bit in range(width)]
+
+
+def tank_probe(name):
+    """AC at the probe frequency, printing the tank's differential admittance."""
+    return [
+        f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}",
+        "let z = v(xdut.tp) - v(xdut.tn)",
+        f"let {name}_re = real(1 / z)",
+        f"let {name}_im = imag(1 / z)",
+        f"print {name}_re {name}_im >> {RESULTS}",
+    ]
+
+
+def supply_probe(name, nets):
+    lines = [f"ac lin 1 {RIPPLE_HZ:g} {RIPPLE_HZ:g}"]
+    for net, vector in nets.items():
+        lines += [f"let {name}_{net}_re = real({vector})", f"let {name}_{net}_im = imag({vector})"]
+        lines.append(f"print {name}_{net}_re {name}_{net}_im >> {RESULTS}")
+    return lines
+
+
+def gate_nets():
+    nets = {}
+    for section, (positive, negative) in SECTIONS.items():
+        nets[section] = f"(v({CORE}.{positive}) + v({CORE}.{negative})) / 2"
+    nets["well"] = f"v({CORE}.well)"
+    return nets
+
+
+def blocks_deck(env):
+    """One deck of operating points and small AC runs of the whole circuit, cases set by alter."""
+    vdd = env["vdd"]
+    body = [
+        f".param tune={TUNE_MID} idle=1 enable=1 seed=0 cap=0 tail={TAIL_NOMINAL}",
+        f".include {harness.ROOT}/benches/rig.sp",
+        f".include {harness.ROOT}/benches/codes.sp",
+        "* differential probe current with its own source resistance",
+        "iprobe xdut.tn xdut.tp dc 0 ac 1",
+        f"rprobe xdut.tn xdut.tp {PROBE_OHM:g}",
+        ".control",
+        f"echo > {RESULTS}",
+        "op",
+    ]
+
+    # gate references and tail current at the operating point
+    for section, (positive, negative) in SECTIONS.items():
+        body.append(f"let reference_{section} = (v({CORE}.{positive}) + v({CORE}.{negative})) / 2")
+    body += [f"let tail_nominal = {TAIL_CURRENT}", "print " + " ".join(f"reference_{s}" for s in SECTIONS) + f" tail_nominal >> {RESULTS}"]
+
+    # bank codes at mid-tune
+    for code in CODES:
+        body += code_alters("cap", 3, code, vdd) + tank_probe(f"code{code}")
+
+    # varactor sweep at code 0
+    body += code_alters("cap", 3, 0, vdd)
+    for index, vtune in enumerate(VTUNE_SWEEP):
+        body += [f"alter vtune dc = {vtune:g}"] + tank_probe(f"sweep{index}")
+    body.append(f"alter vtune dc = {TUNE_MID:g}")
+
+    # bank drains with their bias raised
+    body.append(f"alter vbsw dc = {VBSW + VBSW_STEP:g}")
+    for code in (0, 7):
+        body += code_alters("cap", 3, code, vdd) + tank_probe(f"drain{code}")
+    body += [f"alter vbsw dc = {VBSW:g}"] + code_alters("cap", 3, 0, vdd)
+
+    # static supply step
+    body += [f"alter vdd dc = {vdd + SUPPLY_STEP:g}", "op", f"let tail_raised = {TAIL_CURRENT}", f"print tail_raised >> {RESULTS}"]
+    body += tank_probe("raised") + [f"alter vdd dc = {vdd:g}"]
+
+    # ripple paths at both ends of the VTUNE source impedance, and the drains' bias current
+    body += ["alter iprobe acmag = 0", "alter vdd acmag = 1"]
+    nets = gate_nets()
+    for source in SOURCES:
+        body += [f"alter rtune = {source:g}"] + supply_probe(f"ripple{source:g}".replace(".", "p"), nets)
+    for code in (0, 7):
+        body += code_alters("cap", 3, code, vdd) + supply_probe(f"bias{code}", {"current": "i(vbsw)"})
+    body += code_alters("cap", 3, 0, vdd)
+    body += ["alter vdd acmag = 0", "alter iprobe acmag = 1"]
+
+    # tail codes
+    for code in range(16):
+        body += code_alters("tail", 4, code, vdd) + ["op", f"let tail{code} = {TAIL_CURRENT}", f"print tail{code} >> {RESULTS}"]
+    body += code_alters("tail", 4, TAIL_NOMINAL, vdd)
+
+    body += [".endc"]
+    return harness.deck("vco4488 model blocks", body, env)
+
+
+def inductor_deck(env):
+    body = [
+        f".include {harness.ROOT}/cells/vco4488_ind.sp",
+        "xind tp tn ct 0 vco4488_ind",
+        "vct ct 0 {vdd}",
+        "iprobe tn tp dc 0 ac 1",
+        f"rprobe tn tp {PROBE_OHM:g}",
+        ".control",
+        f"echo > {RESULTS}",
+    ]
+    for index, frequency in enumerate(INDUCTOR_HZ):
+        body += [
+            f"ac lin 1 {frequency:g} {frequency:g}",
+            f"let inductor{index}_re = real(1 / (v(tp) - v(tn)))",
+            f"let inductor{index}_im = imag(1 / (v(tp) - v(tn)))",
+            f"print inductor{index}_re inductor{index}_im >> {RESULTS}",
+        ]
+    body.append(".endc")
+    return "\n".join(["vco4488 model inductor", f".include {env['header']}", *body, ".end", ""])
+
+
+def results(folder):
+    """The figures that a deck printed into its own file, because ngspice's messages can land inside its log's lines."""
+    try:
+        return (folder / RESULTS).read_text()
+    except OSError as error:
+        raise harness.SimulationError(f"no results from {folder.name}: {error}") from None
+
+
+def complex_values(values, name):
+    return complex(values[f"{name}_re"], values[f"{name}_im"])
+
+
+def fit(blocks, inductor, transistor_mhz, transistor_vppd, vdd):
+    """Model parameters from the block runs, with the large-signal correction and the amplitude set at code 0."""
+    inductor_names = [f"inductor{index}_{part}" for index in range(len(INDUCTOR_HZ)) for part in ("re", "im")]
+    found = model_fit.printed(inductor, inductor_names)
+    admittances = [complex_values(found, f"inductor{index}") - 1 / PROBE_OHM for index in range(len(INDUCTOR_HZ))]
+    inductance, cinductor = model_fit.inductor(INDUCTOR_HZ, admittances)
+    probe_inductor = admittances[INDUCTOR_HZ.index(PROBE_HZ)]
+
+    tanks = [f"code{code}" for code in CODES] + [f"sweep{index}" for index in range(len(VTUNE_SWEEP))]
+    tanks += ["drain0", "drain7", "raised"]
+    ripple = [f"ripple{source:g}".replace(".", "p") for source in SOURCES]
+    names = [f"{tank}_{part}" for tank in tanks for part in ("re", "im")]
+    names += [f"reference_{section}" for section in SECTIONS] + ["tail_nominal", "tail_raised"]
+    names += [f"tail{code}" for code in range(16)]
+    names += [f"{case}_{net}_{part}" for case in ripple for net in gate_nets() for part in ("re", "im")]
+    names += [f"bias{code}_current_{part}" for code in (0, 7) for part in ("re", "im")]
+    values = model_fit.printed(blocks, names)
+
+    def tank_capacitance(tank):
+        return model_fit.capacitance(complex_values(values, tank) - probe_inductor, PROBE_HZ)
+
+    parameters = {"inductance": inductance, "vnominal": vdd}
+
+    # bank, by bit weights over the eight codes
+    steps = np.array([tank_capacitance(f"code{code}") - tank_capacitance("code0") for code in CODES])
+    basis = np.array([[(code >> bit) & 1 for bit in range(3)] for code in CODES], dtype=float)
+    weights, *_ = np.linalg.lstsq(basis, steps, rcond=None)
+    if np.any(weights <= 0):
+        raise ValueError(f"a bank bit adds no capacitance ({weights!r})")
+    parameters.update({f"cbit{bit}": float(weights[bit]) for bit in range(3)})
+
+    # varactor sections and the fixed capacitance, from the sweep at code 0
+    references = [values[f"reference_{section}"] for section in SECTIONS]
+    curve = [tank_capacitance(f"sweep{index}") for index in range(len(VTUNE_SWEEP))]
+    varactor = model_fit.varactor(VTUNE_SWEEP, curve, references)
+    parameters["cfixed"] = varactor["constant"] + cinductor
+    for section, swing, reference in zip(SECTIONS, varactor["swings"], references):
+        parameters[f"swing{section}"] = swing
+        parameters[f"ref{section}"] = reference
+    parameters["threshold"] = varactor["threshold"]
+    parameters["width"] = varactor["width"]
+
+    # static supply paths
+    parameters["csupply"] = (tank_capacitance("raised") - tank_capacitance("code0")) / SUPPLY_STEP
+    tail_nominal = values["tail_nominal"]
+    parameters["isupply"] = (values["tail_raised"] - tail_nominal) / SUPPLY_STEP / tail_nominal
+
+    # ripple on the gates and the well
+    low, high = ripple
+    for section in SECTIONS:
+        parameters[f"gain{section}"], parameters[f"tau{section}"] = model_fit.highpass(
+            complex_values(values, f"{high}_{section}"), RIPPLE_HZ)
+    parameters["rwell"], parameters["cwell"], parameters["gainwell"] = model_fit.well(
+        [complex_values(values, f"{case}_well") for case in ripple], SOURCES, RIPPLE_HZ)
+
+    # bank off drains: their bias current gives the coupler and corner, the bias step their junctions
+    coupling, parameters["taudrain"] = model_fit.series_rc(
+        complex_values(values, "bias0_current") - complex_values(values, "bias7_current"), RIPPLE_HZ)
+    unit_step = 2 * (tank_capacitance("code7") - tank_capacitance("code0")) / 7
+    parameters["gaindrain"] = unit_step / (coupling / 14)
+    parameters["cdrain"] = ((tank_capacitance("drain0") - tank_capacitance("code0"))
+                            - (tank_capacitance("drain7") - tank_capacitance("code7"))) / VBSW_STEP
+
+    # tail current and amplitude
+    parameters["itailbase"], bits = model_fit.tail({code: values[f"tail{code}"] for code in range(16)})
+    parameters.update({f"itail{bit}": bits[bit] for bit in range(4)})
+    parameters["ifit"] = parameters["itailbase"] + sum(bits[bit] for bit in range(4) if (TAIL_NOMINAL >> bit) & 1)
+    parameters["transresistance"] = model_fit.positive("LO swing at code 0", transistor_vppd) / (2 * parameters["ifit"])
+
+    # large-signal correction at code 0 only
+    small = parameters["cfixed"] + float(model_fit.sections(TUNE_MID, varactor))
+    parameters["clarge"] = model_fit.tank_capacitance(inductance, transistor_mhz * 1e6) - small
+    details = {"rms": varactor["rms"], "cinductor": cinductor, "curve": curve, "shares": {
+        source: max(abs(complex_values(values, f"{case}_{section}") - complex_values(values, f"{case}_well"))
+                    for section in SECTIONS) for source, case in zip(SOURCES, ripple)}}
+    return parameters, details
+
+
+def model_card(name, parameters, **extra):
+    values = {**parameters, **extra}
+    return [f".model {name} vco4488"] + [f"+ {key}={value:.12g}" for key, value in values.items()]
+
+
+def model_instance(name, model, code, tail=TAIL_NOMINAL):
+    caps = " ".join("high" if (code >> bit) & 1 else "0" for bit in (2, 1, 0))
+    tails = " ".join("high" if (tail >> bit) & 1 else "0" for bit in (3, 2, 1, 0))
+    return f"n{name} vdd 0 vtune {caps} {tails} lop{name} lon{name} {model}"
+
+
+def model_deck(title, env, lines):
+    return "\n".join([title, f".include {env['header']}", *lines, ".end", ""])
+
+
+def supplies(vdd, ripple=False):
+    sine = f" sin({vdd:g} {RIPPLE_V:g} {RIPPLE_HZ:g})" if ripple else ""
+    return [f"vdd vdd 0 dc {vdd:g}{sine}", f"vhigh high_s 0 {vdd:g}", "rhigh high_s high 100"]
+
+
+def tuning_deck(env, parameters, vdd):
+    lines = supplies(vdd) + [f"vtune vtune 0 {TUNE_MID:g}"]
+    for code in CODES:
+        lines += model_card(f"tank{code}", parameters) + [model_instance(f"{code}", f"tank{code}", code)]
+    lines += [
+        ".control",
+        f"dc vtune {TUNING[0]:g} {TUNING[-1]:g} 0.05",
+        "wrdata tuning.txt " + " ".join(f"n{code}#frequency" for code in CODES),
+        ".endc",
+    ]
+    return model_deck("vco4488 model tuning", env, lines)
+
+
+def codes_deck(env, parameters, vdd):
+    lines = supplies(vdd) + [f"vtune vtune_s 0 {TUNE_MID:g}", "rtune vtune_s vtune 100"]
+    for code in CODES:
+        lines += model_card(f"tank{code}", parameters) + [model_instance(f"{code}", f"tank{code}", code)]
+    lines += harness.transient(MODEL_STOP, [f"v(lop{code},lon{code})" for code in CODES])
+    return model_deck("vco4488 model codes", env, lines)
+
+
+def spur_deck(env, parameters, vdd, carriers):
+    lines = supplies(vdd, ripple=True) + [f"vtune vtune 0 {TUNE_MID:g}"]
+    vectors = []
+    for code in CODES:
+        for index, source in enumerate(SOURCES):
+            name = f"{code}s{index}"
+            lines += model_card(f"tank{name}", parameters, rsource=source, fcarrier=carriers[code])
+            lines.append(model_instance(name, f"tank{name}", code))
+            vectors += [f"n{name}#phase", f"n{name}#amplitude"]
+    lines += harness.transient(SPUR_STOP, vectors, step=SPUR_STEP)
+    return model_deck("vco4488 model supply ripple", env, lines), vectors
+
+
+def windows(edges, stop):
+    spans = measure.windows(edges, trim_bench.CAP_SETTLE, stop)
+    spans[0] = (trim_bench.FIRST - (trim_bench.CAP_STEP - trim_bench.CAP_SETTLE), trim_bench.FIRST)
+    return spans
+
+
+def spur(t, phase, amplitude):
+    """Return (worse sideband in dBc, frequency deviation in Hz) of the ripple tone in the excess phase and amplitude."""
+    keep = t >= SPUR_START
+    t, phase, amplitude = t[keep], phase[keep], amplitude[keep]
+    deviation = sideband.tone(t, phase, RIPPLE_HZ)
+    modulation = sideband.tone(t, amplitude, RIPPLE_HZ) / np.mean(amplitude)
+    upper, lower = sideband.sidebands_dbc(deviation, modulation)
+    return max(upper, lower), abs(deviation) * RIPPLE_HZ
+
+
+def write_csv(path, header, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows(rows)
+
+
+def main():
+    env = harness.environment()
+    vdd = env["vdd"]
+    folder = env["folder"]
+
+    # block runs and the transistor transient
+    steps = trim_bench.schedule(CODES, trim_bench.FIRST, trim_bench.CAP_STEP)
+    transient, edges, stop = trim_bench.stepped("transistor", env, TUNE_MID, None, TAIL_NOMINAL, vdd, steps)
+    folders = harness.simulate_all(
+        {"transistor": transient, "blocks": blocks_deck(env), "inductor": inductor_deck(env)}, env)
+    t, lo, _, _ = measure.read_wrdata(folders["transistor"] / "wave.txt", 3)
+    spans = windows(edges, stop)
+    transistor = {code: measure.frequency(t, lo, *spans[code]) / 1e6 for code in CODES}
+    transistor_vppd = measure.peak_to_peak(t, lo, *spans[0])
+
+    # fit
+    parameters, details = fit(results(folders["blocks"]), results(folders["inductor"]), transistor[0], transistor_vppd, vdd)
+
+    # model runs
+    tuning = harness.simulate_all({"model_tuning": tuning_deck(env, parameters, vdd)}, env)["model_tuning"]
+    sweep, *frequencies = measure.read_wrdata(tuning / "tuning.txt", len(CODES))
+    if not np.allclose(sweep, TUNING, atol=1e-6):
+        raise harness.SimulationError(f"the tuning sweep ran at {sweep!r}")
+    mid = int(np.argmin(np.abs(TUNING - TUNE_MID)))
+    carriers = {code: frequencies[code][mid] * 1e9 for code in CODES}
+    spur_text, vectors = spur_deck(env, parameters, vdd, carriers)
+    runs = harness.simulate_all({"model_codes": codes_deck(env, parameters, vdd), "model_spur": spur_text}, env)
+
+    t, *los = measure.read_wrdata(runs["model_codes"] / "wave.txt", len(CODES))
+    model = {code: measure.frequency(t, los[code], *MODEL_WINDOW) / 1e6 for code in CODES}
+    model_vppd = 2 * parameters["transresistance"] * parameters["ifit"]
+
+    t, *waves = measure.read_wrdata(runs["model_spur"] / "wave.txt", len(vectors))
+    spurs = {}
+    for code in CODES:
+        for index, source in enumerate(SOURCES):
+            column = 2 * (code * len(SOURCES) + index)
+            spurs[code, source] = spur(t, waves[column], waves[column + 1])
+    worst_code, error = model_fit.worst_error_pct(model, transistor)
+    worst = max(spurs, key=lambda key: spurs[key][0])
+
+    # datasheet tables
+    write_csv(folder / "tuning.csv", ["code", "vtune_v", "model_mhz"],
+              [[code, f"{vtune:.2f}", f"{frequencies[code][index] * 1e3:.3f}"]
+               for code in CODES for index, vtune in enumerate(TUNING)])
+    write_csv(folder / "codes.csv", ["code", "transistor_mhz", "model_mhz", "error_pct"],
+              [[code, f"{transistor[code]:.3f}", f"{model[code]:.3f}",
+                f"{100 * (model[code] - transistor[code]) / transistor[code]:.4f}"] for code in CODES])
+    write_csv(folder / "parameters.csv", ["name", "value", "unit"],
+              [[name, f"{value:.6g}", UNITS[name]] for name, value in parameters.items()])
+
+    # results
+    for code in CODES:
+        report(f"cap{code}_transistor_mhz", transistor[code])
+        report(f"cap{code}_model_mhz", model[code])
+    for (code, source), (dbc, _) in spurs.items():
+        report(f"spur_cap{code}_{'vtune0' if source < 1 else 'vtune100'}_dbc", dbc, 4)
+    report("varactor_rms_af", details["rms"] * 1e18, 4)
+    report("varactor_share", details["shares"][SOURCES[1]], 4)
+    report("varactor_share_vtune0", details["shares"][SOURCES[0]], 4)
+    report("ripple_mhz_per_v", spurs[worst][1] / RIPPLE_V / 1e6, 4)
+    report("lo_vppd_transistor", transistor_vppd, 4)
+    report("lo_vppd_model", model_vppd, 4)
+    report("spur_code", worst[0])
+    report("spur_vtune_ohm", round(worst[1]))
+    report("worst_code", worst_code)
+    report("freq_error_pct", error, 4)
+    report("spur_dbc", spurs[worst][0], 4)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (harness.SimulationError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
