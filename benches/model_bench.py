@@ -12,6 +12,7 @@ import trim_bench
 
 TUNE_MID = 0.6
 TAIL_NOMINAL = 8
+TAIL_RAISED = 12
 CODES = range(8)
 PROBE_HZ = 4488e6
 PROBE_OHM = 10e3
@@ -24,6 +25,7 @@ SOURCES = (1e-3, 100.0)
 RIPPLE_HZ = 25e6
 RIPPLE_V = 5e-3
 TUNING = np.round(np.arange(0.2, 1.0001, 0.05), 3)
+PUSHING_STEP = 0.12
 RESULTS = "results.txt"
 
 # core nets, as named in the core cell and labelled in its layout
@@ -44,7 +46,7 @@ UNITS = {
     "threshold": "V", "width": "V", "gainlow": "", "gainmid": "", "gainup": "", "taulow": "s", "taumid": "s",
     "tauup": "s", "rwell": "Ohm", "cwell": "F", "gainwell": "", "cdrain": "F/V", "gaindrain": "", "taudrain": "s",
     "itailbase": "A", "itail0": "A", "itail1": "A", "itail2": "A", "itail3": "A", "isupply": "1/V", "ifit": "A",
-    "transresistance": "Ohm",
+    "transresistance": "Ohm", "camplitude": "F",
 }
 
 
@@ -171,8 +173,11 @@ def complex_values(values, name):
     return complex(values[f"{name}_re"], values[f"{name}_im"])
 
 
-def fit(blocks, inductor, transistor_mhz, transistor_vppd, vdd):
-    """Model parameters from the block runs, with the large-signal correction and the amplitude set at code 0."""
+def fit(blocks, inductor, transistor, vdd):
+    """Model parameters from the block runs, with the large-signal terms set from the transistor transient.
+
+    The frequency correction is fitted at code 0 only, and the amplitude's effect on frequency from
+    the tail step at code 7."""
     inductor_names = [f"inductor{index}_{part}" for index in range(len(INDUCTOR_HZ)) for part in ("re", "im")]
     found = model_fit.printed(inductor, inductor_names)
     admittances = [complex_values(found, f"inductor{index}") - 1 / PROBE_OHM for index in range(len(INDUCTOR_HZ))]
@@ -238,11 +243,14 @@ def fit(blocks, inductor, transistor_mhz, transistor_vppd, vdd):
     parameters["itailbase"], bits = model_fit.tail({code: values[f"tail{code}"] for code in range(16)})
     parameters.update({f"itail{bit}": bits[bit] for bit in range(4)})
     parameters["ifit"] = parameters["itailbase"] + sum(bits[bit] for bit in range(4) if (TAIL_NOMINAL >> bit) & 1)
-    parameters["transresistance"] = model_fit.positive("LO swing at code 0", transistor_vppd) / (2 * parameters["ifit"])
+    raised = parameters["itailbase"] + sum(bits[bit] for bit in range(4) if (TAIL_RAISED >> bit) & 1)
+    parameters["transresistance"] = model_fit.positive("LO swing at code 0", transistor["vppd"][0]) / (2 * parameters["ifit"])
 
     # large-signal correction at code 0 only
     small = parameters["cfixed"] + float(model_fit.sections(TUNE_MID, varactor))
-    parameters["clarge"] = model_fit.tank_capacitance(inductance, transistor_mhz * 1e6) - small
+    parameters["clarge"] = model_fit.tank_capacitance(inductance, transistor["mhz"][0] * 1e6) - small
+    parameters["camplitude"] = (model_fit.tank_capacitance(inductance, transistor["raised_mhz"] * 1e6)
+                                - model_fit.tank_capacitance(inductance, transistor["mhz"][7] * 1e6)) / (raised / parameters["ifit"] - 1)
     details = {"rms": varactor["rms"], "cinductor": cinductor, "curve": curve, "shares": {
         source: max(abs(complex_values(values, f"{case}_{section}") - complex_values(values, f"{case}_well"))
                     for section in SECTIONS) for source, case in zip(SOURCES, ripple)}}
@@ -270,13 +278,17 @@ def supplies(vdd, ripple=False):
 
 
 def tuning_deck(env, parameters, vdd):
-    lines = supplies(vdd) + [f"vtune vtune 0 {TUNE_MID:g}"]
+    """Static frequency over VTUNE for every code, at the corner's supply and at a raised one."""
+    lines = supplies(vdd) + [f"vtune vtune 0 {TUNE_MID:g}", f"vraised raised 0 {vdd + PUSHING_STEP:g}"]
+    lines += model_card("tank", parameters)
     for code in CODES:
-        lines += model_card(f"tank{code}", parameters) + [model_instance(f"{code}", f"tank{code}", code)]
+        lines.append(model_instance(f"{code}", "tank", code))
+        lines.append(model_instance(f"{code}r", "tank", code).replace(" vdd ", " raised ", 1))
+    vectors = [f"n{code}#frequency" for code in CODES] + [f"n{code}r#frequency" for code in CODES]
     lines += [
         ".control",
         f"dc vtune {TUNING[0]:g} {TUNING[-1]:g} 0.05",
-        "wrdata tuning.txt " + " ".join(f"n{code}#frequency" for code in CODES),
+        "wrdata tuning.txt " + " ".join(vectors),
         ".endc",
     ]
     return model_deck("vco4488 model tuning", env, lines)
@@ -284,9 +296,11 @@ def tuning_deck(env, parameters, vdd):
 
 def codes_deck(env, parameters, vdd):
     lines = supplies(vdd) + [f"vtune vtune_s 0 {TUNE_MID:g}", "rtune vtune_s vtune 100"]
+    lines += model_card("tank", parameters)
     for code in CODES:
-        lines += model_card(f"tank{code}", parameters) + [model_instance(f"{code}", f"tank{code}", code)]
-    lines += harness.transient(MODEL_STOP, [f"v(lop{code},lon{code})" for code in CODES])
+        lines.append(model_instance(f"{code}", "tank", code))
+    lines.append(model_instance("raised", "tank", 7, TAIL_RAISED))
+    lines += harness.transient(MODEL_STOP, [f"v(lop{code},lon{code})" for code in CODES] + ["v(lopraised,lonraised)"])
     return model_deck("vco4488 model codes", env, lines)
 
 
@@ -303,10 +317,23 @@ def spur_deck(env, parameters, vdd, carriers):
     return model_deck("vco4488 model supply ripple", env, lines), vectors
 
 
-def windows(edges, stop):
+def stepped_deck(env, vdd):
+    """The trim bench's stepped-code transient at TAIL 8, with one more step of the tail at code 7."""
+    caps = trim_bench.schedule(CODES, trim_bench.FIRST, trim_bench.CAP_STEP)
+    edges = [time for time, _ in caps] + [caps[-1][0] + trim_bench.CAP_STEP]
+    tails = [(0.0, TAIL_NOMINAL), (edges[-1], TAIL_RAISED)]
+    stop = edges[-1] + trim_bench.CAP_STEP
+    body = harness.rig(TUNE_MID, caps, tails, vdd) + harness.transient(stop, ["v(lop,lon)"])
+    return harness.deck("vco4488 model transistor steps", body, env), edges, stop
+
+
+def transistor_readings(folder, edges, stop):
+    t, lo = measure.read_wrdata(folder / "wave.txt", 1)
     spans = measure.windows(edges, trim_bench.CAP_SETTLE, stop)
     spans[0] = (trim_bench.FIRST - (trim_bench.CAP_STEP - trim_bench.CAP_SETTLE), trim_bench.FIRST)
-    return spans
+    mhz = [measure.frequency(t, lo, *span) / 1e6 for span in spans]
+    vppd = [measure.peak_to_peak(t, lo, *span) for span in spans]
+    return {"mhz": dict(zip(CODES, mhz)), "vppd": dict(zip(CODES, vppd)), "raised_mhz": mhz[-1], "raised_vppd": vppd[-1]}
 
 
 def spur(t, phase, amplitude):
@@ -332,31 +359,30 @@ def main():
     folder = env["folder"]
 
     # block runs and the transistor transient
-    steps = trim_bench.schedule(CODES, trim_bench.FIRST, trim_bench.CAP_STEP)
-    transient, edges, stop = trim_bench.stepped("transistor", env, TUNE_MID, None, TAIL_NOMINAL, vdd, steps)
+    transient, edges, stop = stepped_deck(env, vdd)
     folders = harness.simulate_all(
         {"transistor": transient, "blocks": blocks_deck(env), "inductor": inductor_deck(env)}, env)
-    t, lo, _, _ = measure.read_wrdata(folders["transistor"] / "wave.txt", 3)
-    spans = windows(edges, stop)
-    transistor = {code: measure.frequency(t, lo, *spans[code]) / 1e6 for code in CODES}
-    transistor_vppd = measure.peak_to_peak(t, lo, *spans[0])
+    readings = transistor_readings(folders["transistor"], edges, stop)
+    transistor = readings["mhz"]
 
     # fit
-    parameters, details = fit(results(folders["blocks"]), results(folders["inductor"]), transistor[0], transistor_vppd, vdd)
+    parameters, details = fit(results(folders["blocks"]), results(folders["inductor"]), readings, vdd)
 
     # model runs
     tuning = harness.simulate_all({"model_tuning": tuning_deck(env, parameters, vdd)}, env)["model_tuning"]
-    sweep, *frequencies = measure.read_wrdata(tuning / "tuning.txt", len(CODES))
+    sweep, *frequencies = measure.read_wrdata(tuning / "tuning.txt", 2 * len(CODES))
     if not np.allclose(sweep, TUNING, atol=1e-6):
         raise harness.SimulationError(f"the tuning sweep ran at {sweep!r}")
     mid = int(np.argmin(np.abs(TUNING - TUNE_MID)))
     carriers = {code: frequencies[code][mid] * 1e9 for code in CODES}
+    pushing = max(abs(frequencies[len(CODES) + code][mid] - frequencies[code][mid]) * 1e3 / PUSHING_STEP for code in CODES)
     spur_text, vectors = spur_deck(env, parameters, vdd, carriers)
     runs = harness.simulate_all({"model_codes": codes_deck(env, parameters, vdd), "model_spur": spur_text}, env)
 
-    t, *los = measure.read_wrdata(runs["model_codes"] / "wave.txt", len(CODES))
+    t, *los = measure.read_wrdata(runs["model_codes"] / "wave.txt", len(CODES) + 1)
     model = {code: measure.frequency(t, los[code], *MODEL_WINDOW) / 1e6 for code in CODES}
-    model_vppd = 2 * parameters["transresistance"] * parameters["ifit"]
+    model_raised = measure.frequency(t, los[-1], *MODEL_WINDOW) / 1e6
+    model_vppd = [measure.peak_to_peak(t, lo, *MODEL_WINDOW) for lo in (los[0], los[-1])]
 
     t, *waves = measure.read_wrdata(runs["model_spur"] / "wave.txt", len(vectors))
     spurs = {}
@@ -387,8 +413,13 @@ def main():
     report("varactor_share", details["shares"][SOURCES[1]], 4)
     report("varactor_share_vtune0", details["shares"][SOURCES[0]], 4)
     report("ripple_mhz_per_v", spurs[worst][1] / RIPPLE_V / 1e6, 4)
-    report("lo_vppd_transistor", transistor_vppd, 4)
-    report("lo_vppd_model", model_vppd, 4)
+    report("tail12_transistor_mhz", readings["raised_mhz"])
+    report("tail12_model_mhz", model_raised)
+    report("lo_vppd_transistor", readings["vppd"][0], 4)
+    report("lo_vppd_model", model_vppd[0], 4)
+    report("lo_vppd_tail12_transistor", readings["raised_vppd"], 4)
+    report("lo_vppd_tail12_model", model_vppd[1], 4)
+    report("model_pushing_mhz_per_v", pushing, 4)
     report("spur_code", worst[0])
     report("spur_vtune_ohm", round(worst[1]))
     report("worst_code", worst_code)

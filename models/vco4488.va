@@ -18,6 +18,7 @@ module vco4488(VDD, VSS, VTUNE, CAP2, CAP1, CAP0, TAIL3, TAIL2, TAIL1, TAIL0, LO
     parameter real cbit1 = 0.10e-12 from [0:inf);
     parameter real cbit2 = 0.20e-12 from [0:inf);
     parameter real clarge = 0.0;
+    parameter real camplitude = 0.0;
     parameter real csupply = 0.0;
     parameter real vnominal = 1.2 from (0:inf);
 
@@ -117,8 +118,7 @@ module vco4488(VDD, VSS, VTUNE, CAP2, CAP1, CAP0, TAIL3, TAIL2, TAIL1, TAIL0, LO
         itail = itail * (1 + isupply * (supply - vnominal));
         scale = itail / ifit;
 
-        // the large-signal correction grows with the square of the amplitude
-        ctotal = cfixed + cbank + cvaractor + clarge * scale * scale + csupply * (supply - vnominal)
+        ctotal = cfixed + cbank + cvaractor + clarge + camplitude * (scale - 1) + csupply * (supply - vnominal)
             + cdrain * offunits / 7 * V(drain);
         f = 1 / (2 * `M_PI * sqrt(inductance * ctotal));
 
