@@ -21,20 +21,20 @@ vco4488 is a 4488 MHz LC oscillator hard macro in IHP SG13G2 for the band-3 loca
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of the project (`make test`, 34 min 24 s on 8 cores), with the core, the bank, the tail and the buffer simulated from their extracted layouts (capacitance only) and the common-mode loop from its schematic. The worst corner is named. The binding rows are the specification's; the rows marked "own" are the project's from its design review. The phase-noise figure is an estimate from `.noise` densities, tank Q and transient amplitude.
+Every figure below comes from one `.ci/run` on a clean clone of the project (`make test`, 34 min 24 s on 8 cores), with the core, the bank, the tail and the buffer simulated from their extracted layouts (capacitance only) and the common-mode loop from its schematic. The worst corner is named. The binding rows are the specification's; the rows marked "own" are the project's from its design review. The phase-noise figure is an estimate from `.noise` densities, tank Q and transient amplitude. The spur and model rows come from single `signoff sim` runs of the model bench at each locked corner, not from that run.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
 | tuning margin below 4488 MHz | at least 3 % | 4.79 % | ss_cold | trim |
 | tuning margin above 4488 MHz | at least 3 % | 4.93 % | tt | trim |
 | pushing, trimmed codes, 0.6 V | at most 30 MHz/V | 9.64 MHz/V | ss_hot | trim |
-| spur, 5 mV at 25 MHz (model) | at most -45 dBc | not built | | model |
+| spur, 5 mV at 25 MHz (model) | at most -45 dBc | -50.88 dBc | ss_hot | model |
 | phase noise at 1 MHz, an estimate | at most -102 dBc/Hz | -108.92 dBc/Hz | ss_cold | pn |
 | bleed current error, 12 mismatch samples | at most 10 % | 7.49 % | ff_cold, sample 6 | bleed |
 | start-up to 0.6 Vppd from 1 mV | at most 30 ns | 5.73 ns | ss_hot | trim |
 | power at the trimmed codes | at most 12 mW | 9.58 mW | tt | trim |
 | largest voltage across an lv device | at most 1.5 V | 1.416 V | ss_cold | stress |
-| model against transistors | at most 0.5 % | not built | | model |
+| model against transistors | at most 0.5 % | 0.413 % | ss_hot | model |
 | function, CAP 4, TAIL 8, 0.6 V | 4353 to 4623 MHz | 4435.2 MHz | tt | function |
 | LO swing at the quad's gates | at least 0.6 Vppd | 0.804 Vppd | ss_hot | function |
 | common-mode loop phase margin | at least 45 deg | 65.3 deg | ss_cold | cmloop |
@@ -61,12 +61,14 @@ Power is the macro's VDD pin plus every bench reference current, times VDD. The 
 
 ## Setting up and running
 
-The project needs ngspice, Magic, a Python with the klayout module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, and the sign-off command `signoff`, which is a tool this project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+The project needs ngspice, Magic, OpenVAF, a Python with the klayout module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, and the sign-off command `signoff`, which is a tool this project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make layout` | draws the bank, tail, buffer and core into `build/gds/` and writes their extracted netlists into `build/pex/` |
 | `make sim` | runs the whole circuit at tt (the function bench, then the trim bench with its rows) and prints its figures |
+| `make osdi` | compiles the Verilog-A model into `build/osdi/vco4488.osdi`, which every simulation of `signoff/vco4488.toml` loads |
+| `make model` | runs the model bench at tt into `build/model_tt` |
 | `make test` | runs the unit tests, then `signoff run` on each drawn block's configuration, on `signoff/vco4488.toml` and on `signoff/vco4488_crossings.toml`, then prints `signoff/pending` |
 | `make trim-crossings` | runs the whole trim bench at each corner of the crossing configuration |
 | `make layout-png` | renders `doc/CELL.png` from each block's GDS |
@@ -100,6 +102,53 @@ python3 -m trim readings.csv --target-ma 7.4
 
 The trim bench simulates the readings at each corner with stepped-code transients, applies the same procedure with a target of 7.4 mA (tail code 8 at tt on the schematic), and measures the tuning ends, pushing over 1.08, 1.2 and 1.32 V, start-up and power at the chosen codes.
 
+## Model
+
+`models/vco4488.va` is a Verilog-A model of the whole macro. It has no events, and it decodes every code bit with a tanh around VDD/2, so nothing in it switches. Its frequency comes from the tank, f = 1 / (2 pi sqrt(L C)), with the differential capacitance
+
+C = cfixed + cbank(CAP) + C_low + C_mid + C_up + clarge + camplitude (I / ifit - 1) + csupply (VDD - vnominal) + cdrain (off units / 7) v_drain
+
+Each varactor section adds swing (1 + tanh((v - threshold) / width)) / 2, where v is the well's voltage above the section's gate. The model integrates only the excess phase against a fixed carrier (fcarrier), because a phase that grows to 1e5 rad loses its precision at ngspice's relative tolerance. LOP - LON is transresistance I cos(2 pi fcarrier t + phase), where I is the tail current of the TAIL code at the present supply. The excess phase, the frequency in GHz and the amplitude are also internal nodes (phase, frequency, amplitude) that a bench can read.
+
+| Port | Use |
+|---|---|
+| VDD, VSS | supply, static and rippling |
+| VTUNE | tuning voltage, through the well's time constant |
+| CAP2 to CAP0, TAIL3 to TAIL0 | codes, decoded at VDD/2 |
+| LOP, LON | differential LO |
+
+The supply acts through internal nodes, each a first-order high pass of its own gain and time constant. Each section's gate carries its part of the ripple through its coupler, and the well is fed from VTUNE through rwell plus rsource and returned to VDD through cwell, so the VTUNE source impedance (rsource) adds to its time constant as on the chip. The bank's off drains follow the tank above their bias corner. The supply also moves the tail current (isupply) and the small-signal tank capacitance (csupply) at every frequency, which together give static pushing.
+
+The model bench fits every parameter at each corner from runs of the whole circuit (`cells/vco4488.sp` with the corner's netlists of the blocks), so that a wiring slip at the top level reaches the model too. Capacitances are read from the tank's differential admittance at 4488 MHz, less that of the inductor model at the same frequency.
+
+| Parameter | Source |
+|---|---|
+| inductance, and the inductor's own capacitance in cfixed | AC of the inductor model from 3.6 to 5.4 GHz, least squares |
+| cbit0 to cbit2 | the tank at the eight codes, VTUNE 0.6 V |
+| cfixed, the three swings, threshold, width | the tank at code 0 with VTUNE from 0.1 to 1.1 V, each gate's reference from the operating point |
+| gains and time constants of the gates, rwell, cwell, gainwell | AC from VDD to the gates and the well at 25 MHz, with 0 and 100 Ohm on VTUNE |
+| cdrain, gaindrain, taudrain | the tank with VBSW 50 mV higher, and the AC current in VBSW from VDD at 25 MHz, each at code 0 less code 7 |
+| csupply, isupply | the tank and the tail current with VDD 20 mV higher |
+| itailbase, itail0 to itail3 | operating points at the sixteen tail codes |
+| clarge | the transistor transient at code 0, the one large-signal correction of frequency |
+| camplitude, transresistance | the transistor transient at code 7 with TAIL 8 and then 12, and its LO swing at code 0 |
+
+The bench runs one stepped-code transient of the whole circuit with the trim bench's rig and timing (CAP 0 to 7 at TAIL 8 and 0.6 V, 10 ns a code, then TAIL 12 at CAP 7), and reads each frequency from zero crossings of LOP - LON over the last 6 ns of its step. It then runs the model in ngspice: a DC sweep of VTUNE for every code, a transient of the eight codes read from zero crossings as on the transistors, and the 5 mV, 25 MHz ripple on VDD at every code with 0 and 100 Ohm of VTUNE source. The spur is the larger sideband of the FM and AM tones at 25 MHz in the model's excess phase and amplitude, at the worst code and source. The bench writes `tuning.csv` (VTUNE 0.2 to 1.0 V for every code), `codes.csv` (transistors against model) and `parameters.csv` into its run folder for the datasheet.
+
+| Model bench, every block but the loop extracted | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| worst model error at 0.6 V (code 4 at every corner) | 0.283 % | 0.298 % | 0.413 % | 0.241 % |
+| spur, worst code and source (code 0, 0 Ohm at every corner) | -52.5 dBc | -53.2 dBc | -50.9 dBc | -52.5 dBc |
+| supply sensitivity at 25 MHz, same case | 22.5 MHz/V | 20.9 MHz/V | 23.6 MHz/V | 23.0 MHz/V |
+| varactors' share of the ripple, 100 and 0 Ohm | 0.0139, 0.0150 | 0.0134, 0.0137 | 0.0137, 0.0138 | 0.0147, 0.0171 |
+| static pushing of the model, worst code | 4.1 MHz/V | 0.8 MHz/V | 6.1 MHz/V | 1.9 MHz/V |
+
+Each column is one `signoff sim` run of the model bench. The run at tt took 150 s of CPU time (2 min 20 s on up to three cores), most of it the stepped transient, and the one at ss_cold 178 s. The spur falls with the code, because fewer bank units are off, and at code 7 it lies 9 to 11 dB lower. It meets the specification's -45 dBc at every corner and misses the -55 dBc stretch row.
+
+When a code turns bank units off, their drains recharge towards VBSW through their 61 kOhm bias resistors with a time constant near 21 ns, so the stepped transient reads those codes a little low. This is the largest part of the model's error, at code 4 at every corner.
+
+The configuration plants a circuit fault that the model must catch (`tests/faults/well_return_single.patch`). The well's return is one cap_cmim in place of three, in the core's netlist and its layout alike, so the well's time constant falls to a third of the gates'. The fault is rebuilt with `make layout osdi`, and at tt the model's spur rises to -32.1 dBc, with 0.35 of the ripple across the varactors (`signoff sim` on a patched copy).
+
 ## Benches
 
 | Bench | Kind | Figures |
@@ -116,6 +165,7 @@ The trim bench simulates the readings at each corner with stepped-code transient
 | pair | deck | the pair's net negative conductance at balance against the unbiased tank's, read from the tank's admittance, and the start-up ratio |
 | ripple | deck | the varactors' share of 25 MHz supply ripple at 0 and 100 Ohm of VTUNE source, and the same in MHz/V through the bench's own tuning slope |
 | inductor | deck | the inductor model's Q, inductance and parallel resistance at 4.5 GHz |
+| model | command, `benches/model_bench.py` | freq_error_pct and spur_dbc of the Verilog-A model, fitted at the corner, and the figures behind them |
 | bank, tail, buffer, core | decks | each drawn block's own row (switch Q, current at code 8, gain into the quad, tank capacitance a side) |
 
 The phase-noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the bench takes Leeson's tank term with a noise factor from `.noise` at the pair's balance point, and each bias resistor's FM term from `.noise` at 1 MHz times the measured slope of its own varactor section.
@@ -156,6 +206,7 @@ The bank's switch Q at those crossings (schematic) is 44.6 at its lowest (ff, wc
 | Folder | Holds |
 |---|---|
 | cells/ | one subcircuit a file, the top level `vco4488.sp` and the inductor model `vco4488_ind.sp` |
+| models/ | the Verilog-A model of the macro |
 | benches/ | the decks, the bench load `mixer_quad.sp`, the shared rig and the command benches with their measurement code |
 | trim/ | the production trim procedure |
 | layout/ | the Magic script that draws the blocks and the scripts that finish, extract and plot their GDS |
@@ -226,6 +277,6 @@ The bank's configuration plants a layout fault (`tests/faults/bank_bias_via_unmi
 
 ## Open items
 
-Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The Verilog-A model with its spur and agreement rows, the transistor ripple transient, the datasheet and the planted fault that must move a model figure are not built. The core's LVS stands as a 'tool:' row, because signoff's schematic reader does not know the kit's isolbox. The start-up seed ratio (own row) falls to about 0.6 on the extracted circuit, and at the crossings the loop's gain with EN low at ss, bcs, -40 C, 1.08 V and the buffer's gain at three hot crossings miss their own budgets. The loop (vco_cmloop) is the one block still simulated from its schematic.
+Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The transistor ripple transient and the datasheet are not built. The model's spur and agreement rows come from single `signoff sim` runs at the four locked corners and have not yet been through a CI run. The core's LVS stands as a 'tool:' row, because signoff's schematic reader does not know the kit's isolbox. The start-up seed ratio (own row) falls to about 0.6 on the extracted circuit, and at the crossings the loop's gain with EN low at ss, bcs, -40 C, 1.08 V and the buffer's gain at three hot crossings miss their own budgets. The loop (vco_cmloop) is the one block still simulated from its schematic.
 
 The macro holds no clocked logic. EN and the trim codes drive transistor switches and the enable inverters, so there is no logic bench, reset test or OpenROAD flow.
