@@ -15,6 +15,7 @@ TAIL_NOMINAL = 8
 TAIL_RAISED = 12
 CODES = range(8)
 PROBE_HZ = 4488e6
+SWEEP_HZ = (3.8e9, 5.4e9, 81)
 PROBE_OHM = 10e3
 INDUCTOR_HZ = (3.6e9, 4.0e9, PROBE_HZ, 5.0e9, 5.4e9)
 VTUNE_SWEEP = np.round(np.arange(0.1, 1.1001, 0.05), 3)
@@ -46,7 +47,7 @@ UNITS = {
     "threshold": "V", "width": "V", "gainlow": "", "gainmid": "", "gainup": "", "taulow": "s", "taumid": "s",
     "tauup": "s", "rwell": "Ohm", "cwell": "F", "gainwell": "", "cdrain": "F/V", "gaindrain": "", "taudrain": "s",
     "itailbase": "A", "itail0": "A", "itail1": "A", "itail2": "A", "itail3": "A", "isupply": "1/V", "ifit": "A",
-    "transresistance": "Ohm", "camplitude": "F",
+    "lofit": "V", "exponent": "", "camplitude": "F",
 }
 
 
@@ -101,9 +102,14 @@ def blocks_deck(env):
         body.append(f"let reference_{section} = (v({CORE}.{positive}) + v({CORE}.{negative})) / 2")
     body += [f"let tail_nominal = {TAIL_CURRENT}", "print " + " ".join(f"reference_{s}" for s in SECTIONS) + f" tail_nominal >> {RESULTS}"]
 
-    # bank codes at mid-tune
+    # bank codes at mid-tune, each with its small-signal resonance
     for code in CODES:
         body += code_alters("cap", 3, code, vdd) + tank_probe(f"code{code}")
+        body += [
+            f"ac lin {SWEEP_HZ[2]} {SWEEP_HZ[0]:g} {SWEEP_HZ[1]:g}",
+            "let susceptance = imag(1 / (v(xdut.tp) - v(xdut.tn)))",
+            f"wrdata code{code}.txt susceptance",
+        ]
 
     # varactor sweep at code 0
     body += code_alters("cap", 3, 0, vdd)
@@ -173,7 +179,17 @@ def complex_values(values, name):
     return complex(values[f"{name}_re"], values[f"{name}_im"])
 
 
-def fit(blocks, inductor, transistor, vdd):
+def resonances(folder):
+    found = {}
+    for code in CODES:
+        frequencies, susceptances = measure.read_wrdata(folder / f"code{code}.txt", 1)
+        if frequencies.size != SWEEP_HZ[2]:
+            raise ValueError(f"the sweep at code {code} holds {frequencies.size} points, not {SWEEP_HZ[2]}")
+        found[code] = model_fit.crossing(frequencies, susceptances)
+    return found
+
+
+def fit(blocks, inductor, sweeps, transistor, vdd):
     """Model parameters from the block runs, with the large-signal terms set from the transistor transient.
 
     The frequency correction is fitted at code 0 only, and the amplitude's effect on frequency from
@@ -199,8 +215,9 @@ def fit(blocks, inductor, transistor, vdd):
 
     parameters = {"inductance": inductance, "vnominal": vdd}
 
-    # bank, by bit weights over the eight codes
-    steps = np.array([tank_capacitance(f"code{code}") - tank_capacitance("code0") for code in CODES])
+    # bank, by bit weights over the eight codes, each at its own resonance with the inductor model
+    tanks = {code: model_fit.tank_capacitance(inductance, frequency) for code, frequency in sweeps.items()}
+    steps = np.array([tanks[code] - tanks[0] for code in CODES])
     basis = np.array([[(code >> bit) & 1 for bit in range(3)] for code in CODES], dtype=float)
     weights, *_ = np.linalg.lstsq(basis, steps, rcond=None)
     if np.any(weights <= 0):
@@ -244,7 +261,10 @@ def fit(blocks, inductor, transistor, vdd):
     parameters.update({f"itail{bit}": bits[bit] for bit in range(4)})
     parameters["ifit"] = parameters["itailbase"] + sum(bits[bit] for bit in range(4) if (TAIL_NOMINAL >> bit) & 1)
     raised = parameters["itailbase"] + sum(bits[bit] for bit in range(4) if (TAIL_RAISED >> bit) & 1)
-    parameters["transresistance"] = model_fit.positive("LO swing at code 0", transistor["vppd"][0]) / (2 * parameters["ifit"])
+    parameters["lofit"] = model_fit.positive("LO swing at code 0", transistor["vppd"][0]) / 2
+    parameters["exponent"] = (np.log(model_fit.positive("LO swing at TAIL 12", transistor["raised_vppd"])
+                                     / model_fit.positive("LO swing at code 7", transistor["vppd"][7]))
+                              / np.log(raised / parameters["ifit"]))
 
     # large-signal correction at code 0 only
     small = parameters["cfixed"] + float(model_fit.sections(TUNE_MID, varactor))
@@ -312,7 +332,7 @@ def spur_deck(env, parameters, vdd, carriers):
             name = f"{code}s{index}"
             lines += model_card(f"tank{name}", parameters, rsource=source, fcarrier=carriers[code])
             lines.append(model_instance(name, f"tank{name}", code))
-            vectors += [f"n{name}#phase", f"n{name}#amplitude"]
+            vectors += [f"n{name}#phase", f"n{name}#envelope"]
     lines += harness.transient(SPUR_STOP, vectors, step=SPUR_STEP)
     return model_deck("vco4488 model supply ripple", env, lines), vectors
 
@@ -366,7 +386,8 @@ def main():
     transistor = readings["mhz"]
 
     # fit
-    parameters, details = fit(results(folders["blocks"]), results(folders["inductor"]), readings, vdd)
+    parameters, details = fit(results(folders["blocks"]), results(folders["inductor"]), resonances(folders["blocks"]),
+                              readings, vdd)
 
     # model runs
     tuning = harness.simulate_all({"model_tuning": tuning_deck(env, parameters, vdd)}, env)["model_tuning"]

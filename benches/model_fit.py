@@ -108,6 +108,30 @@ def series_rc(admittance, frequency):
     return capacitance, inverse.real * capacitance
 
 
+def crossing(frequencies, susceptances):
+    """Return the one frequency at which the susceptance rises through zero, from the parabola through the nearest points."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    susceptances = np.asarray(susceptances, dtype=float)
+    if frequencies.ndim != 1 or frequencies.shape != susceptances.shape or frequencies.size < 3:
+        raise ValueError("a resonance needs three points at least, each with one susceptance")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(susceptances))):
+        raise ValueError("the sweep holds a non-finite value")
+    if np.any(np.diff(frequencies) <= 0):
+        raise ValueError("the sweep's frequencies do not increase")
+    signs = np.flatnonzero(np.diff(np.sign(susceptances)) != 0)
+    if signs.size != 1 or susceptances[signs[0]] >= 0:
+        raise ValueError(f"the susceptance crosses zero {signs.size} times in the sweep, once upward is needed")
+    index = min(max(signs[0], 1), frequencies.size - 2)
+    points = slice(index - 1, index + 2)
+    scale = frequencies[index]
+    roots = np.roots(np.polyfit(frequencies[points] / scale - 1, susceptances[points], 2)) + 1
+    roots = [root.real * scale for root in roots if abs(root.imag) < 1e-12
+             and frequencies[signs[0]] <= root.real * scale <= frequencies[signs[0] + 1]]
+    if len(roots) != 1:
+        raise ValueError("the parabola through the crossing has no single root between its points")
+    return roots[0]
+
+
 def step(v, threshold, width):
     return 0.5 * (1 + np.tanh((np.asarray(v, dtype=float) - threshold) / width))
 

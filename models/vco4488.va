@@ -8,8 +8,8 @@ module vco4488(VDD, VSS, VTUNE, CAP2, CAP1, CAP0, TAIL3, TAIL2, TAIL1, TAIL0, LO
     // supply paths, each a ripple in volts, and the varactor well
     electrical well, gatelow, gatemid, gateup, drain;
 
-    // excess phase against the carrier in rad, and monitors
-    electrical phase, frequency, amplitude;
+    // excess phase in rad, and monitors of the frequency in GHz and the lo amplitude in V
+    electrical phase, frequency, envelope;
 
     // tank, capacitances differential
     parameter real inductance = 1.0e-9 from (0:inf);
@@ -57,7 +57,8 @@ module vco4488(VDD, VSS, VTUNE, CAP2, CAP1, CAP0, TAIL3, TAIL2, TAIL1, TAIL0, LO
     parameter real itail3 = 1.20e-3;
     parameter real isupply = 0.0;
     parameter real ifit = 3.6e-3 from (0:inf);
-    parameter real transresistance = 200.0 from [0:inf);
+    parameter real lofit = 0.4 from [0:inf);
+    parameter real exponent = 1.0;
     parameter real common = 0.6;
 
     parameter real fcarrier = 4.488e9 from (0:inf);
@@ -65,7 +66,7 @@ module vco4488(VDD, VSS, VTUNE, CAP2, CAP1, CAP0, TAIL3, TAIL2, TAIL1, TAIL0, LO
 
     real supply, half, cap0, cap1, cap2, tail0, tail1, tail2, tail3;
     real offunits, cbank, vlow, vmid, vup, cvaractor;
-    real itail, scale, ctotal, f, lo, theta;
+    real itail, scale, amplitude, ctotal, f, theta;
 
     analog function real level;
         input v, half, sharpness;
@@ -117,6 +118,7 @@ module vco4488(VDD, VSS, VTUNE, CAP2, CAP1, CAP0, TAIL3, TAIL2, TAIL1, TAIL0, LO
         itail = itailbase + itail0 * tail0 + itail1 * tail1 + itail2 * tail2 + itail3 * tail3;
         itail = itail * (1 + isupply * (supply - vnominal));
         scale = itail / ifit;
+        amplitude = lofit * pow(scale, exponent);
 
         ctotal = cfixed + cbank + cvaractor + clarge + camplitude * (scale - 1) + csupply * (supply - vnominal)
             + cdrain * offunits / 7 * V(drain);
@@ -132,11 +134,10 @@ module vco4488(VDD, VSS, VTUNE, CAP2, CAP1, CAP0, TAIL3, TAIL2, TAIL1, TAIL0, LO
 
         // differential lo
         theta = 2 * `M_PI * fcarrier * $abstime + V(phase);
-        lo = transresistance * itail * cos(theta);
-        V(LOP, VSS) <+ common + 0.5 * lo;
-        V(LON, VSS) <+ common - 0.5 * lo;
+        V(LOP, VSS) <+ common + 0.5 * amplitude * cos(theta);
+        V(LON, VSS) <+ common - 0.5 * amplitude * cos(theta);
 
         V(frequency) <+ f * 1e-9;
-        V(amplitude) <+ transresistance * itail;
+        V(envelope) <+ amplitude;
     end
 endmodule

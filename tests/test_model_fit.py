@@ -70,6 +70,30 @@ def test_resonance_round_trip():
         model_fit.resonance(0, 1e-12)
 
 
+def test_crossing_known_answer():
+    frequencies = np.linspace(3.8e9, 5.4e9, 81)
+    omega = 2 * math.pi * frequencies
+    susceptances = omega * 1.1e-12 - 1 / (omega * 1.02e-9)
+    assert model_fit.crossing(frequencies, susceptances) == pytest.approx(model_fit.resonance(1.02e-9, 1.1e-12), rel=1e-6)
+
+
+@pytest.mark.parametrize(
+    "susceptances, pattern",
+    [
+        ([-3.0, -2.0, -1.0, -0.5], "0 times"),
+        ([1.0, 0.5, -0.5, -1.0], "once upward"),
+        ([-1.0, 1.0, -1.0, 1.0], "3 times"),
+        ([-1.0, float("nan"), 1.0, 2.0], "non-finite"),
+        ([-1.0, 1.0], "three points"),
+    ],
+    ids=["none", "downward", "three", "nan", "short"],
+)
+def test_crossing_fails(susceptances, pattern):
+    frequencies = np.linspace(4e9, 5e9, len(susceptances))
+    with pytest.raises(ValueError, match=pattern):
+        model_fit.crossing(frequencies, susceptances)
+
+
 def test_capacitance_sign():
     assert model_fit.capacitance(1e-3 + 2j * math.pi * 4.488e9 * 1e-12, 4.488e9) == pytest.approx(1e-12)
     assert model_fit.capacitance(-0.01j, 4.488e9) < 0
