@@ -47,7 +47,9 @@ UNITS = {
     "threshold": "V", "width": "V", "gainlow": "", "gainmid": "", "gainup": "", "taulow": "s", "taumid": "s",
     "tauup": "s", "rwell": "Ohm", "cwell": "F", "gainwell": "", "cdrain": "F/V", "gaindrain": "", "taudrain": "s",
     "itailbase": "A", "itail0": "A", "itail1": "A", "itail2": "A", "itail3": "A", "isupply": "1/V", "ifit": "A",
-    "lofit": "V", "exponent": "", "camplitude": "F",
+    "lofit": "V", "tankfit": "V", "exponent": "", "loexponent": "", "gtank": "S", "gbit0": "S", "gbit1": "S",
+    "gbit2": "S", "couplinglow": "", "couplingmid": "",
+    "couplingup": "",
 }
 
 
@@ -105,6 +107,10 @@ def blocks_deck(env):
     # bank codes at mid-tune, each with its small-signal resonance
     for code in CODES:
         body += code_alters("cap", 3, code, vdd) + tank_probe(f"code{code}")
+        if code == 0:
+            for section, (positive, negative) in SECTIONS.items():
+                body.append(f"let coupling_{section} = mag((v({CORE}.{positive}) - v({CORE}.{negative})) / z)")
+            body.append("print " + " ".join(f"coupling_{section}" for section in SECTIONS) + f" >> {RESULTS}")
         body += [
             f"ac lin {SWEEP_HZ[2]} {SWEEP_HZ[0]:g} {SWEEP_HZ[1]:g}",
             "let susceptance = imag(1 / (v(xdut.tp) - v(xdut.tn)))",
@@ -141,6 +147,15 @@ def blocks_deck(env):
     for code in range(16):
         body += code_alters("tail", 4, code, vdd) + ["op", f"let tail{code} = {TAIL_CURRENT}", f"print tail{code} >> {RESULTS}"]
     body += code_alters("tail", 4, TAIL_NOMINAL, vdd)
+
+    # tank loss at every code with the pair off, less the probe's own resistor
+    body.append("alter ven pulse = [ 0 0 0 100p 100p 1 2 ]")
+    for code in CODES:
+        body += code_alters("cap", 3, code, vdd) + [
+            f"ac lin {SWEEP_HZ[2]} {SWEEP_HZ[0]:g} {SWEEP_HZ[1]:g}",
+            f"let conductance = real(1 / (v(xdut.tp) - v(xdut.tn))) - {1 / PROBE_OHM:g}",
+            f"wrdata loss{code}.txt conductance",
+        ]
 
     body += [".endc"]
     return harness.deck("vco4488 model blocks", body, env)
@@ -179,20 +194,27 @@ def complex_values(values, name):
     return complex(values[f"{name}_re"], values[f"{name}_im"])
 
 
+def sweep(folder, name):
+    frequencies, values = measure.read_wrdata(folder / f"{name}.txt", 1)
+    if frequencies.size != SWEEP_HZ[2]:
+        raise ValueError(f"the sweep {name} holds {frequencies.size} points, not {SWEEP_HZ[2]}")
+    return frequencies, values
+
+
 def resonances(folder):
+    """Each code's small-signal resonance with the pair biased, and the tank's loss there with the pair off."""
     found = {}
     for code in CODES:
-        frequencies, susceptances = measure.read_wrdata(folder / f"code{code}.txt", 1)
-        if frequencies.size != SWEEP_HZ[2]:
-            raise ValueError(f"the sweep at code {code} holds {frequencies.size} points, not {SWEEP_HZ[2]}")
-        found[code] = model_fit.crossing(frequencies, susceptances)
+        frequency = model_fit.crossing(*sweep(folder, f"code{code}"))
+        loss = float(np.interp(frequency, *sweep(folder, f"loss{code}")))
+        found[code] = (frequency, model_fit.positive(f"tank loss at code {code}", loss))
     return found
 
 
 def fit(blocks, inductor, sweeps, transistor, vdd):
     """Model parameters from the block runs, with the large-signal terms set from the transistor transient.
 
-    The frequency correction is fitted at code 0 only, and the amplitude's effect on frequency from
+    The frequency correction is fitted at code 0 only, and the tank's swing against tail current from
     the tail step at code 7."""
     inductor_names = [f"inductor{index}_{part}" for index in range(len(INDUCTOR_HZ)) for part in ("re", "im")]
     found = model_fit.printed(inductor, inductor_names)
@@ -204,7 +226,8 @@ def fit(blocks, inductor, sweeps, transistor, vdd):
     tanks += ["drain0", "drain7", "raised"]
     ripple = [f"ripple{source:g}".replace(".", "p") for source in SOURCES]
     names = [f"{tank}_{part}" for tank in tanks for part in ("re", "im")]
-    names += [f"reference_{section}" for section in SECTIONS] + ["tail_nominal", "tail_raised"]
+    names += [f"{kind}_{section}" for kind in ("reference", "coupling") for section in SECTIONS]
+    names += ["tail_nominal", "tail_raised"]
     names += [f"tail{code}" for code in range(16)]
     names += [f"{case}_{net}_{part}" for case in ripple for net in gate_nets() for part in ("re", "im")]
     names += [f"bias{code}_current_{part}" for code in (0, 7) for part in ("re", "im")]
@@ -216,7 +239,7 @@ def fit(blocks, inductor, sweeps, transistor, vdd):
     parameters = {"inductance": inductance, "vnominal": vdd}
 
     # bank, by bit weights over the eight codes, each at its own resonance with the inductor model
-    tanks = {code: model_fit.tank_capacitance(inductance, frequency) for code, frequency in sweeps.items()}
+    tanks = {code: model_fit.tank_capacitance(inductance, frequency) for code, (frequency, _) in sweeps.items()}
     steps = np.array([tanks[code] - tanks[0] for code in CODES])
     basis = np.array([[(code >> bit) & 1 for bit in range(3)] for code in CODES], dtype=float)
     weights, *_ = np.linalg.lstsq(basis, steps, rcond=None)
@@ -262,15 +285,28 @@ def fit(blocks, inductor, sweeps, transistor, vdd):
     parameters["ifit"] = parameters["itailbase"] + sum(bits[bit] for bit in range(4) if (TAIL_NOMINAL >> bit) & 1)
     raised = parameters["itailbase"] + sum(bits[bit] for bit in range(4) if (TAIL_RAISED >> bit) & 1)
     parameters["lofit"] = model_fit.positive("LO swing at code 0", transistor["vppd"][0]) / 2
-    parameters["exponent"] = (np.log(model_fit.positive("LO swing at TAIL 12", transistor["raised_vppd"])
-                                     / model_fit.positive("LO swing at code 7", transistor["vppd"][7]))
+    parameters["tankfit"] = model_fit.positive("tank swing at code 0", transistor["tank"][0]) / 2
+    parameters["exponent"] = (np.log(model_fit.positive("tank swing at TAIL 12", transistor["raised_tank"])
+                                     / model_fit.positive("tank swing at code 7", transistor["tank"][7]))
                               / np.log(raised / parameters["ifit"]))
+    parameters["loexponent"] = (np.log(model_fit.positive("LO swing at TAIL 12", transistor["raised_vppd"])
+                                       / model_fit.positive("LO swing at code 7", transistor["vppd"][7]))
+                                / np.log(raised / parameters["ifit"]))
 
-    # large-signal correction at code 0 only
-    small = parameters["cfixed"] + float(model_fit.sections(TUNE_MID, varactor))
-    parameters["clarge"] = model_fit.tank_capacitance(inductance, transistor["mhz"][0] * 1e6) - small
-    parameters["camplitude"] = (model_fit.tank_capacitance(inductance, transistor["raised_mhz"] * 1e6)
-                                - model_fit.tank_capacitance(inductance, transistor["mhz"][7] * 1e6)) / (raised / parameters["ifit"] - 1)
+    # tank loss by bit weights, which scale the tank's swing against code 0
+    losses = np.array([sweeps[code][1] for code in CODES])
+    weights, *_ = np.linalg.lstsq(np.column_stack([np.ones(len(CODES)), basis]), losses, rcond=None)
+    parameters["gtank"] = float(weights[0])
+    parameters.update({f"gbit{bit}": float(weights[bit + 1]) for bit in range(3)})
+    if parameters["gtank"] <= 0:
+        raise ValueError(f"the tank's loss at code 0 is not positive ({weights!r})")
+    for section in SECTIONS:
+        parameters[f"coupling{section}"] = values[f"coupling_{section}"]
+
+    # large-signal correction at code 0 only, beyond the varactors' own under the tank's swing
+    peaks = [parameters["tankfit"] * parameters[f"coupling{section}"] / 2 for section in SECTIONS]
+    swung = parameters["cfixed"] + float(model_fit.sections(TUNE_MID, varactor, peaks))
+    parameters["clarge"] = model_fit.tank_capacitance(inductance, transistor["mhz"][0] * 1e6) - swung
     details = {"rms": varactor["rms"], "cinductor": cinductor, "curve": curve, "shares": {
         source: max(abs(complex_values(values, f"{case}_{section}") - complex_values(values, f"{case}_well"))
                     for section in SECTIONS) for source, case in zip(SOURCES, ripple)}}
@@ -343,17 +379,19 @@ def stepped_deck(env, vdd):
     edges = [time for time, _ in caps] + [caps[-1][0] + trim_bench.CAP_STEP]
     tails = [(0.0, TAIL_NOMINAL), (edges[-1], TAIL_RAISED)]
     stop = edges[-1] + trim_bench.CAP_STEP
-    body = harness.rig(TUNE_MID, caps, tails, vdd) + harness.transient(stop, ["v(lop,lon)"])
+    body = harness.rig(TUNE_MID, caps, tails, vdd) + harness.transient(stop, ["v(lop,lon)", "v(xdut.tp,xdut.tn)"])
     return harness.deck("vco4488 model transistor steps", body, env), edges, stop
 
 
 def transistor_readings(folder, edges, stop):
-    t, lo = measure.read_wrdata(folder / "wave.txt", 1)
+    t, lo, tank = measure.read_wrdata(folder / "wave.txt", 2)
     spans = measure.windows(edges, trim_bench.CAP_SETTLE, stop)
     spans[0] = (trim_bench.FIRST - (trim_bench.CAP_STEP - trim_bench.CAP_SETTLE), trim_bench.FIRST)
     mhz = [measure.frequency(t, lo, *span) / 1e6 for span in spans]
     vppd = [measure.peak_to_peak(t, lo, *span) for span in spans]
-    return {"mhz": dict(zip(CODES, mhz)), "vppd": dict(zip(CODES, vppd)), "raised_mhz": mhz[-1], "raised_vppd": vppd[-1]}
+    swing = [measure.peak_to_peak(t, tank, *span) for span in spans]
+    return {"mhz": dict(zip(CODES, mhz)), "vppd": dict(zip(CODES, vppd)), "tank": dict(zip(CODES, swing)),
+            "raised_mhz": mhz[-1], "raised_vppd": vppd[-1], "raised_tank": swing[-1]}
 
 
 def spur(t, phase, amplitude):
@@ -440,6 +478,11 @@ def main():
     report("lo_vppd_model", model_vppd[0], 4)
     report("lo_vppd_tail12_transistor", readings["raised_vppd"], 4)
     report("lo_vppd_tail12_model", model_vppd[1], 4)
+    report("tank_vppd_cap0", readings["tank"][0], 4)
+    report("tank_vppd_cap7", readings["tank"][7], 4)
+    loss7 = parameters["gtank"] + sum(parameters[f"gbit{bit}"] for bit in range(3))
+    report("tank_vppd_cap7_model", 2 * parameters["tankfit"] * parameters["gtank"] / loss7, 4)
+    report("tank_vppd_tail12", readings["raised_tank"], 4)
     report("model_pushing_mhz_per_v", pushing, 4)
     report("spur_code", worst[0])
     report("spur_vtune_ohm", round(worst[1]))

@@ -136,11 +136,20 @@ def step(v, threshold, width):
     return 0.5 * (1 + np.tanh((np.asarray(v, dtype=float) - threshold) / width))
 
 
-def sections(vtune, fit):
-    """The varactor sections' capacitance at a static tuning voltage, without the fit's constant."""
+def swept(v, threshold, width, peak, points=16):
+    """A step under a swing of the given peak, weighted as the fundamental current weighs it, as the model takes it."""
+    angles = np.arange(1, points + 1) * math.pi / (points + 1)
+    v = np.asarray(v, dtype=float)[..., np.newaxis]
+    return 2 / (points + 1) * np.sum(np.sin(angles) ** 2 * step(v + peak * np.cos(angles), threshold, width), axis=-1)
+
+
+def sections(vtune, fit, peaks=None):
+    """The varactor sections' capacitance at a static tuning voltage, without the fit's constant,
+    small-signal or under the given peak swing of each section."""
+    peaks = peaks or [0.0] * len(fit["swings"])
     total = np.zeros(np.shape(vtune))
-    for swing, reference in zip(fit["swings"], fit["references"]):
-        total = total + swing * step(np.asarray(vtune) - reference, fit["threshold"], fit["width"])
+    for swing, reference, peak in zip(fit["swings"], fit["references"], peaks):
+        total = total + swing * swept(np.asarray(vtune) - reference, fit["threshold"], fit["width"], peak)
     return total
 
 

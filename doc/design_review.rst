@@ -19,7 +19,7 @@ First review
      - At tt with 5 mV of 25 MHz supply ripple, a varactor gate held only by a large bias resistor follows the tank through its coupler while the well sits on a quiet VTUNE, so about 0.85 of the ripple lands across the varactor (a spur near -24 dBc).
      - high
      - The well node is fed from VTUNE through Rt and returned to VDD through Ct, with Rt Ct equal to Rg Cc, so both varactor terminals carry the same ripple.
-     - ``ripple`` bench (AC, VDD to the varactor's gate-to-well voltage at 25 MHz, with 100 Ohm and 0 Ohm on VTUNE); the spur transient waits for the model.
+     - ``ripple`` bench (AC, VDD to the varactor's gate-to-well voltage at 25 MHz, with 100 Ohm and 0 Ohm on VTUNE); the ``model`` bench's spur row at both source ends. The transistor ripple transient is not built.
    * - DR2
      - The quad's switches sit near threshold, so their common source rides the LO and the bleed current falls by 4 to 15 % under swing, which a DC replica cannot see.
      - high
@@ -77,7 +77,7 @@ Second review
      - Rejection needs equal time constants at the varactor's gate and well, and the sources driving VTUNE and VBVAR add to Rt and Rg. A loop filter of 500 Ohm at 25 MHz on VTUNE gives 12 ns against 8.8 ns and a spur near -39 dBc.
      - high
      - The pin table bounds the source impedance of VTUNE and VBVAR at 25 MHz, and Rt and Rg are sized for the middle of that range.
-     - ``ripple`` bench at both ends of the allowed VTUNE source; the spur row at the extremes waits for the model.
+     - ``ripple`` bench at both ends of the allowed VTUNE source; the ``model`` bench's spur row at both ends.
    * - SR2
      - The grounded-bulk fallback for the pair cannot meet the stress, swing and phase-noise rows together.
      - medium

@@ -18,7 +18,6 @@ module vco4488(VDD, VSS, VTUNE, CAP2, CAP1, CAP0, TAIL3, TAIL2, TAIL1, TAIL0, LO
     parameter real cbit1 = 0.10e-12 from [0:inf);
     parameter real cbit2 = 0.20e-12 from [0:inf);
     parameter real clarge = 0.0;
-    parameter real camplitude = 0.0;
     parameter real csupply = 0.0;
     parameter real vnominal = 1.2 from (0:inf);
 
@@ -31,6 +30,9 @@ module vco4488(VDD, VSS, VTUNE, CAP2, CAP1, CAP0, TAIL3, TAIL2, TAIL1, TAIL0, LO
     parameter real refup = 0.55;
     parameter real threshold = 0.4;
     parameter real width = 0.1 from (0:inf);
+    parameter real couplinglow = 0.9 from [0:1];
+    parameter real couplingmid = 0.9 from [0:1];
+    parameter real couplingup = 0.9 from [0:1];
 
     // ripple transfer from VDD to each gate, and the well's feed and return
     parameter real gainlow = 1.0;
@@ -58,7 +60,13 @@ module vco4488(VDD, VSS, VTUNE, CAP2, CAP1, CAP0, TAIL3, TAIL2, TAIL1, TAIL0, LO
     parameter real isupply = 0.0;
     parameter real ifit = 3.6e-3 from (0:inf);
     parameter real lofit = 0.4 from [0:inf);
+    parameter real tankfit = 0.4 from [0:inf);
     parameter real exponent = 1.0;
+    parameter real loexponent = 1.0;
+    parameter real gtank = 5e-3 from (0:inf);
+    parameter real gbit0 = 0.0;
+    parameter real gbit1 = 0.0;
+    parameter real gbit2 = 0.0;
     parameter real common = 0.6;
 
     parameter real fcarrier = 4.488e9 from (0:inf);
@@ -66,7 +74,7 @@ module vco4488(VDD, VSS, VTUNE, CAP2, CAP1, CAP0, TAIL3, TAIL2, TAIL1, TAIL0, LO
 
     real supply, half, cap0, cap1, cap2, tail0, tail1, tail2, tail3;
     real offunits, cbank, vlow, vmid, vup, cvaractor;
-    real itail, scale, amplitude, ctotal, f, theta;
+    real itail, scale, amplitude, tank, ctotal, f, theta;
 
     analog function real level;
         input v, half, sharpness;
@@ -74,10 +82,21 @@ module vco4488(VDD, VSS, VTUNE, CAP2, CAP1, CAP0, TAIL3, TAIL2, TAIL1, TAIL0, LO
         level = 0.5 * (1 + tanh((v - half) / sharpness));
     endfunction
 
-    analog function real step;
-        input v, threshold, width;
-        real v, threshold, width;
-        step = 0.5 * (1 + tanh((v - threshold) / width));
+    // a C-V step under a swing of the given peak, weighted over the cycle as the fundamental
+    // current weighs it (Gauss-Chebyshev, 16 points), so the tank sees its large-signal value
+    analog function real swept;
+        input v, threshold, width, peak;
+        real v, threshold, width, peak;
+        integer point;
+        real angle, sum;
+        begin
+            sum = 0;
+            for (point = 1; point <= 16; point = point + 1) begin
+                angle = point * `M_PI / 17;
+                sum = sum + sin(angle) * sin(angle) * 0.5 * (1 + tanh((v + peak * cos(angle) - threshold) / width));
+            end
+            swept = sum * 2 / 17;
+        end
     endfunction
 
     analog begin
@@ -107,21 +126,22 @@ module vco4488(VDD, VSS, VTUNE, CAP2, CAP1, CAP0, TAIL3, TAIL2, TAIL1, TAIL0, LO
         cbank = cbit0 * cap0 + cbit1 * cap1 + cbit2 * cap2;
         offunits = (1 - cap0) + 2 * (1 - cap1) + 4 * (1 - cap2);
 
-        // varactor sections, by the well's voltage above each gate
-        vlow = V(well) - reflow - V(gatelow);
-        vmid = V(well) - refmid - V(gatemid);
-        vup = V(well) - refup - V(gateup);
-        cvaractor = swinglow * step(vlow, threshold, width) + swingmid * step(vmid, threshold, width)
-            + swingup * step(vup, threshold, width);
-
-        // tail current and its supply dependence
+        // tail current and amplitude, with the supply
         itail = itailbase + itail0 * tail0 + itail1 * tail1 + itail2 * tail2 + itail3 * tail3;
         itail = itail * (1 + isupply * (supply - vnominal));
         scale = itail / ifit;
-        amplitude = lofit * pow(scale, exponent);
+        amplitude = lofit * pow(scale, loexponent);
+        tank = tankfit * pow(scale, exponent) * gtank / (gtank + gbit0 * cap0 + gbit1 * cap1 + gbit2 * cap2);
 
-        ctotal = cfixed + cbank + cvaractor + clarge + camplitude * (scale - 1) + csupply * (supply - vnominal)
-            + cdrain * offunits / 7 * V(drain);
+        // varactor sections, by the well's voltage above each gate and half the tank's swing
+        vlow = V(well) - reflow - V(gatelow);
+        vmid = V(well) - refmid - V(gatemid);
+        vup = V(well) - refup - V(gateup);
+        cvaractor = swinglow * swept(vlow, threshold, width, 0.5 * couplinglow * tank)
+            + swingmid * swept(vmid, threshold, width, 0.5 * couplingmid * tank)
+            + swingup * swept(vup, threshold, width, 0.5 * couplingup * tank);
+
+        ctotal = cfixed + cbank + cvaractor + clarge + csupply * (supply - vnominal) + cdrain * offunits / 7 * V(drain);
         f = 1 / (2 * `M_PI * sqrt(inductance * ctotal));
 
         // excess phase; ngspice reports no analysis to OSDI models, so the operating

@@ -147,6 +147,15 @@ def test_series_rc_known_answer():
 # varactor and tail
 
 
+def test_swept_step():
+    assert model_fit.swept(0.3, 0.36, 0.086, 0.0) == pytest.approx(float(model_fit.step(0.3, 0.36, 0.086)), rel=1e-12)
+    assert model_fit.swept(0.36, 0.36, 0.086, 0.15) == pytest.approx(0.5, abs=1e-12)
+    angles = np.linspace(0, 2 * math.pi, 200001)
+    fundamental = np.trapezoid(model_fit.step(0.25 + 0.15 * np.cos(angles), 0.36, 0.086) * np.sin(angles) ** 2, angles) / math.pi
+    assert model_fit.swept(0.25, 0.36, 0.086, 0.15) == pytest.approx(fundamental, abs=1e-3)
+    assert model_fit.swept(0.25, 0.36, 0.086, 0.15) > model_fit.step(0.25, 0.36, 0.086)
+
+
 def test_varactor_known_answer():
     truth = {"constant": 0.88e-12, "swings": [0.16e-12, 0.05e-12, 0.18e-12], "references": [0.0, 0.26, 0.55],
              "threshold": 0.36, "width": 0.086}

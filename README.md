@@ -106,9 +106,9 @@ The trim bench simulates the readings at each corner with stepped-code transient
 
 `models/vco4488.va` is a Verilog-A model of the whole macro. It has no events, and it decodes every code bit with a tanh around VDD/2, so nothing in it switches. Its frequency comes from the tank, f = 1 / (2 pi sqrt(L C)), with the differential capacitance
 
-C = cfixed + cbank(CAP) + C_low + C_mid + C_up + clarge + camplitude (I / ifit - 1) + csupply (VDD - vnominal) + cdrain (off units / 7) v_drain
+C = cfixed + cbank(CAP) + C_low + C_mid + C_up + clarge + csupply (VDD - vnominal) + cdrain (off units / 7) v_drain
 
-Each varactor section adds swing (1 + tanh((v - threshold) / width)) / 2, where v is the well's voltage above the section's gate. The model integrates only the excess phase against a fixed carrier (fcarrier), because a phase that grows to 1e5 rad loses its precision at ngspice's relative tolerance. LOP - LON is lofit (I / ifit)^exponent cos(2 pi fcarrier t + phase), where I is the tail current of the TAIL code at the present supply. The excess phase, the frequency in GHz and the amplitude are also internal nodes (phase, frequency, envelope) that a bench can read.
+Each varactor section adds swing (1 + tanh((v - threshold) / width)) / 2 at the voltage v of the well above its gate, averaged over one cycle of the section's own share of the tank's swing as the fundamental current weighs it. The tank's swing is tankfit (I / ifit)^exponent, scaled by the tank's loss at code 0 over its loss at the present code (gtank and gbit0 to gbit2), where I is the tail current of the TAIL code at the present supply. The swing therefore moves the varactors' capacitance, which is how tail current and supply reach the frequency through the amplitude. The model integrates only the excess phase against a fixed carrier (fcarrier), because a phase that grows to 1e5 rad loses its precision at ngspice's relative tolerance. LOP - LON is lofit (I / ifit)^loexponent cos(2 pi fcarrier t + phase). The excess phase, the frequency in GHz and the LO amplitude are also internal nodes (phase, frequency, envelope) that a bench can read.
 
 | Port | Use |
 |---|---|
@@ -126,13 +126,15 @@ The model bench fits every parameter at each corner from runs of the whole circu
 | inductance, and the inductor's own capacitance in cfixed | AC of the inductor model from 3.6 to 5.4 GHz, least squares |
 | cbit0 to cbit2 | the small-signal resonance at the eight codes, VTUNE 0.6 V, from an AC sweep of 3.8 to 5.4 GHz |
 | cfixed, the three swings, threshold, width | the tank at code 0 with VTUNE from 0.1 to 1.1 V, each gate's reference from the operating point |
+| couplinglow, couplingmid, couplingup | each section's differential gate voltage over the tank's at 4488 MHz, code 0 |
+| gtank, gbit0 to gbit2 | the tank's conductance with the pair off, at each code's resonance |
 | gains and time constants of the gates, rwell, cwell, gainwell | AC from VDD to the gates and the well at 25 MHz, with 0 and 100 Ohm on VTUNE |
 | cdrain, gaindrain, taudrain | the tank with VBSW 50 mV higher, and the AC current in VBSW from VDD at 25 MHz, each at code 0 less code 7 |
 | csupply, isupply | the tank and the tail current with VDD 20 mV higher |
 | itailbase, itail0 to itail3 | operating points at the sixteen tail codes |
 | clarge | the transistor transient at code 0, the one large-signal correction of frequency |
-| lofit | the transistor transient's LO swing at code 0 |
-| camplitude, exponent | the transistor transient at code 7 with TAIL 8 and then 12, its frequency and LO swing |
+| tankfit, lofit | the transistor transient's tank and LO swing at code 0 |
+| exponent, loexponent | the transistor transient's tank and LO swing at code 7 with TAIL 8 and then 12 |
 
 The bench runs one stepped-code transient of the whole circuit with the trim bench's rig and timing (CAP 0 to 7 at TAIL 8 and 0.6 V, 10 ns a code, then TAIL 12 at CAP 7), and reads each frequency from zero crossings of LOP - LON over the last 6 ns of its step. It then runs the model in ngspice: a DC sweep of VTUNE for every code, a transient of the eight codes read from zero crossings as on the transistors, and the 5 mV, 25 MHz ripple on VDD at every code with 0 and 100 Ohm of VTUNE source. The spur is the larger sideband of the FM and AM tones at 25 MHz in the model's excess phase and amplitude, at the worst code and source. The bench writes `tuning.csv` (VTUNE 0.2 to 1.0 V for every code), `codes.csv` (transistors against model) and `parameters.csv` into its run folder for the datasheet.
 
