@@ -47,7 +47,7 @@ UNITS = {
     "threshold": "V", "width": "V", "gainlow": "", "gainmid": "", "gainup": "", "taulow": "s", "taumid": "s",
     "tauup": "s", "rwell": "Ohm", "cwell": "F", "gainwell": "", "cdrain": "F/V", "gaindrain": "", "taudrain": "s",
     "itailbase": "A", "itail0": "A", "itail1": "A", "itail2": "A", "itail3": "A", "isupply": "1/V", "ifit": "A",
-    "lofit": "V", "tankfit": "V", "exponent": "", "loexponent": "", "gtank": "S", "gbit0": "S", "gbit1": "S",
+    "lofit": "V", "tankfit": "V", "ccurrent": "F", "exponent": "", "loexponent": "", "gtank": "S", "gbit0": "S", "gbit1": "S",
     "gbit2": "S", "couplinglow": "", "couplingmid": "",
     "couplingup": "",
 }
@@ -211,11 +211,23 @@ def resonances(folder):
     return found
 
 
+def static_capacitance(parameters, varactor, code, current):
+    """The model's tank capacitance at mid-tune and the corner's supply, as models/vco4488.va has it."""
+    bits = [(code >> bit) & 1 for bit in range(3)]
+    loss = parameters["gtank"] + sum(parameters[f"gbit{bit}"] * bits[bit] for bit in range(3))
+    scale = current / parameters["ifit"]
+    tank = parameters["tankfit"] * scale ** parameters["exponent"] * parameters["gtank"] / loss
+    peaks = [0.5 * parameters[f"coupling{section}"] * tank for section in SECTIONS]
+    return (parameters["cfixed"] + sum(parameters[f"cbit{bit}"] * bits[bit] for bit in range(3))
+            + float(model_fit.sections(TUNE_MID, varactor, peaks)) + parameters["clarge"]
+            + parameters["ccurrent"] * (scale - 1))
+
+
 def fit(blocks, inductor, sweeps, transistor, vdd):
     """Model parameters from the block runs, with the large-signal terms set from the transistor transient.
 
-    The frequency correction is fitted at code 0 only, and the tank's swing against tail current from
-    the tail step at code 7."""
+    The frequency correction is fitted at code 0 only. The tank's swing against tail current, and the
+    tail current's own effect on frequency, come from the tail step at code 7."""
     inductor_names = [f"inductor{index}_{part}" for index in range(len(INDUCTOR_HZ)) for part in ("re", "im")]
     found = model_fit.printed(inductor, inductor_names)
     admittances = [complex_values(found, f"inductor{index}") - 1 / PROBE_OHM for index in range(len(INDUCTOR_HZ))]
@@ -304,9 +316,18 @@ def fit(blocks, inductor, sweeps, transistor, vdd):
         parameters[f"coupling{section}"] = values[f"coupling_{section}"]
 
     # large-signal correction at code 0 only, beyond the varactors' own under the tank's swing
-    peaks = [parameters["tankfit"] * parameters[f"coupling{section}"] / 2 for section in SECTIONS]
-    swung = parameters["cfixed"] + float(model_fit.sections(TUNE_MID, varactor, peaks))
-    parameters["clarge"] = model_fit.tank_capacitance(inductance, transistor["mhz"][0] * 1e6) - swung
+    parameters["clarge"] = 0.0
+    parameters["ccurrent"] = 0.0
+    parameters["clarge"] = (model_fit.tank_capacitance(inductance, transistor["mhz"][0] * 1e6)
+                            - static_capacitance(parameters, varactor, 0, parameters["ifit"]))
+
+    # the tail current's own effect, beyond the swing's, from the tail step at code 7; it is
+    # zero at TAIL 8, so the eight codes do not depend on it
+    measured = (model_fit.tank_capacitance(inductance, transistor["raised_mhz"] * 1e6)
+                - model_fit.tank_capacitance(inductance, transistor["mhz"][7] * 1e6))
+    predicted = (static_capacitance(parameters, varactor, 7, raised)
+                 - static_capacitance(parameters, varactor, 7, parameters["ifit"]))
+    parameters["ccurrent"] = (measured - predicted) / (raised / parameters["ifit"] - 1)
     details = {"rms": varactor["rms"], "cinductor": cinductor, "curve": curve, "shares": {
         source: max(abs(complex_values(values, f"{case}_{section}") - complex_values(values, f"{case}_well"))
                     for section in SECTIONS) for source, case in zip(SOURCES, ripple)}}
@@ -472,8 +493,8 @@ def main():
     report("varactor_share", details["shares"][SOURCES[1]], 4)
     report("varactor_share_vtune0", details["shares"][SOURCES[0]], 4)
     report("ripple_mhz_per_v", spurs[worst][1] / RIPPLE_V / 1e6, 4)
-    report("tail12_transistor_mhz", readings["raised_mhz"])
-    report("tail12_model_mhz", model_raised)
+    report("tail_step_transistor_mhz", readings["raised_mhz"] - transistor[7], 4)
+    report("tail_step_model_mhz", model_raised - model[7], 4)
     report("lo_vppd_transistor", readings["vppd"][0], 4)
     report("lo_vppd_model", model_vppd[0], 4)
     report("lo_vppd_tail12_transistor", readings["raised_vppd"], 4)

@@ -18,6 +18,7 @@ module vco4488(VDD, VSS, VTUNE, CAP2, CAP1, CAP0, TAIL3, TAIL2, TAIL1, TAIL0, LO
     parameter real cbit1 = 0.10e-12 from [0:inf);
     parameter real cbit2 = 0.20e-12 from [0:inf);
     parameter real clarge = 0.0;
+    parameter real ccurrent = 0.0;
     parameter real csupply = 0.0;
     parameter real vnominal = 1.2 from (0:inf);
 
@@ -141,7 +142,8 @@ module vco4488(VDD, VSS, VTUNE, CAP2, CAP1, CAP0, TAIL3, TAIL2, TAIL1, TAIL0, LO
             + swingmid * swept(vmid, threshold, width, 0.5 * couplingmid * tank)
             + swingup * swept(vup, threshold, width, 0.5 * couplingup * tank);
 
-        ctotal = cfixed + cbank + cvaractor + clarge + csupply * (supply - vnominal) + cdrain * offunits / 7 * V(drain);
+        ctotal = cfixed + cbank + cvaractor + clarge + ccurrent * (scale - 1) + csupply * (supply - vnominal)
+            + cdrain * offunits / 7 * V(drain);
         f = 1 / (2 * `M_PI * sqrt(inductance * ctotal));
 
         // excess phase; ngspice reports no analysis to OSDI models, so the operating

@@ -106,9 +106,9 @@ The trim bench simulates the readings at each corner with stepped-code transient
 
 `models/vco4488.va` is a Verilog-A model of the whole macro. It has no events, and it decodes every code bit with a tanh around VDD/2, so nothing in it switches. Its frequency comes from the tank, f = 1 / (2 pi sqrt(L C)), with the differential capacitance
 
-C = cfixed + cbank(CAP) + C_low + C_mid + C_up + clarge + csupply (VDD - vnominal) + cdrain (off units / 7) v_drain
+C = cfixed + cbank(CAP) + C_low + C_mid + C_up + clarge + ccurrent (I / ifit - 1) + csupply (VDD - vnominal) + cdrain (off units / 7) v_drain
 
-Each varactor section adds swing (1 + tanh((v - threshold) / width)) / 2 at the voltage v of the well above its gate, averaged over one cycle of the section's own share of the tank's swing as the fundamental current weighs it. The tank's swing is tankfit (I / ifit)^exponent, scaled by the tank's loss at code 0 over its loss at the present code (gtank and gbit0 to gbit2), where I is the tail current of the TAIL code at the present supply. The swing therefore moves the varactors' capacitance, which is how tail current and supply reach the frequency through the amplitude. The model integrates only the excess phase against a fixed carrier (fcarrier), because a phase that grows to 1e5 rad loses its precision at ngspice's relative tolerance. LOP - LON is lofit (I / ifit)^loexponent cos(2 pi fcarrier t + phase). The excess phase, the frequency in GHz and the LO amplitude are also internal nodes (phase, frequency, envelope) that a bench can read.
+Each varactor section adds swing (1 + tanh((v - threshold) / width)) / 2 at the voltage v of the well above its gate, averaged over one cycle of the section's own share of the tank's swing as the fundamental current weighs it. The tank's swing is tankfit (I / ifit)^exponent, scaled by the tank's loss at code 0 over its loss at the present code (gtank and gbit0 to gbit2), where I is the tail current of the TAIL code at the present supply. The swing therefore moves the varactors' capacitance, which is how tail current and supply reach the frequency through the amplitude. The tail current also moves the frequency by itself (ccurrent), mostly through the pair's capacitance, which the varactors' averaging does not hold. The model integrates only the excess phase against a fixed carrier (fcarrier), because a phase that grows to 1e5 rad loses its precision at ngspice's relative tolerance. LOP - LON is lofit (I / ifit)^loexponent cos(2 pi fcarrier t + phase). The excess phase, the frequency in GHz and the LO amplitude are also internal nodes (phase, frequency, envelope) that a bench can read.
 
 | Port | Use |
 |---|---|
@@ -135,6 +135,7 @@ The model bench fits every parameter at each corner from runs of the whole circu
 | clarge | the transistor transient at code 0, the one large-signal correction of frequency |
 | tankfit, lofit | the transistor transient's tank and LO swing at code 0 |
 | exponent, loexponent | the transistor transient's tank and LO swing at code 7 with TAIL 8 and then 12 |
+| ccurrent | the same step's frequency, less what the varactors' averaging gives for it; it is zero at TAIL 8, so the eight codes do not depend on it |
 
 The bench runs one stepped-code transient of the whole circuit with the trim bench's rig and timing (CAP 0 to 7 at TAIL 8 and 0.6 V, 10 ns a code, then TAIL 12 at CAP 7), and reads each frequency from zero crossings of LOP - LON over the last 6 ns of its step. It then runs the model in ngspice: a DC sweep of VTUNE for every code, a transient of the eight codes read from zero crossings as on the transistors, and the 5 mV, 25 MHz ripple on VDD at every code with 0 and 100 Ohm of VTUNE source. The spur is the larger sideband of the FM and AM tones at 25 MHz in the model's excess phase and amplitude, at the worst code and source. The bench writes `tuning.csv` (VTUNE 0.2 to 1.0 V for every code), `codes.csv` (transistors against model) and `parameters.csv` into its run folder for the datasheet.
 
