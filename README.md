@@ -28,13 +28,13 @@ Every figure below comes from one `.ci/run` on a clean clone of the project (`ma
 | tuning margin below 4488 MHz | at least 3 % | 4.79 % | ss_cold | trim |
 | tuning margin above 4488 MHz | at least 3 % | 4.93 % | tt | trim |
 | pushing, trimmed codes, 0.6 V | at most 30 MHz/V | 9.64 MHz/V | ss_hot | trim |
-| spur, 5 mV at 25 MHz (model) | at most -45 dBc | -51.86 dBc | ss_hot | model |
+| spur, 5 mV at 25 MHz (model) | at most -45 dBc | -51.45 dBc | ss_hot | model |
 | phase noise at 1 MHz, an estimate | at most -102 dBc/Hz | -108.92 dBc/Hz | ss_cold | pn |
 | bleed current error, 12 mismatch samples | at most 10 % | 7.49 % | ff_cold, sample 6 | bleed |
 | start-up to 0.6 Vppd from 1 mV | at most 30 ns | 5.73 ns | ss_hot | trim |
 | power at the trimmed codes | at most 12 mW | 9.58 mW | tt | trim |
 | largest voltage across an lv device | at most 1.5 V | 1.416 V | ss_cold | stress |
-| model against transistors | at most 0.5 % | 0.347 % | ss_hot | model |
+| model against transistors | at most 0.5 % | 0.309 % | ss_hot | model |
 | function, CAP 4, TAIL 8, 0.6 V | 4353 to 4623 MHz | 4435.2 MHz | tt | function |
 | LO swing at the quad's gates | at least 0.6 Vppd | 0.804 Vppd | ss_hot | function |
 | common-mode loop phase margin | at least 45 deg | 65.3 deg | ss_cold | cmloop |
@@ -141,16 +141,19 @@ The bench runs one stepped-code transient of the whole circuit with the trim ben
 
 | Model bench, every block but the loop extracted | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| worst model error at 0.6 V (code 4 at every corner) | 0.214 % | 0.216 % | 0.347 % | 0.170 % |
-| spur, worst code and source (code 0, 0 Ohm at every corner) | -52.9 dBc | -53.6 dBc | -51.9 dBc | -52.7 dBc |
-| supply sensitivity at 25 MHz, same case | 22.5 MHz/V | 20.9 MHz/V | 23.6 MHz/V | 23.0 MHz/V |
+| worst model error at 0.6 V, code | 0.189 %, 4 | 0.186 %, 7 | 0.309 %, 4 | 0.169 %, 4 |
+| spur, worst code and source (code 0, 0 Ohm at every corner) | -52.5 dBc | -53.8 dBc | -51.5 dBc | -52.2 dBc |
+| supply sensitivity at 25 MHz, same case | 23.6 MHz/V | 20.3 MHz/V | 24.9 MHz/V | 24.5 MHz/V |
 | varactors' share of the ripple, 100 and 0 Ohm | 0.0139, 0.0150 | 0.0134, 0.0137 | 0.0137, 0.0138 | 0.0147, 0.0171 |
-| static pushing of the model, worst code | 4.1 MHz/V | 0.8 MHz/V | 6.1 MHz/V | 1.9 MHz/V |
-| CPU time of the run | 149 s | 205 s | 139 s | 195 s |
+| static pushing of the model, worst code | 4.0 MHz/V | 0.7 MHz/V | 6.9 MHz/V | 1.9 MHz/V |
+| span of CAP 4 over 0.2 to 1.0 V, model (trim bench) | 12.1 % (11.8 %) | 11.4 % (10.6 %) | 11.4 % (11.3 %) | 12.6 % (12.6 %) |
+| slope of CAP 4 at 0.6 V, model | 589 MHz/V | 680 MHz/V | 490 MHz/V | 714 MHz/V |
+| tank swing at code 7, model (transistors) | 1.19 Vppd (1.15) | 1.39 Vppd (1.39) | 0.98 Vppd (0.86) | 1.39 Vppd (1.40) |
+| CPU time of the run | 122 s | 224 s | 111 s | 178 s |
 
-Each column is one `signoff sim` run of the model bench, most of whose time is the stepped transient. The spur falls with the code, because fewer bank units are off, and at code 7 it lies 9 to 11 dB lower. It meets the specification's -45 dBc at every corner and misses the -55 dBc stretch row.
+Each column is one `signoff sim` run of the model bench, most of whose time is the stepped transient. The trim bench's spans come from the CI run above. The spur falls with the code, because fewer bank units are off, and at code 7 it lies about 10 dB lower. It meets the specification's -45 dBc at every corner and misses the -55 dBc stretch row.
 
-When a code turns bank units off, their drains recharge towards VBSW through their 61 kOhm bias resistors with a time constant near 21 ns, so the stepped transient reads those codes a little low. This is the largest part of the model's error, at code 4 at every corner.
+When a code turns bank units off, their drains recharge towards VBSW through their 61 kOhm bias resistors with a time constant near 21 ns, so the stepped transient reads those codes a little low. This is the largest part of the model's error, at code 4 at three of the four corners.
 
 The configuration plants a circuit fault that the model must catch (`tests/faults/well_return_single.patch`). The well's return is one cap_cmim in place of three, in the core's netlist and its layout alike, so the well's time constant falls to a third of the gates'. The fault is rebuilt with `make layout osdi`, and the model's spur rises to -32.1 dBc at tt and -33.0 dBc at ss_hot, with 0.35 and 0.33 of the ripple across the varactors (`signoff sim` on a patched copy).
 
