@@ -276,18 +276,17 @@ def fit(blocks, inductor, sweeps, transistor, vdd):
     parameters["isupply"] = (values["tail_raised"] - tail_nominal) / SUPPLY_STEP / tail_nominal
 
     # ripple on the gates and the well
-    low, high = ripple
     for section in SECTIONS:
         parameters[f"gain{section}"], parameters[f"tau{section}"] = model_fit.highpass(
-            complex_values(values, f"{high}_{section}"), RIPPLE_HZ)
+            complex_values(values, f"{ripple[1]}_{section}"), RIPPLE_HZ)
     parameters["rwell"], parameters["cwell"], parameters["gainwell"] = model_fit.well(
         [complex_values(values, f"{case}_well") for case in ripple], SOURCES, RIPPLE_HZ)
 
     # bank off drains: their bias current gives the coupler and corner, the bias step their junctions
-    coupling, parameters["taudrain"] = model_fit.series_rc(
+    couplers, parameters["taudrain"] = model_fit.series_rc(
         complex_values(values, "bias0_current") - complex_values(values, "bias7_current"), RIPPLE_HZ)
     unit_step = 2 * (tank_capacitance("code7") - tank_capacitance("code0")) / 7
-    parameters["gaindrain"] = unit_step / (coupling / 14)
+    parameters["gaindrain"] = unit_step / (couplers / 14)
     parameters["cdrain"] = ((tank_capacitance("drain0") - tank_capacitance("code0"))
                             - (tank_capacitance("drain7") - tank_capacitance("code7"))) / VBSW_STEP
 
@@ -450,9 +449,9 @@ def main():
 
     # model runs
     tuning = harness.simulate_all({"model_tuning": tuning_deck(env, parameters, vdd)}, env)["model_tuning"]
-    sweep, *frequencies = measure.read_wrdata(tuning / "tuning.txt", 2 * len(CODES))
-    if not np.allclose(sweep, TUNING, atol=1e-6):
-        raise harness.SimulationError(f"the tuning sweep ran at {sweep!r}")
+    vtunes, *frequencies = measure.read_wrdata(tuning / "tuning.txt", 2 * len(CODES))
+    if not np.allclose(vtunes, TUNING, atol=1e-6):
+        raise harness.SimulationError(f"the tuning sweep ran at {vtunes!r}")
     mid = int(np.argmin(np.abs(TUNING - TUNE_MID)))
     carriers = {code: frequencies[code][mid] * 1e9 for code in CODES}
     pushing = max(abs(frequencies[len(CODES) + code][mid] - frequencies[code][mid]) * 1e3 / PUSHING_STEP for code in CODES)
