@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv osdi sim model unit signoff pending test inductor ripple trim-crossings spread faults-list layout layout-png clean
+.PHONY: all venv osdi sim model unit signoff pending test inductor ripple trim-crossings spur-transistor spread datasheet faults-list layout layout-png clean
 
 all: test
 
@@ -68,6 +68,23 @@ build/spread.toml: signoff/vco4488.toml
 
 spread: $(PYTHON) $(OSDI) layout build/spread.toml
 	for corner in tt ss_cold ss_hot ff_cold; do signoff sim build/spread.toml function --corner $$corner --out build/spread_$$corner > build/spread_$$corner.log 2>&1; status=$$?; cat build/spread_$$corner.log; [ $$status = 0 ] || exit 1; done
+
+# datasheet plots and result tables from one sign-off run's folders, written over the committed ones
+RUNS ?= build/signoff
+SPREAD ?= build
+LABEL ?= the sign-off run in $(RUNS)
+
+datasheet: $(PYTHON)
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/datasheet_plots.py $(RUNS) --spread $(SPREAD) --label "$(LABEL)"
+
+# the whole circuit with 5 mV of 25 MHz ripple on VDD at tt; its figures are recorded in the README
+build/spur.toml: signoff/vco4488.toml
+	mkdir -p build
+	printf 'include = "signoff/vco4488.toml"\n\n[[bench]]\nname = "spur"\ncommand = "python3 benches/spur_bench.py"\ncell = ["vco4488_core", "vco4488_bank", "vco_tail", "vco_buffer", "vco_cmloop"]\n' > $@
+
+spur-transistor: $(PYTHON) $(OSDI) layout build/spur.toml
+	signoff sim build/spur.toml spur --corner tt --out build/spur_tt
 
 # drawn blocks, from the Magic script, with the marker layers added
 PYTHON_EXE ?= python3
