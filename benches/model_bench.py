@@ -42,14 +42,14 @@ SPUR_START = 100e-9
 SPUR_STEP = 50e-12
 
 UNITS = {
-    "inductance": "H", "cfixed": "F", "cbit0": "F", "cbit1": "F", "cbit2": "F", "clarge": "F", "csupply": "F/V",
-    "vnominal": "V", "swinglow": "F", "swingmid": "F", "swingup": "F", "reflow": "V", "refmid": "V", "refup": "V",
-    "threshold": "V", "width": "V", "gainlow": "", "gainmid": "", "gainup": "", "taulow": "s", "taumid": "s",
-    "tauup": "s", "rwell": "Ohm", "cwell": "F", "gainwell": "", "cdrain": "F/V", "gaindrain": "", "taudrain": "s",
-    "itailbase": "A", "itail0": "A", "itail1": "A", "itail2": "A", "itail3": "A", "isupply": "1/V", "ifit": "A",
-    "lofit": "V", "tankfit": "V", "ccurrent": "F", "exponent": "", "loexponent": "", "gtank": "S", "gbit0": "S", "gbit1": "S",
-    "gbit2": "S", "couplinglow": "", "couplingmid": "",
-    "couplingup": "",
+    "inductance": "H", "vnominal": "V", "cbit0": "F", "cbit1": "F", "cbit2": "F", "cfixed": "F", "threshold": "V",
+    "width": "V", "cclow": "F", "reflow": "V", "swinglow": "F", "couplinglow": "", "ccmid": "F", "refmid": "V",
+    "swingmid": "F", "couplingmid": "", "ccup": "F", "refup": "V", "swingup": "F", "couplingup": "",
+    "csupply": "F/V", "isupply": "1/V", "rglow": "Ohm", "cplow": "F", "cminlow": "F", "rgmid": "Ohm", "cpmid": "F",
+    "cminmid": "F", "rgup": "Ohm", "cpup": "F", "cminup": "F", "rwell": "Ohm", "cwell": "F", "taudrain": "s",
+    "gaindrain": "", "cdrain": "F/V", "itailbase": "A", "itail0": "A", "itail1": "A", "itail2": "A", "itail3": "A",
+    "ifit": "A", "lofit": "V", "tankfit": "V", "exponent": "", "loexponent": "", "asupply": "1/V", "losupply": "1/V",
+    "gtank": "S", "gbit0": "S", "gbit1": "S", "gbit2": "S", "clarge": "F",
 }
 
 
@@ -57,15 +57,21 @@ def code_alters(bus, width, code, vsup):
     return [f"alter v{bus}{bit} dc = {vsup * ((code >> bit) & 1):g}" for bit in range(width)]
 
 
-def tank_probe(name):
-    """AC at the probe frequency, printing the tank's differential admittance."""
-    return [
+def tank_probe(name, couplings=False):
+    """AC at the probe frequency, printing the tank's differential admittance and, if asked, the
+    share of the tank's swing on each section's gates."""
+    lines = [
         f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}",
         "let z = v(xdut.tp) - v(xdut.tn)",
         f"let {name}_re = real(1 / z)",
         f"let {name}_im = imag(1 / z)",
         f"print {name}_re {name}_im >> {RESULTS}",
     ]
+    if couplings:
+        for section, (positive, negative) in SECTIONS.items():
+            lines.append(f"let {name}_{section} = mag((v({CORE}.{positive}) - v({CORE}.{negative})) / z)")
+        lines.append("print " + " ".join(f"{name}_{section}" for section in SECTIONS) + f" >> {RESULTS}")
+    return lines
 
 
 def supply_probe(name, nets):
@@ -81,6 +87,7 @@ def gate_nets():
     for section, (positive, negative) in SECTIONS.items():
         nets[section] = f"(v({CORE}.{positive}) + v({CORE}.{negative})) / 2"
     nets["well"] = f"v({CORE}.well)"
+    nets["tank"] = "(v(xdut.tp) + v(xdut.tn)) / 2"
     return nets
 
 
@@ -107,10 +114,6 @@ def blocks_deck(env):
     # bank codes at mid-tune, each with its small-signal resonance
     for code in CODES:
         body += code_alters("cap", 3, code, vdd) + tank_probe(f"code{code}")
-        if code == 0:
-            for section, (positive, negative) in SECTIONS.items():
-                body.append(f"let coupling_{section} = mag((v({CORE}.{positive}) - v({CORE}.{negative})) / z)")
-            body.append("print " + " ".join(f"coupling_{section}" for section in SECTIONS) + f" >> {RESULTS}")
         body += [
             f"ac lin {SWEEP_HZ[2]} {SWEEP_HZ[0]:g} {SWEEP_HZ[1]:g}",
             "let susceptance = imag(1 / (v(xdut.tp) - v(xdut.tn)))",
@@ -120,7 +123,7 @@ def blocks_deck(env):
     # varactor sweep at code 0
     body += code_alters("cap", 3, 0, vdd)
     for index, vtune in enumerate(VTUNE_SWEEP):
-        body += [f"alter vtune dc = {vtune:g}"] + tank_probe(f"sweep{index}")
+        body += [f"alter vtune dc = {vtune:g}"] + tank_probe(f"sweep{index}", couplings=True)
     body.append(f"alter vtune dc = {TUNE_MID:g}")
 
     # bank drains with their bias raised
@@ -211,16 +214,19 @@ def resonances(folder):
     return found
 
 
-def static_capacitance(parameters, varactor, code, current):
+def static_capacitance(parameters, code, current):
     """The model's tank capacitance at mid-tune and the corner's supply, as models/vco4488.va has it."""
     bits = [(code >> bit) & 1 for bit in range(3)]
     loss = parameters["gtank"] + sum(parameters[f"gbit{bit}"] * bits[bit] for bit in range(3))
-    scale = current / parameters["ifit"]
-    tank = parameters["tankfit"] * scale ** parameters["exponent"] * parameters["gtank"] / loss
-    peaks = [0.5 * parameters[f"coupling{section}"] * tank for section in SECTIONS]
+    tank = parameters["tankfit"] * (current / parameters["ifit"]) ** parameters["exponent"] * parameters["gtank"] / loss
+    varactors = 0.0
+    for section in SECTIONS:
+        peak = 0.5 * parameters[f"coupling{section}"] * tank
+        load = parameters[f"cp{section}"] + parameters[f"cmin{section}"] + parameters[f"swing{section}"] * float(
+            model_fit.swept(TUNE_MID - parameters[f"ref{section}"], parameters["threshold"], parameters["width"], peak))
+        varactors += 0.5 * parameters[f"cc{section}"] * load / (parameters[f"cc{section}"] + load)
     return (parameters["cfixed"] + sum(parameters[f"cbit{bit}"] * bits[bit] for bit in range(3))
-            + float(model_fit.sections(TUNE_MID, varactor, peaks)) + parameters["clarge"]
-            + parameters["ccurrent"] * (scale - 1))
+            + varactors + parameters["clarge"])
 
 
 def fit(blocks, inductor, sweeps, transistor, vdd):
@@ -238,7 +244,8 @@ def fit(blocks, inductor, sweeps, transistor, vdd):
     tanks += ["drain0", "drain7", "raised"]
     ripple = [f"ripple{source:g}".replace(".", "p") for source in SOURCES]
     names = [f"{tank}_{part}" for tank in tanks for part in ("re", "im")]
-    names += [f"{kind}_{section}" for kind in ("reference", "coupling") for section in SECTIONS]
+    names += [f"reference_{section}" for section in SECTIONS]
+    names += [f"sweep{index}_{section}" for index in range(len(VTUNE_SWEEP)) for section in SECTIONS]
     names += ["tail_nominal", "tail_raised"]
     names += [f"tail{code}" for code in range(16)]
     names += [f"{case}_{net}_{part}" for case in ripple for net in gate_nets() for part in ("re", "im")]
@@ -259,28 +266,42 @@ def fit(blocks, inductor, sweeps, transistor, vdd):
         raise ValueError(f"a bank bit adds no capacitance ({weights!r})")
     parameters.update({f"cbit{bit}": float(weights[bit]) for bit in range(3)})
 
-    # varactor sections and the fixed capacitance, from the sweep at code 0
+    # varactor sections and the fixed capacitance, from the sweep at code 0: the couplers from the
+    # tank's C-V curve and each section's share of the swing, then each section's own C-V curve
     references = [values[f"reference_{section}"] for section in SECTIONS]
     curve = [tank_capacitance(f"sweep{index}") for index in range(len(VTUNE_SWEEP))]
-    varactor = model_fit.varactor(VTUNE_SWEEP, curve, references)
-    parameters["cfixed"] = varactor["constant"] + cinductor
-    for section, swing, reference in zip(SECTIONS, varactor["swings"], references):
-        parameters[f"swing{section}"] = swing
-        parameters[f"ref{section}"] = reference
-    parameters["threshold"] = varactor["threshold"]
-    parameters["width"] = varactor["width"]
+    ratios = [[values[f"sweep{index}_{section}"] for index in range(len(VTUNE_SWEEP))] for section in SECTIONS]
+    constant, couplers = model_fit.couplers(VTUNE_SWEEP, curve, ratios)
+    loads = [coupler * (1 / np.asarray(ratio) - 1) for coupler, ratio in zip(couplers, ratios)]
+    bases, swings, threshold, width, rms = model_fit.section_curves(VTUNE_SWEEP, loads, references)
+    parameters["cfixed"] = constant + cinductor
+    parameters["threshold"], parameters["width"] = threshold, width
+    mid = int(np.argmin(np.abs(VTUNE_SWEEP - TUNE_MID)))
+    for index, section in enumerate(SECTIONS):
+        parameters[f"cc{section}"] = couplers[index]
+        parameters[f"ref{section}"] = references[index]
+        parameters[f"swing{section}"] = swings[index]
+        parameters[f"coupling{section}"] = ratios[index][mid]
 
     # static supply paths
     parameters["csupply"] = (tank_capacitance("raised") - tank_capacitance("code0")) / SUPPLY_STEP
     tail_nominal = values["tail_nominal"]
     parameters["isupply"] = (values["tail_raised"] - tail_nominal) / SUPPLY_STEP / tail_nominal
 
-    # ripple on the gates and the well
-    for section in SECTIONS:
-        parameters[f"gain{section}"], parameters[f"tau{section}"] = model_fit.highpass(
-            complex_values(values, f"{ripple[1]}_{section}"), RIPPLE_HZ)
-    parameters["rwell"], parameters["cwell"], parameters["gainwell"] = model_fit.well(
-        [complex_values(values, f"{case}_well") for case in ripple], SOURCES, RIPPLE_HZ)
+    # gate bias and load to ground from each gate's ripple, then the well's feed and return
+    high = ripple[1]
+    varactors = []
+    for index, section in enumerate(SECTIONS):
+        parameters[f"rg{section}"], parameters[f"cp{section}"] = model_fit.gate(
+            complex_values(values, f"{high}_{section}"), complex_values(values, f"{high}_tank"),
+            complex_values(values, f"{high}_well"), couplers[index], loads[index][mid], RIPPLE_HZ)
+        parameters[f"cmin{section}"] = bases[index] - parameters[f"cp{section}"]
+        if parameters[f"cmin{section}"] < 0:
+            raise ValueError(f"the {section} section's gate load to ground exceeds its constant capacitance")
+        varactors.append(loads[index][mid] - parameters[f"cp{section}"])
+    parameters["rwell"], parameters["cwell"] = model_fit.well_node(
+        [complex_values(values, f"{case}_well") for case in ripple], SOURCES, varactors,
+        [[complex_values(values, f"{case}_{section}") for section in SECTIONS] for case in ripple], RIPPLE_HZ)
 
     # bank off drains: their bias current gives the coupler and corner, the bias step their junctions
     couplers, parameters["taudrain"] = model_fit.series_rc(
@@ -304,6 +325,12 @@ def fit(blocks, inductor, sweeps, transistor, vdd):
                                        / model_fit.positive("LO swing at code 7", transistor["vppd"][7]))
                                 / np.log(raised / parameters["ifit"]))
 
+    # swing against supply, beyond what the tail current gives
+    parameters["asupply"] = ((transistor["supply_tank"] / transistor["raised_tank"] - 1) / SUPPLY_STEP
+                             - parameters["exponent"] * parameters["isupply"])
+    parameters["losupply"] = ((transistor["supply_vppd"] / transistor["raised_vppd"] - 1) / SUPPLY_STEP
+                              - parameters["loexponent"] * parameters["isupply"])
+
     # tank loss by bit weights, which scale the tank's swing against code 0
     losses = np.array([sweeps[code][1] for code in CODES])
     weights, *_ = np.linalg.lstsq(np.column_stack([np.ones(len(CODES)), basis]), losses, rcond=None)
@@ -311,23 +338,12 @@ def fit(blocks, inductor, sweeps, transistor, vdd):
     parameters.update({f"gbit{bit}": float(weights[bit + 1]) for bit in range(3)})
     if parameters["gtank"] <= 0:
         raise ValueError(f"the tank's loss at code 0 is not positive ({weights!r})")
-    for section in SECTIONS:
-        parameters[f"coupling{section}"] = values[f"coupling_{section}"]
 
     # large-signal correction at code 0 only, beyond the varactors' own under the tank's swing
     parameters["clarge"] = 0.0
-    parameters["ccurrent"] = 0.0
     parameters["clarge"] = (model_fit.tank_capacitance(inductance, transistor["mhz"][0] * 1e6)
-                            - static_capacitance(parameters, varactor, 0, parameters["ifit"]))
-
-    # the tail current's own effect, beyond the swing's, from the tail step at code 7; it is
-    # zero at TAIL 8, so the eight codes do not depend on it
-    measured = (model_fit.tank_capacitance(inductance, transistor["raised_mhz"] * 1e6)
-                - model_fit.tank_capacitance(inductance, transistor["mhz"][7] * 1e6))
-    predicted = (static_capacitance(parameters, varactor, 7, raised)
-                 - static_capacitance(parameters, varactor, 7, parameters["ifit"]))
-    parameters["ccurrent"] = (measured - predicted) / (raised / parameters["ifit"] - 1)
-    details = {"rms": varactor["rms"], "cinductor": cinductor, "curve": curve, "shares": {
+                            - static_capacitance(parameters, 0, parameters["ifit"]))
+    details = {"rms": rms, "cinductor": cinductor, "curve": curve, "shares": {
         source: max(abs(complex_values(values, f"{case}_{section}") - complex_values(values, f"{case}_well"))
                     for section in SECTIONS) for source, case in zip(SOURCES, ripple)}}
     return parameters, details
@@ -394,12 +410,17 @@ def spur_deck(env, parameters, vdd, carriers):
 
 
 def stepped_deck(env, vdd):
-    """The trim bench's stepped-code transient at TAIL 8, with one more step of the tail at code 7."""
+    """The trim bench's stepped-code transient at TAIL 8, then a step of the tail at code 7 and one of
+    the supply, whose windows give the swing against tail current and supply."""
     caps = trim_bench.schedule(CODES, trim_bench.FIRST, trim_bench.CAP_STEP)
-    edges = [time for time, _ in caps] + [caps[-1][0] + trim_bench.CAP_STEP]
-    tails = [(0.0, TAIL_NOMINAL), (edges[-1], TAIL_RAISED)]
+    edges = [time for time, _ in caps]
+    edges += [edges[-1] + trim_bench.CAP_STEP, edges[-1] + 2 * trim_bench.CAP_STEP]
+    tails = [(0.0, TAIL_NOMINAL), (edges[-2], TAIL_RAISED)]
     stop = edges[-1] + trim_bench.CAP_STEP
-    body = harness.rig(TUNE_MID, caps, tails, vdd) + harness.transient(stop, ["v(lop,lon)", "v(xdut.tp,xdut.tn)"])
+    body = harness.rig(TUNE_MID, caps, tails, vdd)
+    body += harness.transient(stop + trim_bench.TAIL_SETTLE, ["v(lop,lon)", "v(xdut.tp,xdut.tn)"])
+    step = f"alter @vdd[pulse] = [ {vdd:g} {vdd + SUPPLY_STEP:g} {edges[-1]:g} {harness.EDGE:g} {harness.EDGE:g} 1 2 ]"
+    body.insert(body.index(".control") + 1, step)
     return harness.deck("vco4488 model transistor steps", body, env), edges, stop
 
 
@@ -411,7 +432,8 @@ def transistor_readings(folder, edges, stop):
     vppd = [measure.peak_to_peak(t, lo, *span) for span in spans]
     swing = [measure.peak_to_peak(t, tank, *span) for span in spans]
     return {"mhz": dict(zip(CODES, mhz)), "vppd": dict(zip(CODES, vppd)), "tank": dict(zip(CODES, swing)),
-            "raised_mhz": mhz[-1], "raised_vppd": vppd[-1], "raised_tank": swing[-1]}
+            "raised_mhz": mhz[-2], "raised_vppd": vppd[-2], "raised_tank": swing[-2],
+            "supply_vppd": vppd[-1], "supply_tank": swing[-1]}
 
 
 def spur(t, phase, amplitude):
@@ -460,7 +482,6 @@ def main():
 
     t, *los = measure.read_wrdata(runs["model_codes"] / "wave.txt", len(CODES) + 1)
     model = {code: measure.frequency(t, los[code], *MODEL_WINDOW) / 1e6 for code in CODES}
-    model_raised = measure.frequency(t, los[-1], *MODEL_WINDOW) / 1e6
     model_vppd = [measure.peak_to_peak(t, lo, *MODEL_WINDOW) for lo in (los[0], los[-1])]
 
     t, *waves = measure.read_wrdata(runs["model_spur"] / "wave.txt", len(vectors))
@@ -492,8 +513,6 @@ def main():
     report("varactor_share", details["shares"][SOURCES[1]], 4)
     report("varactor_share_vtune0", details["shares"][SOURCES[0]], 4)
     report("ripple_mhz_per_v", spurs[worst][1] / RIPPLE_V / 1e6, 4)
-    report("tail_step_transistor_mhz", readings["raised_mhz"] - transistor[7], 4)
-    report("tail_step_model_mhz", model_raised - model[7], 4)
     report("lo_vppd_transistor", readings["vppd"][0], 4)
     report("lo_vppd_model", model_vppd[0], 4)
     report("lo_vppd_tail12_transistor", readings["raised_vppd"], 4)
@@ -503,6 +522,7 @@ def main():
     loss7 = parameters["gtank"] + sum(parameters[f"gbit{bit}"] for bit in range(3))
     report("tank_vppd_cap7_model", 2 * parameters["tankfit"] * parameters["gtank"] / loss7, 4)
     report("tank_vppd_tail12", readings["raised_tank"], 4)
+    report("tank_am_per_v", (readings["supply_tank"] / readings["raised_tank"] - 1) / SUPPLY_STEP, 4)
     report("model_pushing_mhz_per_v", pushing, 4)
     report("spur_code", worst[0])
     report("spur_vtune_ohm", round(worst[1]))

@@ -63,38 +63,6 @@ def inductor(frequencies, admittances):
     return 1 / (inverse * middle), parallel / middle
 
 
-def highpass(response, frequency):
-    """Return (gain, tau) of gain * s tau / (1 + s tau) through one complex response."""
-    response = complex(_number("response", response))
-    omega = 2 * math.pi * positive("frequency", frequency)
-    if response == 0:
-        raise ValueError("the response is zero")
-    inverse = 1 / response
-    if inverse.real <= 0 or inverse.imag >= 0:
-        raise ValueError(f"response {response!r} is not that of a first-order high pass")
-    gain = 1 / inverse.real
-    return gain, -inverse.real / (omega * inverse.imag)
-
-
-def well(responses, sources, frequency):
-    """Return (resistance, capacitance, gain) of the well's feed and return from its response at two source impedances.
-
-    The time constant is (resistance + source) * capacitance."""
-    if len(responses) != 2 or len(sources) != 2:
-        raise ValueError("the well needs exactly two responses and two source impedances")
-    low, high = (_number("source impedance", source) for source in sources)
-    if low == high:
-        raise ValueError(f"source impedances {sources!r} are equal")
-    (gain_low, tau_low), (gain_high, tau_high) = (highpass(response, frequency) for response in responses)
-    capacitance = (tau_high - tau_low) / (high - low)
-    if capacitance <= 0:
-        raise ValueError(f"the well's time constant does not grow with the source impedance ({tau_low!r}, {tau_high!r})")
-    resistance = tau_low / capacitance - low
-    if resistance <= 0:
-        raise ValueError(f"the well's resistance {resistance!r} is not positive")
-    return resistance, capacitance, 0.5 * (gain_low + gain_high)
-
-
 def series_rc(admittance, frequency):
     """Return (capacitance, tau) of an admittance s C / (1 + s tau) from one complex value."""
     admittance = complex(_number("admittance", admittance))
@@ -143,59 +111,115 @@ def swept(v, threshold, width, peak, points=16):
     return 2 / (points + 1) * np.sum(np.sin(angles) ** 2 * step(v + peak * np.cos(angles), threshold, width), axis=-1)
 
 
-def sections(vtune, fit, peaks=None):
-    """The varactor sections' capacitance at a static tuning voltage, without the fit's constant,
-    small-signal or under the given peak swing of each section."""
-    peaks = peaks or [0.0] * len(fit["swings"])
-    total = np.zeros(np.shape(vtune))
-    for swing, reference, peak in zip(fit["swings"], fit["references"], peaks):
-        total = total + swing * swept(np.asarray(vtune) - reference, fit["threshold"], fit["width"], peak)
-    return total
-
-
-def _linear(vtune, capacitance, references, threshold, width):
-    basis = np.column_stack([np.ones_like(vtune)] + [step(vtune - reference, threshold, width) for reference in references])
-    coefficients, *_ = np.linalg.lstsq(basis, capacitance, rcond=None)
-    residual = capacitance - basis @ coefficients
-    return coefficients, float(np.sqrt(np.mean(residual**2)))
-
-
-def varactor(vtune, capacitance, references):
-    """Fit a constant plus one tanh step a section, each at the same threshold above its own gate reference.
-
-    The steps are linear in their swings, so only threshold and width are searched."""
+def couplers(vtune, capacitance, ratios):
+    """Return (constant, [coupler of each section]) of a differential C-V curve whose sections add
+    coupler (1 - ratio) / 2 each, ratio being the share of the tank's swing on that section's varactor."""
     vtune = np.asarray(vtune, dtype=float)
     capacitance = np.asarray(capacitance, dtype=float)
-    references = [float(_number("gate reference", reference)) for reference in references]
-    if vtune.ndim != 1 or vtune.shape != capacitance.shape or vtune.size < 2 * (len(references) + 3):
-        raise ValueError(f"{vtune.size} points of the C-V curve are too few for {len(references)} sections")
-    if not (np.all(np.isfinite(vtune)) and np.all(np.isfinite(capacitance))):
-        raise ValueError("the C-V curve holds a non-finite value")
-    if np.any(np.diff(vtune) <= 0):
-        raise ValueError("the C-V curve's tuning voltages do not increase")
+    ratios = np.asarray(ratios, dtype=float)
+    if ratios.ndim != 2 or ratios.shape[1] != vtune.size or capacitance.shape != vtune.shape:
+        raise ValueError("each section needs one ratio at every point of the C-V curve")
+    if vtune.size < ratios.shape[0] + 3:
+        raise ValueError(f"{vtune.size} points are too few for {ratios.shape[0]} couplers")
+    if not (np.all(np.isfinite(capacitance)) and np.all(np.isfinite(ratios))):
+        raise ValueError("the C-V curve or a ratio is not finite")
+    if np.any(ratios <= 0) or np.any(ratios >= 1):
+        raise ValueError("a ratio lies outside 0 to 1")
+    basis = np.column_stack([np.ones_like(vtune)] + [(1 - ratio) / 2 for ratio in ratios])
+    coefficients, *_ = np.linalg.lstsq(basis, capacitance, rcond=None)
+    if np.any(coefficients[1:] <= 0):
+        raise ValueError(f"a coupler is not positive ({coefficients[1:]!r})")
+    return float(coefficients[0]), [float(value) for value in coefficients[1:]]
+
+
+def section_curves(vtune, curves, references):
+    """Fit each section's own C-V curve as a constant plus a tanh step at the same threshold above
+    its gate reference and of the same width; return (constants, swings, threshold, width, rms)."""
+    vtune = np.asarray(vtune, dtype=float)
+    curves = [np.asarray(curve, dtype=float) for curve in curves]
+    if len(curves) != len(references) or any(curve.shape != vtune.shape for curve in curves):
+        raise ValueError("each section needs one reference and one value at every tuning voltage")
+    if vtune.size < 6 or np.any(np.diff(vtune) <= 0):
+        raise ValueError("the section curves need six increasing tuning voltages at least")
+    if not all(np.all(np.isfinite(curve)) for curve in curves):
+        raise ValueError("a section curve is not finite")
+
+    def residual(threshold, width):
+        found, total = [], 0.0
+        for curve, reference in zip(curves, references):
+            basis = np.column_stack([np.ones_like(vtune), step(vtune - reference, threshold, width)])
+            coefficients, *_ = np.linalg.lstsq(basis, curve, rcond=None)
+            total += float(np.sum((curve - basis @ coefficients) ** 2))
+            found.append(coefficients)
+        return total, found
 
     best = None
     thresholds, widths = np.arange(-0.2, 1.0, 0.01), np.arange(0.02, 0.4, 0.005)
     for _ in range(3):
         for threshold in thresholds:
             for width in widths:
-                coefficients, rms = _linear(vtune, capacitance, references, threshold, width)
-                if best is None or rms < best[0]:
-                    best = (rms, threshold, width, coefficients)
+                total, found = residual(threshold, width)
+                if best is None or total < best[0]:
+                    best = (total, threshold, width, found)
         _, threshold, width, _ = best
         thresholds = threshold + np.linspace(-1, 1, 41) * (thresholds[1] - thresholds[0])
         widths = np.clip(width + np.linspace(-1, 1, 41) * (widths[1] - widths[0]), 1e-3, None)
-    rms, threshold, width, coefficients = best
-    if np.any(coefficients[1:] < 0):
-        raise ValueError(f"a varactor section's swing is negative ({coefficients[1:]!r})")
-    return {
-        "constant": float(coefficients[0]),
-        "swings": [float(value) for value in coefficients[1:]],
-        "references": references,
-        "threshold": float(threshold),
-        "width": float(width),
-        "rms": rms,
-    }
+    total, threshold, width, found = best
+    constants = [float(coefficients[0]) for coefficients in found]
+    swings = [float(coefficients[1]) for coefficients in found]
+    if any(swing <= 0 for swing in swings) or any(constant <= 0 for constant in constants):
+        raise ValueError(f"a section's constant or swing is not positive ({constants!r}, {swings!r})")
+    rms = math.sqrt(total / (len(curves) * vtune.size))
+    return constants, swings, float(threshold), float(width), rms
+
+
+def gate(response, tank, well, coupler, load, frequency):
+    """Return (bias resistance, capacitance to ground) of a varactor gate from its ripple response.
+
+    The gate takes the tank's ripple through the coupler and the well's through the varactor, whose
+    capacitance is the load less the capacitance to ground, and holds its reference through the
+    resistor."""
+    response, tank, well = (complex(_number(name, value)) for name, value in
+                            (("response", response), ("tank ripple", tank), ("well ripple", well)))
+    s = 2j * math.pi * positive("frequency", frequency)
+    coupler = positive("coupler", coupler)
+    load = positive("gate load", load)
+    right = s * coupler * tank + s * load * well - s * response * (coupler + load)
+    matrix = np.array([[response.real, (s * well).real], [response.imag, (s * well).imag]])
+    try:
+        conductance, ground = np.linalg.solve(matrix, [right.real, right.imag])
+    except np.linalg.LinAlgError:
+        raise ValueError("the gate's response does not resolve its resistor and load") from None
+    if conductance <= 0 or not 0 <= ground <= load:
+        raise ValueError(f"gate resistance {1 / conductance if conductance else math.inf!r} or capacitance "
+                         f"to ground {ground!r} is outside its range (load {load!r})")
+    return 1 / conductance, float(ground)
+
+
+def well_node(responses, sources, varactors, gates, frequency):
+    """Return (resistance, capacitance) of the well's feed and return from its response at two VTUNE
+    source impedances, with the varactors (both sides of each section) to their gates."""
+    if len(responses) != 2 or len(sources) != 2 or len(gates) != 2:
+        raise ValueError("the well needs exactly two responses, source impedances and gate sets")
+    if sources[0] == sources[1]:
+        raise ValueError(f"source impedances {sources!r} are equal")
+    s = 2j * math.pi * positive("frequency", frequency)
+    found = []
+    for response, source, ripple in zip(responses, sources, gates):
+        response = complex(_number("well response", response))
+        right = -2 * s * sum(varactor * (response - complex(gate)) for varactor, gate in zip(varactors, ripple))
+        matrix = np.array([[response.real, (s * (response - 1)).real], [response.imag, (s * (response - 1)).imag]])
+        try:
+            conductance, capacitance = np.linalg.solve(matrix, [right.real, right.imag])
+        except np.linalg.LinAlgError:
+            raise ValueError("the well's response does not resolve its feed and return") from None
+        if conductance <= 0 or capacitance <= 0:
+            raise ValueError(f"the well's feed {conductance!r} S or return {capacitance!r} F is not positive")
+        found.append((1 / conductance - _number("source impedance", source), capacitance))
+    resistance = 0.5 * (found[0][0] + found[1][0])
+    if resistance <= 0:
+        raise ValueError(f"the well's resistance {resistance!r} is not positive")
+    return resistance, 0.5 * (found[0][1] + found[1][1])
 
 
 def tail(currents):
@@ -208,10 +232,6 @@ def tail(currents):
     if coefficients[0] <= 0 or np.any(coefficients[1:] <= 0):
         raise ValueError(f"tail current does not rise with every bit ({coefficients!r})")
     return float(coefficients[0]), [float(value) for value in coefficients[1:]]
-
-
-def resonance(inductance, capacitance):
-    return 1 / (2 * math.pi * math.sqrt(positive("inductance", inductance) * positive("capacitance", capacitance)))
 
 
 def tank_capacitance(inductance, frequency):

@@ -5,7 +5,7 @@ module vco4488(VDD, VSS, VTUNE, CAP2, CAP1, CAP0, TAIL3, TAIL2, TAIL1, TAIL0, LO
     inout VDD, VSS, VTUNE, CAP2, CAP1, CAP0, TAIL3, TAIL2, TAIL1, TAIL0, LOP, LON;
     electrical VDD, VSS, VTUNE, CAP2, CAP1, CAP0, TAIL3, TAIL2, TAIL1, TAIL0, LOP, LON;
 
-    // supply paths, each a ripple in volts, and the varactor well
+    // varactor well, each section's gates with both sides in parallel, and the bank's off drains
     electrical well, gatelow, gatemid, gateup, drain;
 
     // excess phase in rad, and monitors of the frequency in GHz and the lo amplitude in V
@@ -18,33 +18,37 @@ module vco4488(VDD, VSS, VTUNE, CAP2, CAP1, CAP0, TAIL3, TAIL2, TAIL1, TAIL0, LO
     parameter real cbit1 = 0.10e-12 from [0:inf);
     parameter real cbit2 = 0.20e-12 from [0:inf);
     parameter real clarge = 0.0;
-    parameter real ccurrent = 0.0;
     parameter real csupply = 0.0;
     parameter real vnominal = 1.2 from (0:inf);
 
-    // varactor sections: swing, gate reference, threshold and width of the C-V step
-    parameter real swinglow = 0.1e-12 from [0:inf);
-    parameter real swingmid = 0.02e-12 from [0:inf);
-    parameter real swingup = 0.1e-12 from [0:inf);
+    // varactor sections, one side each: coupler, gate load, gate bias and the varactor's C-V
+    parameter real cclow = 4e-12 from (0:inf);
+    parameter real ccmid = 1e-12 from (0:inf);
+    parameter real ccup = 4e-12 from (0:inf);
+    parameter real cplow = 0.05e-12 from [0:inf);
+    parameter real cpmid = 0.01e-12 from [0:inf);
+    parameter real cpup = 0.05e-12 from [0:inf);
+    parameter real rglow = 3.4e3 from (0:inf);
+    parameter real rgmid = 14e3 from (0:inf);
+    parameter real rgup = 3.2e3 from (0:inf);
     parameter real reflow = 0.0;
     parameter real refmid = 0.25;
     parameter real refup = 0.55;
+    parameter real cminlow = 0.1e-12 from [0:inf);
+    parameter real cminmid = 0.02e-12 from [0:inf);
+    parameter real cminup = 0.1e-12 from [0:inf);
+    parameter real swinglow = 0.3e-12 from [0:inf);
+    parameter real swingmid = 0.05e-12 from [0:inf);
+    parameter real swingup = 0.3e-12 from [0:inf);
     parameter real threshold = 0.4;
     parameter real width = 0.1 from (0:inf);
     parameter real couplinglow = 0.9 from [0:1];
     parameter real couplingmid = 0.9 from [0:1];
     parameter real couplingup = 0.9 from [0:1];
 
-    // ripple transfer from VDD to each gate, and the well's feed and return
-    parameter real gainlow = 1.0;
-    parameter real gainmid = 1.0;
-    parameter real gainup = 1.0;
-    parameter real taulow = 14e-9 from (0:inf);
-    parameter real taumid = 14e-9 from (0:inf);
-    parameter real tauup = 14e-9 from (0:inf);
+    // well feed and return, and the VTUNE source impedance in series with the feed
     parameter real rwell = 1.6e3 from (0:inf);
     parameter real cwell = 8.4e-12 from (0:inf);
-    parameter real gainwell = 1.0;
     parameter real rsource = 100.0 from [0:inf);
 
     // bank off drains: capacitance per volt with all seven units off, and their corner
@@ -52,7 +56,7 @@ module vco4488(VDD, VSS, VTUNE, CAP2, CAP1, CAP0, TAIL3, TAIL2, TAIL1, TAIL0, LO
     parameter real gaindrain = 1.0;
     parameter real taudrain = 14e-9 from (0:inf);
 
-    // tail current and amplitude
+    // tail current, tank swing and lo amplitude
     parameter real itailbase = 2.4e-3 from [0:inf);
     parameter real itail0 = 0.15e-3;
     parameter real itail1 = 0.30e-3;
@@ -60,22 +64,24 @@ module vco4488(VDD, VSS, VTUNE, CAP2, CAP1, CAP0, TAIL3, TAIL2, TAIL1, TAIL0, LO
     parameter real itail3 = 1.20e-3;
     parameter real isupply = 0.0;
     parameter real ifit = 3.6e-3 from (0:inf);
-    parameter real lofit = 0.4 from [0:inf);
     parameter real tankfit = 0.4 from [0:inf);
     parameter real exponent = 1.0;
-    parameter real loexponent = 1.0;
+    parameter real asupply = 0.0;
     parameter real gtank = 5e-3 from (0:inf);
     parameter real gbit0 = 0.0;
     parameter real gbit1 = 0.0;
     parameter real gbit2 = 0.0;
+    parameter real lofit = 0.4 from [0:inf);
+    parameter real loexponent = 1.0;
+    parameter real losupply = 0.0;
     parameter real common = 0.6;
 
     parameter real fcarrier = 4.488e9 from (0:inf);
     parameter real sharpness = 0.02 from (0:inf);
 
     real supply, half, cap0, cap1, cap2, tail0, tail1, tail2, tail3;
-    real offunits, cbank, vlow, vmid, vup, cvaractor;
-    real itail, scale, amplitude, tank, ctotal, f, theta;
+    real offunits, cbank, itail, scale, tank, amplitude;
+    real peaklow, peakmid, peakup, clow, cmid, cup, cvaractor, ctotal, f, theta;
 
     analog function real level;
         input v, half, sharpness;
@@ -100,6 +106,29 @@ module vco4488(VDD, VSS, VTUNE, CAP2, CAP1, CAP0, TAIL3, TAIL2, TAIL1, TAIL0, LO
         end
     endfunction
 
+    // the same step's charge averaged over the cycle in time (Gauss-Chebyshev, 16 points), which
+    // the gate and the well hold on their own time constants, so the swing moves their bias
+    analog function real held;
+        input v, threshold, width, peak;
+        real v, threshold, width, peak;
+        integer point;
+        real x, sum;
+        begin
+            sum = 0;
+            for (point = 1; point <= 16; point = point + 1) begin
+                x = (v + peak * cos((point - 0.5) * `M_PI / 16) - threshold) / width;
+                sum = sum + 0.5 * width * (x + abs(x) + ln(1 + exp(-2 * abs(x))) - ln(2));
+            end
+            held = sum / 16;
+        end
+    endfunction
+
+    analog function real series;
+        input first, second;
+        real first, second;
+        series = first * second / (first + second);
+    endfunction
+
     analog begin
         supply = V(VDD, VSS);
         half = 0.5 * supply;
@@ -113,37 +142,47 @@ module vco4488(VDD, VSS, VTUNE, CAP2, CAP1, CAP0, TAIL3, TAIL2, TAIL1, TAIL0, LO
         tail2 = level(V(TAIL2, VSS), half, sharpness);
         tail3 = level(V(TAIL3, VSS), half, sharpness);
 
-        // well node, fed from VTUNE and returned to VDD
-        I(well) <+ V(well) - V(VTUNE, VSS);
-        I(well) <+ ddt((rwell + rsource) * cwell * (V(well) - gainwell * supply));
-
-        // ripple on each section's gate and on the off drains
-        I(gatelow) <+ V(gatelow) + ddt(taulow * (V(gatelow) - gainlow * supply));
-        I(gatemid) <+ V(gatemid) + ddt(taumid * (V(gatemid) - gainmid * supply));
-        I(gateup) <+ V(gateup) + ddt(tauup * (V(gateup) - gainup * supply));
-        I(drain) <+ V(drain) + ddt(taudrain * (V(drain) - gaindrain * supply));
-
-        // bank
-        cbank = cbit0 * cap0 + cbit1 * cap1 + cbit2 * cap2;
-        offunits = (1 - cap0) + 2 * (1 - cap1) + 4 * (1 - cap2);
-
-        // tail current and amplitude, with the supply
+        // tail current, tank swing and lo amplitude, with the supply
         itail = itailbase + itail0 * tail0 + itail1 * tail1 + itail2 * tail2 + itail3 * tail3;
         itail = itail * (1 + isupply * (supply - vnominal));
         scale = itail / ifit;
-        amplitude = lofit * pow(scale, loexponent);
-        tank = tankfit * pow(scale, exponent) * gtank / (gtank + gbit0 * cap0 + gbit1 * cap1 + gbit2 * cap2);
+        tank = tankfit * pow(scale, exponent) * (1 + asupply * (supply - vnominal))
+            * gtank / (gtank + gbit0 * cap0 + gbit1 * cap1 + gbit2 * cap2);
+        amplitude = lofit * pow(scale, loexponent) * (1 + losupply * (supply - vnominal));
 
-        // varactor sections, by the well's voltage above each gate and half the tank's swing
-        vlow = V(well) - reflow - V(gatelow);
-        vmid = V(well) - refmid - V(gatemid);
-        vup = V(well) - refup - V(gateup);
-        cvaractor = swinglow * swept(vlow, threshold, width, 0.5 * couplinglow * tank)
-            + swingmid * swept(vmid, threshold, width, 0.5 * couplingmid * tank)
-            + swingup * swept(vup, threshold, width, 0.5 * couplingup * tank);
+        // each section's varactor carries its share of half the tank's differential swing
+        peaklow = 0.5 * couplinglow * tank;
+        peakmid = 0.5 * couplingmid * tank;
+        peakup = 0.5 * couplingup * tank;
 
-        ctotal = cfixed + cbank + cvaractor + clarge + ccurrent * (scale - 1) + csupply * (supply - vnominal)
-            + cdrain * offunits / 7 * V(drain);
+        // gates: bias resistor to the reference, coupler to the tank, whose common mode is VDD
+        I(gatelow, VSS) <+ 2 * (V(gatelow, VSS) - reflow) / rglow;
+        I(gatelow, VSS) <+ ddt(2 * cclow * (V(gatelow, VSS) - supply) + 2 * cplow * V(gatelow, VSS));
+        I(gatemid, VSS) <+ 2 * (V(gatemid, VSS) - refmid) / rgmid;
+        I(gatemid, VSS) <+ ddt(2 * ccmid * (V(gatemid, VSS) - supply) + 2 * cpmid * V(gatemid, VSS));
+        I(gateup, VSS) <+ 2 * (V(gateup, VSS) - refup) / rgup;
+        I(gateup, VSS) <+ ddt(2 * ccup * (V(gateup, VSS) - supply) + 2 * cpup * V(gateup, VSS));
+
+        // varactors between the well and each section's gates
+        I(well, gatelow) <+ ddt(2 * (cminlow * V(well, gatelow) + swinglow * held(V(well, gatelow), threshold, width, peaklow)));
+        I(well, gatemid) <+ ddt(2 * (cminmid * V(well, gatemid) + swingmid * held(V(well, gatemid), threshold, width, peakmid)));
+        I(well, gateup) <+ ddt(2 * (cminup * V(well, gateup) + swingup * held(V(well, gateup), threshold, width, peakup)));
+
+        // well, fed from VTUNE and returned to VDD
+        I(well, VSS) <+ (V(well, VSS) - V(VTUNE, VSS)) / (rwell + rsource);
+        I(well, VSS) <+ ddt(cwell * (V(well, VSS) - supply));
+
+        // ripple on the bank's off drains
+        I(drain) <+ V(drain) + ddt(taudrain * (V(drain) - gaindrain * supply));
+
+        // tank
+        cbank = cbit0 * cap0 + cbit1 * cap1 + cbit2 * cap2;
+        offunits = (1 - cap0) + 2 * (1 - cap1) + 4 * (1 - cap2);
+        clow = series(cclow, cplow + cminlow + swinglow * swept(V(well, gatelow), threshold, width, peaklow));
+        cmid = series(ccmid, cpmid + cminmid + swingmid * swept(V(well, gatemid), threshold, width, peakmid));
+        cup = series(ccup, cpup + cminup + swingup * swept(V(well, gateup), threshold, width, peakup));
+        cvaractor = 0.5 * (clow + cmid + cup);
+        ctotal = cfixed + cbank + cvaractor + clarge + csupply * (supply - vnominal) + cdrain * offunits / 7 * V(drain);
         f = 1 / (2 * `M_PI * sqrt(inductance * ctotal));
 
         // excess phase; ngspice reports no analysis to OSDI models, so the operating

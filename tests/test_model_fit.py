@@ -63,18 +63,22 @@ def test_inductor_fails():
         model_fit.inductor([4e9, 5e9], [0.04j, 0.02j])
 
 
-def test_resonance_round_trip():
-    assert model_fit.resonance(1e-9, 1.257e-12) == pytest.approx(4.489e9, rel=1e-3)
-    assert model_fit.tank_capacitance(1e-9, model_fit.resonance(1e-9, 1.257e-12)) == pytest.approx(1.257e-12, rel=1e-12)
+def resonance(inductance, capacitance):
+    return 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
+
+
+def test_tank_capacitance():
+    assert model_fit.tank_capacitance(1e-9, resonance(1e-9, 1.257e-12)) == pytest.approx(1.257e-12, rel=1e-12)
+    assert resonance(1e-9, 1.257e-12) == pytest.approx(4.489e9, rel=1e-3)
     with pytest.raises(ValueError, match="not positive"):
-        model_fit.resonance(0, 1e-12)
+        model_fit.tank_capacitance(0, 4.4e9)
 
 
 def test_crossing_known_answer():
     frequencies = np.linspace(3.8e9, 5.4e9, 81)
     omega = 2 * math.pi * frequencies
     susceptances = omega * 1.1e-12 - 1 / (omega * 1.02e-9)
-    assert model_fit.crossing(frequencies, susceptances) == pytest.approx(model_fit.resonance(1.02e-9, 1.1e-12), rel=1e-6)
+    assert model_fit.crossing(frequencies, susceptances) == pytest.approx(resonance(1.02e-9, 1.1e-12), rel=1e-6)
 
 
 @pytest.mark.parametrize(
@@ -102,37 +106,57 @@ def test_capacitance_sign():
 # supply paths
 
 
-def test_highpass_known_answer():
-    gain, tau = model_fit.highpass(highpass_response(0.97, 14e-9), RIPPLE)
-    assert gain == pytest.approx(0.97, rel=1e-12)
-    assert tau == pytest.approx(14e-9, rel=1e-12)
-
-
-def test_highpass_rejects_lowpass():
+def gate_ripple(resistance, coupler, ground, varactor, tank, well):
     s = 2j * math.pi * RIPPLE
-    with pytest.raises(ValueError, match="first-order high pass"):
-        model_fit.highpass(1 / (1 + s * 14e-9), RIPPLE)
-    with pytest.raises(ValueError, match="zero"):
-        model_fit.highpass(0j, RIPPLE)
+    return (s * coupler * tank + s * varactor * well) / (1 / resistance + s * (coupler + ground + varactor))
 
 
-def test_well_known_answer():
+def test_gate_known_answer():
+    tank, well = 0.999 - 0.0006j, 0.83 + 0.36j
+    response = gate_ripple(3.36e3, 4.15e-12, 0.064e-12, 0.35e-12, tank, well)
+    resistance, ground = model_fit.gate(response, tank, well, 4.15e-12, 0.414e-12, RIPPLE)
+    assert resistance == pytest.approx(3.36e3, rel=1e-9)
+    assert ground == pytest.approx(0.064e-12, rel=1e-9)
+
+
+def test_gate_fails():
+    tank, well = 0.999 - 0.0006j, 0.83 + 0.36j
+    response = gate_ripple(3.36e3, 4.15e-12, 0.064e-12, 0.35e-12, tank, well)
+    with pytest.raises(ValueError, match="outside its range"):
+        model_fit.gate(response, tank, well, 4.15e-12, 0.03e-12, RIPPLE)
+    with pytest.raises(ValueError, match="outside its range"):
+        model_fit.gate(-response, tank, well, 4.15e-12, 0.414e-12, RIPPLE)
+    with pytest.raises(ValueError, match="not finite"):
+        model_fit.gate(complex("nan"), tank, well, 4.15e-12, 0.414e-12, RIPPLE)
+
+
+def well_ripple(resistance, capacitance, varactors, gates):
+    s = 2j * math.pi * RIPPLE
+    total = sum(varactors)
+    return (s * capacitance + 2 * s * sum(v * g for v, g in zip(varactors, gates))) / (
+        1 / resistance + s * (capacitance + 2 * total))
+
+
+def test_well_node_known_answer():
+    varactors = [0.35e-12, 0.05e-12, 0.1e-12]
+    gates = [[0.82 + 0.37j, 0.81 + 0.36j, 0.82 + 0.36j], [0.81 + 0.37j, 0.80 + 0.36j, 0.81 + 0.36j]]
     sources = (1e-3, 100.0)
-    responses = [highpass_response(0.99, (1600 + source) * 8.4e-12) for source in sources]
-    resistance, capacitance, gain = model_fit.well(responses, sources, RIPPLE)
+    responses = [well_ripple(1600 + source, 8.4e-12, varactors, ripple) for source, ripple in zip(sources, gates)]
+    resistance, capacitance = model_fit.well_node(responses, sources, varactors, gates, RIPPLE)
     assert resistance == pytest.approx(1600, rel=1e-9)
     assert capacitance == pytest.approx(8.4e-12, rel=1e-9)
-    assert gain == pytest.approx(0.99, rel=1e-12)
 
 
-def test_well_fails():
-    response = highpass_response(1, 14e-9)
+def test_well_node_fails():
+    varactors = [0.35e-12]
+    gates = [[0.82 + 0.37j], [0.82 + 0.37j]]
+    response = well_ripple(1600, 8.4e-12, varactors, gates[0])
     with pytest.raises(ValueError, match="equal"):
-        model_fit.well([response, response], (100, 100), RIPPLE)
-    with pytest.raises(ValueError, match="does not grow"):
-        model_fit.well([highpass_response(1, 15e-9), highpass_response(1, 14e-9)], (0, 100), RIPPLE)
+        model_fit.well_node([response, response], (100, 100), varactors, gates, RIPPLE)
     with pytest.raises(ValueError, match="exactly two"):
-        model_fit.well([response], (0,), RIPPLE)
+        model_fit.well_node([response], (0,), varactors, gates[:1], RIPPLE)
+    with pytest.raises(ValueError, match="not positive"):
+        model_fit.well_node([-response, response], (0, 100), varactors, gates, RIPPLE)
 
 
 def test_series_rc_known_answer():
@@ -156,28 +180,50 @@ def test_swept_step():
     assert model_fit.swept(0.25, 0.36, 0.086, 0.15) > model_fit.step(0.25, 0.36, 0.086)
 
 
-def test_varactor_known_answer():
-    truth = {"constant": 0.88e-12, "swings": [0.16e-12, 0.05e-12, 0.18e-12], "references": [0.0, 0.26, 0.55],
-             "threshold": 0.36, "width": 0.086}
-    vtune = np.round(np.arange(0.1, 1.1001, 0.05), 3)
-    curve = truth["constant"] + model_fit.sections(vtune, truth)
-    found = model_fit.varactor(vtune, curve, truth["references"])
-    assert found["threshold"] == pytest.approx(0.36, abs=2e-3)
-    assert found["width"] == pytest.approx(0.086, abs=2e-3)
-    assert found["swings"] == pytest.approx(truth["swings"], rel=0.03)
-    assert found["constant"] == pytest.approx(0.88e-12, rel=0.01)
+VTUNE = np.round(np.arange(0.1, 1.1001, 0.05), 3)
+REFERENCES = [0.0, 0.26, 0.55]
 
 
-def test_varactor_fails():
-    vtune = np.round(np.arange(0.1, 1.1001, 0.05), 3)
-    with pytest.raises(ValueError, match="too few"):
-        model_fit.varactor(vtune[:5], np.ones(5) * 1e-12, [0, 0.26, 0.55])
-    with pytest.raises(ValueError, match="do not increase"):
-        model_fit.varactor(vtune[::-1], np.linspace(1, 2, vtune.size) * 1e-12, [0, 0.26, 0.55])
-    with pytest.raises(ValueError, match="non-finite"):
-        model_fit.varactor(vtune, np.full(vtune.size, np.nan), [0, 0.26, 0.55])
-    with pytest.raises(ValueError, match="negative"):
-        model_fit.varactor(vtune, np.linspace(2, 1, vtune.size) * 1e-12, [0, 0.26, 0.55])
+def section_loads(constants=(0.12e-12, 0.03e-12, 0.13e-12), swings=(0.3e-12, 0.05e-12, 0.3e-12)):
+    return [constant + swing * model_fit.step(VTUNE - reference, 0.36, 0.086)
+            for constant, swing, reference in zip(constants, swings, REFERENCES)]
+
+
+def test_couplers_known_answer():
+    couplers = [4.15e-12, 0.94e-12, 4.15e-12]
+    ratios = [coupler / (coupler + load) for coupler, load in zip(couplers, section_loads())]
+    curve = 0.9e-12 + sum(coupler * (1 - ratio) / 2 for coupler, ratio in zip(couplers, ratios))
+    constant, found = model_fit.couplers(VTUNE, curve, ratios)
+    assert constant == pytest.approx(0.9e-12, rel=1e-9)
+    assert found == pytest.approx(couplers, rel=1e-9)
+
+
+def test_couplers_fails():
+    ratios = [np.full(VTUNE.size, 0.9)]
+    with pytest.raises(ValueError, match="outside 0 to 1"):
+        model_fit.couplers(VTUNE, np.ones(VTUNE.size) * 1e-12, [np.full(VTUNE.size, 1.2)])
+    with pytest.raises(ValueError, match="one ratio at every point"):
+        model_fit.couplers(VTUNE, np.ones(VTUNE.size) * 1e-12, [np.full(3, 0.9)])
+    with pytest.raises(ValueError, match="not finite"):
+        model_fit.couplers(VTUNE, np.full(VTUNE.size, np.nan), ratios)
+
+
+def test_section_curves_known_answer():
+    constants, swings, threshold, width, rms = model_fit.section_curves(VTUNE, section_loads(), REFERENCES)
+    assert threshold == pytest.approx(0.36, abs=2e-3)
+    assert width == pytest.approx(0.086, abs=2e-3)
+    assert swings == pytest.approx([0.3e-12, 0.05e-12, 0.3e-12], rel=0.03)
+    assert constants == pytest.approx([0.12e-12, 0.03e-12, 0.13e-12], rel=0.05)
+    assert rms < 1e-15
+
+
+def test_section_curves_fails():
+    with pytest.raises(ValueError, match="six increasing"):
+        model_fit.section_curves(VTUNE[::-1], section_loads(), REFERENCES)
+    with pytest.raises(ValueError, match="one reference"):
+        model_fit.section_curves(VTUNE, section_loads(), REFERENCES[:2])
+    with pytest.raises(ValueError, match="not positive"):
+        model_fit.section_curves(VTUNE, [-load for load in section_loads()], REFERENCES)
 
 
 def test_tail_known_answer():
