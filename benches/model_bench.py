@@ -40,6 +40,7 @@ MODEL_WINDOW = (2e-9, 12e-9)
 SPUR_STOP = 300e-9
 SPUR_START = 100e-9
 SPUR_STEP = 50e-12
+STEP_AT = 20e-9
 
 UNITS = {
     "inductance": "H", "vnominal": "V", "cbit0": "F", "cbit1": "F", "cbit2": "F", "cfixed": "F", "threshold": "V",
@@ -49,7 +50,7 @@ UNITS = {
     "cminmid": "F", "rgup": "Ohm", "cpup": "F", "cminup": "F", "rwell": "Ohm", "cwell": "F", "taudrain": "s",
     "gaindrain": "", "cdrain": "F/V", "itailbase": "A", "itail0": "A", "itail1": "A", "itail2": "A", "itail3": "A",
     "ifit": "A", "lofit": "V", "tankfit": "V", "exponent": "", "loexponent": "", "asupply": "1/V", "losupply": "1/V",
-    "gtank": "S", "gbit0": "S", "gbit1": "S", "gbit2": "S", "clarge": "F",
+    "gtank": "S", "gbit0": "S", "gbit1": "S", "gbit2": "S", "clarge": "F", "tauswing": "s", "cswing": "F",
 }
 
 
@@ -319,17 +320,17 @@ def fit(blocks, inductor, sweeps, transistor, vdd):
     parameters["lofit"] = model_fit.positive("LO swing at code 0", transistor["vppd"][0]) / 2
     parameters["tankfit"] = model_fit.positive("tank swing at code 0", transistor["tank"][0]) / 2
     parameters["exponent"] = (np.log(model_fit.positive("tank swing at TAIL 12", transistor["raised_tank"])
-                                     / model_fit.positive("tank swing at code 7", transistor["tank"][7]))
+                                     / model_fit.positive("tank swing at the raised supply", transistor["supply_tank"]))
                               / np.log(raised / parameters["ifit"]))
     parameters["loexponent"] = (np.log(model_fit.positive("LO swing at TAIL 12", transistor["raised_vppd"])
-                                       / model_fit.positive("LO swing at code 7", transistor["vppd"][7]))
+                                       / model_fit.positive("LO swing at the raised supply", transistor["supply_vppd"]))
                                 / np.log(raised / parameters["ifit"]))
 
-    # swing against supply, beyond what the tail current gives
-    parameters["asupply"] = ((transistor["supply_tank"] / transistor["raised_tank"] - 1) / SUPPLY_STEP
-                             - parameters["exponent"] * parameters["isupply"])
-    parameters["losupply"] = ((transistor["supply_vppd"] / transistor["raised_vppd"] - 1) / SUPPLY_STEP
-                              - parameters["loexponent"] * parameters["isupply"])
+    # swing against supply at TAIL 8, beyond what the tail current gives
+    parameters["asupply"] = ((transistor["supply_tank"] / model_fit.positive("tank swing at code 7", transistor["tank"][7])
+                              - 1) / SUPPLY_STEP - parameters["exponent"] * parameters["isupply"])
+    parameters["losupply"] = ((transistor["supply_vppd"] / model_fit.positive("LO swing at code 7", transistor["vppd"][7])
+                               - 1) / SUPPLY_STEP - parameters["loexponent"] * parameters["isupply"])
 
     # tank loss by bit weights, which scale the tank's swing against code 0
     losses = np.array([sweeps[code][1] for code in CODES])
@@ -343,6 +344,10 @@ def fit(blocks, inductor, sweeps, transistor, vdd):
     parameters["clarge"] = 0.0
     parameters["clarge"] = (model_fit.tank_capacitance(inductance, transistor["mhz"][0] * 1e6)
                             - static_capacitance(parameters, 0, parameters["ifit"]))
+
+    # the swing held outside the varactors starts at zero and relaxes as the low section's gates do
+    parameters["tauswing"] = parameters["rglow"] * (parameters["cclow"] + loads[0][mid])
+    parameters["cswing"] = 0.0
     details = {"rms": rms, "cinductor": cinductor, "curve": curve, "shares": {
         source: max(abs(complex_values(values, f"{case}_{section}") - complex_values(values, f"{case}_well"))
                     for section in SECTIONS) for source, case in zip(SOURCES, ripple)}}
@@ -410,16 +415,16 @@ def spur_deck(env, parameters, vdd, carriers):
 
 
 def stepped_deck(env, vdd):
-    """The trim bench's stepped-code transient at TAIL 8, then a step of the tail at code 7 and one of
-    the supply, whose windows give the swing against tail current and supply."""
+    """The trim bench's stepped-code transient at TAIL 8, then a step of the supply and one of the tail
+    at code 7, whose windows give the swing against supply and tail current."""
     caps = trim_bench.schedule(CODES, trim_bench.FIRST, trim_bench.CAP_STEP)
     edges = [time for time, _ in caps]
     edges += [edges[-1] + trim_bench.CAP_STEP, edges[-1] + 2 * trim_bench.CAP_STEP]
-    tails = [(0.0, TAIL_NOMINAL), (edges[-2], TAIL_RAISED)]
+    tails = [(0.0, TAIL_NOMINAL), (edges[-1], TAIL_RAISED)]
     stop = edges[-1] + trim_bench.CAP_STEP
     body = harness.rig(TUNE_MID, caps, tails, vdd)
     body += harness.transient(stop + trim_bench.TAIL_SETTLE, ["v(lop,lon)", "v(xdut.tp,xdut.tn)"])
-    step = f"alter @vdd[pulse] = [ {vdd:g} {vdd + SUPPLY_STEP:g} {edges[-1]:g} {harness.EDGE:g} {harness.EDGE:g} 1 2 ]"
+    step = f"alter @vdd[pulse] = [ {vdd:g} {vdd + SUPPLY_STEP:g} {edges[-2]:g} {harness.EDGE:g} {harness.EDGE:g} 1 2 ]"
     body.insert(body.index(".control") + 1, step)
     return harness.deck("vco4488 model transistor steps", body, env), edges, stop
 
@@ -432,8 +437,45 @@ def transistor_readings(folder, edges, stop):
     vppd = [measure.peak_to_peak(t, lo, *span) for span in spans]
     swing = [measure.peak_to_peak(t, tank, *span) for span in spans]
     return {"mhz": dict(zip(CODES, mhz)), "vppd": dict(zip(CODES, vppd)), "tank": dict(zip(CODES, swing)),
-            "raised_mhz": mhz[-2], "raised_vppd": vppd[-2], "raised_tank": swing[-2],
-            "supply_vppd": vppd[-1], "supply_tank": swing[-1]}
+            "supply_mhz": mhz[-2], "supply_vppd": vppd[-2], "supply_tank": swing[-2],
+            "raised_vppd": vppd[-1], "raised_tank": swing[-1]}
+
+
+def step_deck(env, parameters, vdd):
+    """The model at code 7 with the transistor transient's supply step."""
+    lines = [f"vdd vdd 0 dc {vdd:g} pulse({vdd:g} {vdd + SUPPLY_STEP:g} {STEP_AT:g} {harness.EDGE:g} {harness.EDGE:g} 1 2)",
+             f"vhigh high_s 0 {vdd:g}", "rhigh high_s high 100", f"vtune vtune 0 {TUNE_MID:g}"]
+    lines += model_card("tank", parameters) + [model_instance("step", "tank", 7)]
+    lines += harness.transient(STEP_AT + trim_bench.CAP_STEP, ["nstep#frequency"], step=SPUR_STEP)
+    return model_deck("vco4488 model supply step", env, lines)
+
+
+def step_response(folder):
+    """The model's mean frequency in the transistor's window after the supply step, less that before it, in Hz."""
+    t, frequency = measure.read_wrdata(folder / "wave.txt", 1)
+    before = (t >= STEP_AT - (trim_bench.CAP_STEP - trim_bench.CAP_SETTLE)) & (t < STEP_AT)
+    after = (t >= STEP_AT + trim_bench.CAP_SETTLE) & (t <= STEP_AT + trim_bench.CAP_STEP)
+    if np.count_nonzero(before) < 2 or np.count_nonzero(after) < 2:
+        raise ValueError("the model's supply step holds too few points in its windows")
+    mean = [np.trapezoid(frequency[span], t[span]) / (t[span][-1] - t[span][0]) for span in (before, after)]
+    return (mean[1] - mean[0]) * 1e9
+
+
+def swing_capacitance(parameters, transistor, model_shift):
+    """The capacitance per unit of held swing that makes the model's supply step match the transistors'.
+
+    The held swing jumps with the step and decays with tauswing, so its mean over the window is known."""
+    measured = (transistor["supply_mhz"] - transistor["mhz"][7]) * 1e6
+    jump = ((1 + parameters["isupply"] * SUPPLY_STEP) ** parameters["exponent"]
+            * (1 + parameters["asupply"] * SUPPLY_STEP) - 1)
+    tau = parameters["tauswing"]
+    start, stop = trim_bench.CAP_SETTLE, trim_bench.CAP_STEP
+    held = tau * (np.exp(-start / tau) - np.exp(-stop / tau)) / (stop - start)
+    frequency = transistor["mhz"][7] * 1e6
+    capacitance = model_fit.tank_capacitance(parameters["inductance"], frequency)
+    if abs(jump * held) < 1e-9:
+        raise ValueError("the supply step does not move the tank's swing")
+    return -2 * capacitance * (measured - model_shift) / (frequency * jump * held)
 
 
 def spur(t, phase, amplitude):
@@ -468,6 +510,11 @@ def main():
     # fit
     parameters, details = fit(results(folders["blocks"]), results(folders["inductor"]), resonances(folders["blocks"]),
                               readings, vdd)
+
+    # the swing's effect outside the varactors, from the supply step
+    step = harness.simulate_all({"model_step": step_deck(env, parameters, vdd)}, env)["model_step"]
+    model_shift = step_response(step)
+    parameters["cswing"] = swing_capacitance(parameters, readings, model_shift)
 
     # model runs
     tuning = harness.simulate_all({"model_tuning": tuning_deck(env, parameters, vdd)}, env)["model_tuning"]
@@ -522,7 +569,9 @@ def main():
     loss7 = parameters["gtank"] + sum(parameters[f"gbit{bit}"] for bit in range(3))
     report("tank_vppd_cap7_model", 2 * parameters["tankfit"] * parameters["gtank"] / loss7, 4)
     report("tank_vppd_tail12", readings["raised_tank"], 4)
-    report("tank_am_per_v", (readings["supply_tank"] / readings["raised_tank"] - 1) / SUPPLY_STEP, 4)
+    report("tank_am_per_v", (readings["supply_tank"] / readings["tank"][7] - 1) / SUPPLY_STEP, 4)
+    report("supply_step_transistor_mhz_per_v", (readings["supply_mhz"] - transistor[7]) / SUPPLY_STEP, 4)
+    report("supply_step_varactors_mhz_per_v", model_shift / 1e6 / SUPPLY_STEP, 4)
     report("model_pushing_mhz_per_v", pushing, 4)
     report("spur_code", worst[0])
     report("spur_vtune_ohm", round(worst[1]))

@@ -5,8 +5,9 @@ module vco4488(VDD, VSS, VTUNE, CAP2, CAP1, CAP0, TAIL3, TAIL2, TAIL1, TAIL0, LO
     inout VDD, VSS, VTUNE, CAP2, CAP1, CAP0, TAIL3, TAIL2, TAIL1, TAIL0, LOP, LON;
     electrical VDD, VSS, VTUNE, CAP2, CAP1, CAP0, TAIL3, TAIL2, TAIL1, TAIL0, LOP, LON;
 
-    // varactor well, each section's gates with both sides in parallel, and the bank's off drains
-    electrical well, gatelow, gatemid, gateup, drain;
+    // varactor well, each section's gates with both sides in parallel, the bank's off drains, and
+    // the swing's change as the nodes outside the varactors hold it
+    electrical well, gatelow, gatemid, gateup, drain, swing;
 
     // excess phase in rad, and monitors of the frequency in GHz and the lo amplitude in V
     electrical phase, frequency, envelope;
@@ -71,6 +72,8 @@ module vco4488(VDD, VSS, VTUNE, CAP2, CAP1, CAP0, TAIL3, TAIL2, TAIL1, TAIL0, LO
     parameter real gbit0 = 0.0;
     parameter real gbit1 = 0.0;
     parameter real gbit2 = 0.0;
+    parameter real cswing = 0.0;
+    parameter real tauswing = 14e-9 from (0:inf);
     parameter real lofit = 0.4 from [0:inf);
     parameter real loexponent = 1.0;
     parameter real losupply = 0.0;
@@ -172,8 +175,9 @@ module vco4488(VDD, VSS, VTUNE, CAP2, CAP1, CAP0, TAIL3, TAIL2, TAIL1, TAIL0, LO
         I(well, VSS) <+ (V(well, VSS) - V(VTUNE, VSS)) / (rwell + rsource);
         I(well, VSS) <+ ddt(cwell * (V(well, VSS) - supply));
 
-        // ripple on the bank's off drains
+        // ripple on the bank's off drains, and the change of swing while held elsewhere
         I(drain) <+ V(drain) + ddt(taudrain * (V(drain) - gaindrain * supply));
+        I(swing) <+ V(swing) + ddt(tauswing * (V(swing) - pow(scale, exponent) * (1 + asupply * (supply - vnominal)) + 1));
 
         // tank
         cbank = cbit0 * cap0 + cbit1 * cap1 + cbit2 * cap2;
@@ -182,7 +186,8 @@ module vco4488(VDD, VSS, VTUNE, CAP2, CAP1, CAP0, TAIL3, TAIL2, TAIL1, TAIL0, LO
         cmid = series(ccmid, cpmid + cminmid + swingmid * swept(V(well, gatemid), threshold, width, peakmid));
         cup = series(ccup, cpup + cminup + swingup * swept(V(well, gateup), threshold, width, peakup));
         cvaractor = 0.5 * (clow + cmid + cup);
-        ctotal = cfixed + cbank + cvaractor + clarge + csupply * (supply - vnominal) + cdrain * offunits / 7 * V(drain);
+        ctotal = cfixed + cbank + cvaractor + clarge + csupply * (supply - vnominal) + cdrain * offunits / 7 * V(drain)
+            + cswing * V(swing);
         f = 1 / (2 * `M_PI * sqrt(inductance * ctotal));
 
         // excess phase; ngspice reports no analysis to OSDI models, so the operating

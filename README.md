@@ -109,9 +109,11 @@ The trim bench simulates the readings at each corner with stepped-code transient
 
 `models/vco4488.va` is a Verilog-A model of the whole macro. It has no events, and it decodes every code bit with a tanh around VDD/2, so nothing in it switches. Its frequency comes from the tank, f = 1 / (2 pi sqrt(L C)), with the differential capacitance
 
-C = cfixed + cbank(CAP) + C_low + C_mid + C_up + clarge + ccurrent (I / ifit - 1) + csupply (VDD - vnominal) + cdrain (off units / 7) v_drain
+C = cfixed + cbank(CAP) + (C_low + C_mid + C_up) / 2 + clarge + csupply (VDD - vnominal) + cdrain (off units / 7) v_drain
 
-Each varactor section adds swing (1 + tanh((v - threshold) / width)) / 2 at the voltage v of the well above its gate, averaged over one cycle of the section's own share of the tank's swing as the fundamental current weighs it. The tank's swing is tankfit (I / ifit)^exponent, scaled by the tank's loss at code 0 over its loss at the present code (gtank and gbit0 to gbit2), where I is the tail current of the TAIL code at the present supply. The swing therefore moves the varactors' capacitance, which is how tail current and supply reach the frequency through the amplitude. The tail current also moves the frequency by itself (ccurrent), mostly through the pair's capacitance, which the varactors' averaging does not hold. The model integrates only the excess phase against a fixed carrier (fcarrier), because a phase that grows to 1e5 rad loses its precision at ngspice's relative tolerance. LOP - LON is lofit (I / ifit)^loexponent cos(2 pi fcarrier t + phase). The excess phase, the frequency in GHz and the LO amplitude are also internal nodes (phase, frequency, envelope) that a bench can read.
+Each varactor section adds, a side, its coupler in series with its gate's load to ground and its varactor, C_k = cc (cp + C_v) / (cc + cp + C_v). The varactor's C-V curve is cmin + swing (1 + tanh((v - threshold) / width)) / 2 at the voltage v of the well above the gate, averaged over one carrier cycle of the varactor's share of the tank's swing as the fundamental current weighs it. The tank's swing is tankfit (I / ifit)^exponent (1 + asupply (VDD - vnominal)), scaled by the tank's loss at code 0 over its loss at the present code (gtank and gbit0 to gbit2), where I is the tail current of the TAIL code at the present supply.
+
+The model integrates only the excess phase against a fixed carrier (fcarrier), because a phase that grows to 1e5 rad loses its precision at ngspice's relative tolerance. LOP - LON is lofit (I / ifit)^loexponent (1 + losupply (VDD - vnominal)) cos(2 pi fcarrier t + phase). The excess phase, the frequency in GHz and the LO amplitude are also internal nodes (phase, frequency, envelope) that a bench can read.
 
 | Port | Use |
 |---|---|
@@ -120,27 +122,29 @@ Each varactor section adds swing (1 + tanh((v - threshold) / width)) / 2 at the 
 | CAP2 to CAP0, TAIL3 to TAIL0 | codes, decoded at VDD/2 |
 | LOP, LON | differential LO |
 
-The supply acts through internal nodes, each a first-order high pass of its own gain and time constant. Each section's gate carries its part of the ripple through its coupler, and the well is fed from VTUNE through rwell plus rsource and returned to VDD through cwell, so the VTUNE source impedance (rsource) adds to its time constant as on the chip. The bank's off drains follow the tank above their bias corner. The supply also moves the tail current (isupply) and the small-signal tank capacitance (csupply) at every frequency, which together give static pushing.
+The supply reaches the frequency through internal nodes. Each section's gates (both sides in parallel) are a node with its bias resistor to the reference, its coupler to the tank, whose common mode is VDD, and its load to ground, and the varactors join them to the well node. The well is fed from VTUNE through rwell plus rsource and returned to VDD through cwell, so the VTUNE source impedance adds to its time constant as on the chip. Between the gates and the well, each varactor holds the charge of its C-V curve averaged over the carrier cycle in time. A change of the tank's swing therefore moves the gate and well bias until their resistors restore it, on the same 14 ns scale as the supply ripple. This is the largest supply path at 25 MHz, because the tank's swing follows VDD by about 17 % a volt there. The bank's off drains follow the tank above their bias corner, and the supply moves the tail current (isupply), the swing (asupply) and the small-signal tank capacitance (csupply) at every frequency.
 
-The model bench fits every parameter at each corner from runs of the whole circuit (`cells/vco4488.sp` with the corner's netlists of the blocks), so that a wiring slip at the top level reaches the model too. Capacitances are read from the tank's differential admittance at 4488 MHz, less that of the inductor model at the same frequency, except the bank's, which come from each code's own small-signal resonance with the inductor model.
+The model bench fits every parameter at each corner from runs of the whole circuit (`cells/vco4488.sp` with the corner's netlists of the blocks), so that a wiring slip at the top level reaches the model too. Capacitances are read from the tank's differential admittance at 4488 MHz, less that of the inductor model at the same frequency, except the bank's, which come from each code's own small-signal resonance with the inductor model. Each section's share of the tank's swing is the differential voltage of its gates over the tank's at 4488 MHz.
 
 | Parameter | Source |
 |---|---|
 | inductance, and the inductor's own capacitance in cfixed | AC of the inductor model from 3.6 to 5.4 GHz, least squares |
 | cbit0 to cbit2 | the small-signal resonance at the eight codes, VTUNE 0.6 V, from an AC sweep of 3.8 to 5.4 GHz |
-| cfixed, the three swings, threshold, width | the tank at code 0 with VTUNE from 0.1 to 1.1 V, each gate's reference from the operating point |
-| couplinglow, couplingmid, couplingup | each section's differential gate voltage over the tank's at 4488 MHz, code 0 |
-| gtank, gbit0 to gbit2 | the tank's conductance with the pair off, at each code's resonance |
-| gains and time constants of the gates, rwell, cwell, gainwell | AC from VDD to the gates and the well at 25 MHz, with 0 and 100 Ohm on VTUNE |
+| cfixed, cclow, ccmid, ccup | the tank at code 0 with VTUNE from 0.1 to 1.1 V and each section's share of the tank's swing at every point, least squares |
+| couplinglow, couplingmid, couplingup | that share at 0.6 V |
+| cmin plus cp, the three swings, threshold, width | each section's own C-V curve from the same sweep, the coupler times (1 / share - 1), each gate's reference from the operating point |
+| rglow, rgmid, rgup, cplow, cpmid, cpup | each gate's ripple at 25 MHz from VDD, against the tank's and the well's, 100 Ohm on VTUNE |
+| rwell, cwell | the well's ripple at 25 MHz with 0 and 100 Ohm on VTUNE, with the varactors to their gates |
 | cdrain, gaindrain, taudrain | the tank with VBSW 50 mV higher, and the AC current in VBSW from VDD at 25 MHz, each at code 0 less code 7 |
 | csupply, isupply | the tank and the tail current with VDD 20 mV higher |
 | itailbase, itail0 to itail3 | operating points at the sixteen tail codes |
+| gtank, gbit0 to gbit2 | the tank's conductance with the pair off, at each code's resonance |
 | clarge | the transistor transient at code 0, the one large-signal correction of frequency |
 | tankfit, lofit | the transistor transient's tank and LO swing at code 0 |
-| exponent, loexponent | the transistor transient's tank and LO swing at code 7 with TAIL 8 and then 12 |
-| ccurrent | the same step's frequency, less what the varactors' averaging gives for it; it is zero at TAIL 8, so the eight codes do not depend on it |
+| asupply, losupply | the same at code 7, 4 to 10 ns after VDD steps up by 20 mV, less what the tail current gives |
+| exponent, loexponent | the same with TAIL 12 in place of 8 at the raised supply |
 
-The bench runs one stepped-code transient of the whole circuit with the trim bench's rig and timing (CAP 0 to 7 at TAIL 8 and 0.6 V, 10 ns a code, then TAIL 12 at CAP 7), and reads each frequency from zero crossings of LOP - LON over the last 6 ns of its step. It then runs the model in ngspice: a DC sweep of VTUNE for every code, a transient of the eight codes read from zero crossings as on the transistors, and the 5 mV, 25 MHz ripple on VDD at every code with 0 and 100 Ohm of VTUNE source. The spur is the larger sideband of the FM and AM tones at 25 MHz in the model's excess phase and amplitude, at the worst code and source. The bench writes `tuning.csv` (VTUNE 0.2 to 1.0 V for every code), `codes.csv` (transistors against model) and `parameters.csv` into its run folder for the datasheet.
+The bench runs one stepped-code transient of the whole circuit with the trim bench's rig and timing (CAP 0 to 7 at TAIL 8 and 0.6 V, 10 ns a code, then VDD 20 mV higher, then TAIL 12, both at CAP 7), and reads each frequency from zero crossings of LOP - LON over the last 6 ns of its step. It then runs the model in ngspice: a DC sweep of VTUNE for every code, a transient of the eight codes read from zero crossings as on the transistors, and the 5 mV, 25 MHz ripple on VDD at every code with 0 and 100 Ohm of VTUNE source. The spur is the larger sideband of the FM and AM tones at 25 MHz in the model's excess phase and amplitude, at the worst code and source. The bench writes `tuning.csv` (VTUNE 0.2 to 1.0 V for every code), `codes.csv` (transistors against model) and `parameters.csv` into its run folder for the datasheet.
 
 | Model bench, every block but the loop extracted | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
