@@ -233,8 +233,8 @@ def static_capacitance(parameters, code, current):
 def fit(blocks, inductor, sweeps, transistor, vdd):
     """Model parameters from the block runs, with the large-signal terms set from the transistor transient.
 
-    The frequency correction is fitted at code 0 only. The tank's swing against tail current, and the
-    tail current's own effect on frequency, come from the tail step at code 7."""
+    The frequency correction is fitted at code 0 only. The swing against supply and tail current comes
+    from the steps at code 7, and the held swing from the supply step, after this fit."""
     inductor_names = [f"inductor{index}_{part}" for index in range(len(INDUCTOR_HZ)) for part in ("re", "im")]
     found = model_fit.printed(inductor, inductor_names)
     admittances = [complex_values(found, f"inductor{index}") - 1 / PROBE_OHM for index in range(len(INDUCTOR_HZ))]

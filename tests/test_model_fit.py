@@ -293,3 +293,39 @@ def test_spur_short_record_fails():
     keep = t < model_bench.SPUR_START + 50e-9
     with pytest.raises(ValueError, match="fewer than 2 periods"):
         model_bench.spur(t[keep], phase[keep], amplitude[keep])
+
+
+# supply step
+
+
+def test_step_response_known_answer(tmp_path):
+    t = np.arange(0, model_bench.STEP_AT + 10e-9, 20e-12)
+    tau = 14e-9
+    after = np.clip(t - model_bench.STEP_AT, 0, None)
+    frequency = 4.2 + np.where(t >= model_bench.STEP_AT, 1e-3 * np.exp(-after / tau), 0.0)
+    (tmp_path / "wave.txt").write_text("".join(f" {a:.12e} {b:.12e}\n" for a, b in zip(t, frequency)))
+    window = np.linspace(4e-9, 10e-9, 100001)
+    expected = 1e6 * np.trapezoid(np.exp(-window / tau), window) / 6e-9
+    assert model_bench.step_response(tmp_path) == pytest.approx(expected, rel=1e-3)
+
+
+def test_step_response_fails(tmp_path):
+    (tmp_path / "wave.txt").write_text(" 0 4.2\n 1e-9 x\n")
+    with pytest.raises(ValueError, match="not numeric"):
+        model_bench.step_response(tmp_path)
+    with pytest.raises(ValueError, match="cannot read"):
+        model_bench.step_response(tmp_path / "absent")
+
+
+def test_swing_capacitance_known_answer():
+    parameters = {"inductance": 1.03e-9, "isupply": 0.048, "exponent": 0.9, "asupply": 0.12, "tauswing": 14e-9}
+    frequency = 4.2e9
+    capacitance = model_fit.tank_capacitance(parameters["inductance"], frequency)
+    jump = (1 + 0.048 * 0.02) ** 0.9 * (1 + 0.12 * 0.02) - 1
+    window = np.linspace(4e-9, 10e-9, 100001)
+    held = np.trapezoid(np.exp(-window / 14e-9), window) / 6e-9
+    shift = -frequency / (2 * capacitance) * 3e-14 * jump * held
+    transistor = {"mhz": {7: frequency / 1e6}, "supply_mhz": (frequency + shift - 2e4) / 1e6}
+    assert model_bench.swing_capacitance(parameters, transistor, -2e4) == pytest.approx(3e-14, rel=1e-4)
+    transistor = {"mhz": {7: frequency / 1e6}, "supply_mhz": (frequency - shift - 2e4) / 1e6}
+    assert model_bench.swing_capacitance(parameters, transistor, -2e4) == pytest.approx(-3e-14, rel=1e-4)

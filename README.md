@@ -28,13 +28,13 @@ Every figure below comes from one `.ci/run` on a clean clone of the project (`ma
 | tuning margin below 4488 MHz | at least 3 % | 4.79 % | ss_cold | trim |
 | tuning margin above 4488 MHz | at least 3 % | 4.93 % | tt | trim |
 | pushing, trimmed codes, 0.6 V | at most 30 MHz/V | 9.64 MHz/V | ss_hot | trim |
-| spur, 5 mV at 25 MHz (model) | at most -45 dBc | -51.45 dBc | ss_hot | model |
+| spur, 5 mV at 25 MHz (model) | at most -45 dBc | -48.31 dBc | ff_cold | model |
 | phase noise at 1 MHz, an estimate | at most -102 dBc/Hz | -108.92 dBc/Hz | ss_cold | pn |
 | bleed current error, 12 mismatch samples | at most 10 % | 7.49 % | ff_cold, sample 6 | bleed |
 | start-up to 0.6 Vppd from 1 mV | at most 30 ns | 5.73 ns | ss_hot | trim |
 | power at the trimmed codes | at most 12 mW | 9.58 mW | tt | trim |
 | largest voltage across an lv device | at most 1.5 V | 1.416 V | ss_cold | stress |
-| model against transistors | at most 0.5 % | 0.309 % | ss_hot | model |
+| model against transistors | at most 0.5 % | 0.281 % | ss_hot | model |
 | function, CAP 4, TAIL 8, 0.6 V | 4353 to 4623 MHz | 4435.2 MHz | tt | function |
 | LO swing at the quad's gates | at least 0.6 Vppd | 0.804 Vppd | ss_hot | function |
 | common-mode loop phase margin | at least 45 deg | 65.3 deg | ss_cold | cmloop |
@@ -109,7 +109,7 @@ The trim bench simulates the readings at each corner with stepped-code transient
 
 `models/vco4488.va` is a Verilog-A model of the whole macro. It has no events, and it decodes every code bit with a tanh around VDD/2, so nothing in it switches. Its frequency comes from the tank, f = 1 / (2 pi sqrt(L C)), with the differential capacitance
 
-C = cfixed + cbank(CAP) + (C_low + C_mid + C_up) / 2 + clarge + csupply (VDD - vnominal) + cdrain (off units / 7) v_drain
+C = cfixed + cbank(CAP) + (C_low + C_mid + C_up) / 2 + clarge + csupply (VDD - vnominal) + cdrain (off units / 7) v_drain + cswing h
 
 Each varactor section adds, a side, its coupler in series with its gate's load to ground and its varactor, C_k = cc (cp + C_v) / (cc + cp + C_v). The varactor's C-V curve is cmin + swing (1 + tanh((v - threshold) / width)) / 2 at the voltage v of the well above the gate, averaged over one carrier cycle of the varactor's share of the tank's swing as the fundamental current weighs it. The tank's swing is tankfit (I / ifit)^exponent (1 + asupply (VDD - vnominal)), scaled by the tank's loss at code 0 over its loss at the present code (gtank and gbit0 to gbit2), where I is the tail current of the TAIL code at the present supply.
 
@@ -122,7 +122,7 @@ The model integrates only the excess phase against a fixed carrier (fcarrier), b
 | CAP2 to CAP0, TAIL3 to TAIL0 | codes, decoded at VDD/2 |
 | LOP, LON | differential LO |
 
-The supply reaches the frequency through internal nodes. Each section's gates (both sides in parallel) are a node with its bias resistor to the reference, its coupler to the tank, whose common mode is VDD, and its load to ground, and the varactors join them to the well node. The well is fed from VTUNE through rwell plus rsource and returned to VDD through cwell, so the VTUNE source impedance adds to its time constant as on the chip. Between the gates and the well, each varactor holds the charge of its C-V curve averaged over the carrier cycle in time. A change of the tank's swing therefore moves the gate and well bias until their resistors restore it, on the same 14 ns scale as the supply ripple. This is the largest supply path at 25 MHz, because the tank's swing follows VDD by about 17 % a volt there. The bank's off drains follow the tank above their bias corner, and the supply moves the tail current (isupply), the swing (asupply) and the small-signal tank capacitance (csupply) at every frequency.
+The supply reaches the frequency through internal nodes. Each section's gates (both sides in parallel) are a node with its bias resistor to the reference, its coupler to the tank, whose common mode is VDD, and its load to ground, and the varactors join them to the well node. The well is fed from VTUNE through rwell plus rsource and returned to VDD through cwell, so the VTUNE source impedance adds to its time constant as on the chip. Between the gates and the well, each varactor holds the charge of its C-V curve averaged over the carrier cycle in time. A change of the tank's swing therefore moves the gate and well bias until their resistors restore it, on the same 14 ns scale as the supply ripple. This is the largest supply path at 25 MHz, because the tank's swing follows VDD by about 17 % a volt there. The transistors' frequency after a 20 mV supply step at code 7 moves further than the varactors' held charge gives, so the rest is taken as a held swing of its own, h, which follows the relative change of swing at once and relaxes with the low section's gate time constant (tauswing). Its size (cswing) is fitted to that step, and where it is held in the circuit has not been found. The bank's off drains follow the tank above their bias corner, and the supply moves the tail current (isupply), the swing (asupply) and the small-signal tank capacitance (csupply) at every frequency.
 
 The model bench fits every parameter at each corner from runs of the whole circuit (`cells/vco4488.sp` with the corner's netlists of the blocks), so that a wiring slip at the top level reaches the model too. Capacitances are read from the tank's differential admittance at 4488 MHz, less that of the inductor model at the same frequency, except the bank's, which come from each code's own small-signal resonance with the inductor model. Each section's share of the tank's swing is the differential voltage of its gates over the tank's at 4488 MHz.
 
@@ -142,27 +142,30 @@ The model bench fits every parameter at each corner from runs of the whole circu
 | clarge | the transistor transient at code 0, the one large-signal correction of frequency |
 | tankfit, lofit | the transistor transient's tank and LO swing at code 0 |
 | asupply, losupply | the same at code 7, 4 to 10 ns after VDD steps up by 20 mV, less what the tail current gives |
+| tauswing, cswing | the low section's gate time constant, and the transistors' frequency in the same window, less the model's own for the same step |
 | exponent, loexponent | the same with TAIL 12 in place of 8 at the raised supply |
 
 The bench runs one stepped-code transient of the whole circuit with the trim bench's rig and timing (CAP 0 to 7 at TAIL 8 and 0.6 V, 10 ns a code, then VDD 20 mV higher, then TAIL 12, both at CAP 7), and reads each frequency from zero crossings of LOP - LON over the last 6 ns of its step. It then runs the model in ngspice: a DC sweep of VTUNE for every code, a transient of the eight codes read from zero crossings as on the transistors, and the 5 mV, 25 MHz ripple on VDD at every code with 0 and 100 Ohm of VTUNE source. The spur is the larger sideband of the FM and AM tones at 25 MHz in the model's excess phase and amplitude, at the worst code and source. The bench writes `tuning.csv` (VTUNE 0.2 to 1.0 V for every code), `codes.csv` (transistors against model) and `parameters.csv` into its run folder for the datasheet.
 
 | Model bench, every block but the loop extracted | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| worst model error at 0.6 V, code | 0.189 %, 4 | 0.186 %, 7 | 0.309 %, 4 | 0.169 %, 4 |
-| spur, worst code and source (code 0, 0 Ohm at every corner) | -52.5 dBc | -53.8 dBc | -51.5 dBc | -52.2 dBc |
-| supply sensitivity at 25 MHz, same case | 23.6 MHz/V | 20.3 MHz/V | 24.9 MHz/V | 24.5 MHz/V |
-| varactors' share of the ripple, 100 and 0 Ohm | 0.0139, 0.0150 | 0.0134, 0.0137 | 0.0137, 0.0138 | 0.0147, 0.0171 |
-| static pushing of the model, worst code | 4.0 MHz/V | 0.7 MHz/V | 6.9 MHz/V | 1.9 MHz/V |
-| span of CAP 4 over 0.2 to 1.0 V, model (trim bench) | 12.1 % (11.8 %) | 11.4 % (10.6 %) | 11.4 % (11.3 %) | 12.6 % (12.6 %) |
-| slope of CAP 4 at 0.6 V, model | 589 MHz/V | 680 MHz/V | 490 MHz/V | 714 MHz/V |
+| worst model error at 0.6 V, code | 0.169 %, 4 | 0.195 %, 7 | 0.281 %, 4 | 0.160 %, 4 |
+| spur, worst code and VTUNE source | -51.3 dBc, 7, 100 Ohm | -52.9 dBc, 0, 0 Ohm | -53.1 dBc, 0, 0 Ohm | -48.3 dBc, 0, 100 Ohm |
+| supply sensitivity at 25 MHz, same case | 21.8 MHz/V | 14.2 MHz/V | 11.6 MHz/V | 34.0 MHz/V |
+| varactors' share of the ripple (AC), 100 and 0 Ohm | 0.0139, 0.0150 | 0.0134, 0.0137 | 0.0137, 0.0138 | 0.0147, 0.0171 |
+| tank swing against supply, code 7 | 0.17 /V | 0.23 /V | 0.57 /V | 0.07 /V |
+| frequency after the supply step, transistors (model's varactors) | -16.7 MHz/V (-0.8) | 0.0 MHz/V (7.6) | -6.7 MHz/V (2.7) | -29.6 MHz/V (-15.6) |
+| static pushing of the model, worst code | 6.2 MHz/V | 8.6 MHz/V | 8.9 MHz/V | 2.1 MHz/V |
+| span of CAP 4 over 0.2 to 1.0 V, model (trim bench) | 12.5 % (11.8 %) | 11.9 % (10.6 %) | 12.0 % (11.3 %) | 13.0 % (12.6 %) |
+| slope of CAP 4 at 0.6 V, model | 608 MHz/V | 694 MHz/V | 532 MHz/V | 709 MHz/V |
 | tank swing at code 7, model (transistors) | 1.19 Vppd (1.15) | 1.39 Vppd (1.39) | 0.98 Vppd (0.86) | 1.39 Vppd (1.40) |
-| CPU time of the run | 122 s | 224 s | 111 s | 178 s |
+| CPU time of the run | 172 s | 179 s | 193 s | 182 s |
 
-Each column is one `signoff sim` run of the model bench, most of whose time is the stepped transient. The trim bench's spans come from the CI run above. The spur falls with the code, because fewer bank units are off, and at code 7 it lies about 10 dB lower. It meets the specification's -45 dBc at every corner and misses the -55 dBc stretch row.
+Each column is one `signoff sim` run of the model bench, most of whose time is the stepped transient. The trim bench's spans come from the CI run above. At tt and CAP 4 the model gives -52.2 and -52.1 dBc with 0 and 100 Ohm on VTUNE, where the transistor ripple transient gives -53.1 and -52.1 dBc. The spur meets the specification's -45 dBc at every corner, with 3.3 dB to spare at ff_cold, and misses the -55 dBc stretch row.
 
 When a code turns bank units off, their drains recharge towards VBSW through their 61 kOhm bias resistors with a time constant near 21 ns, so the stepped transient reads those codes a little low. This is the largest part of the model's error, at code 4 at three of the four corners.
 
-The configuration plants a circuit fault that the model must catch (`tests/faults/well_return_single.patch`). The well's return is one cap_cmim in place of three, in the core's netlist and its layout alike, so the well's time constant falls to a third of the gates'. The fault is rebuilt with `make layout osdi`, and the model's spur rises to -32.1 dBc at tt and -33.0 dBc at ss_hot, with 0.35 and 0.33 of the ripple across the varactors (`signoff sim` on a patched copy).
+The configuration plants a circuit fault that the model must catch (`tests/faults/well_return_single.patch`). The well's return is one cap_cmim in place of three, in the core's netlist and its layout alike, so the well's time constant falls to a third of the gates'. The fault is rebuilt with `make layout osdi`, and the model's spur rises to -30.0 dBc at tt, with 0.35 of the ripple across the varactors (`signoff sim` on a patched copy).
 
 ## Benches
 
