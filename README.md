@@ -122,7 +122,7 @@ The model integrates only the excess phase against a fixed carrier (fcarrier), b
 | CAP2 to CAP0, TAIL3 to TAIL0 | codes, decoded at VDD/2 |
 | LOP, LON | differential LO |
 
-The supply reaches the frequency through internal nodes. Each section's gates (both sides in parallel) are a node with its bias resistor to the reference, its coupler to the tank, whose common mode is VDD, and its load to ground, and the varactors join them to the well node. The well is fed from VTUNE through rwell plus rsource and returned to VDD through cwell, so the VTUNE source impedance adds to its time constant as on the chip. Between the gates and the well, each varactor holds the charge of its C-V curve averaged over the carrier cycle in time. A change of the tank's swing therefore moves the gate and well bias until their resistors restore it, on the same 14 ns scale as the supply ripple. This is the largest supply path at 25 MHz, because the tank's swing follows VDD by about 17 % a volt there. The transistors' frequency after a 20 mV supply step at code 7 moves further than the varactors' held charge gives, so the rest is taken as a held swing of its own, h, which follows the relative change of swing at once and relaxes with the low section's gate time constant (tauswing). Its size (cswing) is fitted to that step, and where it is held in the circuit has not been found. The bank's off drains follow the tank above their bias corner, and the supply moves the tail current (isupply), the swing (asupply) and the small-signal tank capacitance (csupply) at every frequency.
+The supply reaches the frequency through internal nodes. Each section's gates (both sides in parallel) are a node with its bias resistor to the reference, its coupler to the tank, whose common mode is VDD, and its load to ground, and the varactors join them to the well node. The well is fed from VTUNE through rwell plus rsource and returned to VDD through cwell, so the VTUNE source impedance adds to its time constant as on the chip. Between the gates and the well, each varactor holds the charge of its C-V curve averaged over the carrier cycle in time. A change of the tank's swing therefore moves the gate and well bias until their resistors restore it, on the same 14 ns scale as the supply ripple. The transistors' frequency after a 20 mV supply step at code 7 moves much further than the varactors' held charge gives, so the rest is taken as a held swing of its own, h, which follows the relative change of swing at once and relaxes with the low section's gate time constant (tauswing). Its size (cswing) is fitted to that step, and where it is held in the circuit has not been found. At tt it is the largest supply path at 25 MHz, because the tank's swing follows VDD by about 17 % a volt there. The bank's off drains follow the tank above their bias corner, and the supply moves the tail current (isupply), the swing (asupply) and the small-signal tank capacitance (csupply) at every frequency.
 
 The model bench fits every parameter at each corner from runs of the whole circuit (`cells/vco4488.sp` with the corner's netlists of the blocks), so that a wiring slip at the top level reaches the model too. Capacitances are read from the tank's differential admittance at 4488 MHz, less that of the inductor model at the same frequency, except the bank's, which come from each code's own small-signal resonance with the inductor model. Each section's share of the tank's swing is the differential voltage of its gates over the tank's at 4488 MHz.
 
@@ -142,8 +142,8 @@ The model bench fits every parameter at each corner from runs of the whole circu
 | clarge | the transistor transient at code 0, the one large-signal correction of frequency |
 | tankfit, lofit | the transistor transient's tank and LO swing at code 0 |
 | asupply, losupply | the same at code 7, 4 to 10 ns after VDD steps up by 20 mV, less what the tail current gives |
-| tauswing, cswing | the low section's gate time constant, and the transistors' frequency in the same window, less the model's own for the same step |
 | exponent, loexponent | the same with TAIL 12 in place of 8 at the raised supply |
+| tauswing, cswing | the low section's gate time constant, and the transistors' frequency 4 to 10 ns after the supply step, less the model's own for the same step |
 
 The bench runs one stepped-code transient of the whole circuit with the trim bench's rig and timing (CAP 0 to 7 at TAIL 8 and 0.6 V, 10 ns a code, then VDD 20 mV higher, then TAIL 12, both at CAP 7), and reads each frequency from zero crossings of LOP - LON over the last 6 ns of its step. It then runs the model in ngspice: a DC sweep of VTUNE for every code, a transient of the eight codes read from zero crossings as on the transistors, and the 5 mV, 25 MHz ripple on VDD at every code with 0 and 100 Ohm of VTUNE source. The spur is the larger sideband of the FM and AM tones at 25 MHz in the model's excess phase and amplitude, at the worst code and source. The bench writes `tuning.csv` (VTUNE 0.2 to 1.0 V for every code), `codes.csv` (transistors against model) and `parameters.csv` into its run folder for the datasheet.
 
@@ -165,7 +165,7 @@ Each column is one `signoff sim` run of the model bench, most of whose time is t
 
 When a code turns bank units off, their drains recharge towards VBSW through their 61 kOhm bias resistors with a time constant near 21 ns, so the stepped transient reads those codes a little low. This is the largest part of the model's error, at code 4 at three of the four corners.
 
-The configuration plants a circuit fault that the model must catch (`tests/faults/well_return_single.patch`). The well's return is one cap_cmim in place of three, in the core's netlist and its layout alike, so the well's time constant falls to a third of the gates'. The fault is rebuilt with `make layout osdi`, and the model's spur rises to -30.0 dBc at tt, with 0.35 of the ripple across the varactors (`signoff sim` on a patched copy).
+The configuration plants a circuit fault that the model must catch (`tests/faults/well_return_single.patch`). The well's return is one cap_cmim in place of three, in the core's netlist and its layout alike, so the well's time constant falls to a third of the gates'. The fault is rebuilt with `make layout osdi`, and the model's spur rises to -30.0 dBc at tt and -28.6 dBc at ff_cold, with 0.35 and 0.36 of the ripple across the varactors (`signoff sim` on a patched copy, extracted).
 
 ## Benches
 
