@@ -21,20 +21,20 @@ vco4488 is a 4488 MHz LC oscillator hard macro in IHP SG13G2 for the band-3 loca
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of the project (`make test`, 34 min 24 s on 8 cores), with the core, the bank, the tail and the buffer simulated from their extracted layouts (capacitance only) and the common-mode loop from its schematic. The worst corner is named. The binding rows are the specification's; the rows marked "own" are the project's from its design review. The phase-noise figure is an estimate from `.noise` densities, tank Q and transient amplitude.
+Every figure below comes from one `.ci/run` on a clean clone of the project (`make test`, 34 min 24 s on 8 cores), with the core, the bank, the tail and the buffer simulated from their extracted layouts (capacitance only) and the common-mode loop from its schematic. The worst corner is named. The binding rows are the specification's; the rows marked "own" are the project's from its design review. The phase-noise figure is an estimate from `.noise` densities, tank Q and transient amplitude. The spur and model rows come from single `signoff sim` runs of the model bench at each locked corner, not from that run.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
 | tuning margin below 4488 MHz | at least 3 % | 4.79 % | ss_cold | trim |
 | tuning margin above 4488 MHz | at least 3 % | 4.93 % | tt | trim |
 | pushing, trimmed codes, 0.6 V | at most 30 MHz/V | 9.64 MHz/V | ss_hot | trim |
-| spur, 5 mV at 25 MHz (model) | at most -45 dBc | not built | | model |
+| spur, 5 mV at 25 MHz (model) | at most -45 dBc | -48.31 dBc | ff_cold | model |
 | phase noise at 1 MHz, an estimate | at most -102 dBc/Hz | -108.92 dBc/Hz | ss_cold | pn |
 | bleed current error, 12 mismatch samples | at most 10 % | 7.49 % | ff_cold, sample 6 | bleed |
 | start-up to 0.6 Vppd from 1 mV | at most 30 ns | 5.73 ns | ss_hot | trim |
 | power at the trimmed codes | at most 12 mW | 9.58 mW | tt | trim |
 | largest voltage across an lv device | at most 1.5 V | 1.416 V | ss_cold | stress |
-| model against transistors | at most 0.5 % | not built | | model |
+| model against transistors | at most 0.5 % | 0.281 % | ss_hot | model |
 | function, CAP 4, TAIL 8, 0.6 V | 4353 to 4623 MHz | 4435.2 MHz | tt | function |
 | LO swing at the quad's gates | at least 0.6 Vppd | 0.804 Vppd | ss_hot | function |
 | common-mode loop phase margin | at least 45 deg | 65.3 deg | ss_cold | cmloop |
@@ -63,12 +63,14 @@ Power is the macro's VDD pin plus every bench reference current, times VDD. The 
 
 ## Setting up and running
 
-The project needs ngspice, Magic, a Python with the klayout module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, and the sign-off command `signoff`, which is a tool this project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+The project needs ngspice, Magic, OpenVAF, a Python with the klayout module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, and the sign-off command `signoff`, which is a tool this project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make layout` | draws the bank, tail, buffer, core and loop into `build/gds/` and writes their extracted netlists into `build/pex/` |
 | `make sim` | runs the whole circuit at tt (the function bench, then the trim bench with its rows) and prints its figures |
+| `make osdi` | compiles the Verilog-A model into `build/osdi/vco4488.osdi`, which every simulation of `signoff/vco4488.toml` loads |
+| `make model` | runs the model bench at tt into `build/model_tt` |
 | `make test` | runs the unit tests, then `signoff run` on each drawn block's configuration, on `signoff/vco4488.toml` and on `signoff/vco4488_crossings.toml`, then prints `signoff/pending` |
 | `make trim-crossings` | runs the whole trim bench at each corner of the crossing configuration |
 | `make spur-transistor` | runs the whole circuit at tt with 5 mV of 25 MHz ripple on VDD, at both ends of the VTUNE source impedance |
@@ -103,6 +105,68 @@ python3 -m trim readings.csv --target-ma 7.4
 
 The trim bench simulates the readings at each corner with stepped-code transients, applies the same procedure with a target of 7.4 mA (tail code 8 at tt on the schematic), and measures the tuning ends, pushing over 1.08, 1.2 and 1.32 V, start-up and power at the chosen codes.
 
+## Model
+
+`models/vco4488.va` is a Verilog-A model of the whole macro. It has no events, and it decodes every code bit with a tanh around VDD/2, so nothing in it switches. Its frequency comes from the tank, f = 1 / (2 pi sqrt(L C)), with the differential capacitance
+
+C = cfixed + cbank(CAP) + (C_low + C_mid + C_up) / 2 + clarge + csupply (VDD - vnominal) + cdrain (off units / 7) v_drain + cswing h
+
+Each varactor section adds, a side, its coupler in series with its gate's load to ground and its varactor, C_k = cc (cp + C_v) / (cc + cp + C_v). The varactor's C-V curve is cmin + swing (1 + tanh((v - threshold) / width)) / 2 at the voltage v of the well above the gate, averaged over one carrier cycle of the varactor's share of the tank's swing as the fundamental current weighs it. The tank's swing is tankfit (I / ifit)^exponent (1 + asupply (VDD - vnominal)), scaled by the tank's loss at code 0 over its loss at the present code (gtank and gbit0 to gbit2), where I is the tail current of the TAIL code at the present supply.
+
+The model integrates only the excess phase against a fixed carrier (fcarrier), because a phase that grows to 1e5 rad loses its precision at ngspice's relative tolerance. LOP - LON is lofit (I / ifit)^loexponent (1 + losupply (VDD - vnominal)) cos(2 pi fcarrier t + phase). The excess phase, the frequency in GHz and the LO amplitude are also internal nodes (phase, frequency, envelope) that a bench can read.
+
+| Port | Use |
+|---|---|
+| VDD, VSS | supply, static and rippling |
+| VTUNE | tuning voltage, through the well's time constant |
+| CAP2 to CAP0, TAIL3 to TAIL0 | codes, decoded at VDD/2 |
+| LOP, LON | differential LO |
+
+The supply reaches the frequency through internal nodes. Each section's gates (both sides in parallel) are a node with its bias resistor to the reference, its coupler to the tank, whose common mode is VDD, and its load to ground, and the varactors join them to the well node. The well is fed from VTUNE through rwell plus rsource and returned to VDD through cwell, so the VTUNE source impedance adds to its time constant as on the chip. Between the gates and the well, each varactor holds the charge of its C-V curve averaged over the carrier cycle in time. A change of the tank's swing therefore moves the gate and well bias until their resistors restore it, on the same 14 ns scale as the supply ripple. The transistors' frequency after a 20 mV supply step at code 7 moves much further than the varactors' held charge gives, so the rest is taken as a held swing of its own, h, which follows the relative change of swing at once and relaxes with the low section's gate time constant (tauswing). Its size (cswing) is fitted to that step, and where it is held in the circuit has not been found. At tt it is the largest supply path at 25 MHz, because the tank's swing follows VDD by about 17 % a volt there. The bank's off drains follow the tank above their bias corner, and the supply moves the tail current (isupply), the swing (asupply) and the small-signal tank capacitance (csupply) at every frequency.
+
+The model bench fits every parameter at each corner from runs of the whole circuit (`cells/vco4488.sp` with the corner's netlists of the blocks), so that a wiring slip at the top level reaches the model too. Capacitances are read from the tank's differential admittance at 4488 MHz, less that of the inductor model at the same frequency, except the bank's, which come from each code's own small-signal resonance with the inductor model. Each section's share of the tank's swing is the differential voltage of its gates over the tank's at 4488 MHz.
+
+| Parameter | Source |
+|---|---|
+| inductance, and the inductor's own capacitance in cfixed | AC of the inductor model from 3.6 to 5.4 GHz, least squares |
+| cbit0 to cbit2 | the small-signal resonance at the eight codes, VTUNE 0.6 V, from an AC sweep of 3.8 to 5.4 GHz |
+| cfixed, cclow, ccmid, ccup | the tank at code 0 with VTUNE from 0.1 to 1.1 V and each section's share of the tank's swing at every point, least squares |
+| couplinglow, couplingmid, couplingup | that share at 0.6 V |
+| cmin plus cp, the three swings, threshold, width | each section's own C-V curve from the same sweep, the coupler times (1 / share - 1), each gate's reference from the operating point |
+| rglow, rgmid, rgup, cplow, cpmid, cpup | each gate's ripple at 25 MHz from VDD, against the tank's and the well's, 100 Ohm on VTUNE |
+| rwell, cwell | the well's ripple at 25 MHz with 0 and 100 Ohm on VTUNE, with the varactors to their gates |
+| cdrain, gaindrain, taudrain | the tank with VBSW 50 mV higher, and the AC current in VBSW from VDD at 25 MHz, each at code 0 less code 7 |
+| csupply, isupply | the tank and the tail current with VDD 20 mV higher |
+| itailbase, itail0 to itail3 | operating points at the sixteen tail codes |
+| gtank, gbit0 to gbit2 | the tank's conductance with the pair off, at each code's resonance |
+| clarge | the transistor transient at code 0, the one large-signal correction of frequency |
+| tankfit, lofit | the transistor transient's tank and LO swing at code 0 |
+| asupply, losupply | the same at code 7, 4 to 10 ns after VDD steps up by 20 mV, less what the tail current gives |
+| exponent, loexponent | the same with TAIL 12 in place of 8 at the raised supply |
+| tauswing, cswing | the low section's gate time constant, and the transistors' frequency 4 to 10 ns after the supply step, less the model's own for the same step |
+
+The bench runs one stepped-code transient of the whole circuit with the trim bench's rig and timing (CAP 0 to 7 at TAIL 8 and 0.6 V, 10 ns a code, then VDD 20 mV higher, then TAIL 12, both at CAP 7), and reads each frequency from zero crossings of LOP - LON over the last 6 ns of its step. It then runs the model in ngspice: a DC sweep of VTUNE for every code, a transient of the eight codes read from zero crossings as on the transistors, and the 5 mV, 25 MHz ripple on VDD at every code with 0 and 100 Ohm of VTUNE source. The spur is the larger sideband of the FM and AM tones at 25 MHz in the model's excess phase and amplitude, at the worst code and source. The bench writes `tuning.csv` (VTUNE 0.2 to 1.0 V for every code), `codes.csv` (transistors against model) and `parameters.csv` into its run folder for the datasheet.
+
+| Model bench, every block but the loop extracted | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| worst model error at 0.6 V, code | 0.169 %, 4 | 0.195 %, 7 | 0.281 %, 4 | 0.160 %, 4 |
+| spur, worst code and VTUNE source | -51.3 dBc, 7, 100 Ohm | -52.9 dBc, 0, 0 Ohm | -53.1 dBc, 0, 0 Ohm | -48.3 dBc, 0, 100 Ohm |
+| supply sensitivity at 25 MHz, same case | 21.8 MHz/V | 14.2 MHz/V | 11.6 MHz/V | 34.0 MHz/V |
+| varactors' share of the ripple (AC), 100 and 0 Ohm | 0.0139, 0.0150 | 0.0134, 0.0137 | 0.0137, 0.0138 | 0.0147, 0.0171 |
+| tank swing against supply, code 7 | 0.17 /V | 0.23 /V | 0.57 /V | 0.07 /V |
+| frequency after the supply step, transistors (model's varactors) | -16.7 MHz/V (-0.8) | 0.0 MHz/V (7.6) | -6.7 MHz/V (2.7) | -29.6 MHz/V (-15.6) |
+| static pushing of the model, worst code | 6.2 MHz/V | 8.6 MHz/V | 8.9 MHz/V | 2.1 MHz/V |
+| span of CAP 4 over 0.2 to 1.0 V, model (trim bench) | 12.5 % (11.8 %) | 11.9 % (10.6 %) | 12.0 % (11.3 %) | 13.0 % (12.6 %) |
+| slope of CAP 4 at 0.6 V, model | 608 MHz/V | 694 MHz/V | 532 MHz/V | 709 MHz/V |
+| tank swing at code 7, model (transistors) | 1.19 Vppd (1.15) | 1.39 Vppd (1.39) | 0.98 Vppd (0.86) | 1.39 Vppd (1.40) |
+| CPU time of the run | 172 s | 179 s | 193 s | 182 s |
+
+Each column is one `signoff sim` run of the model bench, most of whose time is the stepped transient. The trim bench's spans come from the CI run above. At tt and CAP 4 the model gives -52.2 and -52.1 dBc with 0 and 100 Ohm on VTUNE, where the transistor ripple transient gives -53.1 and -52.1 dBc. The spur meets the specification's -45 dBc at every corner, with 3.3 dB to spare at ff_cold, and misses the -55 dBc stretch row.
+
+When a code turns bank units off, their drains recharge towards VBSW through their 61 kOhm bias resistors with a time constant near 21 ns, so the stepped transient reads those codes a little low. This is the largest part of the model's error, at code 4 at three of the four corners.
+
+The configuration plants a circuit fault that the model must catch (`tests/faults/well_return_single.patch`). The well's return is one cap_cmim in place of three, in the core's netlist and its layout alike, so the well's time constant falls to a third of the gates'. The fault is rebuilt with `make layout osdi`, and the model's spur rises to -30.0 dBc at tt and -28.6 dBc at ff_cold, with 0.35 and 0.36 of the ripple across the varactors (`signoff sim` on a patched copy, extracted).
+
 ## Benches
 
 | Bench | Kind | Figures |
@@ -119,6 +183,7 @@ The trim bench simulates the readings at each corner with stepped-code transient
 | pair | deck | the pair's net negative conductance at balance against the unbiased tank's, read from the tank's admittance, and the start-up ratio |
 | ripple | deck | the varactors' share of 25 MHz supply ripple at 0 and 100 Ohm of VTUNE source, and the same in MHz/V through the bench's own tuning slope |
 | inductor | deck | the inductor model's Q, inductance and parallel resistance at 4.5 GHz |
+| model | command, `benches/model_bench.py` | freq_error_pct and spur_dbc of the Verilog-A model, fitted at the corner, and the figures behind them |
 | spur | command, `benches/spur_bench.py`, outside CI | sidebands of a 5 mV, 25 MHz supply ripple on the LO at 0 and 100 Ohm of VTUNE source, their FM and AM parts, and the same run without ripple as the floor |
 | bank, tail, buffer, core | decks | each drawn block's own row (switch Q, current at code 8, gain into the quad, tank capacitance a side) |
 
@@ -160,6 +225,7 @@ The bank's switch Q at those crossings (schematic) is 44.6 at its lowest (ff, wc
 | Folder | Holds |
 |---|---|
 | cells/ | one subcircuit a file, the top level `vco4488.sp` and the inductor model `vco4488_ind.sp` |
+| models/ | the Verilog-A model of the macro |
 | benches/ | the decks, the bench load `mixer_quad.sp`, the shared rig and the command benches with their measurement code |
 | trim/ | the production trim procedure |
 | layout/ | the Magic script that draws the blocks and the scripts that finish, extract and plot their GDS |
@@ -247,6 +313,6 @@ The bank's configuration plants a layout fault (`tests/faults/bank_bias_via_unmi
 
 ## Open items
 
-Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The Verilog-A model with its spur and agreement rows, the datasheet and the planted fault that must move a model figure are not built. The LVS of the core and of the loop stands as a 'tool:' row, because signoff's schematic reader does not know the kit's isolbox. The start-up seed ratio (own row) falls to about 0.6 on the extracted circuit, and at the crossings the loop's gain with EN low at ss, bcs, -40 C, 1.08 V and the buffer's gain at three hot crossings miss their own budgets.
+Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The LVS of the core and of the loop stands as a 'tool:' row, because signoff's schematic reader does not know the kit's isolbox. The start-up seed ratio (own row) falls to about 0.6 on the extracted circuit, and at the crossings the loop's gain with EN low at ss, bcs, -40 C, 1.08 V and the buffer's gain at three hot crossings miss their own budgets.
 
 The macro holds no clocked logic. EN and the trim codes drive transistor switches and the enable inverters, so there is no logic bench, reset test or OpenROAD flow.
