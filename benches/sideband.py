@@ -32,13 +32,14 @@ def tone(t, x, frequency):
 def sidebands_dbc(phase, am):
     """(upper, lower) sideband in dBc of A (1 + Re(am e^jwt)) cos(w0 t + Re(phase e^jwt)).
 
-    phase is the complex phase deviation in rad and am the complex AM index. Both are small,
-    so each sideband is half the phasor sum of its AM and FM parts."""
+    phase is the complex phase deviation in rad and am the complex AM index. Each sideband is
+    half the phasor sum of its AM and FM parts, which is within 0.3 dB of the Bessel terms up
+    to 0.5 rad."""
     phase = complex(phase)
     am = complex(am)
     if not (math.isfinite(abs(phase)) and math.isfinite(abs(am))):
         raise ValueError(f"phase {phase!r} or am {am!r} is not finite")
-    if abs(phase) > 0.1 or abs(am) > 0.1:
+    if abs(phase) > 0.5 or abs(am) > 0.5:
         raise ValueError(f"phase {abs(phase):.3g} rad or am {abs(am):.3g} is too large for the small-signal sidebands")
     upper = abs(am + 1j * phase) / 2
     lower = abs(am - 1j * phase) / 2

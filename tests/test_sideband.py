@@ -89,7 +89,7 @@ def test_sidebands_reject_no_modulation_and_garbage():
     with pytest.raises(ValueError):
         sideband.sidebands_dbc(float("nan"), 0)
     with pytest.raises(ValueError, match="too large"):
-        sideband.sidebands_dbc(0.5, 0)
+        sideband.sidebands_dbc(0.8, 0)
 
 
 # waveforms
