@@ -172,7 +172,33 @@ The target of 7.4 mA is the supply current at tail code 8 at tt on the schematic
 Model
 =====
 
-MODEL_SECTION
+The Verilog-A model ``models/vco4488.va`` stands for the whole macro in system simulations that are too long for the transistors, such as PLL settling or spectra with supply ripple. It is compiled by OpenVAF (``make osdi`` writes ``build/osdi/vco4488.osdi``) and has no events, so ngspice takes it with ordinary time steps. Its frequency comes from the tank, with the bank's capacitance for the code, each varactor section's C-V curve at the voltage across it, and the supply's paths into the tank through internal RC nodes. It integrates only the excess phase against a fixed carrier of 4488 MHz. LOP - LON is a cosine whose amplitude follows the tail code and the supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - VDD, VSS
+     - supply, static and rippling
+   * - VTUNE
+     - tuning voltage, through the well's time constant
+   * - CAP2 to CAP0, TAIL3 to TAIL0
+     - codes, decoded smoothly at VDD/2
+   * - LOP, LON
+     - differential LO
+
+The parameters are fitted at each corner by the model bench, which writes them to ``parameters.csv`` (name, value and unit) in its run folder, beside ``tuning.csv`` and ``codes.csv``. A model card is made from that file, and the parameter ``rsource`` is set to the source impedance of the loop filter at the VTUNE pin. An instance in ngspice reads:
+
+::
+
+   pre_osdi build/osdi/vco4488.osdi
+   .model vco4488_tt vco4488 inductance=... cfixed=... rsource=50
+   nvco vdd 0 vtune cap2 cap1 cap0 tail3 tail2 tail1 tail0 lop lon vco4488_tt
+
+The internal nodes ``phase`` (excess phase in rad), ``frequency`` (in GHz) and ``envelope`` (LO amplitude) can be read for measurements that do not need the carrier. The model agrees with the extracted transistors at 0.6 V within the figure of the model row in the results table, over all eight codes at every corner. Its one large-signal correction is fitted at code 0, so the other seven codes check it. With 5 mV of 25 MHz ripple on VDD at tt and CAP 4, the model gives a sideband within 1 dB of the transistor transient (``make spur-transistor``) at 0 and 100 Ohm of VTUNE source. One supply path of the transistors, a change of the tank's swing that holds for about 14 ns after a supply step, is fitted to a transistor supply step and not derived from a block, because the node that holds it has not been found.
+
+The model does not hold phase noise, start-up, the common-mode loop or the bleed current, and its frequency outside 0.2 to 1.0 V of VTUNE is an extrapolation of the fitted C-V curves.
 
 Layout and area
 ===============

@@ -19,7 +19,7 @@ First review
      - At tt with 5 mV of 25 MHz supply ripple, a varactor gate held only by a large bias resistor follows the tank through its coupler while the well sits on a quiet VTUNE, so about 0.85 of the ripple lands across the varactor (a spur near -24 dBc).
      - high
      - The well node is fed from VTUNE through Rt and returned to VDD through Ct, with Rt Ct equal to Rg Cc, so both varactor terminals carry the same ripple.
-     - ``ripple`` bench (AC, VDD to the varactor's gate-to-well voltage at 25 MHz, with 100 Ohm and 0 Ohm on VTUNE); the ``model`` bench's spur row at both source ends. The transistor ripple transient is not built.
+     - ``ripple`` bench (AC, VDD to the varactor's gate-to-well voltage at 25 MHz, with 100 Ohm and 0 Ohm on VTUNE); the ``model`` bench's spur row at both source ends, and the transistor ripple transient at tt (``make spur-transistor``).
    * - DR2
      - The quad's switches sit near threshold, so their common source rides the LO and the bleed current falls by 4 to 15 % under swing, which a DC replica cannot see.
      - high
