@@ -125,7 +125,7 @@ Supply rejection relies on equal time constants at the varactor gates (Rg Cc) an
 Electrical characteristics
 ==========================
 
-Every figure below names the run that made it and whether it comes from the model, the schematic or the extracted layout. "Extracted" means that the core, the bank, the tail, the buffer and the common-mode loop are simulated from their drawn layouts with capacitance only. The inductor is always its lumped model. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot (1.08 V, 85 C, wcs passives) and ff_cold (1.32 V, -40 C, bcs passives). Trim is applied at each corner before the tuning margins, pushing, start-up and power are measured. Phase noise is an estimate from `.noise` densities, tank Q and transient amplitude, because ngspice has no periodic noise analysis.
+Every figure below names the run that made it and whether it comes from the model, the schematic or the extracted layout. "Extracted" means that the core, the bank, the tail, the buffer and the common-mode loop are simulated from their drawn layouts with capacitance only. The inductor is always its lumped model. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, wcs passives), ss_hot (1.08 V, 85 C, wcs passives) and ff_cold (1.32 V, -40 C, bcs passives). Trim is applied at each corner before the tuning margins, pushing, start-up and power are measured. Phase noise is an estimate from ``.noise`` densities, tank Q and transient amplitude, because ngspice has no periodic noise analysis.
 
 .. include:: datasheet_results.rst
 
@@ -138,7 +138,7 @@ Plots
 
 .. figure:: datasheet_pn.png
 
-   Phase-noise terms at 1 MHz offset at each corner, an estimate from `.noise` (extracted). The tank term is Leeson's with a noise factor from the pair at balance; each bias resistor's term is its noise at 1 MHz times its own section's tuning slope.
+   Phase-noise terms at 1 MHz offset at each corner, an estimate from ``.noise`` (extracted). The tank term is Leeson's with a noise factor from the pair at balance; each bias resistor's term is its noise at 1 MHz times its own section's tuning slope.
 
 .. figure:: datasheet_startup.png
 
@@ -167,7 +167,7 @@ The readings file has the header ``kind,code,value`` and one line for each capac
 - a line that does not have three fields, or an unknown kind
 - a target current that no tail code reaches, or a target outside its range.
 
-The target of 7.4 mA is the supply current at tail code 8 at tt on the schematic. The trim bench simulates the readings at each corner with stepped-code transients, as a tester takes them, applies the same procedure and measures the rows at the chosen codes. The chosen codes and the untrimmed spread are in the tables above.
+The target of 7.4 mA is the supply current at tail code 8 at tt on the schematic. The trim bench simulates the readings at each corner with stepped-code transients, as a tester takes them, applies the same procedure and measures the rows at the chosen codes. Before trim, the frequency at CAP 4 and 0.6 V lies between 4363 MHz (ss_hot) and 4495 MHz (ff_cold) over the corners, and mismatch moves it by 1.8 to 2.7 MHz rms at each corner (``make spread``, 12 samples a corner, extracted). One capacitor step is about 90 MHz at mid-tune, so the trimmed frequency lies within half a step of 4488 MHz and the tuning range keeps at least 3.6 % on either side at every corner. The chosen codes and the spread are in the tables above.
 
 Model
 =====
@@ -198,7 +198,7 @@ The parameters are fitted at each corner by the model bench, which writes them t
 
 The internal nodes ``phase`` (excess phase in rad), ``frequency`` (in GHz) and ``envelope`` (LO amplitude) can be read for measurements that do not need the carrier. The model agrees with the extracted transistors at 0.6 V within the figure of the model row in the results table, over all eight codes at every corner. Its one large-signal correction is fitted at code 0, so the other seven codes check it. With 5 mV of 25 MHz ripple on VDD at tt and CAP 4, the model gives a sideband within 1 dB of the transistor transient (``make spur-transistor``) at 0 and 100 Ohm of VTUNE source. One supply path of the transistors, a change of the tank's swing that holds for about 14 ns after a supply step, is fitted to a transistor supply step and not derived from a block, because the node that holds it has not been found.
 
-The model does not hold phase noise, start-up, the common-mode loop or the bleed current, and its frequency outside 0.2 to 1.0 V of VTUNE is an extrapolation of the fitted C-V curves.
+Away from 0.6 V the model is less close. Against the trim bench's transistor frequencies at the ends of the tuning range (same run, at each corner's trimmed tail code), it reads up to 1.8 % high at 0.2 V and is within 0.8 % at 1.0 V. The model does not hold phase noise, start-up, the common-mode loop or the bleed current, and its frequency outside 0.2 to 1.0 V of VTUNE is an extrapolation of the fitted C-V curves.
 
 Layout and area
 ===============

@@ -6,6 +6,7 @@ import json
 import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -86,7 +87,8 @@ def bench_log(folder, bench, corner):
 def basis(netlist, row=""):
     if row == "inductor_q":
         return "inductor model"
-    if netlist.lower() == "layout":
+    # every block of both configurations has its extracted netlist configured
+    if netlist.lower() in ("layout", "configured"):
         return "extracted"
     raise ValueError(f"row {row} ran on {netlist!r}, not on the extracted blocks")
 
@@ -98,35 +100,65 @@ def cell(value, decimals):
     return f"{value:.{decimals}f}"
 
 
+def limits():
+    """{row: (min, max)} of the locked and the project's own rows."""
+    bounds = {}
+    for name in ("vco4488.limits.toml", "vco4488.toml"):
+        with open(ROOT / "signoff" / name, "rb") as stream:
+            for row in tomllib.load(stream).get("spec", []):
+                bounds[row["name"]] = (row.get("min"), row.get("max"))
+    return bounds
+
+
+def limit_text(low, high):
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    return f"at least {low:g}" if low is not None else f"at most {high:g}"
+
+
 def results_table(rows, label):
+    bounds = limits()
     lines = [
         f"Figures from {label}. Typical is tt, and minimum and maximum are taken over the four corners",
-        "(and over the 12 mismatch samples where the row has them).",
+        "and over the 12 mismatch samples where the row has them.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
         "",
         "   * - Figure",
-        "     - Unit",
+        "     - Limit",
         "     - Minimum",
         "     - Typical",
         "     - Maximum",
+        "     - Unit",
         "     - Basis",
     ]
+    missed = []
     for row, text, unit, decimals in MACRO_ROWS:
-        if row not in rows:
-            raise KeyError(f"row {row} is missing from the run")
+        if row not in rows or row not in bounds:
+            raise KeyError(f"row {row} is missing from the run or the configuration")
         entries = rows[row]
         numbers = [value for _, value, _ in entries]
         typical = [value for where, value, _ in entries if where.split()[0] == "tt"]
-        typical_text = cell(typical[0], decimals) if len(typical) == 1 else "see range" if typical else "not run"
+        if len(typical) == 1:
+            typical_text = cell(typical[0], decimals)
+        elif typical:
+            typical_text = f"{cell(min(typical), decimals)} to {cell(max(typical), decimals)}"
+        else:
+            typical_text = "not run"
+        low, high = bounds[row]
+        if (low is not None and min(numbers) < low) or (high is not None and max(numbers) > high):
+            missed.append(text)
         kind = "model" if row in ("spur", "model_agreement") else basis(entries[0][2], row)
-        lines += [f"   * - {text}", f"     - {unit}", f"     - {cell(min(numbers), decimals)}",
-                  f"     - {typical_text}", f"     - {cell(max(numbers), decimals)}", f"     - {kind}"]
+        lines += [f"   * - {text}", f"     - {limit_text(low, high)}", f"     - {cell(min(numbers), decimals)}",
+                  f"     - {typical_text}", f"     - {cell(max(numbers), decimals)}", f"     - {unit}", f"     - {kind}"]
+    lines += ["", "Missed in this run: " + (", ".join(missed) if missed else "none") + "."]
     return lines
 
 
 def crossing_table(rows, label):
+    with open(ROOT / "signoff" / "vco4488_crossings.toml", "rb") as stream:
+        bounds = {row["name"]: (row.get("min"), row.get("max")) for row in tomllib.load(stream).get("spec", [])}
     lines = [
         f"Figures at the five crossings of the crossing configuration, from {label}.",
         "",
@@ -134,14 +166,17 @@ def crossing_table(rows, label):
         "   :header-rows: 1",
         "",
         "   * - Row",
+        "     - Limit",
         "     - Minimum",
         "     - Maximum",
         "     - Basis",
     ]
     for row in sorted(rows):
+        if row not in bounds:
+            raise KeyError(f"crossing row {row} is not in the crossing configuration")
         numbers = [value for _, value, _ in rows[row]]
-        lines += [f"   * - {row}", f"     - {min(numbers):.4g}", f"     - {max(numbers):.4g}",
-                  f"     - {basis(rows[row][0][2], row)}"]
+        lines += [f"   * - {row}", f"     - {limit_text(*bounds[row])}", f"     - {min(numbers):.4g}",
+                  f"     - {max(numbers):.4g}", f"     - {basis(rows[row][0][2], row)}"]
     return lines
 
 
@@ -168,7 +203,7 @@ def trim_table(runs, label):
 
 def spread_table(spread):
     lines = [
-        "Untrimmed frequency at CAP 4, TAIL 8 and 0.6 V, extracted (`make spread`, 12 fixed-seed mismatch samples a corner).",
+        "Untrimmed frequency at CAP 4, TAIL 8 and 0.6 V, extracted (``make spread``, 12 fixed-seed mismatch samples a corner).",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -272,7 +307,7 @@ def startup_plot(runs, path):
         wave = supplies[0] / "wave.txt"
         columns = len(wave.read_text().split("\n", 1)[0].split())
         t, lo, *_ = measure.read_wrdata(wave, columns // 2)
-        keep = t <= 15e-9
+        keep = t <= 8e-9
         axes.plot(t[keep] * 1e9, lo[keep], lw=0.5, label=corner)
     axes.axhline(0.3, color="0.3", lw=0.8, ls="--")
     axes.axhline(-0.3, color="0.3", lw=0.8, ls="--")

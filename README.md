@@ -21,45 +21,47 @@ vco4488 is a 4488 MHz LC oscillator hard macro in IHP SG13G2 for the band-3 loca
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of the project (`make test`, 34 min 24 s on 8 cores), with the core, the bank, the tail and the buffer simulated from their extracted layouts (capacitance only) and the common-mode loop from its schematic. The worst corner is named. The binding rows are the specification's; the rows marked "own" are the project's from its design review. The phase-noise figure is an estimate from `.noise` densities, tank Q and transient amplitude. The spur and model rows come from single `signoff sim` runs of the model bench at each locked corner, not from that run.
+Every figure below comes from one `.ci/run` on a clean clone of the project on 2026-12-21 (33 min 7 s in all on 8 cores), with every block (core, bank, tail, buffer and common-mode loop) simulated from its extracted layout (capacitance only) and the inductor from its lumped model. The worst corner is named. The binding rows are the specification's; the rows marked "own" are the project's from its design review. The phase-noise figure is an estimate from `.noise` densities, tank Q and transient amplitude, and the spur and model rows come from the Verilog-A model. The bleed row is missed by 0.05 points at one ff_cold sample, and it stands in `signoff/pending` with the start-up seed row, so that run ended SIGNOFF FAIL on this configuration only because the bleed row was not yet listed there.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
-| tuning margin below 4488 MHz | at least 3 % | 4.79 % | ss_cold | trim |
-| tuning margin above 4488 MHz | at least 3 % | 4.93 % | tt | trim |
-| pushing, trimmed codes, 0.6 V | at most 30 MHz/V | 9.64 MHz/V | ss_hot | trim |
-| spur, 5 mV at 25 MHz (model) | at most -45 dBc | -48.31 dBc | ff_cold | model |
+| tuning margin below 4488 MHz | at least 3 % | 5.72 % | ff_cold | trim |
+| tuning margin above 4488 MHz | at least 3 % | 3.60 % | ss_cold | trim |
+| pushing, trimmed codes, 0.6 V | at most 30 MHz/V | 9.72 MHz/V | ss_hot | trim |
+| spur, 5 mV at 25 MHz (model) | at most -45 dBc | -48.22 dBc | ff_cold | model |
 | phase noise at 1 MHz, an estimate | at most -102 dBc/Hz | -108.92 dBc/Hz | ss_cold | pn |
-| bleed current error, 12 mismatch samples | at most 10 % | 7.49 % | ff_cold, sample 6 | bleed |
-| start-up to 0.6 Vppd from 1 mV | at most 30 ns | 5.73 ns | ss_hot | trim |
+| bleed current error, 12 mismatch samples | at most 10 % | 10.05 %, missed | ff_cold, sample 2 | bleed |
+| start-up to 0.6 Vppd from 1 mV | at most 30 ns | 5.74 ns | ss_hot | trim |
 | power at the trimmed codes | at most 12 mW | 9.58 mW | tt | trim |
 | largest voltage across an lv device | at most 1.5 V | 1.416 V | ss_cold | stress |
-| model against transistors | at most 0.5 % | 0.281 % | ss_hot | model |
-| function, CAP 4, TAIL 8, 0.6 V | 4353 to 4623 MHz | 4435.2 MHz | tt | function |
-| LO swing at the quad's gates | at least 0.6 Vppd | 0.804 Vppd | ss_hot | function |
-| common-mode loop phase margin | at least 45 deg | 65.3 deg | ss_cold | cmloop |
-| ripple across the varactors, 100 Ohm VTUNE (own) | at most 0.05 | 0.0146 | tt, 12 samples | ripple |
-| the same, 0 Ohm VTUNE (own) | at most 0.05 | 0.0154 | tt, 12 samples | ripple |
-| varactor supply sensitivity at 25 MHz, 100 Ohm (own) | at most 20 MHz/V | 10.8 MHz/V | tt, 12 samples | ripple |
-| the same, 0 Ohm (own) | at most 20 MHz/V | 11.6 MHz/V | tt, 12 samples | ripple |
-| bleed error against LO amplitude (own) | at most 10 % | 1.01 % | tt | bleed_swing |
+| model against transistors | at most 0.5 % | 0.280 % | ss_hot | model |
+| function, CAP 4, TAIL 8, 0.6 V | 4353 to 4623 MHz | 4435.4 MHz | tt | function |
+| LO swing at the quad's gates | at least 0.6 Vppd | 0.800 Vppd | ss_hot | function |
+| common-mode loop phase margin | at least 45 deg | 64.3 deg | ss_cold | cmloop |
+| ripple across the varactors, 100 Ohm VTUNE (own) | at most 0.05 | 0.0162 | ff_cold, sample 7 | ripple |
+| the same, 0 Ohm VTUNE (own) | at most 0.05 | 0.0177 | ff_cold, sample 2 | ripple |
+| varactor supply sensitivity at 25 MHz, 100 Ohm (own) | at most 20 MHz/V | 14.2 MHz/V | ff_cold, sample 3 | ripple |
+| the same, 0 Ohm (own) | at most 20 MHz/V | 15.7 MHz/V | ff_cold, sample 2 | ripple |
+| bleed error against LO amplitude (own) | at most 10 % | 1.21 % | tt | bleed_swing |
 | start-up ratio of the pair (own) | at least 1.5 | 1.58 | ss_hot | pair |
 | start-up delay, 0.1 mV against 1 mV, in ln(10) time constants (own) | 0.8 to 1.25 | 0.59, missed | tt | trim |
 | inductor Q at 4.5 GHz, 27 C (own) | 9.9 to 10.1 | 10.01 | tt | inductor |
 | common-mode loop gain (own) | at least 40 dB | 43.7 dB | ss_hot | cmloop |
 
-The spur row is judged on the model. A transistor transient with the same ripple at tt (`make spur-transistor`, extracted) gives -52.1 dBc with VTUNE behind 100 Ohm and -53.1 dBc behind 0 Ohm, mostly FM (3.9 mrad, 19.3 MHz/V) with 0.11 % of AM, over a numerical floor of -81.4 dBc.
+The spur row is judged on the model, which gives -51.5 dBc at tt and -48.2 dBc at ff_cold at its worst code and VTUNE source, and misses the -55 dBc stretch row at every corner. A transistor transient with the same ripple at tt and CAP 4 (`make spur-transistor`, with the loop still on its schematic) gives -52.1 dBc with VTUNE behind 100 Ohm and -53.1 dBc behind 0 Ohm, mostly FM (3.9 mrad, 19.3 MHz/V) with 0.11 % of AM, over a numerical floor of -81.4 dBc. The model gives -52.1 and -52.2 dBc in the same case.
 
-The phase-noise stretch row (-108 dBc/Hz) is met at every locked corner, from -110.25 dBc/Hz at ff_cold to -108.92 at ss_cold. The Rt and Rg terms (-112 to -116 dBc/Hz) and the tank term (-114 to -119.5) set it, and the tail term lies 6 dB or more under the tank term. The ripple rows above hold 12 samples at tt in that run. The rows were then given the other locked corners too, and a run of the ripple bench alone with 12 samples at ss_cold, ss_hot and ff_cold (`signoff sim`, extracted) gave at worst 0.0162 and 0.0176 of share and 14.2 and 15.7 MHz/V at 100 and 0 Ohm, all at ff_cold. Those 36 runs took 28 CPU-minutes.
+The bleed error is signed by corner. Over the 12 samples it averages +4.0 % at ff_cold, +0.8 % at tt, -1.5 % at ss_cold and -3.0 % at ss_hot, and the mismatch draws spread each corner by about 5 % either way. With the loop on its schematic the same row read 7.49 % at worst, and drawing the loop changed the device order and so the draws.
+
+The phase-noise stretch row (-108 dBc/Hz) is met at every locked corner, from -110.25 dBc/Hz at ff_cold to -108.92 at ss_cold. The Rt and Rg terms and the tank term set it, and the tail term lies under the tank term.
 
 | Trim bench, extracted | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| chosen codes (CAP, TAIL) | 4, 8 | 3, 10 | 3, 10 | 4, 6 |
-| frequency at CAP 4, 0.6 V | 4439.0 MHz | 4432.3 MHz | 4364.2 MHz | 4496.9 MHz |
+| chosen codes (CAP, TAIL) | 4, 8 | 4, 10 | 3, 10 | 4, 6 |
+| frequency at CAP 4, 0.6 V | 4439.2 MHz | 4432.5 MHz | 4364.5 MHz | 4497.2 MHz |
 | span of CAP 4 over 0.2 to 1.0 V | 11.8 % | 10.6 % | 11.3 % | 12.6 % |
-| power: tail, loop, buffer and bias | 4.27, 0.42, 4.89 mW | 4.11, 0.36, 4.10 mW | 4.07, 0.36, 4.12 mW | 4.34, 0.48, 5.73 mW |
+| power: tail; loop, buffer and bias | 4.27; 5.31 mW | 4.11; 4.48 mW | 4.07; 4.48 mW | 4.34; 6.21 mW |
 
-Power is the macro's VDD pin plus every bench reference current, times VDD. The mixer quad has its own bench supply and is not counted. The tail's part is read from the inductor's halves. The loop's part in the table above was read from its schematic devices. The loop is now extracted too, and extracted devices have no schematic names, so the trim bench reports the loop, the buffer and the bias branches together as `power_buffer_bias_mw`.
+Power is the macro's VDD pin plus every bench reference current, times VDD. The mixer quad has its own bench supply and is not counted. The tail's part is read from the inductor's halves. Extracted devices have no schematic names, so the trim bench reports the loop, the buffer and the bias branches together as `power_buffer_bias_mw`.
 
 ## Setting up and running
 
@@ -305,7 +307,7 @@ The block's own row (`benches/cmloop_block.sp`) closes the loop through a vco_bu
 | phase margin, worse end | 69.0 deg (70.1) | 64.3 deg (65.4) | 71.3 deg (72.2) | 65.0 deg (66.1) |
 | open-loop gain, worse end | 46.0 dB (46.0) | 48.4 dB (48.4) | 43.7 dB (43.7) | 47.5 dB (47.5) |
 
-The figures in parentheses have every block on its schematic (`--schematic`). The loop's configuration has been run with `--only drc,lvs,pex,spec` and not yet whole. Its LVS stands in `signoff/pending` as the core's does. At the crossing ss, bcs, -40 C, 1.08 V the extracted loop gives 20.6 dB of gain against 20.5 dB on its schematic, and a margin of 65.4 deg.
+The figures in parentheses have every block on its schematic (`--schematic`). The loop's own configuration ends SIGNOFF OPEN in CI, with DRC, its extraction and its rows met and its LVS in `signoff/pending` as the core's is. At the crossing ss, bcs, -40 C, 1.08 V the extracted loop gives 20.6 dB of gain against 20.5 dB on its schematic, and a margin of 65.4 deg.
 
 With every block extracted, the bleed bench at tt without mismatch gives an error of 1.17 % (1.00 % with every block on its schematic), and the trim bench at tt chooses CAP 4 and TAIL 8 as before, with margins of 6.78 % below and 4.94 % above, pushing of 4.08 MHz/V, start-up in 4.36 ns and 9.58 mW. Its start-up seed ratio stays at 0.59.
 
@@ -313,6 +315,6 @@ The bank's configuration plants a layout fault (`tests/faults/bank_bias_via_unmi
 
 ## Open items
 
-Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The LVS of the core and of the loop stands as a 'tool:' row, because signoff's schematic reader does not know the kit's isolbox. The start-up seed ratio (own row) falls to about 0.6 on the extracted circuit, and at the crossings the loop's gain with EN low at ss, bcs, -40 C, 1.08 V and the buffer's gain at three hot crossings miss their own budgets.
+Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The bleed row, a binding row, reads 10.05 % at one ff_cold sample since the loop was drawn, and no design attempt has been made on it yet. The LVS of the core and of the loop stands as a 'tool:' row, because signoff's schematic reader does not know the kit's isolbox. The start-up seed ratio (own row) falls to about 0.6 on the extracted circuit, and at the crossings the loop's gain with EN low at ss, bcs, -40 C, 1.08 V and the buffer's gain at three hot crossings miss their own budgets.
 
 The macro holds no clocked logic. EN and the trim codes drive transistor switches and the enable inverters, so there is no logic bench, reset test or OpenROAD flow.
