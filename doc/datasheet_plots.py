@@ -100,6 +100,11 @@ def cell(value, decimals):
     return f"{value:.{decimals}f}"
 
 
+def table_head(*headings):
+    """The opening lines of an RST list-table with one header row."""
+    return [".. list-table::", "   :header-rows: 1", "", f"   * - {headings[0]}", *(f"     - {text}" for text in headings[1:])]
+
+
 def limits():
     """{row: (min, max)} of the locked and the project's own rows."""
     bounds = {}
@@ -122,16 +127,7 @@ def results_table(rows, label):
         f"Figures from {label}. Typical is tt, and minimum and maximum are taken over the four corners",
         "and over the 12 mismatch samples where the row has them.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Figure",
-        "     - Limit",
-        "     - Minimum",
-        "     - Typical",
-        "     - Maximum",
-        "     - Unit",
-        "     - Basis",
+        *table_head("Figure", "Limit", "Minimum", "Typical", "Maximum", "Unit", "Basis"),
     ]
     missed = []
     for row, text, unit, decimals in MACRO_ROWS:
@@ -162,14 +158,7 @@ def crossing_table(rows, label):
     lines = [
         f"Figures at the five crossings of the crossing configuration, from {label}.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Row",
-        "     - Limit",
-        "     - Minimum",
-        "     - Maximum",
-        "     - Basis",
+        *table_head("Row", "Limit", "Minimum", "Maximum", "Basis"),
     ]
     for row in sorted(rows):
         if row not in bounds:
@@ -184,14 +173,7 @@ def trim_table(runs, label):
     lines = [
         f"Trim bench at each corner, from {label}, extracted.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Corner",
-        "     - CAP, TAIL",
-        "     - f at CAP 4, 0.6 V (MHz)",
-        "     - span of the chosen code (%)",
-        "     - supply current (mA)",
+        *table_head("Corner", "CAP, TAIL", "f at CAP 4, 0.6 V (MHz)", "span of the chosen code (%)", "supply current (mA)"),
     ]
     for corner in CORNERS:
         found = figures(bench_log(runs / "vco4488", "trim", corner))
@@ -205,14 +187,7 @@ def spread_table(spread):
     lines = [
         "Untrimmed frequency at CAP 4, TAIL 8 and 0.6 V, extracted (``make spread``, 12 fixed-seed mismatch samples a corner).",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Corner",
-        "     - Nominal (MHz)",
-        "     - Samples, lowest (MHz)",
-        "     - Samples, highest (MHz)",
-        "     - Sample sigma (MHz)",
+        *table_head("Corner", "Nominal (MHz)", "Samples, lowest (MHz)", "Samples, highest (MHz)", "Sample sigma (MHz)"),
     ]
     for corner in CORNERS:
         rows = values(spread / f"spread_{corner}")
@@ -229,11 +204,7 @@ def spread_table(spread):
 
 def area_table(runs):
     lines = [
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Block",
-        "     - Area (um2)",
+        *table_head("Block", "Area (um2)"),
     ]
     total = 0.0
     for block in BLOCKS:

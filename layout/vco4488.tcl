@@ -409,10 +409,10 @@ proc track {name y x1 x2} {
     rect metal3 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
 }
 
-# substrate tap strip, tied to a Metal3 pad at each x in ties
-proc ptap_strip {y x1 x2 ties} {
-    rect psd $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    rect psc [expr {$x1 + 0.2}] [expr {$y - 0.08}] [expr {$x2 - 0.2}] [expr {$y + 0.08}]
+# tap strip of the given diffusion and contact, tied to a Metal3 pad at each x in ties
+proc tap_strip {diffusion contact y x1 x2 ties} {
+    rect $diffusion $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect $contact [expr {$x1 + 0.2}] [expr {$y - 0.08}] [expr {$x2 - 0.2}] [expr {$y + 0.08}]
     rect metal1 [expr {$x1 + 0.2}] [expr {$y - 0.15}] [expr {$x2 - 0.2}] [expr {$y + 0.15}]
     foreach x $ties {
         rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
@@ -420,6 +420,10 @@ proc ptap_strip {y x1 x2 ties} {
         rect metal3 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.2}]
         rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     }
+}
+
+proc ptap_strip {y x1 x2 ties} {
+    tap_strip psd psc $y $x1 $x2 $ties
 }
 
 # rppd lying along x, centred on (xc, yc); returns the x of its two heads
@@ -1326,17 +1330,8 @@ proc column {x ys} {
     }
 }
 
-# n-well tap strip, tied to a Metal3 pad at each x in ties
 proc ntap_strip {y x1 x2 ties} {
-    rect nsd $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    rect nsc [expr {$x1 + 0.2}] [expr {$y - 0.08}] [expr {$x2 - 0.2}] [expr {$y + 0.08}]
-    rect metal1 [expr {$x1 + 0.2}] [expr {$y - 0.15}] [expr {$x2 - 0.2}] [expr {$y + 0.15}]
-    foreach x $ties {
-        rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-        rect metal3 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.2}]
-        rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    }
+    tap_strip nsd nsc $y $x1 $x2 $ties
 }
 
 # single diffusion column of a one-finger device up to a Metal3 pad
