@@ -50,7 +50,7 @@ Every figure below comes from one `.ci/run` on a clean clone of the project on 2
 
 The spur row is judged on the model, which gives -51.5 dBc at tt and -48.2 dBc at ff_cold at its worst code and VTUNE source, and misses the -55 dBc stretch row at every corner. A transistor transient with the same ripple at tt and CAP 4 (`make spur-transistor`, with the loop still on its schematic) gives -52.1 dBc with VTUNE behind 100 Ohm and -53.1 dBc behind 0 Ohm, mostly FM (3.9 mrad, 19.3 MHz/V) with 0.11 % of AM, over a numerical floor of -81.4 dBc. The model gives -52.1 and -52.2 dBc in the same case.
 
-The bleed error is signed by corner. Over the 12 samples it averages +4.0 % at ff_cold, +0.8 % at tt, -1.5 % at ss_cold and -3.0 % at ss_hot, and the mismatch draws spread each corner by about 5 % either way. With the loop on its schematic the same row read 7.49 % at worst, and drawing the loop changed the device order and so the draws.
+The bleed error is signed by corner. Over the 12 samples it averages +4.0 % at ff_cold, +0.8 % at tt, -1.5 % at ss_cold and -3.0 % at ss_hot, and the mismatch draws spread each corner by about 5 % either way. With the loop on its schematic the same row read 7.49 % at worst. The loop's devices now come from its extraction, so the fixed seeds draw over a different netlist (doc/notes/bleed-mismatch-loop-drawn.md).
 
 The phase-noise stretch row (-108 dBc/Hz) is met at every locked corner, from -110.25 dBc/Hz at ff_cold to -108.92 at ss_cold. The Rt and Rg terms and the tank term set it, and the tail term lies under the tank term.
 
