@@ -2,6 +2,6 @@
 
 With the loop drawn and extracted, the bleed row read 10.05 % at ff_cold sample 2 against its 10 % limit, and 9.40 and 8.23 % at two more ff_cold samples (clean-clone CI run, every block extracted). The run before, with the loop on its schematic, read 7.49 % at worst.
 
-The loop's devices now come from its extraction, so the fixed seeds draw their offsets over a different netlist, and the samples are not the same draws as before. Its extracted wiring moved the nominal error at tt by only 0.17 points (1.17 % against 1.00 % without mismatch, bleed bench), so the new draws, not the wiring, reach the limit. The errors carry a sign by corner. Over 12 samples they average +4.0 % at ff_cold, +0.8 % at tt, -1.5 % at ss_cold and -3.0 % at ss_hot, and each corner's samples spread about 5 % either way. The 4 % at ff_cold plus the spread is what reaches the limit.
+The loop's devices now come from its extraction, so the fixed seeds draw their offsets over a different netlist, and the samples are not the same draws as before. Without mismatch the bleed bench reads 1.17 % at tt with every block extracted and 1.00 % with every block on its schematic, so the wiring moves it little. The ff_cold nominal with the loop extracted was not run. The errors carry a sign by corner. Over 12 samples they average +4.0 % at ff_cold, +0.8 % at tt, -1.5 % at ss_cold and -3.0 % at ss_hot, and each corner's samples spread about 5 % either way. The 4 % at ff_cold plus the spread is what reaches the limit.
 
 The loop sets the replica's bleed drop equal to the reference drop, so the reference current (two tail units, 100 uA) reaches the quad's bleed current one to one, while the replica pair's own offsets enter through a few millivolts on a 0.6 V drop. The reference unit's mismatch is therefore the likely main term, but no run has separated the terms yet. No fix has been made. The row stands in `signoff/pending`.
