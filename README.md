@@ -48,7 +48,7 @@ Every figure below comes from one `.ci/run` on a clean clone of the project on 2
 | inductor Q at 4.5 GHz, 27 C (own) | 9.9 to 10.1 | 10.01 | tt | inductor |
 | common-mode loop gain (own) | at least 40 dB | 43.7 dB | ss_hot | cmloop |
 
-The spur row is judged on the model, which gives -51.5 dBc at tt and -48.2 dBc at ff_cold at its worst code and VTUNE source, and misses the -55 dBc stretch row at every corner. A transistor transient with the same ripple at tt and CAP 4 (`make spur-transistor`, with the loop still on its schematic) gives -52.1 dBc with VTUNE behind 100 Ohm and -53.1 dBc behind 0 Ohm, mostly FM (3.9 mrad, 19.3 MHz/V) with 0.11 % of AM, over a numerical floor of -81.4 dBc. The model gives -52.1 and -52.2 dBc in the same case.
+The spur row is judged on the model, which gives -51.5 dBc at tt and -48.2 dBc at ff_cold at its worst code and VTUNE source, and misses the -55 dBc stretch row at every corner. A transistor transient with the same ripple at tt and CAP 4 (`make spur-transistor`, every block extracted, run on 2026-12-21) gives -52.1 dBc with VTUNE behind 100 Ohm and -53.1 dBc behind 0 Ohm, mostly FM (3.8 mrad, 19.2 MHz/V) with 0.11 % of AM, over a numerical floor of -83.5 dBc. In the same case the model gives -52.4 dBc at both ends (model bench at tt in the same CI run).
 
 The bleed error is signed by corner. Over the 12 samples it averages +4.0 % at ff_cold, +0.8 % at tt, -1.5 % at ss_cold and -3.0 % at ss_hot, and the mismatch draws spread each corner by about 5 % either way. With the loop on its schematic the same row read 7.49 % at worst. The loop's devices now come from its extraction, so the fixed seeds draw over a different netlist (doc/notes/bleed-mismatch-loop-drawn.md).
 
