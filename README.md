@@ -315,6 +315,14 @@ The bank's configuration plants a layout fault (`tests/faults/bank_bias_via_unmi
 
 ## Open items
 
+`signoff run signoff/vco4488.toml --release` was run once on 2026-12-21, on the design of the results above with the datasheet not yet generated, and its last line was:
+
+```
+SIGNOFF FAIL vco4488 (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
+
+Its spec check failed on the bleed row (10.05 % at ff_cold sample 2) and on the start-up seed row (0.59 at tt), both listed in `signoff/pending`, because a release takes no open row. Its faults check passed. No row has three recorded attempts, so none is marked out of reach.
+
 Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The bleed row, a binding row, reads 10.05 % at one ff_cold sample since the loop was drawn, and no design attempt has been made on it yet. The LVS of the core and of the loop stands as a 'tool:' row, because signoff's schematic reader does not know the kit's isolbox. The start-up seed ratio (own row) falls to about 0.6 on the extracted circuit, and at the crossings the loop's gain with EN low at ss, bcs, -40 C, 1.08 V and the buffer's gain at three hot crossings miss their own budgets.
 
 The macro holds no clocked logic. EN and the trim codes drive transistor switches and the enable inverters, so there is no logic bench, reset test or OpenROAD flow.
