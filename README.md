@@ -315,7 +315,7 @@ The bank's configuration plants a layout fault (`tests/faults/bank_bias_via_unmi
 
 ## Open items
 
-`signoff run signoff/vco4488.toml --release` was run once on 2026-12-21, on the design of the results above with the datasheet not yet generated, and its last line was:
+`signoff run signoff/vco4488.toml --release` was run once on 2026-12-21, on the design of the results above, and its last line was:
 
 ```
 SIGNOFF FAIL vco4488 (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
