@@ -21,7 +21,7 @@ vco4488 is a 4488 MHz LC oscillator hard macro in IHP SG13G2 for the band-3 loca
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of the project on 2026-12-21 (33 min 7 s in all on 8 cores), with every block (core, bank, tail, buffer and common-mode loop) simulated from its extracted layout (capacitance only) and the inductor from its lumped model. The worst corner is named. The binding rows are the specification's; the rows marked "own" are the project's from its design review. The phase-noise figure is an estimate from `.noise` densities, tank Q and transient amplitude, and the spur and model rows come from the Verilog-A model. The bleed row is missed by 0.05 points at one ff_cold sample, and it stands in `signoff/pending` with the start-up seed row, so that run ended SIGNOFF FAIL on this configuration only because the bleed row was not yet listed there.
+Every figure below comes from the clean-clone `.ci/run` of 2026-12-21 on the final design (36 min 39 s in all on 8 cores, ending exit 0), with every block (core, bank, tail, buffer and common-mode loop) simulated from its extracted layout (capacitance only) and the inductor from its lumped model. An earlier clean-clone run of the same design (33 min 7 s) gave the same worst figures, and ended SIGNOFF FAIL on this configuration because the bleed row was not yet listed in `signoff/pending`. The worst corner is named. The binding rows are the specification's; the rows marked "own" are the project's from its design review. The phase-noise figure is an estimate from `.noise` densities, tank Q and transient amplitude, and the spur and model rows come from the Verilog-A model. The bleed row misses by 0.05 points at one ff_cold sample, and it stands in `signoff/pending` with the start-up seed row.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
