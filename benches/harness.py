@@ -111,3 +111,12 @@ def simulate_all(jobs, env):
 
 def report(name, value, digits=6):
     print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def run(name, main):
+    """Run a command bench's main, and exit 1 with the reason when a simulation or a measurement fails."""
+    try:
+        main()
+    except (SimulationError, ValueError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

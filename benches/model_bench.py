@@ -1,5 +1,4 @@
 import csv
-import sys
 
 import numpy as np
 
@@ -581,8 +580,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (harness.SimulationError, ValueError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    harness.run("model", main)

@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -472,8 +471,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (harness.SimulationError, ValueError) as error:
-        print(f"pn bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    harness.run("pn", main)

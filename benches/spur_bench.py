@@ -1,4 +1,3 @@
-import sys
 
 import harness
 from harness import report
@@ -94,8 +93,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (harness.SimulationError, ValueError) as error:
-        print(f"spur bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    harness.run("spur", main)

@@ -1,5 +1,4 @@
 import math
-import sys
 
 import numpy as np
 
@@ -188,8 +187,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (harness.SimulationError, ValueError, trim.TrimError) as error:
-        print(f"trim bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    harness.run("trim", main)
