@@ -28,9 +28,17 @@ xgmp srcp gmbias VSS VSS sg13_lv_nmos w=40u l=0.5u ng=8   $ 1.0 mA, vdsat near 0
 xgmn srcn gmbias VSS VSS sg13_lv_nmos w=40u l=0.5u ng=8    $ same as xgmp
 
 * bench mirror
-igmref VDDQ gmbias 100u
-rgmref VDDQ gmbias 1meg
-xgmdiode gmbias gmbias VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1  $ one 4u unit at 100 uA, 1:10 to each transconductor
+* its reference finger sits at the transconductors' own drain voltage, so the two carry
+* 1.0 mA at every corner; a diode-connected finger at its gate voltage gave them 1.13 mA
+* at ff_cold through channel-length modulation, which a mixer biased for 1.0 mA would not
+bgmd gmdrive VSS v=0.5*(v(srcp)+v(srcn))                       $ ideal copy of their mean drain voltage
+vgmsense gmdrive gmd 0                                         $ reads the reference finger's current
+xgmref gmd gmbias VSS VSS sg13_lv_nmos w=5u l=0.5u ng=1      $ one 5u finger of the 40u ng=8 devices, 1:8
+hgmerr gmerr VSS vgmsense 1e4                                  $ 1.25 V at 125 uA
+vgmset gmset VSS 1.25
+bgmbias gmraw VSS v=max(0.1, min(1.0, 1e3*(v(gmset) - v(gmerr))))  $ gain 1e3 sets the finger within 0.1 %, clamped so the operating point cannot settle below ground
+rgmf gmraw gmbias 16k                                          $ one pole at 10 kHz, loop crossover near 0.1 GHz
+cgmf gmbias VSS 1n
 
 * gate and source wiring
 xwlop LOP VSS cparasitic c=15f
