@@ -5,6 +5,9 @@ vco4488 bleed current against lo amplitude, cap 4, vtune 0.6 V
 
 .save v(lop) v(lon) i(v.xload.vbleedp) i(v.xload.vbleedn)
 
+* a mean current, so the step and tolerance of the bleed bench
+.option reltol=1e-3
+
 .control
 * enable low, then three lo amplitudes from the tail code
 * with enable low nothing moves, so that case takes the short, coarse run of the idle bench
@@ -29,7 +32,7 @@ foreach case 0 1 2 3
     set from = 30n
     set to = 40n
   else
-    tran 2p 150n 0 4p
+    tran 2p 150n 0 6p
     set from = 135n
     set to = 150n
   end

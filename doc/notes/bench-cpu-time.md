@@ -61,3 +61,16 @@ The phase-noise bench spends most of its time in eight 30 ns transients with a 2
 A larger step does not help the decks. The function bench at tt took 34 s with a 4 ps step, 68 s with 2 ps, 44 s with 5 ps and 48 s with 8 ps, because the step is then limited by the truncation error and rejected steps. Its frequency read 4449.4, 4435.2, 4427.2 and 4425.4 MHz at 2, 4, 5 and 8 ps, which is why every frequency that a figure compares is read with one step. KLU took 68 s and read the LO 10 % higher than the default solver, so the default stays.
 
 The bleed row is about half of the CPU time left, and its 135 ns window is set by the common-mode loop (see the note on bleed settling after enable). Starting the loop with EN high does not shorten it.
+
+## Bleed step
+
+The bleed and bleed_swing benches read a mean current over 40 LO cycles, which needs far less of the time step than a frequency does. Their EN-high runs now take a 6 ps step at the default relative tolerance (1e-3). Single nominal runs with every block extracted (`signoff sim`, quad bench with its reference finger at the transconductors' drain voltage) read as follows.
+
+| Step, reltol | ff_cold error | ff_cold CPU | ss_hot error | ss_hot CPU |
+|---|---|---|---|---|
+| 4 ps, 1e-4 (before) | 0.8599 % | 184 s | 2.5853 % | 141 s |
+| 4 ps, 1e-3 | 0.8646 % | 145 s | 2.5852 % | 142 s |
+| 6 ps, 1e-3 (now) | 0.8578 % | 81 s | 2.5751 % | 75 s |
+| 8 ps, 1e-3 | 0.8443 % | 67 s | 2.5609 % | 60 s |
+
+At 4 ps the run is held by the step, not the tolerance. The 6 ps step moves the error by 0.01 points, a tenth of what the window's settling leaves at ss_hot, and halves the bench's CPU time. The LO swing that the bench also prints reads 0.7 % low at 6 ps, and no row takes it from this bench. The bleed_swing row also moved ahead of the ripple rows in `signoff/vco4488.toml`, because its one run of three long transients otherwise ran alone at the end of the sign-off run.
