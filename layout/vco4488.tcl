@@ -240,23 +240,37 @@ proc draw_pair {} {
     set inner_y [expr {$pair(box_l) / 2.0 - 1.5}]
     rect pwell -$inner_x -$inner_y $inner_x $inner_y
 
+    # Each tank bus is the lower row, next to the tail strap, along exactly one half of the
+    # pair, so that both load the tail alike. TP is low on the left and TN on the right.
+    rect metal4 -17.7 0.3 0.4 1.15
+    rect metal4 -0.4 0.3 0.4 2.2
+    rect metal4 -0.4 1.4 17.7 2.2
+    rect metal4 -17.7 1.4 -0.9 2.2
+    rect metal4 0.9 0.3 17.7 1.15
+
+    # TN crossing over TP on metal5, the mirror image of the TP step
+    rect metal5 -1.5 1.4 0.4 2.2
+    rect metal5 -0.4 0.3 0.4 2.2
+    rect metal5 -0.4 0.3 1.5 1.15
+    rect via4 -1.4 1.6 -1.0 2.0
+    rect via4 1.0 0.5 1.4 0.95
+
     # A B B A about x = 0, A drains on TP and B drains on TN
-    set tp_y 0.7
-    set tn_y 1.8
-    rect metal4 -17.7 0.3 17.7 1.15
-    rect metal4 -17.7 1.4 17.7 2.2
+    set low_y 0.7
+    set high_y 1.8
     set order {a1 -1.5 b1 -0.5 b2 0.5 a2 1.5}
     foreach {name slot} $order {
         set xc [expr {$slot * $pair(pitch)}]
         device sg13_lv_nmos $name $xc 0 $params
         straps $xc $nf
         set reach [expr {$nf / 2.0 * 0.51 - 0.2}]
-        if {[string index $name 0] eq "a"} {
+        set on_tp [expr {[string index $name 0] eq "a"}]
+        if {$on_tp == ($slot < 0)} {
             rect via3 [expr {$xc - $reach}] 0.45 [expr {$xc + $reach}] 1.0
-            gate_jumper $xc $tn_y
+            gate_jumper $xc $high_y
         } else {
             rect via3 [expr {$xc - $reach}] 1.55 [expr {$xc + $reach}] 2.05
-            gate_jumper $xc $tp_y
+            gate_jumper $xc $low_y
         }
     }
 
@@ -1186,7 +1200,7 @@ proc draw_core {} {
     # pair buses up to the tank straps
     set s $core(strap)
     rect via4 [expr {-$s - 0.3}] 0.45 [expr {-$s + 0.3}] 1.0
-    rect via4 [expr {$s - 0.3}] 1.55 [expr {$s + 0.3}] 2.05
+    rect via4 [expr {$s - 0.3}] 0.45 [expr {$s + 0.3}] 1.0
 
     # tracks over the device row, one more for every new far net of a bias resistor; the gate
     # row is cut into one piece a section and side
