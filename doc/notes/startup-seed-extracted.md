@@ -1,15 +1,27 @@
 # Start-up seed on the extracted circuit
 
-The start-up seed row (own) reads 0.59 to 0.63 with the drawn blocks in, against 0.98 on the schematic. The 0.1 mV start comes out about 1.3 ns early.
+The start-up seed row (own) read 0.59 at tt, 0.64 at ss_cold and 0.63 at ss_hot with the drawn blocks in, against 0.98 on the schematic. The 0.1 mV start came out about 1.3 ns early.
 
-A scan of the seed charge at tt (a scratch deck on the plain rig, CAP 4, TAIL 8, 0.6 V, core, bank, tail and buffer extracted, loop schematic) put the time at which the LO first reaches 0.3 V at these values.
+The cause was the pair's bus layout. The tail node steps by a few tenths of a volt when EN rises, and the extracted pair coupled it more strongly to TP than to TN, so the EN edge itself seeded the tank. The TP bus ran along the whole pair on the Metal4 row next to the source and tail strap, the TN bus on the row further away, and the gate jumpers to TP reached down to the lower row. The extraction gave 24.34 fF from TP to TAIL and 23.64 fF from TN to TAIL in the pair, and 25.28 against 24.64 fF in the core. A seed scan at tt (scratch decks on the trim rig, CAP 4, TAIL 8, 0.6 V, time at which the LO first reaches 0.3 V) showed the imbalance. The first two columns had the core, the bank, the tail and the buffer extracted and the loop on its schematic, and the last had every block extracted.
 
-| Seed | LO at 0.3 V |
-|---|---|
-| +1 mV | 4.42 ns |
-| -1 mV | 4.55 ns |
-| +0.1 mV | 5.32 ns |
-| -0.1 mV | 5.75 ns |
-| none | 5.54 ns |
+| Seed | Before | Same netlist, 0.63 fF added from TAIL to TN | Buses twisted |
+|---|---|---|---|
+| +1 mV | 4.42 ns | 4.64 ns | 4.413 ns |
+| -1 mV | 4.55 ns | 4.53 ns | 4.413 ns |
+| +0.1 mV | 5.32 ns | 5.80 ns | 5.783 ns |
+| -0.1 mV | 5.75 ns | 5.91 ns | 5.783 ns |
+| none | 5.54 ns | 7.39 ns | 7.537 ns |
 
-With no seed at all the extracted circuit starts within 5.5 ns, and a seed of 0.1 mV moves that by only 0.2 ns either way. The circuit therefore carries an imbalance of its own that the EN edge turns into a seed of a few tenths of a millivolt, which sets the 0.1 mV case. The seed delay ratio cannot reach 0.8 while that holds. The tank-node wiring of the core, the bank and the buffer is matched within 0.2 fF, and the pair's two devices extract with equal junction areas, so the source of the imbalance is not found yet. The start-up row itself is met from the 1 mV seed and would be met with no seed.
+A tighter reltol (1e-6) changed nothing in the first column.
+
+The fix twists the two buses at the pair's axis, between b1 and b2. TP is the lower row on the left half and TN on the right half, TN crosses over TP on Metal5 in the gap, and the drain vias and gate jumpers of b2 and a2 follow their bus. The core's via from the TN bus to its tank strap moved down to the lower row. The pair now extracts 24.06 fF from TP to TAIL and 24.03 fF from TN to TAIL, and the core 25.00 against 25.03 fF. In the core the tank nodes still differ by 0.44 fF to VSS, 0.35 fF to VDD and 1.23 fF to the varactor well, and none of these nodes steps at the EN edge.
+
+| Trim bench, every block extracted | tt | ss_cold | ss_hot |
+|---|---|---|---|
+| seed delay ratio | 0.983 | 0.968 | 0.939 |
+| start-up from 1 mV | 4.21 ns | 3.30 ns | 5.72 ns |
+| start-up from 0.1 mV | 5.49 ns | 4.20 ns | 7.25 ns |
+| growth time constant | 0.564 ns | 0.405 ns | 0.710 ns |
+| chosen codes (CAP, TAIL) | 3, 8 | 3, 10 | 3, 10 |
+
+At tt and ss_cold the CAP 3 and CAP 4 readings sit almost equally far from 4488 MHz (48.8 against 49.4 MHz at tt, 55.1 against 55.6 MHz at ss_cold), so a shift of under 1 MHz turns the choice from CAP 4 to CAP 3. Both codes meet the tuning margins.
