@@ -13,14 +13,16 @@ xrgm rgm NB rgms VSS sg13_lv_nmos w=16u l=0.5u ng=4      $ 4 units, 200 uA, 1/5 
 xrgmc rs NC rgm VSS sg13_lv_nmos w=16u l=0.5u ng=4         $ cascode, same units
 xrgms rgms VDD VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4     $ always-on switch, as in the tail reference
 
-* reference drop, the nominal replica bleed current in a matched resistor
+* reference drop, four times the nominal replica bleed current in a quarter of its resistor
 * the units carry the always-on source switch of the tail's reference branch, because
 * without it they run 6% above 50 uA and the bleed current follows
-xrreft VDD ft VSS rppd w=1u l=15.24u b=0                   $ matched to xrbleedt
-xrrefb ft rf VSS rppd w=1u l=7.49u b=0                     $ matched to xrbleedb
-xmref fu NB fus VSS sg13_lv_nmos w=8u l=0.5u ng=2         $ 2 units, 100 uA
-xmrefc rf NC fu VSS sg13_lv_nmos w=8u l=0.5u ng=2          $ cascode, same units
-xmrefs fus VDD VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2      $ always-on switch, as in the tail reference
+* the units keep the tail's finger (4u, l=0.5u), because another length moves the mirror
+* ratio over corners
+xrreft VDD ft VSS rppd w=4u l=15.24u b=0                   $ xrbleedt at four times the width, 1k
+xrrefb ft rf VSS rppd w=4u l=7.49u b=0                     $ xrbleedb at four times the width, 500 Ohm
+xmref fu NB fus VSS sg13_lv_nmos w=32u l=0.5u ng=8        $ 8 units, 400 uA, half the threshold spread of 2
+xmrefc rf NC fu VSS sg13_lv_nmos w=32u l=0.5u ng=8         $ cascode, same units
+xmrefs fus VDD VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8     $ always-on switch, as in the tail reference
 
 * ota
 * nmos inputs on taps 4k down the bleed and reference resistors, about 0.4 V under VDD, let the

@@ -1292,9 +1292,9 @@ gds write $out/vco4488_core.gds
 
 # vco_cmloop
 
-# current source rows as in the tail: switch, mirror and cascode, with the replica branch (g)
-# split about the reference branch (r)
-set loop(segments) {g -18.4 r -15.2 g -12.0}
+# current source rows as in the tail: switch, mirror and cascode, the replica branch (g) and
+# the reference branch (r) on one centroid
+set loop(segments) {r -18.4 g -15.2 r -12.0 r -8.8 g -5.6 r -2.4}
 set loop(source_drains) {g {rgms rgm rs} r {fus fu rf}}
 set loop(y_switch) 0.0
 set loop(y_mirror) 11.5
@@ -1312,13 +1312,16 @@ set loop(y_source) 55.0
 set loop(box) {14.0 0.0 12.0 6.0}
 set loop(replica_gates) {a b b a a b b a}
 
-# matched resistors, one line each: height, upper part, lower part, tap net and end net
+# matched resistors, one line each: height, upper part, lower part, tap net, end net and width
 set loop(lines) {
-    9.0 xrbleedt xrbleedb rt rs
-    11.4 xrreft xrrefb ft rf
+    9.0 xrbleedt xrbleedb rt rs 1
+    12.9 xrreft xrrefb ft rf 4
 }
-set loop(upper) {4.0 15.24}
-set loop(lower) {18.0 7.49}
+set loop(upper) {8.8 15.24}
+set loop(lower) {22.8 7.49}
+
+# ota tail, one long finger right of the current source rows
+set loop(tail) {4.5 20.0}
 
 # Metal4 column with a via to each Metal3 shape at the given heights
 proc column {x ys} {
@@ -1432,24 +1435,37 @@ proc draw_cmloop {} {
     set yo $loop(y_source)
     set left -25.5
     set cs_left -21.0
-    set cs_right -10.0
+    set cs_right [expr {[lindex $loop(segments) end] + 2.0}]
     set vss_x -22.5
     set vdd_x -23.5
 
+    # resistor lines: tap links between the two parts, end links beyond the lower part
+    lassign $loop(upper) upper_x upper_l
+    lassign $loop(lower) lower_x lower_l
+    set tap_left [expr {$upper_x + $upper_l / 2.0 + 0.24}]
+    set tap_right [expr {$lower_x - $lower_l / 2.0 - 0.24}]
+    set end_x [expr {$lower_x + $lower_l / 2.0 + 0.24}]
+    set rt_x [expr {$tap_left + 0.9}]
+    set ft_x [expr {$tap_right - 0.4}]
+    set rf_x [expr {$end_x + 1.2}]
+
+    lassign $loop(tail) xt yt
+    set half [expr {(2.9 + 0.38) / 2.0}]
+
     # tracks, lowest first
     track VDD [expr {$ys - 5.2}] $left 15.3
-    track VSS [expr {$ys - 4.2}] $left -4.6
+    track VSS [expr {$ys - 4.2}] $left [expr {$xt + $half + 0.3}]
     track rgms [expr {$ys + 4.0}] $cs_left $cs_right
     track fus [expr {$ys + 5.0}] $cs_left $cs_right
-    track NB [expr {$ym + 4.0}] $left -6.2
+    track NB [expr {$ym + 4.0}] $left [expr {$xt + 0.3}]
     track rgm [expr {$ym + 5.0}] $cs_left $cs_right
     track fu [expr {$ym + 6.0}] $cs_left $cs_right
     track NC [expr {$yc + 4.0}] $left $cs_right
-    track rs [expr {$yc + 5.0}] $cs_left 22.2
-    track rf [expr {$yc + 6.0}] $cs_left 23.4
+    track rs [expr {$yc + 5.0}] $cs_left [expr {$end_x + 0.25}]
+    track rf [expr {$yc + 6.0}] $cs_left [expr {$rf_x + 0.2}]
     track ot [expr {$yc + 7.0}] -17.0 16.5
-    track rt [expr {$yc + 8.0}] -15.6 16.9
-    track ft [expr {$yc + 9.0}] -5.0 13.7
+    track rt [expr {$yc + 8.0}] -15.6 [expr {$rt_x + 0.3}]
+    track ft [expr {$yc + 9.0}] -5.0 [expr {$ft_x + 0.3}]
     track od [expr {$yi + 3.5}] -21.0 21.0
     track ctl [expr {$yi + 4.5}] -10.0 23.7
     track VDDP [expr {$yp + 4.0}] $vdd_x 21.0
@@ -1494,7 +1510,10 @@ proc draw_cmloop {} {
     }
     set first [expr {[lindex $loop(segments) 1] - 1.6}]
     set last [expr {[lindex $loop(segments) end] + 1.6}]
-    set taps [list [expr {$first + 3.2}] [expr {$first + 6.4}]]
+    set taps {}
+    for {set x [expr {$first + 3.2}]} {$x < $last - 1.0} {set x [expr {$x + 3.2}]} {
+        lappend taps $x
+    }
     foreach {y side net} [list $ys -1 VDD $ym 1 NB $yc 1 NC] {
         set bar [gate_bar [expr {$first + 0.35}] [expr {$last - 0.35}] $y 4 $side]
         foreach x $taps {
@@ -1503,15 +1522,13 @@ proc draw_cmloop {} {
         }
     }
 
-    # ota tail, one long finger beside the mirror row, drain straight up to ot
-    set xt -6.5
-    set half [expr {(2.9 + 0.38) / 2.0}]
-    fet nmos xmtail $xt $ym 1 2.9 1
-    column_tap [expr {$xt - $half}] $ym
-    column_tap [expr {$xt + $half}] $ym
-    link [expr {$xt - $half}] $ym $track(ot)
-    link [expr {$xt + $half}] $ym $track(VSS)
-    set bar [expr {$ym + 0.5 + 0.405}]
+    # ota tail, drain straight up to ot and source down across the resistor lines to VSS
+    fet nmos xmtail $xt $yt 1 2.9 1
+    column_tap [expr {$xt - $half}] $yt
+    column_tap [expr {$xt + $half}] $yt
+    link [expr {$xt - $half}] $yt $track(ot)
+    link [expr {$xt + $half}] $yt $track(VSS)
+    set bar [expr {$yt - 0.5 - 0.405}]
     gate_tap $xt $bar
     link $xt $bar $track(NB)
 
@@ -1572,25 +1589,22 @@ proc draw_cmloop {} {
     draw_replica
 
     # matched resistor lines, upper parts on VDD at the left
-    lassign $loop(upper) upper_x upper_l
-    lassign $loop(lower) lower_x lower_l
     set vdd_heads {}
-    foreach {y upper lower tap end} $loop(lines) {
-        lassign [resistor $upper $upper_x $y 1 $upper_l] head tap_left
-        lassign [resistor $lower $lower_x $y 1 $lower_l] tap_right tail
+    foreach {y upper lower tap end width} $loop(lines) {
+        lassign [resistor $upper $upper_x $y $width $upper_l] vdd_head
+        resistor $lower $lower_x $y $width $lower_l
         rect metal3 $tap_left [expr {$y - 0.25}] $tap_right [expr {$y + 0.25}]
         lappend vdd_heads $y
         set track(${tap}_line) $y
         set track(${end}_line) $y
-        set vdd_head $head
-        set end_x $tail
     }
     column $vdd_head [concat $track(VDD) $vdd_heads]
-    link 12.3 $track(rt_line) $track(rt)
-    link 13.5 $track(ft_line) $track(ft)
+    link $rt_x $track(rt_line) $track(rt)
+    link $ft_x $track(ft_line) $track(ft)
+    rect metal3 21.9 [expr {$track(rs_box) - 0.275}] [expr {$end_x + 0.25}] [expr {$track(rs_box) + 0.275}]
     column $end_x [list $track(rs_box) $track(rs_line) $track(rs)]
-    rect metal3 $end_x [expr {$track(rf_line) - 0.25}] 23.4 [expr {$track(rf_line) + 0.25}]
-    link 23.2 $track(rf_line) $track(rf)
+    rect metal3 $end_x [expr {$track(rf_line) - 0.25}] [expr {$rf_x + 0.2}] [expr {$track(rf_line) + 0.25}]
+    link $rf_x $track(rf_line) $track(rf)
 
     # replica load, VDD at the left and rd at the right
     lassign [resistor xrif 17.91 5.5 1 5.3] head tail
