@@ -1445,6 +1445,7 @@ proc draw_cmloop {} {
     set tap_left [expr {$upper_x + $upper_l / 2.0 + 0.24}]
     set tap_right [expr {$lower_x - $lower_l / 2.0 - 0.24}]
     set end_x [expr {$lower_x + $lower_l / 2.0 + 0.24}]
+    # the rt link keeps the Metal4 space to the input device's own gate link near the tap
     set rt_x [expr {$tap_left + 0.9}]
     set ft_x [expr {$tap_right - 0.4}]
     set rf_x [expr {$end_x + 1.2}]
@@ -1601,6 +1602,7 @@ proc draw_cmloop {} {
     column $vdd_head [concat $track(VDD) $vdd_heads]
     link $rt_x $track(rt_line) $track(rt)
     link $ft_x $track(ft_line) $track(ft)
+    # replica source strap out to the end column
     rect metal3 21.9 [expr {$track(rs_box) - 0.275}] [expr {$end_x + 0.25}] [expr {$track(rs_box) + 0.275}]
     column $end_x [list $track(rs_box) $track(rs_line) $track(rs)]
     rect metal3 $end_x [expr {$track(rf_line) - 0.25}] [expr {$rf_x + 0.2}] [expr {$track(rf_line) + 0.25}]
