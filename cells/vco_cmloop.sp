@@ -14,12 +14,20 @@ xrgmc rs NC rgm VSS sg13_lv_nmos w=16u l=0.5u ng=4         $ cascode, same units
 xrgms rgms VDD VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4     $ always-on switch, as in the tail reference
 
 * reference drop, four times the nominal replica bleed current in a quarter of its resistor
+* the quarter is four strips of the replica's exact geometry in parallel, because rppd adds a
+* fixed width that leaves a single w=4u line 0.9% above a quarter
 * the units carry the always-on source switch of the tail's reference branch, because
 * without it they run 6% above 50 uA and the bleed current follows
 * the units keep the tail's finger (4u, l=0.5u), because another length moves the mirror
 * ratio over corners
-xrreft VDD ft VSS rppd w=4u l=15.24u b=0                   $ xrbleedt at four times the width, 1k
-xrrefb ft rf VSS rppd w=4u l=7.49u b=0                     $ xrbleedb at four times the width, 500 Ohm
+xrreft1 VDD ft VSS rppd w=1u l=15.24u b=0                  $ same as xrbleedt, one of four in parallel
+xrreft2 VDD ft VSS rppd w=1u l=15.24u b=0                  $ same as xrreft1
+xrreft3 VDD ft VSS rppd w=1u l=15.24u b=0                  $ same as xrreft1
+xrreft4 VDD ft VSS rppd w=1u l=15.24u b=0                  $ same as xrreft1
+xrrefb1 ft rf VSS rppd w=1u l=7.49u b=0                    $ same as xrbleedb, one of four in parallel
+xrrefb2 ft rf VSS rppd w=1u l=7.49u b=0                    $ same as xrrefb1
+xrrefb3 ft rf VSS rppd w=1u l=7.49u b=0                    $ same as xrrefb1
+xrrefb4 ft rf VSS rppd w=1u l=7.49u b=0                    $ same as xrrefb1
 xmref fu NB fus VSS sg13_lv_nmos w=32u l=0.5u ng=8        $ 8 units, 400 uA, half the threshold spread of 2
 xmrefc rf NC fu VSS sg13_lv_nmos w=32u l=0.5u ng=8         $ cascode, same units
 xmrefs fus VDD VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8     $ always-on switch, as in the tail reference

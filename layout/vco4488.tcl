@@ -1312,10 +1312,14 @@ set loop(y_source) 55.0
 set loop(box) {14.0 0.0 12.0 6.0}
 set loop(replica_gates) {a b b a a b b a}
 
-# matched resistors, one line each: height, upper part, lower part, tap net, end net and width
+# matched resistor lines, all w=1u, the bleed line between two reference strips on each side:
+# height, upper part, lower part, tap net and end net
 set loop(lines) {
-    9.0 xrbleedt xrbleedb rt rs 1
-    12.9 xrreft xrrefb ft rf 4
+    7.3 xrreft1 xrrefb1 ft rf
+    9.1 xrreft2 xrrefb2 ft rf
+    10.9 xrbleedt xrbleedb rt rs
+    12.7 xrreft3 xrrefb3 ft rf
+    14.5 xrreft4 xrrefb4 ft rf
 }
 set loop(upper) {8.8 15.24}
 set loop(lower) {22.8 7.49}
@@ -1591,22 +1595,30 @@ proc draw_cmloop {} {
 
     # matched resistor lines, upper parts on VDD at the left
     set vdd_heads {}
-    foreach {y upper lower tap end width} $loop(lines) {
-        lassign [resistor $upper $upper_x $y $width $upper_l] vdd_head
-        resistor $lower $lower_x $y $width $lower_l
+    foreach net {rt ft rs rf} {
+        set lines($net) {}
+    }
+    foreach {y upper lower tap end} $loop(lines) {
+        lassign [resistor $upper $upper_x $y 1 $upper_l] vdd_head
+        resistor $lower $lower_x $y 1 $lower_l
         rect metal3 $tap_left [expr {$y - 0.25}] $tap_right [expr {$y + 0.25}]
         lappend vdd_heads $y
-        set track(${tap}_line) $y
-        set track(${end}_line) $y
+        lappend lines($tap) $y
+        lappend lines($end) $y
     }
     column $vdd_head [concat $track(VDD) $vdd_heads]
-    link $rt_x $track(rt_line) $track(rt)
-    link $ft_x $track(ft_line) $track(ft)
+    link $rt_x $lines(rt) $track(rt)
+    column $ft_x [concat $lines(ft) $track(ft)]
+
     # replica source strap out to the end column
     rect metal3 21.9 [expr {$track(rs_box) - 0.275}] [expr {$end_x + 0.25}] [expr {$track(rs_box) + 0.275}]
-    column $end_x [list $track(rs_box) $track(rs_line) $track(rs)]
-    rect metal3 $end_x [expr {$track(rf_line) - 0.25}] [expr {$rf_x + 0.2}] [expr {$track(rf_line) + 0.25}]
-    link $rf_x $track(rf_line) $track(rf)
+    column $end_x [concat $track(rs_box) $lines(rs) $track(rs)]
+
+    # reference ends joined right of the end column
+    foreach y $lines(rf) {
+        rect metal3 $end_x [expr {$y - 0.25}] [expr {$rf_x + 0.2}] [expr {$y + 0.25}]
+    }
+    column $rf_x [concat $lines(rf) $track(rf)]
 
     # replica load, VDD at the left and rd at the right
     lassign [resistor xrif 17.91 5.5 1 5.3] head tail
