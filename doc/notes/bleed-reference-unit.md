@@ -34,6 +34,7 @@ Without mismatch the EN-low bench read 1.60 % at ff_cold and 0.77 % at ss_cold w
 | ss_cold, eight units, w=4u line, 4 ps step | 11.9 uA | | 5.08 % | 12 |
 | ff_cold, strips, 6 ps step (run folder bleed_ff_cold) | 12.1 uA | 500.5 uA | 4.63 % | 3 |
 | ss_hot, strips, 6 ps step (run folder bleed_ss_hot) | 7.3 uA | 485.0 uA | 5.73 % | 12 |
+| ss_cold, strips, 6 ps step (run folder bleed_ss_cold) | 12.1 uA | 489.1 uA | 6.40 % | 12 |
 
 The slow corners' low mean (-3.0 % at ss_hot) is now the largest systematic term. The tail's unit xmr is expected to be the largest random term. It was not changed.
 
