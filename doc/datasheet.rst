@@ -118,7 +118,7 @@ Operating conditions
      - the mixer quad
      -
 
-The load is the radio's mixer quad: four switches sized as the loop's replica device, two transconductors of 1.0 mA, and two rppd bleed resistors that carry 0.5 mA each at nominal. Every bench loads the buffer with that quad.
+The load is the radio's mixer quad: four switches sized as the loop's replica device, two transconductors of 1.0 mA, and two rppd bleed resistors that carry 0.5 mA each at nominal. Every bench loads the buffer with that quad. The loop holds the bleed current for transconductors of exactly 1.0 mA. An error in their current moves the bleed current by about a fifth of that error, through the switches' gate-source voltage (2.4 % for 12.6 % at ff_cold, EN-low operating point, extracted).
 
 Supply rejection relies on equal time constants at the varactor gates (Rg Cc) and at the well (Rt Ct). The source impedance of VTUNE, VBVAR and VBSW adds to them, and the matched time constant is centred on 50 Ohm of VTUNE source. A PLL's loop filter must therefore present 100 pF or more at the VTUNE pin. The tail's gate-line filter settles about 60 us after power-up, which sets the delay before EN.
 

@@ -246,8 +246,8 @@ The inductor is a lumped model of ideal elements, because the PDK has no inducto
 | vco4488_bank | `signoff/vco4488_bank.toml` | clean | match, 42 devices | 10221 um2 | 1231 fF | 112 | PASS, 23 s with its fault |
 | vco_tail | `signoff/vco_tail.toml` | clean | match, 33 devices | 34697 um2 | 1181 fF | 49 | PASS, 10 s |
 | vco_buffer | `signoff/vco_buffer.toml` | clean | match, 16 devices | 8567 um2 | 330 fF | 21 | PASS, 10 s |
-| vco4488_core | `signoff/vco4488_core.toml` | clean | open, see `signoff/pending` | 72424 um2 | 1095 fF | 40 | OPEN, the isolbox LVS item stands in `signoff/pending`, 8 s |
-| vco_cmloop | `signoff/vco_cmloop.toml` | clean | open, see `signoff/pending` | 4755 um2 | 323 fF | 24 | PARTIAL with `--only drc,lvs,pex,spec`, where DRC, pex and spec pass and the isolbox LVS item stands in `signoff/pending`, 12 s |
+| vco4488_core | `signoff/vco4488_core.toml` | clean | open, see `signoff/pending` | 72424 um2 | 1115 fF | 40 | OPEN, the isolbox LVS item stands in `signoff/pending`, 8 s |
+| vco_cmloop | `signoff/vco_cmloop.toml` | clean | open, see `signoff/pending` | 5189 um2 | 378 fF | 30 | OPEN, DRC, pex and its rows pass and the isolbox LVS item stands in `signoff/pending` |
 
 Merging matters for more than run time. With the kit's PSP model, 36 single-finger devices of 5 um give an off drain 110 fF at 0.9 V, and one device of 36 fingers with the same summed areas and perimeters gives 75 fF, as does the schematic's device, so Magic's finger-by-finger netlist puts 47% more capacitance on an off switch's drain. The merged device, with ng and the total areas, is the form that the kit's model asks of an extractor. With the bank and the tail extracted, the function bench at tt (CAP 4, TAIL 8, 0.6 V) took 1 min 28 s on the merged netlists against 5 min 29 s on Magic's own. Magic also writes thousands of coupling capacitors under 1 fF, mostly on resistor folds and straps, and `layout/extract.py` puts each of them to VSS at both ends. That made the whole-circuit transients about five times faster for under 0.1 % of frequency. With the core, the bank, the tail and the buffer all extracted, the function bench at tt gives 4435.2 MHz and 0.873 Vppd in 36 s, against 4546.0 MHz and 0.935 Vppd in 16 s with every block on its schematic. With the loop extracted as well it gives 4435.4 MHz and 0.868 Vppd.
 
@@ -269,7 +269,7 @@ The gate-bias level (xrtop, xrbot and xmsink) stands outside the rows and tracks
 | extracted | 1.331 | 1.225 | 1.417 |
 | schematic | 1.424 | 1.324 | 1.498 |
 
-The isolbox pair is drawn inside the core, which holds it as a subcell, and has no configuration of its own. The script also writes it as a cell (`vco4488_pair`), which `layout/extract.py` matches against `layout/vco4488_pair.sp` and `make layout-png` renders. It is drawn in the order dummy A B B A dummy, with 9 fingers of 5 um a segment. The isolbox is 50 by 20 um, as in the core's schematic, and its p-well is tapped by a ring onto TAIL. TP and TN run on Metal4 along the row, and each gate reaches the opposite bus over a Metal5 jumper of the same shape. Magic has no isolbox device, so `layout/extract.py` adds the schematic's isolbox sized from the drawn NBuLay, and checks that every nfet's bulk is the isolbox's p-well net. Extracted, TP and TN each carry 24 fF to TAIL and 15 fF to each other.
+The isolbox pair is drawn inside the core, which holds it as a subcell, and has no configuration of its own. The script also writes it as a cell (`vco4488_pair`), which `layout/extract.py` matches against `layout/vco4488_pair.sp` and `make layout-png` renders. It is drawn in the order dummy A B B A dummy, with 9 fingers of 5 um a segment. The isolbox is 50 by 20 um, as in the core's schematic, and its p-well is tapped by a ring onto TAIL. TP and TN run on Metal4 along the row and swap rows at the axis, so that each is the row next to the TAIL strap for exactly half of the pair. In the gap at the axis TP steps up on Metal4 and TN crosses over it on Metal5 along the mirror-image path. Each gate reaches the opposite bus over a Metal5 jumper of the same shape. Magic has no isolbox device, so `layout/extract.py` adds the schematic's isolbox sized from the drawn NBuLay, and checks that every nfet's bulk is the isolbox's p-well net. Extracted, TP and TN each carry 24.06 and 24.03 fF to TAIL and 15 fF to each other. Before the twist, TP ran next to the TAIL strap along the whole row and carried 0.70 fF more to TAIL than TN. The tail node's step at the enable edge then seeded the tank with a few tenths of a millivolt, and the start-up seed row read 0.59 (doc/notes/startup-seed-extracted.md).
 
 The core is drawn about a vertical axis, with TP on the left and TN on the right. The isolbox pair stands at the foot of the axis, and two Metal5 straps take TP and TN from its buses up to the tank buses, with the inductor's landing pads on TopMetal2 over the straps. The two fixed capacitors bridge the straps, one above the other with their plates facing opposite ways. Above them are the device row, a channel of Metal3 tracks (VSS, VTUNE, VBVAR, the well node, VDD, VBSW and a gate row) and the Metal5 tank buses, and the couplers stand above the buses. Each coupler's top plate reaches its bus through the Metal5 island beside it, and its bottom plate drops from its tab to the section's gate track, so the bottom plate's load to the substrate is on the varactor gate and not on the tank (the schematic's couplers take the tank node first for that reason). Every varactor section is a column on each side, mirrored about the axis, holding its varactor, gate shunt capacitor and bias resistors in the device row and its coupler above, in the order low, middle, high from the axis outward. The sections are one list in the script (name, varactor size, coupler, shunt, and each bias resistor with its far net), so a change in their number or size changes no drawing code. A section without a shunt is drawn without one, a bias resistor longer than 60 um is folded into an odd number of segments in series, and the gate row is cut into one piece for each section and side. The gate nets and the well node are labelled with their schematic names (gatelp to gateun, well), so benches that probe them reach them in the extracted netlist too. The pair's devices are renumbered there, so `benches/pair.sp` reads no device. It takes the pair's conductance from the tank's differential admittance at its peak, with the pair biased and then unbiased, and therefore runs on the extracted core. The three Rt resistors are stacked on the axis, one Ct stands on the axis and the other two at the outer ends.
 
@@ -295,7 +295,7 @@ With the core, the bank and the tail extracted, the ripple bench at tt (no misma
 | extracted | 0.0139 | 0.0150 | 745 MHz/V | 10.4 | 11.2 |
 | schematic | 0.0126 | 0.0126 | 899 MHz/V | 11.4 | 11.3 |
 
-The loop is drawn in rows, lowest first: the switch, mirror and cascode rows of its two current sources, the OTA's input pair, the OTA's PMOS mirror and the bias PMOS (xmsrc, 72 fingers), with the Miller capacitor and the folded LOBIAS sink resistor on top. Each current source row holds the replica branch's two segments on either side of the reference branch's one, as in the tail, and the OTA's tail device is one long finger beside the mirror row. The input pair and the PMOS mirror are each drawn in the order A B B A with four fingers of 4 um a segment, where A is xminp and xmmd and B is xminn and xmmo. The matched resistors stand in two lines to the right of the current sources, the bleed line (xrbleedt then xrbleedb) and the reference line (xrreft then xrrefb) directly above it, with the same orientation and their VDD ends on one Metal4 column. The tap between the two parts of each line feeds its input gate.
+The loop is drawn in rows, lowest first: the switch, mirror and cascode rows of its two current sources, the OTA's input pair, the OTA's PMOS mirror and the bias PMOS (xmsrc, 72 fingers), with the Miller capacitor and the folded LOBIAS sink resistor on top. Each current source row holds the reference branch's four segments and the replica branch's two in the order r g r r g r, common-centroid, with two fingers of 4 um a segment, and the OTA's tail device is one long finger to the right of the rows. The input pair and the PMOS mirror are each drawn in the order A B B A with four fingers of 4 um a segment, where A is xminp and xmmd and B is xminn and xmmo. The matched resistors stand in five lines of w = 1 um to the right of the current sources, the bleed line (xrbleedt then xrbleedb) in the middle and the reference branch's four strips (xrreft1 to xrreft4 then xrrefb1 to xrrefb4), two above and two below it, with the same orientation and their VDD ends on one Metal4 column. The four ft taps share one Metal4 column and the four rf ends another. The reference runs eight tail units (400 uA) through four strips of the replica's geometry, because the threshold of its unit was one of the two largest terms of the bleed row's spread, and a single wider line would not hold the ratio at exactly four (doc/notes/bleed-reference-unit.md).
 
 The replica pair is one generated device of eight fingers of 2 um with separate gates, in the order A B B A A B B A, where A is xrswp on LOP and B is xrswn on LON. The A gates are joined by a Metal3 bar over their top contacts and the B gates by one under their bottom contacts. It sits in an isolbox of 12 by 6 um, as in the schematic, with its p-well tapped at both ends onto rs and its ring on VDD. `layout/extract.py` adds the isolbox as it does for the core, and accepts an nfet whose bulk is either the isolbox's p-well or the substrate. The inner nets rs, rd, rt, ft, rf, ot, od and ctl are labelled with their schematic names, so the stress bench's probes reach them in the extracted netlist. The schematic's estimated wire loads were removed, because LVS refuses them as ideal elements.
 
