@@ -21,45 +21,47 @@ vco4488 is a 4488 MHz LC oscillator hard macro in IHP SG13G2 for the band-3 loca
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of 2026-12-21 on the final design (36 min 39 s in all on 8 cores, ending exit 0), with every block (core, bank, tail, buffer and common-mode loop) simulated from its extracted layout (capacitance only) and the inductor from its lumped model. An earlier clean-clone run of the same design (33 min 7 s) gave the same worst figures, and ended SIGNOFF FAIL on this configuration because the bleed row was not yet listed in `signoff/pending`. The worst corner is named. The binding rows are the specification's; the rows marked "own" are the project's from its design review. The phase-noise figure is an estimate from `.noise` densities, tank Q and transient amplitude, and the spur and model rows come from the Verilog-A model. The bleed row misses by 0.05 points at one ff_cold sample, and it stands in `signoff/pending` with the start-up seed row.
+Every figure below comes from the clean-clone `.ci/run` of 2026-12-21 on commit e91a9e8 (35 min 4 s in all on 8 cores, ending exit 0), with every block (core, bank, tail, buffer and common-mode loop) simulated from its extracted layout (capacitance only) and the inductor from its lumped model. Every row of `signoff/vco4488.toml` is met and that configuration ends SIGNOFF PASS. The worst corner is named. The binding rows are the specification's; the rows marked "own" are the project's from its design review. The phase-noise figure is an estimate from `.noise` densities, tank Q and transient amplitude, and the spur and model rows come from the Verilog-A model.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
-| tuning margin below 4488 MHz | at least 3 % | 5.72 % | ff_cold | trim |
-| tuning margin above 4488 MHz | at least 3 % | 3.60 % | ss_cold | trim |
-| pushing, trimmed codes, 0.6 V | at most 30 MHz/V | 9.72 MHz/V | ss_hot | trim |
-| spur, 5 mV at 25 MHz (model) | at most -45 dBc | -48.22 dBc | ff_cold | model |
-| phase noise at 1 MHz, an estimate | at most -102 dBc/Hz | -108.92 dBc/Hz | ss_cold | pn |
-| bleed current error, 12 mismatch samples | at most 10 % | 10.05 %, missed | ff_cold, sample 2 | bleed |
-| start-up to 0.6 Vppd from 1 mV | at most 30 ns | 5.74 ns | ss_hot | trim |
-| power at the trimmed codes | at most 12 mW | 9.58 mW | tt | trim |
+| tuning margin below 4488 MHz | at least 3 % | 4.83 % | ss_cold | trim |
+| tuning margin above 4488 MHz | at least 3 % | 5.69 % | ss_hot | trim |
+| pushing, trimmed codes, 0.6 V | at most 30 MHz/V | 7.07 MHz/V | ss_hot | trim |
+| spur, 5 mV at 25 MHz (model) | at most -45 dBc | -48.09 dBc | ff_cold | model |
+| phase noise at 1 MHz, an estimate | at most -102 dBc/Hz | -108.93 dBc/Hz | ss_cold | pn |
+| bleed current error, 12 mismatch samples | at most 10 % | 6.40 % | ss_cold, sample 12 | bleed |
+| start-up to 0.6 Vppd from 1 mV | at most 30 ns | 6.45 ns | ss_hot | trim |
+| power at the trimmed codes | at most 12 mW | 9.54 mW | tt | trim |
 | largest voltage across an lv device | at most 1.5 V | 1.416 V | ss_cold | stress |
-| model against transistors | at most 0.5 % | 0.280 % | ss_hot | model |
-| function, CAP 4, TAIL 8, 0.6 V | 4353 to 4623 MHz | 4435.4 MHz | tt | function |
-| LO swing at the quad's gates | at least 0.6 Vppd | 0.800 Vppd | ss_hot | function |
-| common-mode loop phase margin | at least 45 deg | 64.3 deg | ss_cold | cmloop |
+| model against transistors | at most 0.5 % | 0.282 % | ss_hot | model |
+| function, CAP 4, TAIL 8, 0.6 V | 4353 to 4623 MHz | 4434.8 MHz | tt | function |
+| LO swing at the quad's gates | at least 0.6 Vppd | 0.799 Vppd | ss_hot | function |
+| common-mode loop phase margin | at least 45 deg | 64.7 deg | ss_cold | cmloop |
 | ripple across the varactors, 100 Ohm VTUNE (own) | at most 0.05 | 0.0162 | ff_cold, sample 7 | ripple |
 | the same, 0 Ohm VTUNE (own) | at most 0.05 | 0.0177 | ff_cold, sample 2 | ripple |
 | varactor supply sensitivity at 25 MHz, 100 Ohm (own) | at most 20 MHz/V | 14.2 MHz/V | ff_cold, sample 3 | ripple |
 | the same, 0 Ohm (own) | at most 20 MHz/V | 15.7 MHz/V | ff_cold, sample 2 | ripple |
-| bleed error against LO amplitude (own) | at most 10 % | 1.21 % | tt | bleed_swing |
+| bleed error against LO amplitude (own) | at most 10 % | 0.53 % | tt | bleed_swing |
 | start-up ratio of the pair (own) | at least 1.5 | 1.58 | ss_hot | pair |
-| start-up delay, 0.1 mV against 1 mV, in ln(10) time constants (own) | 0.8 to 1.25 | 0.59, missed | tt | trim |
+| start-up delay, 0.1 mV against 1 mV, in ln(10) time constants (own) | 0.8 to 1.25 | 0.936 | ss_hot | trim |
 | inductor Q at 4.5 GHz, 27 C (own) | 9.9 to 10.1 | 10.01 | tt | inductor |
 | common-mode loop gain (own) | at least 40 dB | 43.7 dB | ss_hot | cmloop |
 
 The spur row is judged on the model, which gives -51.5 dBc at tt and -48.2 dBc at ff_cold at its worst code and VTUNE source, and misses the -55 dBc stretch row at every corner. A transistor transient with the same ripple at tt and CAP 4 (`make spur-transistor`, every block extracted, run on 2026-12-21) gives -52.1 dBc with VTUNE behind 100 Ohm and -53.1 dBc behind 0 Ohm, mostly FM (3.8 mrad, 19.2 MHz/V) with 0.11 % of AM, over a numerical floor of -83.5 dBc. In the same case the model gives -52.4 dBc at both ends (model bench at tt in the same CI run).
 
-The bleed error is signed by corner. Over the 12 samples it averages +4.0 % at ff_cold, +0.8 % at tt, -1.5 % at ss_cold and -3.0 % at ss_hot, and the mismatch draws spread each corner by about 5 % either way. With the loop on its schematic the same row read 7.49 % at worst. The loop's devices now come from its extraction, so the fixed seeds draw over a different netlist (doc/notes/bleed-mismatch-loop-drawn.md).
+The bleed error is signed by corner. Over the 12 samples and both quad halves it averages -1.0 % at tt, -2.2 % at ss_cold, -3.0 % at ss_hot and +0.1 % at ff_cold, with a standard deviation of 1.4 to 2.3 %. The slow corners sit low because the reference current is 2.6 % short at ss_hot, 1.4 % of it through the 1 MOhm that the benches put across IREF. The spread is now held mostly by the threshold of the tail's reference-branch unit. The row read 10.05 % at ff_cold before two changes: the bench quad's transconductors ran 12.6 % above their 1.0 mA there (doc/notes/bleed-quad-transconductor.md), and the loop's reference unit was two tail units in place of eight (doc/notes/bleed-reference-unit.md).
 
 The phase-noise stretch row (-108 dBc/Hz) is met at every locked corner, from -110.25 dBc/Hz at ff_cold to -108.92 at ss_cold. The Rt and Rg terms and the tank term set it, and the tail term lies under the tank term.
 
 | Trim bench, extracted | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| chosen codes (CAP, TAIL) | 4, 8 | 4, 10 | 3, 10 | 4, 6 |
-| frequency at CAP 4, 0.6 V | 4439.2 MHz | 4432.5 MHz | 4364.5 MHz | 4497.2 MHz |
-| span of CAP 4 over 0.2 to 1.0 V | 11.8 % | 10.6 % | 11.3 % | 12.6 % |
-| power: tail; loop, buffer and bias | 4.27; 5.31 mW | 4.11; 4.48 mW | 4.07; 4.48 mW | 4.34; 6.21 mW |
+| chosen codes (CAP, TAIL) | 3, 6 | 3, 8 | 3, 8 | 4, 4 |
+| frequency at CAP 4, 0.6 V | 4438.6 MHz | 4432.4 MHz | 4364.1 MHz | 4496.3 MHz |
+| span of CAP 4 over 0.2 to 1.0 V | 12.1 % | 10.8 % | 11.5 % | 12.9 % |
+| power: tail; loop, buffer and bias | 3.91; 5.63 mW | 3.80; 4.77 mW | 3.77; 4.78 mW | 3.95; 6.59 mW |
+
+The trim target of 7.4 mA was the supply current at tail code 8 at tt on the schematic. The loop's reference branch now draws 0.3 mA more, so the same target gives tail codes two lower than before, 4 to 8 over the corners. At tt CAP 3 and CAP 4 lie 48.8 and 49.4 MHz from 4488 MHz, so the pick there turns on a fraction of a megahertz.
 
 Power is the macro's VDD pin plus every bench reference current, times VDD. The mixer quad has its own bench supply and is not counted. The tail's part is read from the inductor's halves. Extracted devices have no schematic names, so the trim bench reports the loop, the buffer and the bias branches together as `power_buffer_bias_mw`.
 
@@ -301,15 +303,13 @@ The replica pair is one generated device of eight fingers of 2 um with separate 
 
 The block's own row (`benches/cmloop_block.sp`) closes the loop through a vco_buffer's LO bias resistors into the mixer quad with EN low, takes NB and NC from a vco_tail at code 8, and compares the replica's bleed drop with the reference drop. The loop-break bench of the whole configuration gives the margin and gain.
 
-| Loop, extracted (schematic) | tt | ss_cold | ss_hot | ff_cold |
+| Loop, extracted | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| bleed drop against the reference | -0.064 % (-0.057 %) | not run | -0.203 % (-0.198 %) | 0.109 % (0.115 %) |
-| phase margin, worse end | 69.0 deg (70.1) | 64.3 deg (65.4) | 71.3 deg (72.2) | 65.0 deg (66.1) |
-| open-loop gain, worse end | 46.0 dB (46.0) | 48.4 dB (48.4) | 43.7 dB (43.7) | 47.5 dB (47.5) |
+| bleed drop against the reference | -0.064 % | not run | -0.203 % | 0.109 % |
+| phase margin, worse end | 69.3 deg | 64.7 deg | 71.5 deg | 65.4 deg |
+| open-loop gain, worse end | 46.0 dB | 48.4 dB | 43.7 dB | 47.5 dB |
 
-The figures in parentheses have every block on its schematic (`--schematic`). The loop's own configuration ends SIGNOFF OPEN in CI, with DRC, its extraction and its rows met and its LVS in `signoff/pending` as the core's is. At the crossing ss, bcs, -40 C, 1.08 V the extracted loop gives 20.6 dB of gain against 20.5 dB on its schematic, and a margin of 65.4 deg.
-
-With every block extracted, the bleed bench at tt without mismatch gives an error of 1.17 % (1.00 % with every block on its schematic), and the trim bench at tt chooses CAP 4 and TAIL 8 as before, with margins of 6.78 % below and 4.94 % above, pushing of 4.08 MHz/V, start-up in 4.36 ns and 9.58 mW. Its start-up seed ratio stays at 0.59.
+All from the clean-clone CI run of the results above. The loop's own configuration ends SIGNOFF OPEN in CI, with DRC, its extraction and its rows met and its LVS in `signoff/pending` as the core's is. At the crossing ss, bcs, -40 C, 1.08 V the extracted loop gives 20.6 dB of gain and a margin of 65.8 deg, and the EN-low bleed error is 1.71 % at worst over the five crossings (ff, wcs, 85 C, 1.08 V).
 
 The bank's configuration plants a layout fault (`tests/faults/bank_bias_via_unmirrored.patch`), a drain-bias via drawn without its mirror, which leaves every TN-side drain of the bank without its bias resistor. LVS catches it.
 
