@@ -36,9 +36,10 @@ unit: $(PYTHON)
 BLOCKS := vco4488_bank vco_tail vco_buffer vco4488_core vco_cmloop
 CONFIGS := $(BLOCKS) vco4488 vco4488_crossings
 
+# the models configuration is the longest, so the others take what its runs leave idle
 signoff: $(PYTHON) $(OSDI) layout
 	mkdir -p build/logs
-	pids=""; for config in $(CONFIGS); do signoff run signoff/$$config.toml > build/logs/signoff_$$config.log 2>&1 & pids="$$pids $$!"; done; \
+	pids=""; for config in $(CONFIGS); do priority="nice -n 10"; [ $$config = vco4488 ] && priority=""; $$priority signoff run signoff/$$config.toml > build/logs/signoff_$$config.log 2>&1 & pids="$$pids $$!"; done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do echo "== signoff run signoff/$$config.toml"; cat build/logs/signoff_$$config.log; done; exit $$status
 

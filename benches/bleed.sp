@@ -3,10 +3,10 @@ vco4488 mixer bleed current with the quad loaded, cap 4, tail 8, vtune 0.6 V
 .include benches/rig.sp
 .include benches/codes.sp
 
-* the bleed is a mean current, so it takes a 6 ps step at the default relative tolerance, which
-* reads within 0.01 points of the 4 ps step at 1e-4 in about half the time
+* the bleed is a mean current, so it takes an 8 ps step at the default relative tolerance, which
+* reads within 0.03 points of the 4 ps step at 1e-4 in under half the time
 .option reltol=1e-3
-.tran 2p 146n 0 6p
+.tran 2p 146n 0 8p
 .save v(lop) v(lon) i(v.xload.vbleedp) i(v.xload.vbleedn) v(xload.srcp) v(xload.srcn)
 
 .control

@@ -9,38 +9,32 @@ vco4488 bleed current against lo amplitude, cap 4, vtune 0.6 V
 .option reltol=1e-3
 
 .control
-* enable low, then three lo amplitudes from the tail code
+* enable low, then the tail code of the run
 * with enable low nothing moves, so that case takes the short, coarse run of the idle bench
-foreach case 0 1 2 3
+foreach case 0 1
   if $case = 0
     alterparam enable = 0
   else
     alterparam enable = 1
   end
-  if $case = 1
-    alterparam tail = 0
-  end
-  if $case = 2
-    alterparam tail = 8
-  end
-  if $case = 3
-    alterparam tail = 15
-  end
   reset
   if $case = 0
     tran 20p 40n 0 40p
-    set from = 30n
-    set to = 40n
+    let lo = v(lop) - v(lon)
+    meas tran bleedp avg i(v.xload.vbleedp) from=30n to=40n
+    meas tran bleedn avg i(v.xload.vbleedn) from=30n to=40n
+    meas tran lo_max max lo from=30n to=40n
+    meas tran lo_min min lo from=30n to=40n
   else
-    tran 2p 150n 0 6p
-    set from = 135n
-    set to = 150n
+    tran 2p 146n 0 8p
+    let lo = v(lop) - v(lon)
+    meas tran cycle_start when lo=0 rise=1 td=135n
+    meas tran cycle_stop when lo=0 rise=41 td=135n
+    meas tran bleedp avg i(v.xload.vbleedp) from=$&cycle_start to=$&cycle_stop
+    meas tran bleedn avg i(v.xload.vbleedn) from=$&cycle_start to=$&cycle_stop
+    meas tran lo_max max lo from=$&cycle_start to=$&cycle_stop
+    meas tran lo_min min lo from=$&cycle_start to=$&cycle_stop
   end
-  meas tran bleedp avg i(v.xload.vbleedp) from=$from to=$to
-  meas tran bleedn avg i(v.xload.vbleedn) from=$from to=$to
-  let lo = v(lop) - v(lon)
-  meas tran lo_max max lo from=$from to=$to
-  meas tran lo_min min lo from=$from to=$to
   let errp = abs(bleedp - 0.5m)
   let errn = abs(bleedn - 0.5m)
   let bleed_error_pct = 100 * errp / 0.5m

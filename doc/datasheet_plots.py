@@ -296,12 +296,21 @@ def nominal_supply(corner):
 
 
 def bleed_plot(runs, path):
-    log = bench_log(runs / "vco4488", "bleed_swing", "tt")
-    errors = [float(value) for value in re.findall(r"(?m)^bleed_error_pct\s*=\s*(\S+)", log.read_text())]
-    swings = [float(value) for value in re.findall(r"(?m)^lo_vppd\s*=\s*(\S+)", log.read_text())]
-    if len(errors) != 4 or len(swings) != 4:
-        raise ValueError(f"{log} holds {len(errors)} bleed errors and {len(swings)} LO swings, not 4 each")
-    cases = ["EN low", "TAIL 0", "TAIL 8", "TAIL 15"]
+    # one run a tail code, each printing its EN-low case and then its own
+    cases, errors, swings = [], [], []
+    for code in (0, 8, 15):
+        log = bench_log(runs / "vco4488", "bleed_swing", f"tt_tail_{code}")
+        found = [float(value) for value in re.findall(r"(?m)^bleed_error_pct\s*=\s*(\S+)", log.read_text())]
+        lo = [float(value) for value in re.findall(r"(?m)^lo_vppd\s*=\s*(\S+)", log.read_text())]
+        if len(found) != 2 or len(lo) != 2:
+            raise ValueError(f"{log} holds {len(found)} bleed errors and {len(lo)} LO swings, not 2 each")
+        if not cases:
+            cases.append("EN low")
+            errors.append(found[0])
+            swings.append(lo[0])
+        cases.append(f"TAIL {code}")
+        errors.append(found[1])
+        swings.append(lo[1])
     figure, axes = plt.subplots(figsize=SIZE)
     axes.bar(cases, errors, color="tab:blue", width=0.5)
     for index, swing in enumerate(swings):

@@ -64,13 +64,15 @@ The bleed row is about half of the CPU time left, and its 135 ns window is set b
 
 ## Bleed step
 
-The bleed and bleed_swing benches read a mean current over 40 LO cycles, which needs far less of the time step than a frequency does. Their EN-high runs now take a 6 ps step at the default relative tolerance (1e-3). Single nominal runs with every block extracted (`signoff sim`, quad bench with its reference finger at the transconductors' drain voltage) read as follows.
+The bleed and bleed_swing benches read a mean current over 40 LO cycles, which needs far less of the time step than a frequency does. Their EN-high runs now take an 8 ps step at the default relative tolerance (1e-3). Single nominal runs with every block extracted (`signoff sim`, quad bench with its reference finger at the transconductors' drain voltage) read as follows.
 
 | Step, reltol | ff_cold error | ff_cold CPU | ss_hot error | ss_hot CPU |
 |---|---|---|---|---|
 | 4 ps, 1e-4 (before) | 0.8599 % | 184 s | 2.5853 % | 141 s |
 | 4 ps, 1e-3 | 0.8646 % | 145 s | 2.5852 % | 142 s |
-| 6 ps, 1e-3 (now) | 0.8578 % | 81 s | 2.5751 % | 75 s |
-| 8 ps, 1e-3 | 0.8443 % | 67 s | 2.5609 % | 60 s |
+| 6 ps, 1e-3 | 0.8578 % | 81 s | 2.5751 % | 75 s |
+| 8 ps, 1e-3 (now) | 0.8443 % | 67 s | 2.5609 % | 60 s |
 
-At 4 ps the run is held by the step, not the tolerance. The 6 ps step moves the error by 0.01 points, a tenth of what the window's settling leaves at ss_hot, and halves the bench's CPU time. The LO swing that the bench also prints reads 0.7 % low at 6 ps, and no row takes it from this bench. The bleed_swing row also moved ahead of the ripple rows in `signoff/vco4488.toml`, because its one run of three long transients otherwise ran alone at the end of the sign-off run.
+At 4 ps the run is held by the step, not the tolerance. The 8 ps step moves the error by under 0.03 points, a fifth of what the window's settling leaves at ss_hot, and cuts the bench's CPU time to 37 % at ff_cold and 43 % at ss_hot. The LO swing that the bench also prints reads 1.5 % low at 8 ps, and no row takes it from this bench. A first step to 6 ps ran in one clean-clone CI run (35 min 4 s in all).
+
+The bleed_swing row runs one deck for each tail code (`at = {tail = [0, 8, 15]}`), each with its short EN-low case first, because its one run of three long transients otherwise ran alone for about four minutes at the end of the sign-off run. The configurations other than `signoff/vco4488.toml` run at a lower priority in `make signoff` (nice 10), because that configuration is the longest and the others can fill the cores that its last runs leave idle.
