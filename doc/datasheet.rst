@@ -198,7 +198,7 @@ The parameters are fitted at each corner by the model bench, which writes them t
 
 The internal nodes ``phase`` (excess phase in rad), ``frequency`` (in GHz) and ``envelope`` (LO amplitude) can be read for measurements that do not need the carrier. The model agrees with the extracted transistors at 0.6 V within the figure of the model row in the results table, over all eight codes at every corner. Its one large-signal correction is fitted at code 0, so the other seven codes check it. With 5 mV of 25 MHz ripple on VDD at tt and CAP 4, the model gives a sideband within 1 dB of the transistor transient (``make spur-transistor``) at 0 and 100 Ohm of VTUNE source. One supply path of the transistors, a change of the tank's swing that holds for about 14 ns after a supply step, is fitted to a transistor supply step and not derived from a block, because the node that holds it has not been found.
 
-Away from 0.6 V the model is less close. Against the trim bench's transistor frequencies at the ends of the tuning range (same run, at each corner's trimmed tail code), it reads up to 1.8 % high at 0.2 V and is within 0.8 % at 1.0 V. The model does not hold phase noise, start-up, the common-mode loop or the bleed current, and its frequency outside 0.2 to 1.0 V of VTUNE is an extrapolation of the fitted C-V curves.
+Away from 0.6 V the model is less close. Against the trim bench's transistor frequencies at the ends of the tuning range (same run, at each corner's trimmed tail code), it reads up to 1.6 % high at 0.2 V and up to 1.0 % high at 1.0 V. The model does not hold phase noise, start-up, the common-mode loop or the bleed current, and its frequency outside 0.2 to 1.0 V of VTUNE is an extrapolation of the fitted C-V curves.
 
 Layout and area
 ===============

@@ -21,7 +21,7 @@ vco4488 is a 4488 MHz LC oscillator hard macro in IHP SG13G2 for the band-3 loca
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of 2026-12-21 on commit e91a9e8 (35 min 4 s in all on 8 cores, ending exit 0), with every block (core, bank, tail, buffer and common-mode loop) simulated from its extracted layout (capacitance only) and the inductor from its lumped model. Every row of `signoff/vco4488.toml` is met and that configuration ends SIGNOFF PASS. The worst corner is named. The binding rows are the specification's; the rows marked "own" are the project's from its design review. The phase-noise figure is an estimate from `.noise` densities, tank Q and transient amplitude, and the spur and model rows come from the Verilog-A model.
+Every figure below comes from the clean-clone `.ci/run` of 2026-12-21 on commit ccb88cf (33 min 3 s in all on 8 cores, ending exit 0), with every block (core, bank, tail, buffer and common-mode loop) simulated from its extracted layout (capacitance only) and the inductor from its lumped model. Every row of `signoff/vco4488.toml` is met and that configuration ends SIGNOFF PASS. The worst corner is named. The binding rows are the specification's; the rows marked "own" are the project's from its design review. The phase-noise figure is an estimate from `.noise` densities, tank Q and transient amplitude, and the spur and model rows come from the Verilog-A model.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
@@ -30,7 +30,7 @@ Every figure below comes from the clean-clone `.ci/run` of 2026-12-21 on commit 
 | pushing, trimmed codes, 0.6 V | at most 30 MHz/V | 7.07 MHz/V | ss_hot | trim |
 | spur, 5 mV at 25 MHz (model) | at most -45 dBc | -48.09 dBc | ff_cold | model |
 | phase noise at 1 MHz, an estimate | at most -102 dBc/Hz | -108.93 dBc/Hz | ss_cold | pn |
-| bleed current error, 12 mismatch samples | at most 10 % | 6.40 % | ss_cold, sample 12 | bleed |
+| bleed current error, 12 mismatch samples | at most 10 % | 6.43 % | ss_cold, sample 12 | bleed |
 | start-up to 0.6 Vppd from 1 mV | at most 30 ns | 6.45 ns | ss_hot | trim |
 | power at the trimmed codes | at most 12 mW | 9.54 mW | tt | trim |
 | largest voltage across an lv device | at most 1.5 V | 1.416 V | ss_cold | stress |
@@ -42,13 +42,13 @@ Every figure below comes from the clean-clone `.ci/run` of 2026-12-21 on commit 
 | the same, 0 Ohm VTUNE (own) | at most 0.05 | 0.0177 | ff_cold, sample 2 | ripple |
 | varactor supply sensitivity at 25 MHz, 100 Ohm (own) | at most 20 MHz/V | 14.2 MHz/V | ff_cold, sample 3 | ripple |
 | the same, 0 Ohm (own) | at most 20 MHz/V | 15.7 MHz/V | ff_cold, sample 2 | ripple |
-| bleed error against LO amplitude (own) | at most 10 % | 0.53 % | tt | bleed_swing |
+| bleed error against LO amplitude (own) | at most 10 % | 0.53 % | tt, TAIL 15 | bleed_swing |
 | start-up ratio of the pair (own) | at least 1.5 | 1.58 | ss_hot | pair |
 | start-up delay, 0.1 mV against 1 mV, in ln(10) time constants (own) | 0.8 to 1.25 | 0.936 | ss_hot | trim |
 | inductor Q at 4.5 GHz, 27 C (own) | 9.9 to 10.1 | 10.01 | tt | inductor |
 | common-mode loop gain (own) | at least 40 dB | 43.7 dB | ss_hot | cmloop |
 
-The spur row is judged on the model, which gives -51.5 dBc at tt and -48.2 dBc at ff_cold at its worst code and VTUNE source, and misses the -55 dBc stretch row at every corner. A transistor transient with the same ripple at tt and CAP 4 (`make spur-transistor`, every block extracted, run on 2026-12-21) gives -52.1 dBc with VTUNE behind 100 Ohm and -53.1 dBc behind 0 Ohm, mostly FM (3.8 mrad, 19.2 MHz/V) with 0.11 % of AM, over a numerical floor of -83.5 dBc. In the same case the model gives -52.4 dBc at both ends (model bench at tt in the same CI run).
+The spur row is judged on the model, which gives -51.4 dBc at tt and -48.1 dBc at ff_cold at its worst code and VTUNE source, and misses the -55 dBc stretch row at every corner. A transistor transient with the same ripple at tt and CAP 4 (`make spur-transistor` on the final design, every block extracted, run on 2026-12-21) gives -52.1 dBc with VTUNE behind 100 Ohm and -53.2 dBc behind 0 Ohm, mostly FM (3.85 mrad, 19.3 MHz/V) with 0.11 % of AM, over a numerical floor of -83.6 dBc. In the same case the model gives -52.2 and -52.3 dBc (model bench at tt in the CI run of the results above).
 
 The bleed error is signed by corner. Over the 12 samples and both quad halves it averages -1.0 % at tt, -2.2 % at ss_cold, -3.0 % at ss_hot and +0.1 % at ff_cold, with a standard deviation of 1.4 to 2.3 %. The slow corners sit low because the reference current is 2.6 % short at ss_hot, 1.4 % of it through the 1 MOhm that the benches put across IREF. The spread is now held mostly by the threshold of the tail's reference-branch unit. The row read 10.05 % at ff_cold before two changes: the bench quad's transconductors ran 12.6 % above their 1.0 mA there (doc/notes/bleed-quad-transconductor.md), and the loop's reference unit was two tail units in place of eight (doc/notes/bleed-reference-unit.md).
 
@@ -251,7 +251,7 @@ The inductor is a lumped model of ideal elements, because the PDK has no inducto
 | vco4488_core | `signoff/vco4488_core.toml` | clean | open, see `signoff/pending` | 72424 um2 | 1115 fF | 40 | OPEN, the isolbox LVS item stands in `signoff/pending`, 8 s |
 | vco_cmloop | `signoff/vco_cmloop.toml` | clean | open, see `signoff/pending` | 5189 um2 | 378 fF | 30 | OPEN, DRC, pex and its rows pass and the isolbox LVS item stands in `signoff/pending` |
 
-Merging matters for more than run time. With the kit's PSP model, 36 single-finger devices of 5 um give an off drain 110 fF at 0.9 V, and one device of 36 fingers with the same summed areas and perimeters gives 75 fF, as does the schematic's device, so Magic's finger-by-finger netlist puts 47% more capacitance on an off switch's drain. The merged device, with ng and the total areas, is the form that the kit's model asks of an extractor. With the bank and the tail extracted, the function bench at tt (CAP 4, TAIL 8, 0.6 V) took 1 min 28 s on the merged netlists against 5 min 29 s on Magic's own. Magic also writes thousands of coupling capacitors under 1 fF, mostly on resistor folds and straps, and `layout/extract.py` puts each of them to VSS at both ends. That made the whole-circuit transients about five times faster for under 0.1 % of frequency. With the core, the bank, the tail and the buffer all extracted, the function bench at tt gives 4435.2 MHz and 0.873 Vppd in 36 s, against 4546.0 MHz and 0.935 Vppd in 16 s with every block on its schematic. With the loop extracted as well it gives 4435.4 MHz and 0.868 Vppd.
+Merging matters for more than run time. With the kit's PSP model, 36 single-finger devices of 5 um give an off drain 110 fF at 0.9 V, and one device of 36 fingers with the same summed areas and perimeters gives 75 fF, as does the schematic's device, so Magic's finger-by-finger netlist puts 47% more capacitance on an off switch's drain. The merged device, with ng and the total areas, is the form that the kit's model asks of an extractor. With the bank and the tail extracted, the function bench at tt (CAP 4, TAIL 8, 0.6 V) took 1 min 28 s on the merged netlists against 5 min 29 s on Magic's own. Magic also writes thousands of coupling capacitors under 1 fF, mostly on resistor folds and straps, and `layout/extract.py` puts each of them to VSS at both ends. That made the whole-circuit transients about five times faster for under 0.1 % of frequency. With the core, the bank, the tail and the buffer all extracted, the function bench at tt gives 4435.2 MHz and 0.873 Vppd in 36 s, against 4546.0 MHz and 0.935 Vppd in 16 s with every block on its schematic. With every block extracted, the clean-clone run of the results above gives 4434.8 MHz and 0.873 Vppd.
 
 The bank is seven unit columns of 22 um, one unit each, with the bits in the order 2 1 2 0 2 1 2 so that every bit is centred on the middle column. A column holds a cap_cmim and a 36-finger switch a side, mirrored about the tank's axis. CAP[2:0] and VSS run on Metal4 along the axis, TP and TN on TopMetal1 across the capacitors, and VBSW on Metal3 along both outer edges. Each 120 um drain-bias rppd is folded into six 20 um segments in series, which LVS merges into one. The bank bench (`benches/bank.sp`) drives TP and TN through 50 Ohm a side with every bit on and then off.
 
@@ -285,10 +285,10 @@ The core bench (`benches/core.sp`) drives TP and TN in antiphase at VDD through 
 
 | Core, capacitance a side | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| extracted | 1432.0 fF | 1409.5 fF | 1447.1 fF |
+| extracted | 1432.5 fF | 1409.9 fF | 1447.6 fF |
 | schematic | 1372.6 fF | 1332.1 fF | 1393.0 fF |
 
-The two sides differ by less than 0.4 fF extracted. Each tank node carries 41.6 fF to VSS, mostly its Metal5 bus and strap, 25 fF to TAIL and 17 fF to the other side. With the couplers' bottom plates on the tank, the same drawing put 77 fF on each tank node to VSS. The extracted well node carries 34 fF to VSS. The varactors' n-well junctions to the substrate are not in the device model, and that figure suggests that the wiring extraction leaves them out too. The schematic once gave the well 155 fF for wiring and junctions together, which is small against 8.4 pF of Ct.
+The two sides differ by 0.63 fF at most extracted (ss_hot), and the extracted rows come from the clean-clone run of the results above. Each tank node carries about 43 fF to VSS, mostly its Metal5 bus and strap, 25 fF to TAIL and 17 fF to the other side. With the couplers' bottom plates on the tank, the same drawing put 77 fF on each tank node to VSS. The extracted well node carries 34 fF to VSS. The varactors' n-well junctions to the substrate are not in the device model, and that figure suggests that the wiring extraction leaves them out too. The schematic once gave the well 155 fF for wiring and junctions together, which is small against 8.4 pF of Ct.
 
 With the core, the bank and the tail extracted, the ripple bench at tt (no mismatch) gives the following. It took 9 min 42 s against 20 s on the schematics before the small coupling capacitors were grounded in the extraction, and 46 s after (0.0140 and 0.0151, 10.4 and 11.3 MHz/V).
 
@@ -315,14 +315,14 @@ The bank's configuration plants a layout fault (`tests/faults/bank_bias_via_unmi
 
 ## Open items
 
-`signoff run signoff/vco4488.toml --release` was run once on 2026-12-21, on the design of the results above, and its last line was:
+`signoff run signoff/vco4488.toml --release` was run once on 2026-12-21, in the working tree at commit 2d55067 (the design and benches of the results above, with only documents changed after them), and took 29 min. Its last line was:
 
 ```
-SIGNOFF FAIL vco4488 (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF PASS vco4488: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-Its spec check failed on the bleed row (10.05 % at ff_cold sample 2) and on the start-up seed row (0.59 at tt), both listed in `signoff/pending`, because a release takes no open row. Its faults check passed. No row has three recorded attempts, so none is marked out of reach.
+Its spec check passed 22 of 22 rows and its faults check 2 of 2. The stretch rows are printed and gate nothing: the spur misses -55 dBc (-48.09 dBc at ff_cold, model), and the phase noise meets -108 dBc/Hz (-108.93 dBc/Hz at ss_cold, an estimate).
 
-Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The bleed row, a binding row, reads 10.05 % at one ff_cold sample since the loop was drawn, and no design attempt has been made on it yet. The LVS of the core and of the loop stands as a 'tool:' row, because signoff's schematic reader does not know the kit's isolbox. The start-up seed ratio (own row) falls to about 0.6 on the extracted circuit, and at the crossings the loop's gain with EN low at ss, bcs, -40 C, 1.08 V and the buffer's gain at three hot crossings miss their own budgets.
+Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The LVS of the core and of the loop stands as a 'tool:' row, because signoff's schematic reader does not know the kit's isolbox. At the crossings, the loop's gain with EN low at ss, bcs, -40 C, 1.08 V and the buffer's gain at three hot crossings miss their own budgets. A whole clean-clone CI run takes 33 min 3 s against the specification's aim of 30 minutes (doc/notes/bench-cpu-time.md).
 
 The macro holds no clocked logic. EN and the trim codes drive transistor switches and the enable inverters, so there is no logic bench, reset test or OpenROAD flow.
