@@ -35,10 +35,10 @@ bgmd gmdrive VSS v=0.5*(v(srcp)+v(srcn))                       $ ideal copy of t
 vgmsense gmdrive gmd 0                                         $ reads the reference finger's current
 xgmref gmd gmbias VSS VSS sg13_lv_nmos w=5u l=0.5u ng=1      $ one 5u finger of the 40u ng=8 devices, 1:8
 hgmerr gmerr VSS vgmsense 1e4                                  $ 1.25 V at 125 uA
-vgmset gmset VSS 1.25
+vgmset gmset VSS 1.25                                          $ 125 uA through hgmerr
 bgmbias gmraw VSS v=max(0.1, min(1.0, 1e3*(v(gmset) - v(gmerr))))  $ gain 1e3 sets the finger within 0.1 %, clamped so the operating point cannot settle below ground
 rgmf gmraw gmbias 16k                                          $ one pole at 10 kHz, loop crossover near 0.1 GHz
-cgmf gmbias VSS 1n
+cgmf gmbias VSS 1n                                             $ with rgmf, the 10 kHz pole
 
 * gate and source wiring
 xwlop LOP VSS cparasitic c=15f

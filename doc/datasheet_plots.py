@@ -296,21 +296,13 @@ def nominal_supply(corner):
 
 
 def bleed_plot(runs, path):
-    # one run a tail code, each printing its EN-low case and then its own
-    cases, errors, swings = [], [], []
+    log = bench_log(runs / "vco4488", "bleed_idle", "tt")
+    cases, errors, swings = ["EN low"], [figures(log)["bleed_idle_error_pct"]], [0.0]
     for code in (0, 8, 15):
-        log = bench_log(runs / "vco4488", "bleed_swing", f"tt_tail_{code}")
-        found = [float(value) for value in re.findall(r"(?m)^bleed_error_pct\s*=\s*(\S+)", log.read_text())]
-        lo = [float(value) for value in re.findall(r"(?m)^lo_vppd\s*=\s*(\S+)", log.read_text())]
-        if len(found) != 2 or len(lo) != 2:
-            raise ValueError(f"{log} holds {len(found)} bleed errors and {len(lo)} LO swings, not 2 each")
-        if not cases:
-            cases.append("EN low")
-            errors.append(found[0])
-            swings.append(lo[0])
+        found = figures(bench_log(runs / "vco4488", "bleed", f"tt_tail_{code}"))
         cases.append(f"TAIL {code}")
-        errors.append(found[1])
-        swings.append(lo[1])
+        errors.append(found["bleed_error_pct"])
+        swings.append(found["lo_vppd"])
     figure, axes = plt.subplots(figsize=SIZE)
     axes.bar(cases, errors, color="tab:blue", width=0.5)
     for index, swing in enumerate(swings):

@@ -24,7 +24,7 @@ First review
      - The quad's switches sit near threshold, so their common source rides the LO and the bleed current falls by 4 to 15 % under swing, which a DC replica cannot see.
      - high
      - The replica is a scaled switching pair driven from LOP and LON, so the swing term sits inside the loop.
-     - ``bleed`` bench (12 mismatch samples at every corner) and ``bleed_swing`` (EN low, and EN high at TAIL 0, 8 and 15).
+     - ``bleed`` bench (12 mismatch samples at every corner, and at TAIL 0, 8 and 15 at tt) and ``bleed_idle`` (EN low at tt).
    * - DR3
      - At ff_cold, CAP 0, TAIL 15 and VTUNE 0.2 V the pair's drain would sit more than 1.5 V above a grounded bulk.
      - high

@@ -42,11 +42,14 @@ Every figure below comes from the clean-clone `.ci/run` of 2026-12-21 on commit 
 | the same, 0 Ohm VTUNE (own) | at most 0.05 | 0.0177 | ff_cold, sample 2 | ripple |
 | varactor supply sensitivity at 25 MHz, 100 Ohm (own) | at most 20 MHz/V | 14.2 MHz/V | ff_cold, sample 3 | ripple |
 | the same, 0 Ohm (own) | at most 20 MHz/V | 15.7 MHz/V | ff_cold, sample 2 | ripple |
-| bleed error against LO amplitude (own) | at most 10 % | 0.53 % | tt, TAIL 15 | bleed_swing |
+| bleed error at TAIL 0, 8 and 15 (own) | at most 10 % | 0.47 % | tt, TAIL 0 | bleed |
+| bleed error with EN low (own) | at most 10 % | 0.53 % | tt | bleed_idle |
 | start-up ratio of the pair (own) | at least 1.5 | 1.58 | ss_hot | pair |
 | start-up delay, 0.1 mV against 1 mV, in ln(10) time constants (own) | 0.8 to 1.25 | 0.936 | ss_hot | trim |
 | inductor Q at 4.5 GHz, 27 C (own) | 9.9 to 10.1 | 10.01 | tt | inductor |
 | common-mode loop gain (own) | at least 40 dB | 43.7 dB | ss_hot | cmloop |
+
+The two rows of the bleed sweep come from `signoff sim` runs of the bleed and bleed_idle benches at tt (extracted), made after the sweep moved onto those two benches. The CI run above still had the sweep as a deck of its own, which read the same figures (0.43 to 0.53 %).
 
 The spur row is judged on the model, which gives -51.4 dBc at tt and -48.1 dBc at ff_cold at its worst code and VTUNE source, and misses the -55 dBc stretch row at every corner. A transistor transient with the same ripple at tt and CAP 4 (`make spur-transistor` on the final design, every block extracted, run on 2026-12-21) gives -52.1 dBc with VTUNE behind 100 Ohm and -53.2 dBc behind 0 Ohm, mostly FM (3.85 mrad, 19.3 MHz/V) with 0.11 % of AM, over a numerical floor of -83.6 dBc. In the same case the model gives -52.2 and -52.3 dBc (model bench at tt in the CI run of the results above).
 
@@ -180,8 +183,7 @@ The configuration plants a circuit fault that the model must catch (`tests/fault
 | pushing | deck | frequency at 1.08, 1.2 and 1.32 V and pushing at the codes given by the corner's trim_cap and trim_tail |
 | stress | deck | max_terminal_v over the pair, varactors, bank switches, buffer and LO path at CAP 0, TAIL 15, VTUNE 0.2 and 1.0 V |
 | bleed | deck | bleed_error_pct, switch_source_v, gm_vds_v, lo_vppd with the quad loaded, 12 mismatch samples a corner |
-| bleed_swing | deck | bleed error with EN low and at TAIL 0, 8 and 15 |
-| bleed_idle | deck | bleed error and switch-source voltage with EN low |
+| bleed_idle | deck | bleed error and switch-source voltage with EN low, the low end of the bleed bench's sweep over TAIL 0, 8 and 15 at tt |
 | pn | command, `benches/pn_bench.py` | pn_1mhz_dbc_hz, an estimate, and its terms (tank, Rg, Rt, VTUNE, VBVAR and VBSW sources, tail, tail filter) |
 | cmloop | deck | phase_margin_deg, loop_gain_db, unity_gain_mhz by loop break, worse of the two ends of the bias node's range |
 | pair | deck | the pair's net negative conductance at balance against the unbiased tank's, read from the tank's admittance, and the start-up ratio |

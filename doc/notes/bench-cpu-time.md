@@ -75,6 +75,6 @@ The bleed and bleed_swing benches read a mean current over 40 LO cycles, which n
 
 At 4 ps the run is held by the step, not the tolerance. The 8 ps step moves the error by under 0.03 points, a fifth of what the window's settling leaves at ss_hot, and cuts the bench's CPU time to 37 % at ff_cold and 43 % at ss_hot. The LO swing that the bench also prints reads 1.5 % low at 8 ps, and no row takes it from this bench. A first step to 6 ps ran in one clean-clone CI run (35 min 4 s in all).
 
-The bleed_swing row runs one deck for each tail code (`at = {tail = [0, 8, 15]}`), each with its short EN-low case first, because its one run of three long transients otherwise ran alone for about four minutes at the end of the sign-off run. The configurations other than `signoff/vco4488.toml` run at a lower priority in `make signoff` (nice 10), because that configuration is the longest and the others can fill the cores that its last runs leave idle.
+The bleed_swing row takes the bleed bench at each tail code (`at = {tail = [0, 8, 15]}`) and the bleed_en_low row the bleed_idle bench, both at tt, because the sweep's own deck ran its three long transients one after another, alone for about four minutes at the end of the sign-off run. The clean-clone run below had the sweep as one deck a tail code with its EN-low case in each, which read the same figures (0.43 to 0.53 %). The configurations other than `signoff/vco4488.toml` run at a lower priority in `make signoff` (nice 10), because that configuration is the longest and the others can fill the cores that its last runs leave idle.
 
 With the 8 ps step, the split sweep and the lower priority, the clean-clone run took 33 min 3 s in all, with the spec check of `signoff/vco4488.toml` at 1694 s and its faults at 238 s, against 35 min 4 s, 1807 s and 242 s with the 6 ps step. The bleed row read 6.43 % at worst against 6.40 %. Most of what is left runs while every core is busy. The command benches (trim, pn and model at four corners) hold the cores for the first 16 minutes with up to three simulations each, the bleed runs follow, and the faults rerun the model bench at every corner for 4 minutes. Under full load one bleed run takes about twice its time alone, so the machine gives about five cores' worth of throughput, and the run shortens only with less simulation.
