@@ -24,4 +24,6 @@ The fix twists the two buses at the pair's axis, between b1 and b2. TP is the lo
 | growth time constant | 0.564 ns | 0.405 ns | 0.710 ns | 0.491 ns |
 | chosen codes (CAP, TAIL) | 3, 8 | 3, 10 | 3, 10 | 4, 6 |
 
+The table comes from `signoff sim` runs of the trim bench with the twist in and the loop's reference branch still at two units. In the clean-clone CI run of the final design, where the larger reference branch moves the chosen tail codes two lower, the ratio read 0.936 to 0.989.
+
 At tt and ss_cold the CAP 3 and CAP 4 readings sit almost equally far from 4488 MHz (48.8 against 49.4 MHz at tt, 55.1 against 55.6 MHz at ss_cold), so a shift of under 1 MHz turns the choice from CAP 4 to CAP 3. Both codes meet the tuning margins.
