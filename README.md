@@ -21,7 +21,7 @@ vco4488 is a 4488 MHz LC oscillator hard macro in IHP SG13G2 for the band-3 loca
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of 2026-12-21 on commit ccb88cf (33 min 3 s in all on 8 cores, ending exit 0), with every block (core, bank, tail, buffer and common-mode loop) simulated from its extracted layout (capacitance only) and the inductor from its lumped model. Every row of `signoff/vco4488.toml` is met and that configuration ends SIGNOFF PASS. The worst corner is named. The binding rows are the specification's; the rows marked "own" are the project's from its design review. The phase-noise figure is an estimate from `.noise` densities, tank Q and transient amplitude, and the spur and model rows come from the Verilog-A model.
+Every figure below comes from the clean-clone `.ci/run` of 2026-12-21 on commit 1a2c9bb (27 min 24 s in all on 8 cores, ending exit 0), with every block (core, bank, tail, buffer and common-mode loop) simulated from its extracted layout (capacitance only) and the inductor from its lumped model. Every row of `signoff/vco4488.toml` is met and that configuration ends SIGNOFF PASS. The worst corner is named. The binding rows are the specification's; the rows marked "own" are the project's from its design review. The phase-noise figure is an estimate from `.noise` densities, tank Q and transient amplitude, and the spur and model rows come from the Verilog-A model.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
@@ -48,8 +48,6 @@ Every figure below comes from the clean-clone `.ci/run` of 2026-12-21 on commit 
 | start-up delay, 0.1 mV against 1 mV, in ln(10) time constants (own) | 0.8 to 1.25 | 0.936 | ss_hot | trim |
 | inductor Q at 4.5 GHz, 27 C (own) | 9.9 to 10.1 | 10.01 | tt | inductor |
 | common-mode loop gain (own) | at least 40 dB | 43.7 dB | ss_hot | cmloop |
-
-The two rows of the bleed sweep come from `signoff sim` runs of the bleed and bleed_idle benches at tt (extracted), made after the sweep moved onto those two benches. The CI run above still had the sweep as a deck of its own, which read the same figures (0.43 to 0.53 %).
 
 The spur row is judged on the model, which gives -51.4 dBc at tt and -48.1 dBc at ff_cold at its worst code and VTUNE source, and misses the -55 dBc stretch row at every corner. A transistor transient with the same ripple at tt and CAP 4 (`make spur-transistor` on the final design, every block extracted, run on 2026-12-21) gives -52.1 dBc with VTUNE behind 100 Ohm and -53.2 dBc behind 0 Ohm, mostly FM (3.85 mrad, 19.3 MHz/V) with 0.11 % of AM, over a numerical floor of -83.6 dBc. In the same case the model gives -52.2 and -52.3 dBc (model bench at tt in the CI run of the results above).
 
@@ -317,14 +315,14 @@ The bank's configuration plants a layout fault (`tests/faults/bank_bias_via_unmi
 
 ## Open items
 
-`signoff run signoff/vco4488.toml --release` was run once on 2026-12-21, in the working tree at commit 2d55067 (the design and benches of the results above, with only documents changed after them), and took 29 min. Its last line was:
+`signoff run signoff/vco4488.toml --release` was run on 2026-12-21 in the working tree at commit 257f612 (the design, benches and configuration of the results above, with only documents changed after them), and took 26 min. Its last line was:
 
 ```
 SIGNOFF PASS vco4488: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-Its spec check passed 22 of 22 rows and its faults check 2 of 2. The stretch rows are printed and gate nothing: the spur misses -55 dBc (-48.09 dBc at ff_cold, model), and the phase noise meets -108 dBc/Hz (-108.93 dBc/Hz at ss_cold, an estimate).
+Its spec check passed 23 of 23 rows and its faults check 2 of 2. An earlier release run at 2d55067, before the bleed sweep moved onto the bleed and bleed_idle benches, ended with the same line. The stretch rows are printed and gate nothing: the spur misses -55 dBc (-48.09 dBc at ff_cold, model), and the phase noise meets -108 dBc/Hz (-108.93 dBc/Hz at ss_cold, an estimate).
 
-Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The LVS of the core and of the loop stands as a 'tool:' row, because signoff's schematic reader does not know the kit's isolbox. At the crossings, the loop's gain with EN low at ss, bcs, -40 C, 1.08 V and the buffer's gain at three hot crossings miss their own budgets. A whole clean-clone CI run takes 33 min 3 s against the specification's aim of 30 minutes (doc/notes/bench-cpu-time.md).
+Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The LVS of the core and of the loop stands as a 'tool:' row, because signoff's schematic reader does not know the kit's isolbox. At the crossings, the loop's gain with EN low at ss, bcs, -40 C, 1.08 V and the buffer's gain at three hot crossings miss their own budgets. The last clean-clone CI run took 27 min 24 s, within the specification's aim of 30 minutes, and the two before it on the same machine took 35 min 4 s and 33 min 3 s with slightly more simulation (doc/notes/bench-cpu-time.md).
 
 The macro holds no clocked logic. EN and the trim codes drive transistor switches and the enable inverters, so there is no logic bench, reset test or OpenROAD flow.
