@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from trim import TrimError, choose_codes, choose_codes_from_file, choose_codes_from_text
+from trim import TrimError, choose_codes, choose_codes_from_file, choose_codes_from_text, pick_cap_code
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -59,28 +59,39 @@ def test_target_current_just_above_reading():
     assert choose_codes_from_text(csv_text(rows()), 4.30001).tail_code == 9
 
 
-def test_lowest_reaching_code_when_currents_not_monotonic():
+def test_currents_out_of_order_fail():
     tail = list(TAIL_MA)
     tail[5] = "9.5"
-    assert choose_codes_from_text(csv_text(rows(tail=tail)), 4.3).tail_code == 5
+    with pytest.raises(TrimError, match=r"out of order: tail code 6 .*'tail,6,3\.3'.*tail code 5 .*'tail,5,9\.5'"):
+        choose_codes_from_text(csv_text(rows(tail=tail)), 4.3)
 
 
 # ties
 
 
-def tie_caps(lower_above):
-    caps = list(CAP_MHZ)
-    caps[2], caps[3] = ("4500", "4476") if lower_above else ("4476", "4500")
-    return caps
+TIE_MHZ = ["4900", "4800", "4700", "4600", "4500", "4476", "4380", "4280"]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_tie_goes_to_lower_code(reverse):
+    lines = rows(cap=TIE_MHZ)
+    if reverse:
+        lines.reverse()
+    assert choose_codes_from_text(csv_text(lines), 4.3).cap_code == 4
 
 
 @pytest.mark.parametrize("lower_above", [True, False])
-@pytest.mark.parametrize("reverse", [False, True])
-def test_tie_goes_to_lower_code(lower_above, reverse):
-    lines = rows(cap=tie_caps(lower_above))
-    if reverse:
-        lines.reverse()
-    assert choose_codes_from_text(csv_text(lines), 4.3).cap_code == 2
+def test_picker_tie_goes_to_lower_code(lower_above):
+    frequencies = {2: 4500.0, 3: 4476.0} if lower_above else {2: 4476.0, 3: 4500.0}
+    assert pick_cap_code(frequencies, 4488.0) == 2
+    assert pick_cap_code(dict(reversed(list(frequencies.items()))), 4488.0) == 2
+
+
+def test_tie_against_code_order_fails():
+    caps = list(TIE_MHZ)
+    caps[4], caps[5] = caps[5], caps[4]
+    with pytest.raises(TrimError, match=r"out of order: cap code 5 .*'cap,5,4500'"):
+        choose_codes_from_text(csv_text(rows(cap=caps)), 4.3)
 
 
 def test_half_lsb_case_is_a_real_tie():
@@ -98,6 +109,35 @@ def test_half_lsb_case_reversed():
     lines = (CASES / "half_lsb.csv").read_text().splitlines()
     text = "\n".join([lines[0], *reversed(lines[1:])])
     assert choose_codes_from_text(text, 4.3).cap_code == 3
+
+
+# code order
+
+
+@pytest.mark.parametrize(
+    "case, pattern",
+    [
+        ("tail_spike.csv", r"out of order: tail code 4 .*'tail,4,6\.85'.*tail code 3 .*'tail,3,9\.9'"),
+        ("tail_dip.csv", r"out of order: tail code 8 .*'tail,8,7\.2'.*tail code 7 .*'tail,7,7\.3'"),
+        ("cap_rise.csv", r"out of order: cap code 3 .*'cap,3,4640\.0'.*cap code 2 .*'cap,2,4622\.625'"),
+        ("cap_dip.csv", r"out of order: cap code 6 .*'cap,6,4263\.625'.*cap code 5 .*'cap,5,4250\.0'"),
+    ],
+)
+def test_readings_out_of_order_fail(case, pattern):
+    with pytest.raises(TrimError, match=pattern):
+        choose_codes_from_file(CASES / case, 6.5)
+
+
+def test_readings_out_of_order_reversed_lines_fail():
+    lines = (CASES / "tail_spike.csv").read_text().splitlines()
+    text = "\n".join([lines[0], *reversed(lines[1:])])
+    with pytest.raises(TrimError, match=r"out of order: tail code 4"):
+        choose_codes_from_text(text, 6.5)
+
+
+def test_readings_within_order_tolerance():
+    result = choose_codes_from_file(CASES / "within_order_tolerance.csv", 6.6)
+    assert (result.cap_code, result.tail_code) == (2, 3)
 
 
 # failures

@@ -19,6 +19,12 @@ KINDS = {
     "tail": (TAIL_CODES, CURRENT_RANGE_MA, "mA"),
 }
 
+# code order: frequency falls as the capacitor code rises, current rises with the tail code
+# a step against that order is accepted up to the tester's repeatability, far under one
+# code's step (about 90 MHz and 0.13 mA)
+ORDER = {"cap": -1, "tail": 1}
+ORDER_TOLERANCE = {"cap": 2.0, "tail": 0.02}
+
 CODE_PATTERN = re.compile(r"[0-9]+")
 
 
@@ -150,7 +156,23 @@ def _collect(readings):
         for code in codes:
             if code not in tables[kind]:
                 raise TrimError(f"missing reading: {kind} code {code}")
+    for kind in KINDS:
+        _check_order(kind, tables[kind])
     return tables
+
+
+def _check_order(kind, table):
+    """Refuse a reading that steps against its codes' order by more than the tolerance."""
+    unit = KINDS[kind][2]
+    codes = sorted(table)
+    for lower, higher in zip(codes, codes[1:]):
+        step = ORDER[kind] * (table[higher].value - table[lower].value)
+        if step < -ORDER_TOLERANCE[kind]:
+            direction = "fall" if ORDER[kind] < 0 else "rise"
+            raise TrimError(
+                f"reading out of order: {table[higher].name()} against {table[lower].name()}; "
+                f"{kind} readings must {direction} with the code, within {ORDER_TOLERANCE[kind]:g} {unit}"
+            )
 
 
 def _check_target(name, value, low, high, unit):
