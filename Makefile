@@ -32,15 +32,29 @@ model: $(PYTHON) $(OSDI) layout
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-# every configuration at once, so that one run's serial tail (faults, DRC) overlaps another's simulations
+# every simulation takes one core: command benches run theirs one at a time, and each
+# configuration gets its own share of the cores through signoff's -j, so that no run's
+# wall time, and no time-out, depends on what the other configurations are doing
+export BENCH_WORKERS := 1
+CORES := $(shell nproc)
 BLOCKS := vco4488_bank vco_tail vco_buffer vco4488_core vco_cmloop
-CONFIGS := $(BLOCKS) vco4488 vco4488_crossings
+CONFIGS := $(BLOCKS) vco4488_crossings vco4488
 
-# the models configuration is the longest, so the others take what its runs leave idle
+# the drawn blocks (one core each) and the crossings (the cores left) run side by side, then
+# the models configuration takes every core; on a machine with fewer cores than blocks each
+# configuration runs alone with every core
 signoff: $(PYTHON) $(OSDI) layout
 	mkdir -p build/logs
-	pids=""; for config in $(CONFIGS); do priority="nice -n 10"; [ $$config = vco4488 ] && priority=""; $$priority signoff run signoff/$$config.toml > build/logs/signoff_$$config.log 2>&1 & pids="$$pids $$!"; done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	status=0; \
+	if [ $(CORES) -gt $(words $(BLOCKS)) ]; then \
+	    pids=""; \
+	    for config in $(BLOCKS); do signoff run -j 1 signoff/$$config.toml > build/logs/signoff_$$config.log 2>&1 & pids="$$pids $$!"; done; \
+	    signoff run -j $$(( $(CORES) - $(words $(BLOCKS)) )) signoff/vco4488_crossings.toml > build/logs/signoff_vco4488_crossings.log 2>&1 & pids="$$pids $$!"; \
+	    for pid in $$pids; do wait $$pid || status=1; done; \
+	else \
+	    for config in $(BLOCKS) vco4488_crossings; do signoff run -j $(CORES) signoff/$$config.toml > build/logs/signoff_$$config.log 2>&1 || status=1; done; \
+	fi; \
+	signoff run -j $(CORES) signoff/vco4488.toml > build/logs/signoff_vco4488.log 2>&1 || status=1; \
 	for config in $(CONFIGS); do echo "== signoff run signoff/$$config.toml"; cat build/logs/signoff_$$config.log; done; exit $$status
 
 pending:

@@ -208,3 +208,123 @@ The sized LO path and the varactor split from fixed references were read by a re
      - low
      - The pin table gives each reference's DC current.
      - none, a pin requirement.
+
+Review of the release
+---------------------
+
+The release was run away from the points that its benches fix, its clean-clone CI was run on a slower machine (8 cores of a 2.0 GHz Xeon), its layout was read and mutated, and it was tried as an integrator would use it. Figures in the failing cases are from those runs and readings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+   * - AR1
+     - The model's spur at ff_cold with 100 Ohm on VTUNE is -48.1 dBc at 0.6 V, the only point judged, but -43.6 dBc at 0.2 V (CAP 0). The transistors give -47.2 dBc at 0.3 V, so the model's held-swing term, fitted at 0.6 V and code 7, is 3 dB pessimistic there.
+     - high
+     - The spur bench sweeps VTUNE over 0.2 to 1.0 V at every code and both source ends and reports the worst. The held-swing term is fitted where it is largest, and the model is compared with transistor ripple transients at 0.2, 0.6 and 1.0 V.
+     - ``model`` bench, spur row over the range at every corner; ``make spur-transistor`` at tt and ff_cold, recorded in the README.
+   * - AR2
+     - At ss transistors, bcs passives, -40 C and 1.32 V (CAP 0, TAIL 15, VTUNE 0.2 V) the buffer pair's gate to bulk reaches 1.519 V, and 1.463 V at ff_cold where the row printed 1.369 V. The stress deck probed no gate to bulk or gate to source of the buffer.
+     - high
+     - The stress bench lists every pair of terminals of every lv device from the netlist that it simulates, bulk included, and the buffer's gate level comes down until every corner and crossing keeps 50 mV to spare.
+     - ``stress`` row at every corner and crossing; pushing and LO swing re-run after the change (``trim``, ``pushing``, ``function``).
+   * - AR3
+     - At ss_hot and VTUNE 0.4 V the phase noise is -105.3 dBc/Hz against -109.3 at 0.6 V, through the low section's slope. The bench ran at 0.6 V only.
+     - medium
+     - The pn bench runs at the trimmed codes, at 0.6 V and at the steepest point of the tuning curve, and reports the worse.
+     - ``pn`` row at every corner.
+   * - AR4
+     - The bench holds the quad's transconductors at exactly 1.000 mA with a behavioural servo, while a fifth of any error in that current reaches the bleed.
+     - medium
+     - The bench biases the transconductors from a mirror of kit devices with its own mismatch, and the datasheet states the current that the loop assumes and its tolerance.
+     - ``bleed`` row with 12 samples at every corner.
+   * - AR5
+     - The clean-clone CI on the slower machine took 61 min and exited 2, because the crossing configuration ran under nice beside the models configuration and its cold runs hit their 30-minute limits.
+     - high
+     - No configuration runs under nice, no more simulations run at once than there are cores, each wall-clock limit leaves three times the run's time, and CI prints its CPU time. A CPU ledger is kept against the main that each change starts from.
+     - ``.ci/run`` wall and CPU time; doc/notes/ci-cpu-ledger.md.
+   * - AR6
+     - A core drawn with the isolbox ring's link to VDD deleted still extracts and passes the pex match, because the project's extraction writes the isolbox on the schematic's nets.
+     - high
+     - The extraction takes the isolbox's n-well and substrate nets from the drawing.
+     - Open: a planted layout fault that floats the ring, with the drawn macro.
+   * - AR7
+     - Each tank side's 1.8 mA average reaches the pair through one Via4 cut rated 0.4 mA, and the tail's 3.5 to 4.5 mA runs on 0.5 um of Metal3 rated 1 mA.
+     - high
+     - Via arrays and widths within the kit's LEF limits on every DC path.
+     - Open: a committed script that reads the drawing and fails on any DC path over its limit, with the drawn macro.
+   * - AR8
+     - Half of TN's devices reach their bus through two more Via4 cuts and a Metal5 jumper than TP's.
+     - medium
+     - Both buses change layer the same way.
+     - Open: TP and TN meet the same number of cuts in the drawing.
+   * - AR9
+     - The substrate strip under the pair has no via to VSS, and the long strip is tied at one point.
+     - medium
+     - Both are tied at every section.
+     - Open: DRC and the drawing.
+   * - AR10
+     - The loop's reference resistor strips stand at the outer edges of their lines and the current-source rows end without dummies.
+     - low
+     - A dummy strip at each end of the resistor lines and a dummy segment at each end of the rows.
+     - Open: ``bleed`` row with 12 samples after the redraw.
+   * - AR11
+     - The model's well network fits to 12.6 kOhm and 1.19 pF at tt against the drawn 1.6 kOhm and 8.4 pF, so the VTUNE source weighs 8 times too little. VTUNE carries no current, VDD draws none, EN and the bias pins are parameters, and no model card is shipped.
+     - medium
+     - The well network is fixed from the drawn Rt and Ct and VTUNE carries its current. The pins, the supply current and committed model cards follow with the three bands.
+     - ``model`` bench prints the fitted well network against the drawn one. The pins and cards are open.
+   * - AR12
+     - The datasheet put 1.0 nH in a two-turn octagon of 250 um (about 2.1 nH), stated VTUNE's source rule over a band that its own 100 pF advice does not meet, showed one power value as minimum, typical and maximum, and named no run for its plots.
+     - medium
+     - Each is corrected, VTUNE's rule is an impedance at 25 MHz with the loop-filter capacitance that meets it, and every figure names its run.
+     - ``ripple`` rows with VTUNE driven from a second-order loop filter; tests/test_inductor_size.py; reading the datasheet against the runs it names.
+   * - AR13
+     - A tail reading of 9.9 mA between 6.55 and 6.85 mA was accepted and tail code 2 chosen.
+     - low
+     - Readings against their codes' order by more than the tester's repeatability (2 MHz, 0.02 mA) are refused, naming both readings.
+     - tests/test_trim.py with the cases in tests/cases/ in both orders and within the tolerance.
+
+Review of the plan after the release
+------------------------------------
+
+The plan for the whole macro, the three bands and the dividers was read by a reviewer who had only the specification and the plan, and worked by hand arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+   * - PR1
+     - A band's input pair going from cut off to switching adds 100 to 150 fF at its gate, about 2 % of frequency, at every band switch.
+     - high
+     - Every input pair conducts always, and cascodes after it steer its current to the shared loads or to VDD.
+     - Open: each band's frequency selected against unselected within 100 kHz, with the three bands.
+   * - PR2
+     - At 1.08 V a cascoded selector under loads that drop 0.45 V leaves its devices in triode over much of the swing, and two more cascode drains add 25 to 40 % to the drain node.
+     - high
+     - vco_losel is a block of its own with a stack table at 1.08 V and a drain-capacitance table, the LO amplitude is equalised across bands, and each band has its own VDD pin.
+     - Open: LO row on each band at every corner, power row per band.
+   * - PR3
+     - With 3960 MHz selected and 3432 MHz running beside it, a coupling factor near 0.006 gives a tone near -33 dBc, and pulling puts a sideband on the third band.
+     - high
+     - Off path -46 dBc, magnetic coupling -46 dBc and supply and substrate -50 dBc, with k at most 0.0012 between neighbours and 3960 MHz placed between the other two.
+     - Open: the three-oscillator transient's tones within 1 GHz at the quad, every corner.
+   * - PR4
+     - With bcs passives, CAP 0 and VTUNE under 0.2 V the 4488 MHz band reaches about 5.3 GHz, above the divider's timed input.
+     - medium
+     - The divider is timed at 700 MHz at the slow corner, and the prescaler's range is VTUNE 0 V to VDD at every code.
+     - Open: prescaler row over that range; a tt transient from VTUNE 0 V.
+   * - PR5
+     - The integration runs add about 40 runs to about 200, and two more bands triple the oscillator benches.
+     - medium
+     - A CPU ledger per change against main on one machine, with cuts that keep coverage.
+     - doc/notes/ci-cpu-ledger.md.
