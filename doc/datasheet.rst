@@ -44,8 +44,8 @@ Pins
      - supply, shared with the baseband logic, and the inductor's centre tap
    * - VTUNE
      - input
-     - 0.2 to 1.0 V
-     - tuning voltage into the varactor well through Rt, no DC current
+     - 0.2 to 1.0 V, source impedance at most 100 Ohm at 25 MHz
+     - tuning voltage into the varactor well through Rt, no DC current; frequency falls as VTUNE rises
    * - CAP[2:0]
      - input
      - 1.2 V CMOS
@@ -101,7 +101,7 @@ Operating conditions
      - 0.2 V
      - 0.6 V
      - 1.0 V
-   * - VTUNE source impedance, 10 to 100 MHz
+   * - VTUNE source impedance at 25 MHz
      - 0 Ohm
      -
      - 100 Ohm
@@ -120,7 +120,7 @@ Operating conditions
 
 The load is the radio's mixer quad: four switches sized as the loop's replica device, two transconductors of 1.0 mA, and two rppd bleed resistors that carry 0.5 mA each at nominal. Every bench loads the buffer with that quad. The loop holds the bleed current for transconductors of exactly 1.0 mA. An error in their current moves the bleed current by about a fifth of that error, through the switches' gate-source voltage (2.4 % for 12.6 % at ff_cold, EN-low operating point, extracted).
 
-Supply rejection relies on equal time constants at the varactor gates (Rg Cc) and at the well (Rt Ct). The source impedance of VTUNE, VBVAR and VBSW adds to them, and the matched time constant is centred on 50 Ohm of VTUNE source. A PLL's loop filter must therefore present 100 pF or more at the VTUNE pin. The tail's gate-line filter settles about 60 us after power-up, which sets the delay before EN.
+Supply rejection relies on equal time constants at the varactor gates (Rg Cc) and at the well (Rt Ct). The source impedance of VTUNE, VBVAR and VBSW adds to them, and the matched time constant is centred on 50 Ohm of VTUNE source. The rule for VTUNE is an impedance of at most 100 Ohm at 25 MHz, the supply ripple frequency of the specification. A PLL's second-order loop filter meets it when the capacitor that sits directly at the pin is 64 pF or more. The ripple bench drives VTUNE from such a filter, 100 pF at the pin in parallel with 5 kOhm and 1 nF in series (64 Ohm at -89 degrees at 25 MHz), and the ripple rows hold there as they do at 0 and 100 Ohm. The tail's gate-line filter settles about 60 us after power-up, which sets the delay before EN.
 
 Electrical characteristics
 ==========================
@@ -165,7 +165,8 @@ The readings file has the header ``kind,code,value`` and one line for each capac
 - a code that is not an integer or lies outside its range
 - a value that is not numeric, not finite, or outside 1000 to 10000 MHz or 0 to 50 mA
 - a line that does not have three fields, or an unknown kind
-- a target current that no tail code reaches, or a target outside its range.
+- a target current that no tail code reaches, or a target outside its range
+- a reading against its codes' order: frequency must fall as the capacitor code rises and current must rise with the tail code. A step the wrong way of up to 2 MHz or 0.02 mA is accepted as the tester's repeatability, far under one code's step of about 90 MHz or 0.13 mA, and a larger one stops the procedure with a message that names both readings.
 
 The target of 7.4 mA was the supply current at tail code 8 at tt on the schematic before the loop's reference branch grew to 400 uA, and it now gives tail codes 4 to 8 over the corners. The trim bench simulates the readings at each corner with stepped-code transients, as a tester takes them, applies the same procedure and measures the rows at the chosen codes. Before trim, the frequency at CAP 4 and 0.6 V lies between 4363 MHz (ss_hot) and 4494 MHz (ff_cold) over the corners, and mismatch moves it by 1.8 to 2.6 MHz rms at each corner (``make spread`` on commit ccb88cf's design, 12 samples a corner, extracted). A capacitor step is 70 to 110 MHz at mid-tune (the transistor frequencies of the model bench at tt in the final CI run, extracted), so the trimmed frequency lies within half a step of 4488 MHz and the tuning range keeps at least 4.8 % on either side at every corner. The chosen codes and the spread are in the tables above.
 
@@ -205,7 +206,7 @@ Layout and area
 
 One Magic script draws the core, the bank, the tail, the buffer and the common-mode loop from the PDK's generators (``make layout``). The pair sits in an isolbox, common-centroid with dummies, and the varactors, couplers and bias resistors are placed symmetrically about the tank's axis. The loop's replica pair sits in an isolbox of its own, and its matched resistors and OTA pairs are interdigitated. The inductor is not drawn. Its ends and centre tap are the core's TopMetal2 pins.
 
-The areas of the drawn blocks are given in the tables above. The macro's footprint with the inductor is an estimate of about 0.24 mm2, since the blocks are not yet placed together in one drawn top cell. It adds a square of 300 um for the inductor and its keep-out to the drawn blocks, with a tenth more for the wiring between blocks. The square fits a two-turn octagonal spiral of 250 um outer diameter, which the modified Wheeler expression puts at 1.0 nH differential for 8 um turns at 2 um spacing.
+The areas of the drawn blocks are given in the tables above. The blocks are not yet placed together in one drawn top cell, so the macro's footprint is an estimate of about 0.21 mm2: the sum of the drawn blocks with a tenth more for the wiring between them, and a square of 250 um for the spiral below with a keep-out of 50 um around it. The inductor is to be a two-turn octagonal spiral in TopMetal2 of 150 um outer diameter with 8 um turns at 2 um spacing, which gives 1.006 nH differential by the modified Wheeler expression and 1.003 nH by the current-sheet expression (Mohan et al., Simple accurate expressions for planar spiral inductances, IEEE JSSC 1999, octagon coefficients; ``python3 layout/inductor_size.py 150 2 8 2``). The same spiral at 250 um outer diameter would be 2.06 nH.
 
 .. image:: vco4488_core.png
    :width: 45%
