@@ -797,7 +797,7 @@ set buf(b) {gn dp}
 # one entry a side: name, distance of the centre from the axis, w, l, inner net, outer net;
 # the right side takes the second name of each pair
 set buf(resistors) {
-    {xrlp xrln} 7.0 2 1.8 {dp dn} VDD
+    {xrlp xrln} 7.0 2 2.1 {dp dn} VDD
     {xrgp xrgn} 14.0 1 7.5 {LOP LON} LOBIAS
     {xrbp xrbn} 45.0 0.5 38 {gp gn} gb
 }
@@ -832,7 +832,7 @@ set buf(side_tracks) {
 # left corner and xmsink beside the tail row on the right
 set buf(x_column) 64.24
 set buf(y_top) 25.0
-set buf(rtop) {xrtop 1 10 59.0}
+set buf(rtop) {xrtop 1 16 56.0}
 set buf(rbot) {xrbot 1 100 4 -49.0 -2.0 1.8}
 set buf(sink) {xmsink 4 0.5 58.0}
 
