@@ -11,10 +11,10 @@ xrbn gb gn VSS rppd w=0.5u l=38u b=0                       $ same as xrbp
 * the share of each cycle that the pair spends in triode, no longer follows the supply
 * xrbot keeps about a seventh of the level on VBBUF, which cancels the rise of the tail
 * current with VDD, and sinks 3 uA at tt and 8 uA at ff_cold into that pin
-* the drop holds the gates' peak 0.1 V under the 1.5 V device limit at ss, bcs, -40 C, 1.32 V,
-* where the tank swings most
-xrtop VDD gb VSS rppd w=1u l=16u b=0                  $ 4.2k, 0.34 V under VDD at tt with xmsink
-xrbot gb VBBUF VSS rppd w=1u l=100u b=0               $ 26k, level moves 0.86 V per volt of VDD
+* the drop keeps the pair's gate to bulk at 1.42 V, 80 mV under the 1.5 V device limit, at
+* ss, bcs, -40 C, 1.32 V, where the tank swings most
+xrtop VDD gb VSS rppd w=1u l=16u b=0                  $ 4.2k, 0.32 V under VDD at tt with xmsink
+xrbot gb VBBUF VSS rppd w=1u l=100u b=0               $ 26k, level moves 0.83 V per volt of VDD
 xmsink gb NB VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1    $ one tail unit, near 75 uA at its high drain voltage
 
 * input pair
@@ -22,7 +22,7 @@ xmp dn gp cs VSS sg13_lv_nmos w=96u l=0.2u ng=48          $ l=0.2u for a lower v
 xmn dp gn cs VSS sg13_lv_nmos w=96u l=0.2u ng=48          $ same as xmp
 
 * loads
-xrlp VDD dp VSS rppd w=2u l=2.1u b=0                  $ 310 ohm, which the lower gate level leaves room for, gain 1.3 at ss_hot
+xrlp VDD dp VSS rppd w=2u l=2.1u b=0                  $ 310 ohm, 0.53 V drop, so the pair keeps 0.26 V at ff 85 C 1.08 V
 xrln VDD dn VSS rppd w=2u l=2.1u b=0                      $ same as xrlp
 
 * tail, 56 units
