@@ -38,21 +38,22 @@ unit: $(PYTHON)
 export BENCH_WORKERS := 1
 CORES := $(shell nproc)
 BLOCKS := vco4488_bank vco_tail vco_buffer vco4488_core vco_cmloop
-CONFIGS := $(BLOCKS) vco4488_crossings vco4488
+ONE_CORE := $(BLOCKS) vco4488_crossings_high
+CONFIGS := $(ONE_CORE) vco4488_crossings vco4488
 
-# the drawn blocks (one core each) and the crossings (the cores left) run side by side, then
-# the models configuration takes every core; on a machine with fewer cores than blocks each
-# configuration runs alone with every core
+# the drawn blocks and the single crossing (one core each) run beside the crossings (the
+# cores left), then the models configuration takes every core; on a machine with too few
+# cores for that, each configuration runs alone with every core
 signoff: $(PYTHON) $(OSDI) layout
 	mkdir -p build/logs
 	status=0; \
-	if [ $(CORES) -gt $(words $(BLOCKS)) ]; then \
+	if [ $(CORES) -gt $(words $(ONE_CORE)) ]; then \
 	    pids=""; \
-	    for config in $(BLOCKS); do signoff run -j 1 signoff/$$config.toml > build/logs/signoff_$$config.log 2>&1 & pids="$$pids $$!"; done; \
-	    signoff run -j $$(( $(CORES) - $(words $(BLOCKS)) )) signoff/vco4488_crossings.toml > build/logs/signoff_vco4488_crossings.log 2>&1 & pids="$$pids $$!"; \
+	    for config in $(ONE_CORE); do signoff run -j 1 signoff/$$config.toml > build/logs/signoff_$$config.log 2>&1 & pids="$$pids $$!"; done; \
+	    signoff run -j $$(( $(CORES) - $(words $(ONE_CORE)) )) signoff/vco4488_crossings.toml > build/logs/signoff_vco4488_crossings.log 2>&1 & pids="$$pids $$!"; \
 	    for pid in $$pids; do wait $$pid || status=1; done; \
 	else \
-	    for config in $(BLOCKS) vco4488_crossings; do signoff run -j $(CORES) signoff/$$config.toml > build/logs/signoff_$$config.log 2>&1 || status=1; done; \
+	    for config in $(ONE_CORE) vco4488_crossings; do signoff run -j $(CORES) signoff/$$config.toml > build/logs/signoff_$$config.log 2>&1 || status=1; done; \
 	fi; \
 	signoff run -j $(CORES) signoff/vco4488.toml > build/logs/signoff_vco4488.log 2>&1 || status=1; \
 	for config in $(CONFIGS); do echo "== signoff run signoff/$$config.toml"; cat build/logs/signoff_$$config.log; done; exit $$status
