@@ -22,6 +22,7 @@ SUPPLY_STEP = 0.02
 VBSW = 0.9
 VBSW_STEP = 0.05
 SOURCES = (1e-3, 100.0)
+SPUR_TUNES = (0.2, 0.4, 0.6, 0.8, 1.0)
 RIPPLE_HZ = 25e6
 RIPPLE_V = 5e-3
 TUNING = np.round(np.arange(0.2, 1.0001, 0.05), 3)
@@ -185,6 +186,26 @@ def inductor_deck(env):
     return "\n".join(["vco4488 model inductor", f".include {env['header']}", *body, ".end", ""])
 
 
+def well_deck(env, feed, back):
+    """The core's drawn well feed and return alone, read at the corner: the feed's DC resistance and
+    the return's capacitance at the ripple frequency."""
+    body = ["vfeed feed 0 dc 1", "vback back 0 dc 0 ac 1"]
+    body += [f"xfeed{index} feed 0 0 rppd {values}" for index, values in enumerate(feed)]
+    body += [f"xback{index} back 0 cap_cmim {values}" for index, values in enumerate(back)]
+    body += [
+        ".control",
+        f"echo > {RESULTS}",
+        "op",
+        "let rt_ohm = -1 / i(vfeed)",
+        f"print rt_ohm >> {RESULTS}",
+        f"ac lin 1 {RIPPLE_HZ:g} {RIPPLE_HZ:g}",
+        f"let ct_f = -imag(i(vback)) / (2 * pi * {RIPPLE_HZ:g})",
+        f"print ct_f >> {RESULTS}",
+        ".endc",
+    ]
+    return "\n".join(["vco4488 model well network", f".include {env['header']}", *body, ".end", ""])
+
+
 def results(folder):
     """The figures that a deck printed into its own file, because ngspice's messages can land inside its log's lines."""
     try:
@@ -229,7 +250,7 @@ def static_capacitance(parameters, code, current):
             + varactors + parameters["clarge"])
 
 
-def fit(blocks, inductor, sweeps, transistor, vdd):
+def fit(blocks, inductor, well, sweeps, transistor, vdd):
     """Model parameters from the block runs, with the large-signal terms set from the transistor transient.
 
     The frequency correction is fitted at code 0 only. The swing against supply and tail current comes
@@ -256,6 +277,9 @@ def fit(blocks, inductor, sweeps, transistor, vdd):
         return model_fit.capacitance(complex_values(values, tank) - probe_inductor, PROBE_HZ)
 
     parameters = {"inductance": inductance, "vnominal": vdd}
+    drawn = model_fit.printed(well, ["rt_ohm", "ct_f"])
+    parameters["rwell"] = model_fit.positive("well feed resistance", drawn["rt_ohm"])
+    parameters["cwell"] = model_fit.positive("well return capacitance", drawn["ct_f"])
 
     # bank, by bit weights over the eight codes, each at its own resonance with the inductor model
     tanks = {code: model_fit.tank_capacitance(inductance, frequency) for code, (frequency, _) in sweeps.items()}
@@ -299,9 +323,15 @@ def fit(blocks, inductor, sweeps, transistor, vdd):
         if parameters[f"cmin{section}"] < 0:
             raise ValueError(f"the {section} section's gate load to ground exceeds its constant capacitance")
         varactors.append(loads[index][mid] - parameters[f"cp{section}"])
-    parameters["rwell"], parameters["cwell"] = model_fit.well_node(
-        [complex_values(values, f"{case}_well") for case in ripple], SOURCES, varactors,
-        [[complex_values(values, f"{case}_{section}") for section in SECTIONS] for case in ripple], RIPPLE_HZ)
+
+    # the drawn well network against the well's own ripple, as a check
+    well_error = 0.0
+    for source, case in zip(SOURCES, ripple):
+        measured = complex_values(values, f"{case}_well")
+        predicted = model_fit.well_response(parameters["rwell"], parameters["cwell"], source, varactors,
+                                            [complex_values(values, f"{case}_{section}") for section in SECTIONS],
+                                            RIPPLE_HZ)
+        well_error = max(well_error, abs(predicted - measured) / abs(measured))
 
     # bank off drains: their bias current gives the coupler and corner, the bias step their junctions
     couplers, parameters["taudrain"] = model_fit.series_rc(
@@ -347,7 +377,7 @@ def fit(blocks, inductor, sweeps, transistor, vdd):
     # the swing held outside the varactors starts at zero and relaxes as the low section's gates do
     parameters["tauswing"] = parameters["rglow"] * (parameters["cclow"] + loads[0][mid])
     parameters["cswing"] = 0.0
-    details = {"rms": rms, "cinductor": cinductor, "curve": curve, "shares": {
+    details = {"rms": rms, "cinductor": cinductor, "curve": curve, "well_error": well_error, "shares": {
         source: max(abs(complex_values(values, f"{case}_{section}") - complex_values(values, f"{case}_well"))
                     for section in SECTIONS) for source, case in zip(SOURCES, ripple)}}
     return parameters, details
@@ -358,10 +388,10 @@ def model_card(name, parameters, **extra):
     return [f".model {name} vco4488"] + [f"+ {key}={value:.12g}" for key, value in values.items()]
 
 
-def model_instance(name, model, code, tail=TAIL_NOMINAL):
+def model_instance(name, model, code, tail=TAIL_NOMINAL, tune="vtune"):
     caps = " ".join("high" if (code >> bit) & 1 else "0" for bit in (2, 1, 0))
     tails = " ".join("high" if (tail >> bit) & 1 else "0" for bit in (3, 2, 1, 0))
-    return f"n{name} vdd 0 vtune {caps} {tails} lop{name} lon{name} {model}"
+    return f"n{name} vdd 0 {tune} {caps} {tails} lop{name} lon{name} {model}"
 
 
 def model_deck(title, env, lines):
@@ -391,7 +421,7 @@ def tuning_deck(env, parameters, vdd):
 
 
 def codes_deck(env, parameters, vdd):
-    lines = supplies(vdd) + [f"vtune vtune_s 0 {TUNE_MID:g}", "rtune vtune_s vtune 100"]
+    lines = supplies(vdd) + [f"vtune vtune 0 {TUNE_MID:g}"]
     lines += model_card("tank", parameters)
     for code in CODES:
         lines.append(model_instance(f"{code}", "tank", code))
@@ -401,16 +431,29 @@ def codes_deck(env, parameters, vdd):
 
 
 def spur_deck(env, parameters, vdd, carriers):
-    lines = supplies(vdd, ripple=True) + [f"vtune vtune 0 {TUNE_MID:g}"]
-    vectors = []
-    for code in CODES:
-        for index, source in enumerate(SOURCES):
-            name = f"{code}s{index}"
-            lines += model_card(f"tank{name}", parameters, rsource=source, fcarrier=carriers[code])
-            lines.append(model_instance(name, f"tank{name}", code))
-            vectors += [f"n{name}#phase", f"n{name}#envelope"]
+    """Every code at every tuning voltage of the sweep and both VTUNE source ends, each instance
+    behind its own source resistor, because VTUNE carries the well's ripple current."""
+    lines = supplies(vdd, ripple=True)
+    lines += [f"vtune{index} vtune{index} 0 {tune:g}" for index, tune in enumerate(SPUR_TUNES)]
+    cases, vectors = [], []
+    for index, tune in enumerate(SPUR_TUNES):
+        for code in CODES:
+            for end, source in enumerate(SOURCES):
+                name = f"{code}t{index}s{end}"
+                lines += model_card(f"tank{name}", parameters, fcarrier=carriers[code, tune])
+                lines.append(f"r{name} vtune{index} tune{name} {source:g}")
+                lines.append(model_instance(name, f"tank{name}", code, tune=f"tune{name}"))
+                cases.append((code, tune, source))
+                vectors += [f"n{name}#phase", f"n{name}#envelope"]
     lines += harness.transient(SPUR_STOP, vectors, step=SPUR_STEP)
-    return model_deck("vco4488 model supply ripple", env, lines), vectors
+    return model_deck("vco4488 model supply ripple", env, lines), cases
+
+
+def worst_spur(spurs):
+    """The case of the largest sideband in {case: (dbc, deviation)}."""
+    if not spurs:
+        raise ValueError("no spur was measured")
+    return max(spurs, key=lambda case: spurs[case][0])
 
 
 def stepped_deck(env, vdd):
@@ -443,7 +486,7 @@ def transistor_readings(folder, edges, stop):
 def step_deck(env, parameters, vdd):
     """The model at code 7 with the transistor transient's supply step."""
     lines = [f"vdd vdd 0 dc {vdd:g} pulse({vdd:g} {vdd + SUPPLY_STEP:g} {STEP_AT:g} {harness.EDGE:g} {harness.EDGE:g} 1 2)",
-             f"vhigh high_s 0 {vdd:g}", "rhigh high_s high 100", f"vtune vtune 0 {TUNE_MID:g}"]
+             f"vhigh high_s 0 {vdd:g}", "rhigh high_s high 100", f"vtune vtune_s 0 {TUNE_MID:g}", "rtune vtune_s vtune 100"]
     lines += model_card("tank", parameters) + [model_instance("step", "tank", 7)]
     lines += harness.transient(STEP_AT + trim_bench.CAP_STEP, ["nstep#frequency"], step=SPUR_STEP)
     return model_deck("vco4488 model supply step", env, lines)
@@ -494,21 +537,22 @@ def write_csv(path, header, rows):
         writer.writerows(rows)
 
 
-def main():
-    env = harness.environment()
+def evaluate(env):
+    """Fit the model at the corner, run it, and write the datasheet tables; return what main prints."""
     vdd = env["vdd"]
     folder = env["folder"]
 
     # block runs and the transistor transient
     transient, edges, stop = stepped_deck(env, vdd)
-    folders = harness.simulate_all(
-        {"transistor": transient, "blocks": blocks_deck(env), "inductor": inductor_deck(env)}, env)
+    feed, back = model_fit.core_well(env["netlist"].read_text())
+    folders = harness.simulate_all({"transistor": transient, "blocks": blocks_deck(env), "inductor": inductor_deck(env),
+                                    "well": well_deck(env, feed, back)}, env)
     readings = transistor_readings(folders["transistor"], edges, stop)
     transistor = readings["mhz"]
 
     # fit
-    parameters, details = fit(results(folders["blocks"]), results(folders["inductor"]), resonances(folders["blocks"]),
-                              readings, vdd)
+    parameters, details = fit(results(folders["blocks"]), results(folders["inductor"]), results(folders["well"]),
+                              resonances(folders["blocks"]), readings, vdd)
 
     # the swing's effect outside the varactors, from the supply step
     step = harness.simulate_all({"model_step": step_deck(env, parameters, vdd)}, env)["model_step"]
@@ -521,23 +565,20 @@ def main():
     if not np.allclose(vtunes, TUNING, atol=1e-6):
         raise harness.SimulationError(f"the tuning sweep ran at {vtunes!r}")
     mid = int(np.argmin(np.abs(TUNING - TUNE_MID)))
-    carriers = {code: frequencies[code][mid] * 1e9 for code in CODES}
+    carriers = {(code, tune): float(np.interp(tune, TUNING, frequencies[code])) * 1e9
+                for code in CODES for tune in SPUR_TUNES}
     pushing = max(abs(frequencies[len(CODES) + code][mid] - frequencies[code][mid]) * 1e3 / PUSHING_STEP for code in CODES)
-    spur_text, vectors = spur_deck(env, parameters, vdd, carriers)
+    spur_text, cases = spur_deck(env, parameters, vdd, carriers)
     runs = harness.simulate_all({"model_codes": codes_deck(env, parameters, vdd), "model_spur": spur_text}, env)
 
     t, *los = measure.read_wrdata(runs["model_codes"] / "wave.txt", len(CODES) + 1)
     model = {code: measure.frequency(t, los[code], *MODEL_WINDOW) / 1e6 for code in CODES}
     model_vppd = [measure.peak_to_peak(t, lo, *MODEL_WINDOW) for lo in (los[0], los[-1])]
 
-    t, *waves = measure.read_wrdata(runs["model_spur"] / "wave.txt", len(vectors))
-    spurs = {}
-    for code in CODES:
-        for index, source in enumerate(SOURCES):
-            column = 2 * (code * len(SOURCES) + index)
-            spurs[code, source] = spur(t, waves[column], waves[column + 1])
+    t, *waves = measure.read_wrdata(runs["model_spur"] / "wave.txt", 2 * len(cases))
+    spurs = {case: spur(t, waves[2 * index], waves[2 * index + 1]) for index, case in enumerate(cases)}
     worst_code, error = model_fit.worst_error_pct(model, transistor)
-    worst = max(spurs, key=lambda key: spurs[key][0])
+    worst = worst_spur(spurs)
 
     # datasheet tables
     write_csv(folder / "tuning.csv", ["code", "vtune_v", "model_mhz"],
@@ -546,18 +587,36 @@ def main():
     write_csv(folder / "codes.csv", ["code", "transistor_mhz", "model_mhz", "error_pct"],
               [[code, f"{transistor[code]:.3f}", f"{model[code]:.3f}",
                 f"{100 * (model[code] - transistor[code]) / transistor[code]:.4f}"] for code in CODES])
+    write_csv(folder / "spur.csv", ["code", "vtune_v", "source_ohm", "carrier_mhz", "spur_dbc", "fm_mhz_per_v"],
+              [[code, f"{tune:.2f}", f"{source:g}", f"{carriers[code, tune] / 1e6:.3f}", f"{dbc:.3f}",
+                f"{deviation / RIPPLE_V / 1e6:.3f}"] for (code, tune, source), (dbc, deviation) in spurs.items()])
     write_csv(folder / "parameters.csv", ["name", "value", "unit"],
               [[name, f"{value:.6g}", UNITS[name]] for name, value in parameters.items()])
+
+    return {"transistor": transistor, "model": model, "model_vppd": model_vppd, "readings": readings,
+            "parameters": parameters, "details": details, "spurs": spurs, "worst": worst, "worst_code": worst_code,
+            "error": error, "pushing": pushing, "model_shift": model_shift}
+
+
+def main():
+    found = evaluate(harness.environment())
+    transistor, model, model_vppd, readings, parameters, details, spurs, worst = (found[key] for key in (
+        "transistor", "model", "model_vppd", "readings", "parameters", "details", "spurs", "worst"))
+    worst_code, error, pushing, model_shift = (found[key] for key in ("worst_code", "error", "pushing", "model_shift"))
 
     # results
     for code in CODES:
         report(f"cap{code}_transistor_mhz", transistor[code])
         report(f"cap{code}_model_mhz", model[code])
-    for (code, source), (dbc, _) in spurs.items():
-        report(f"spur_cap{code}_{'vtune0' if source < 1 else 'vtune100'}_dbc", dbc, 4)
+    for tune in SPUR_TUNES:
+        case = worst_spur({key: value for key, value in spurs.items() if key[1] == tune})
+        report(f"spur_{tune:.1f}v_dbc".replace(".", "p"), spurs[case][0], 4)
     report("varactor_rms_af", details["rms"] * 1e18, 4)
     report("varactor_share", details["shares"][SOURCES[1]], 4)
     report("varactor_share_vtune0", details["shares"][SOURCES[0]], 4)
+    report("well_rt_ohm", parameters["rwell"], 5)
+    report("well_ct_pf", parameters["cwell"] * 1e12, 4)
+    report("well_ripple_error_pct", 100 * details["well_error"], 3)
     report("ripple_mhz_per_v", spurs[worst][1] / RIPPLE_V / 1e6, 4)
     report("lo_vppd_transistor", readings["vppd"][0], 4)
     report("lo_vppd_model", model_vppd[0], 4)
@@ -573,7 +632,8 @@ def main():
     report("supply_step_varactors_mhz_per_v", model_shift / 1e6 / SUPPLY_STEP, 4)
     report("model_pushing_mhz_per_v", pushing, 4)
     report("spur_code", worst[0])
-    report("spur_vtune_ohm", round(worst[1]))
+    report("spur_vtune_v", worst[1], 2)
+    report("spur_source_ohm", round(worst[2]))
     report("worst_code", worst_code)
     report("freq_error_pct", error, 4)
     report("spur_dbc", spurs[worst][0], 4)

@@ -196,30 +196,49 @@ def gate(response, tank, well, coupler, load, frequency):
     return 1 / conductance, float(ground)
 
 
-def well_node(responses, sources, varactors, gates, frequency):
-    """Return (resistance, capacitance) of the well's feed and return from its response at two VTUNE
-    source impedances, with the varactors (both sides of each section) to their gates."""
-    if len(responses) != 2 or len(sources) != 2 or len(gates) != 2:
-        raise ValueError("the well needs exactly two responses, source impedances and gate sets")
-    if sources[0] == sources[1]:
-        raise ValueError(f"source impedances {sources!r} are equal")
+def core_well(netlist):
+    """Return the parameters of each rppd from VTUNE to the well and of each cap_cmim from the well
+    to VDD in the core's subcircuit, as two lists of strings."""
+    lines = netlist.splitlines()
+    starts = [index for index, line in enumerate(lines) if re.match(r"(?i)^\s*\.subckt\s+vco4488_core\s", line)]
+    if len(starts) != 1:
+        raise ValueError(f"the netlist holds {len(starts)} subcircuits vco4488_core, one is needed")
+    feed, back = [], []
+    for line in lines[starts[0] + 1:]:
+        if re.match(r"(?i)^\s*\.ends\b", line):
+            break
+        if line.lstrip().startswith("+"):
+            raise ValueError(f"a continued line in the core is not read: {line.strip()!r}")
+        words = line.split("$")[0].split()
+        if len(words) < 4 or words[0][0] not in "xX":
+            continue
+        names = [word.lower() for word in words]
+        if names[4:5] == ["rppd"] and {names[1], names[2]} == {"vtune", "well"}:
+            feed.append(" ".join(words[5:]))
+        elif names[3] == "cap_cmim" and {names[1], names[2]} == {"well", "vdd"}:
+            back.append(" ".join(words[4:]))
+        elif "well" in names[1:3] and ("rppd" in names[3:5] or "cap_cmim" in names[3:5]):
+            raise ValueError(f"a passive on the well is neither its feed nor its return: {line.strip()!r}")
+    else:
+        raise ValueError("the core's subcircuit has no .ends")
+    if not feed or not back:
+        raise ValueError(f"the core holds {len(feed)} rppd from VTUNE to the well and {len(back)} cap_cmim "
+                         "from the well to VDD, at least one of each is needed")
+    return feed, back
+
+
+def well_response(resistance, capacitance, source, varactors, gates, frequency):
+    """The well's complex ripple per volt of VDD, fed from a quiet VTUNE through the resistance and the
+    source impedance, returned to VDD through the capacitance, and tied to each section's gates
+    (ripple given) by its varactors, both sides of a section in parallel."""
     s = 2j * math.pi * positive("frequency", frequency)
-    found = []
-    for response, source, ripple in zip(responses, sources, gates):
-        response = complex(_number("well response", response))
-        right = -2 * s * sum(varactor * (response - complex(gate)) for varactor, gate in zip(varactors, ripple))
-        matrix = np.array([[response.real, (s * (response - 1)).real], [response.imag, (s * (response - 1)).imag]])
-        try:
-            conductance, capacitance = np.linalg.solve(matrix, [right.real, right.imag])
-        except np.linalg.LinAlgError:
-            raise ValueError("the well's response does not resolve its feed and return") from None
-        if conductance <= 0 or capacitance <= 0:
-            raise ValueError(f"the well's feed {conductance!r} S or return {capacitance!r} F is not positive")
-        found.append((1 / conductance - _number("source impedance", source), capacitance))
-    resistance = 0.5 * (found[0][0] + found[1][0])
-    if resistance <= 0:
-        raise ValueError(f"the well's resistance {resistance!r} is not positive")
-    return resistance, 0.5 * (found[0][1] + found[1][1])
+    feed = 1 / (positive("well resistance", resistance) + _number("source impedance", source))
+    back = s * positive("well capacitance", capacitance)
+    if len(varactors) != len(gates):
+        raise ValueError("each varactor needs one gate ripple")
+    ties = [2 * s * _number("varactor", varactor) for varactor in varactors]
+    gates = [complex(_number("gate ripple", gate)) for gate in gates]
+    return (back + sum(tie * gate for tie, gate in zip(ties, gates))) / (feed + back + sum(ties))
 
 
 def tail(currents):

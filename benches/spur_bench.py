@@ -1,13 +1,13 @@
-
 import harness
 from harness import report
 import measure
+import model_bench
 import sideband
 
-RIPPLE_HZ = 25e6
-RIPPLE_V = 5e-3
-TUNE = 0.6
-CAP = 4
+RIPPLE_HZ = model_bench.RIPPLE_HZ
+RIPPLE_V = model_bench.RIPPLE_V
+SOURCE_OHM = 100.0
+CAP = 0
 TAIL = 8
 SETTLE = 100e-9
 PERIODS = 4
@@ -16,25 +16,26 @@ STOP = SETTLE + PERIODS / RIPPLE_HZ + 2e-9
 STEP = 2e-12
 VECTORS = ["v(lop,lon)", "v(vdd)"]
 
-# VTUNE source impedance and ripple amplitude of each run
+# tuning voltage and ripple amplitude of each run, all with VTUNE behind 100 Ohm
 RUNS = {
-    "ripple_100ohm": (100.0, RIPPLE_V),
-    "ripple_0ohm": (1e-3, RIPPLE_V),
-    "floor": (100.0, 0.0),
+    "ripple_0p2v": (0.2, RIPPLE_V),
+    "ripple_0p6v": (0.6, RIPPLE_V),
+    "ripple_1p0v": (1.0, RIPPLE_V),
+    "floor": (0.6, 0.0),
 }
 
 
-def spur_deck(name, env, source_ohm, ripple_v):
+def spur_deck(name, env, tune, ripple_v):
     """The whole circuit from an operating point with EN high, with the ripple on the macro's VDD only."""
     vdd = env["vdd"]
-    body = harness.rig(TUNE, CAP, TAIL, vdd, idle=1)
+    body = harness.rig(tune, CAP, TAIL, vdd, idle=1)
     body += [
         ".save v(lop) v(lon) v(vdd)",
         f".tran {STEP / 2:g} {STOP:g} 0 {STEP:g}",
         ".control",
         # the rig holds the supply and the VTUNE source resistor, so both are altered here
         f"alter @vdd[sin] = [ {vdd:g} {ripple_v:g} {RIPPLE_HZ:g} 0 0 0 ]",
-        f"alter rtune = {source_ohm:g}",
+        f"alter rtune = {SOURCE_OHM:g}",
         "run",
         f"wrdata wave.txt {' '.join(VECTORS)}",
         ".endc",
@@ -53,42 +54,62 @@ def modulation(path, ripple_v):
 
 
 def figures(results):
-    """Printed figures from {run: (upper, lower, phase, am)} of the 100 Ohm, 0 Ohm and floor runs."""
+    """Printed figures from {run: (upper, lower, phase, am)} of the ripple runs and the floor."""
     missing = set(RUNS) - set(results)
     if missing:
         raise ValueError(f"no result for {', '.join(sorted(missing))}")
 
     lines, spurs = [], {}
-    for name in RUNS:
+    for name, (_, ripple_v) in RUNS.items():
         upper, lower, phase, am = results[name]
         label = name.removeprefix("ripple_")
-        spurs[label] = max(upper, lower)
+        spurs[name] = max(upper, lower)
         lines += [
-            (f"spur_dbc_{label}", spurs[label]),
-            (f"upper_dbc_{label}", upper),
-            (f"lower_dbc_{label}", lower),
+            (f"spur_dbc_{label}", spurs[name]),
             (f"phase_mrad_{label}", abs(phase) * 1e3),
             (f"am_ppm_{label}", abs(am) * 1e6),
         ]
-        if RUNS[name][1] > 0:
-            lines.append((f"fm_mhz_per_v_{label}", abs(phase) * RIPPLE_HZ / RUNS[name][1] / 1e6))
+        if ripple_v > 0:
+            lines.append((f"fm_mhz_per_v_{label}", abs(phase) * RIPPLE_HZ / ripple_v / 1e6))
 
-    # the worse source end is the figure, and the better one must still clear the floor
-    lines.append(("spur_dbc", max(spurs["100ohm"], spurs["0ohm"])))
-    lines.append(("floor_margin_db", min(spurs["100ohm"], spurs["0ohm"]) - spurs["floor"]))
+    # the worst ripple run is the figure, and the best one must still clear the floor
+    ripple = [name for name in RUNS if RUNS[name][1] > 0]
+    lines.append(("spur_dbc", max(spurs[name] for name in ripple)))
+    lines.append(("floor_margin_db", min(spurs[name] for name in ripple) - spurs["floor"]))
+    return lines
+
+
+def comparison(results, model):
+    """The model's sideband at each ripple run's point and its error against the run, from
+    {(code, vtune, source): (dbc, deviation)}; the largest error in either direction comes last."""
+    lines, errors = [], []
+    for name, (tune, ripple_v) in RUNS.items():
+        if ripple_v == 0:
+            continue
+        if name not in results:
+            raise ValueError(f"no result for {name}")
+        case = (CAP, tune, SOURCE_OHM)
+        if case not in model:
+            raise ValueError(f"the model has no spur at CAP {CAP}, {tune:g} V and {SOURCE_OHM:g} Ohm")
+        label = name.removeprefix("ripple_")
+        error = model[case][0] - max(results[name][:2])
+        lines += [(f"model_spur_dbc_{label}", model[case][0]), (f"model_error_db_{label}", error)]
+        errors.append(error)
+    lines.append(("model_error_db", max(errors, key=abs)))
     return lines
 
 
 def main():
     env = harness.environment()
 
-    # the two ripple runs first, then the floor, so that at most two simulations share the machine
+    # the transistor runs, then the model fitted at the same corner
     jobs = {name: spur_deck(name, env, *RUNS[name]) for name in RUNS}
-    folders = harness.simulate_all({name: jobs[name] for name in ("ripple_100ohm", "ripple_0ohm")}, env)
-    folders.update(harness.simulate_all({"floor": jobs["floor"]}, env))
-
+    folders = harness.simulate_all(jobs, env)
     results = {name: modulation(folders[name] / "wave.txt", RUNS[name][1]) for name in RUNS}
     for name, value in figures(results):
+        report(name, value)
+    model = model_bench.evaluate(env)["spurs"]
+    for name, value in comparison(results, model):
         report(name, value)
 
 

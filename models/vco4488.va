@@ -47,10 +47,9 @@ module vco4488(VDD, VSS, VTUNE, CAP2, CAP1, CAP0, TAIL3, TAIL2, TAIL1, TAIL0, LO
     parameter real couplingmid = 0.9 from [0:1];
     parameter real couplingup = 0.9 from [0:1];
 
-    // well feed and return, and the VTUNE source impedance in series with the feed
+    // well feed from VTUNE and return to VDD
     parameter real rwell = 1.6e3 from (0:inf);
     parameter real cwell = 8.4e-12 from (0:inf);
-    parameter real rsource = 100.0 from [0:inf);
 
     // bank off drains: capacitance per volt with all seven units off, and their corner
     parameter real cdrain = 0.0;
@@ -158,13 +157,16 @@ module vco4488(VDD, VSS, VTUNE, CAP2, CAP1, CAP0, TAIL3, TAIL2, TAIL1, TAIL0, LO
         peakmid = 0.5 * couplingmid * tank;
         peakup = 0.5 * couplingup * tank;
 
-        // gates: bias resistor to the reference, coupler to the tank, whose common mode is VDD
+        // gates: bias resistor to the reference, coupler to the tank, whose common mode is VDD, load to ground
         I(gatelow, VSS) <+ 2 * (V(gatelow, VSS) - reflow) / rglow;
-        I(gatelow, VSS) <+ ddt(2 * cclow * (V(gatelow, VSS) - supply) + 2 * cplow * V(gatelow, VSS));
+        I(gatelow, VDD) <+ ddt(2 * cclow * V(gatelow, VDD));
+        I(gatelow, VSS) <+ ddt(2 * cplow * V(gatelow, VSS));
         I(gatemid, VSS) <+ 2 * (V(gatemid, VSS) - refmid) / rgmid;
-        I(gatemid, VSS) <+ ddt(2 * ccmid * (V(gatemid, VSS) - supply) + 2 * cpmid * V(gatemid, VSS));
+        I(gatemid, VDD) <+ ddt(2 * ccmid * V(gatemid, VDD));
+        I(gatemid, VSS) <+ ddt(2 * cpmid * V(gatemid, VSS));
         I(gateup, VSS) <+ 2 * (V(gateup, VSS) - refup) / rgup;
-        I(gateup, VSS) <+ ddt(2 * ccup * (V(gateup, VSS) - supply) + 2 * cpup * V(gateup, VSS));
+        I(gateup, VDD) <+ ddt(2 * ccup * V(gateup, VDD));
+        I(gateup, VSS) <+ ddt(2 * cpup * V(gateup, VSS));
 
         // varactors between the well and each section's gates
         I(well, gatelow) <+ ddt(2 * (cminlow * V(well, gatelow) + swinglow * held(V(well, gatelow), threshold, width, peaklow)));
@@ -172,8 +174,8 @@ module vco4488(VDD, VSS, VTUNE, CAP2, CAP1, CAP0, TAIL3, TAIL2, TAIL1, TAIL0, LO
         I(well, gateup) <+ ddt(2 * (cminup * V(well, gateup) + swingup * held(V(well, gateup), threshold, width, peakup)));
 
         // well, fed from VTUNE and returned to VDD
-        I(well, VSS) <+ (V(well, VSS) - V(VTUNE, VSS)) / (rwell + rsource);
-        I(well, VSS) <+ ddt(cwell * (V(well, VSS) - supply));
+        I(VTUNE, well) <+ V(VTUNE, well) / rwell;
+        I(well, VDD) <+ ddt(cwell * V(well, VDD));
 
         // ripple on the bank's off drains, and the change of swing while held elsewhere
         I(drain) <+ V(drain) + ddt(taudrain * (V(drain) - gaindrain * supply));

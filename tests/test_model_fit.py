@@ -137,26 +137,84 @@ def well_ripple(resistance, capacitance, varactors, gates):
         1 / resistance + s * (capacitance + 2 * total))
 
 
-def test_well_node_known_answer():
+def test_well_response_known_answer():
+    # a plain RC high-pass from VDD: 1.6 kOhm and 8.4 pF give wt = 2.111 at 25 MHz
+    x = 2 * math.pi * RIPPLE * 1600 * 8.4e-12
+    response = model_fit.well_response(1600, 8.4e-12, 0.0, [], [], RIPPLE)
+    assert response == pytest.approx(1j * x / (1 + 1j * x), rel=1e-12)
+    assert response == pytest.approx(0.8168 + 0.3869j, abs=1e-4)
+    # the source adds to the feed, and half the capacitance misses by far
+    assert model_fit.well_response(1500, 8.4e-12, 100.0, [], [], RIPPLE) == pytest.approx(response, rel=1e-12)
+    assert abs(model_fit.well_response(1600, 4.2e-12, 0.0, [], [], RIPPLE) - response) > 0.1
+
+
+def test_well_response_with_varactors():
     varactors = [0.35e-12, 0.05e-12, 0.1e-12]
-    gates = [[0.82 + 0.37j, 0.81 + 0.36j, 0.82 + 0.36j], [0.81 + 0.37j, 0.80 + 0.36j, 0.81 + 0.36j]]
-    sources = (1e-3, 100.0)
-    responses = [well_ripple(1600 + source, 8.4e-12, varactors, ripple) for source, ripple in zip(sources, gates)]
-    resistance, capacitance = model_fit.well_node(responses, sources, varactors, gates, RIPPLE)
-    assert resistance == pytest.approx(1600, rel=1e-9)
-    assert capacitance == pytest.approx(8.4e-12, rel=1e-9)
+    gates = [0.82 + 0.37j, 0.81 + 0.36j, 0.82 + 0.36j]
+    expected = well_ripple(1700, 8.4e-12, varactors, gates)
+    assert model_fit.well_response(1600, 8.4e-12, 100.0, varactors, gates, RIPPLE) == pytest.approx(expected, rel=1e-12)
+    # gates that carry the full ripple pull the well toward it
+    tied = model_fit.well_response(1600, 8.4e-12, 100.0, [1e-9], [1.0], RIPPLE)
+    assert abs(tied - 1) < 0.01
 
 
-def test_well_node_fails():
-    varactors = [0.35e-12]
-    gates = [[0.82 + 0.37j], [0.82 + 0.37j]]
-    response = well_ripple(1600, 8.4e-12, varactors, gates[0])
-    with pytest.raises(ValueError, match="equal"):
-        model_fit.well_node([response, response], (100, 100), varactors, gates, RIPPLE)
-    with pytest.raises(ValueError, match="exactly two"):
-        model_fit.well_node([response], (0,), varactors, gates[:1], RIPPLE)
+def test_well_response_fails():
     with pytest.raises(ValueError, match="not positive"):
-        model_fit.well_node([-response, response], (0, 100), varactors, gates, RIPPLE)
+        model_fit.well_response(0.0, 8.4e-12, 100.0, [], [], RIPPLE)
+    with pytest.raises(ValueError, match="not positive"):
+        model_fit.well_response(1600, -8.4e-12, 100.0, [], [], RIPPLE)
+    with pytest.raises(ValueError, match="one gate ripple"):
+        model_fit.well_response(1600, 8.4e-12, 100.0, [0.35e-12], [], RIPPLE)
+    with pytest.raises(ValueError, match="not finite"):
+        model_fit.well_response(1600, 8.4e-12, 100.0, [0.35e-12], [complex("nan")], RIPPLE)
+
+
+CORE = """* core
+.subckt vco4488_core TP TN TAIL VTUNE VBVAR VBSW VDD VSS
+XM3 well gateln well well sg13_lv_pmos w=0.00012 ng=24 l=0.5u
+X46 VTUNE well VSS rppd l=36.7u w=2u
+X74 well VDD cap_cmim l=43.4u w=43.4u
+xtuneb well vtune VSS rppd w=2u l=36.7u b=0 $ third of rt
+X98 gateln VSS VSS rppd l=25.7u w=2u
+X94 VDD well cap_cmim l=43.4u w=43.4u
+C7 well VSS 1.5f
+.ends vco4488_core
+.subckt vco4488_bank TP TN CAP2 CAP1 CAP0 VBSW VSS
+X1 VTUNE well VSS rppd l=1u w=2u
+.ends vco4488_bank
+"""
+
+
+def test_core_well_reads_both_node_orders():
+    feed, back = model_fit.core_well(CORE)
+    assert feed == ["l=36.7u w=2u", "w=2u l=36.7u b=0"]
+    assert back == ["l=43.4u w=43.4u", "l=43.4u w=43.4u"]
+
+
+@pytest.mark.parametrize(
+    "text, pattern",
+    [
+        (CORE.replace("vco4488_core", "vco4488_other"), "0 subcircuits"),
+        (CORE + CORE, "2 subcircuits"),
+        (CORE.replace("X74 well VDD", "X74 well VSS"), "neither its feed nor its return"),
+        (CORE.replace("X46 VTUNE well", "X46 VTUNE mid").replace("xtuneb well vtune", "xtuneb well mid"),
+         "neither its feed nor its return"),
+        (CORE.replace("X74 well VDD cap_cmim l=43.4u w=43.4u", "X74 well VDD cap_cmim\n+ l=43.4u w=43.4u"),
+         "continued line"),
+        (CORE.split(".ends vco4488_core")[0], "no .ends"),
+        ("", "0 subcircuits"),
+    ],
+    ids=["absent", "twice", "return to ground", "split feed", "continued", "unended", "empty"],
+)
+def test_core_well_fails(text, pattern):
+    with pytest.raises(ValueError, match=pattern):
+        model_fit.core_well(text)
+
+
+def test_core_well_needs_feed_and_return():
+    text = "\n".join(line for line in CORE.splitlines() if "cap_cmim" not in line)
+    with pytest.raises(ValueError, match="0 cap_cmim"):
+        model_fit.core_well(text)
 
 
 def test_series_rc_known_answer():
@@ -329,3 +387,40 @@ def test_swing_capacitance_known_answer():
     assert model_bench.swing_capacitance(parameters, transistor, -2e4) == pytest.approx(3e-14, rel=1e-4)
     transistor = {"mhz": {7: frequency / 1e6}, "supply_mhz": (frequency - shift - 2e4) / 1e6}
     assert model_bench.swing_capacitance(parameters, transistor, -2e4) == pytest.approx(-3e-14, rel=1e-4)
+
+
+# spur sweep
+
+
+@pytest.mark.parametrize("first, second", [(-47.0, -45.5), (-45.5, -47.0)])
+def test_worst_spur_both_orders(first, second):
+    spurs = {(0, 0.2, 100.0): (first, 1e5), (7, 1.0, 1e-3): (second, 2e5)}
+    worst = model_bench.worst_spur(spurs)
+    assert spurs[worst][0] == -45.5
+    assert worst == ((0, 0.2, 100.0) if first > second else (7, 1.0, 1e-3))
+
+
+def test_worst_spur_fails_empty():
+    with pytest.raises(ValueError, match="no spur"):
+        model_bench.worst_spur({})
+
+
+def test_spur_deck_covers_the_range():
+    env = {"header": Path("header.spice")}
+    carriers = {(code, tune): 4e9 + 1e8 * code + 1e9 * tune for code in model_bench.CODES
+                for tune in model_bench.SPUR_TUNES}
+    text, cases = model_bench.spur_deck(env, {"inductance": 1e-9}, 1.2, carriers)
+    assert len(cases) == 8 * 5 * 2 == len(set(cases))
+    assert {tune for _, tune, _ in cases} == {0.2, 0.4, 0.6, 0.8, 1.0}
+    lines = text.splitlines()
+    # every instance has its own source resistor and the carrier at its own tuning voltage
+    for code, tune, source in [(0, 0.2, 100.0), (7, 1.0, 1e-3), (3, 0.6, 100.0)]:
+        index = model_bench.SPUR_TUNES.index(tune)
+        end = model_bench.SOURCES.index(source)
+        name = f"{code}t{index}s{end}"
+        assert f"r{name} vtune{index} tune{name} {source:g}" in lines
+        card = lines.index(f".model tank{name} vco4488")
+        assert f"+ fcarrier={carriers[code, tune]:.12g}" in lines[card:card + 3]
+        instance = next(line for line in lines if line.startswith(f"n{name} "))
+        assert instance.split()[3] == f"tune{name}"
+    assert f"vtune0 vtune0 0 0.2" in lines and f"vtune4 vtune4 0 1" in lines

@@ -83,27 +83,61 @@ def result(upper, lower, phase=2e-3, am=1e-4):
     return upper, lower, complex(phase), complex(am)
 
 
-@pytest.mark.parametrize("high, low", [("ripple_100ohm", "ripple_0ohm"), ("ripple_0ohm", "ripple_100ohm")])
-def test_figures_take_the_worse_end(high, low):
-    results = {high: result(-47.0, -48.0), low: result(-52.0, -50.0), "floor": result(-80.0, -81.0)}
-    printed = dict(spur_bench.figures(results))
+def results(values):
+    return {name: result(*value) for name, value in zip(spur_bench.RUNS, values)}
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_figures_take_the_worst_tuning_voltage(order):
+    sidebands = [(-47.0, -48.0), (-52.0, -50.0), (-49.0, -49.5)]
+    values = [sidebands[index] for index in order] + [(-80.0, -81.0)]
+    printed = dict(spur_bench.figures(results(values)))
     assert printed["spur_dbc"] == -47.0
-    assert printed[f"spur_dbc_{low.removeprefix('ripple_')}"] == -50.0
-    assert printed["spur_dbc_floor"] == -80.0
     assert printed["floor_margin_db"] == pytest.approx(30.0)
+    assert printed["spur_dbc_floor"] == -80.0
+    labels = [name.removeprefix("ripple_") for name in spur_bench.RUNS]
+    assert printed[f"spur_dbc_{labels[order.index(1)]}"] == -50.0
 
 
 def test_figures_scale_phase_and_am():
-    results = {name: result(-60.0, -60.0, phase=-2e-3j, am=3e-4) for name in spur_bench.RUNS}
-    printed = dict(spur_bench.figures(results))
-    assert printed["phase_mrad_100ohm"] == pytest.approx(2.0)
-    assert printed["am_ppm_0ohm"] == pytest.approx(300.0)
+    values = {name: result(-60.0, -60.0, phase=-2e-3j, am=3e-4) for name in spur_bench.RUNS}
+    printed = dict(spur_bench.figures(values))
+    assert printed["phase_mrad_0p2v"] == pytest.approx(2.0)
+    assert printed["am_ppm_1p0v"] == pytest.approx(300.0)
     # 2 mrad at 25 MHz is 50 kHz of deviation from 5 mV
-    assert printed["fm_mhz_per_v_100ohm"] == pytest.approx(10.0)
+    assert printed["fm_mhz_per_v_0p6v"] == pytest.approx(10.0)
     assert "fm_mhz_per_v_floor" not in printed
 
 
 def test_figures_reject_missing_run():
-    results = {"ripple_100ohm": result(-47.0, -48.0), "floor": result(-80.0, -81.0)}
-    with pytest.raises(ValueError, match="ripple_0ohm"):
-        spur_bench.figures(results)
+    values = results([(-47.0, -48.0), (-50.0, -50.0), (-49.0, -49.5), (-80.0, -81.0)])
+    del values["ripple_0p6v"]
+    with pytest.raises(ValueError, match="ripple_0p6v"):
+        spur_bench.figures(values)
+
+
+def model_spurs(dbc):
+    return {(spur_bench.CAP, tune, spur_bench.SOURCE_OHM): (value, 1e5) for tune, value in zip((0.2, 0.6, 1.0), dbc)}
+
+
+@pytest.mark.parametrize("model, largest", [((-46.0, -50.5, -48.5), 1.0), ((-48.0, -50.5, -51.5), -2.5)],
+                         ids=["model high", "model low"])
+def test_comparison_keeps_the_sign_of_the_largest_error(model, largest):
+    values = results([(-47.0, -48.0), (-50.0, -50.0), (-49.0, -49.5), (-80.0, -81.0)])
+    printed = dict(spur_bench.comparison(values, model_spurs(model)))
+    assert printed["model_spur_dbc_0p2v"] == model[0]
+    assert printed["model_error_db_0p2v"] == pytest.approx(model[0] + 47.0)
+    assert printed["model_error_db_1p0v"] == pytest.approx(model[2] + 49.0)
+    assert printed["model_error_db"] == pytest.approx(largest)
+    assert "model_error_db_floor" not in printed
+
+
+def test_comparison_rejects_missing_point():
+    values = results([(-47.0, -48.0), (-50.0, -50.0), (-49.0, -49.5), (-80.0, -81.0)])
+    model = model_spurs((-46.0, -52.0, -50.0))
+    del model[spur_bench.CAP, 0.6, spur_bench.SOURCE_OHM]
+    with pytest.raises(ValueError, match="no spur at CAP 0, 0.6 V"):
+        spur_bench.comparison(values, model)
+    del values["ripple_1p0v"]
+    with pytest.raises(ValueError, match="ripple_1p0v"):
+        spur_bench.comparison(values, model_spurs((-46.0, -52.0, -50.0)))
