@@ -421,7 +421,8 @@ def tuning_deck(env, parameters, vdd):
 
 
 def codes_deck(env, parameters, vdd):
-    lines = supplies(vdd) + [f"vtune vtune 0 {TUNE_MID:g}"]
+    # an ideal source straight on VTUNE stalled the start at ss_hot, so it is driven as in the rig
+    lines = supplies(vdd) + [f"vtune vtune_s 0 {TUNE_MID:g}", "rtune vtune_s vtune 100"]
     lines += model_card("tank", parameters)
     for code in CODES:
         lines.append(model_instance(f"{code}", "tank", code))

@@ -1,0 +1,14 @@
+# Supply ripple spur on transistors over the tuning range
+
+`make spur-transistor` simulates the whole circuit, every block extracted, at CAP 0 and TAIL 8 with a 5 mV, 25 MHz sine on the macro's VDD and VTUNE behind 100 Ohm, at VTUNE 0.2, 0.6 and 1.0 V, at tt and ff_cold. Each run starts from an operating point with EN high and reads the sideband of v(lop) - v(lon) over the last four ripple periods (102 to 262 ns) with a fixed 2 ps step, as the earlier mid-tune target did. A fourth run at 0.6 V without ripple reads the floor. The bench then fits the model at the same corner and prints the model's figure at each point. CAP 0 is the code of the largest model spur at the low end at both corners. The 0 Ohm source end was not run on transistors.
+
+| Corner | VTUNE | Transistors | FM | AM | Model | Model less transistors |
+|---|---|---|---|---|---|---|
+| tt | 0.2 V | -48.91 dBc | 30.4 MHz/V | 1101 ppm | -44.85 dBc | +4.05 dB |
+| tt | 0.6 V | -54.00 dBc | 14.5 MHz/V | 1105 ppm | -51.77 dBc | +2.23 dB |
+| tt | 1.0 V | -60.08 dBc | 4.4 MHz/V | 1134 ppm | -55.01 dBc | +5.06 dB |
+| ff_cold | 0.2 V | -47.21 dBc | 38.2 MHz/V | 1079 ppm | -42.12 dBc | +5.09 dB |
+| ff_cold | 0.6 V | -48.76 dBc | 31.1 MHz/V | 1090 ppm | -45.23 dBc | +3.53 dB |
+| ff_cold | 1.0 V | -52.42 dBc | 18.4 MHz/V | 1118 ppm | -48.17 dBc | +4.25 dB |
+
+The floor reads -81.8 dBc at tt and -94.8 dBc at ff_cold. Every transistor figure meets the specification's -45 dBc, and the worst, -47.21 dBc at ff_cold and 0.2 V, misses the -48 dBc that the tuning range must keep. The model is 2.2 to 5.1 dB pessimistic at every point, so it misses the 1.5 dB agreement that the model's spur row relies on (see the note on the model's held swing). Each corner took about 1400 CPU-s and 25 minutes with one simulation at a time (`BENCH_WORKERS=1`).
