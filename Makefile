@@ -79,14 +79,14 @@ datasheet: $(PYTHON)
 	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) doc/datasheet_plots.py $(RUNS) --spread $(SPREAD) --label "$(LABEL)"
 
-# the whole circuit with 5 mV of 25 MHz ripple on VDD at three tuning voltages, beside the model, at tt and
-# ff_cold; its figures are recorded in the design notes
+# the whole circuit with 5 mV of 25 MHz ripple on VDD at three tuning voltages, beside the model, at tt,
+# ff_cold and ss_hot; its figures are recorded in the design notes
 build/spur.toml: signoff/vco4488.toml
 	mkdir -p build
 	printf 'include = "signoff/vco4488.toml"\n\n[[bench]]\nname = "spur"\ncommand = "python3 benches/spur_bench.py"\ncell = ["vco4488_core", "vco4488_bank", "vco_tail", "vco_buffer", "vco_cmloop"]\nminutes = 120\n' > $@
 
 spur-transistor: $(PYTHON) $(OSDI) layout build/spur.toml
-	for corner in tt ff_cold; do signoff sim build/spur.toml spur --corner $$corner --out build/spur_$$corner > build/spur_$$corner.log 2>&1; status=$$?; cat build/spur_$$corner.log; [ $$status = 0 ] || exit 1; done
+	for corner in tt ff_cold ss_hot; do signoff sim build/spur.toml spur --corner $$corner --out build/spur_$$corner > build/spur_$$corner.log 2>&1; status=$$?; cat build/spur_$$corner.log; [ $$status = 0 ] || exit 1; done
 
 # drawn blocks, from the Magic script, with the marker layers added
 PYTHON_EXE ?= python3

@@ -8,9 +8,9 @@ The model carries the part of the 25 MHz supply sensitivity that its varactor ne
 | 2 | supply steps at code 7 and 0.6 V and at CAP 0 and 0.2 V, fitted at the larger residual | 96.0 fF and 728 fF | -44.43 dBc at 0.2 V, +4.5 dB | -36.46 dBc at 0.2 V, +10.8 dB | 233 s |
 | 3 | 25 MHz ripple of 20 mV on transistors at CAP 0 and 0.2 V, 30 to 110 ns, magnitude and phase fitted with cswing and tauswing | 30.8 fF and 139 fF | -1.31, -8.48, +1.44 dB | -1.47, -4.39, -6.06 dB | 343 s |
 
-The release's bench took 197 CPU-s at tt. The committed model keeps attempt 1, because it is pessimistic at every point that was measured, while attempt 3 is optimistic by up to 8.5 dB and attempt 2 is far off at ff_cold.
+At ss_hot, where attempt 1 fits only 8.9 fF, the model agrees with the transistors within 0.5 dB at 0.2 and 0.6 V and is 2.3 dB optimistic at 1.0 V. The release's bench took 197 CPU-s at tt. The committed model keeps attempt 1, because it is pessimistic at every point that was measured, while attempt 3 is optimistic by up to 8.5 dB and attempt 2 is far off at ff_cold.
 
-Attempt 2 failed because the step does not isolate the swing. At ff_cold and CAP 0 the tank's swing moved only 3.1 % a volt in the step's window, while the frequency moved by -98 MHz/V, so the fitted capacitance grew to 728 fF. The transistors' AM at 25 MHz is 0.22 a volt at every point, so the step and the ripple see different time scales. Attempt 3 read 25.1 and 31.8 MHz/V at the fitted point at tt and ff_cold, where the 262 ns runs read 30.4 and 38.2, so its short record is 1.3 to 1.5 dB low there. Its fit is exact at one point, and the held swing's share does not follow VTUNE as the transistors' does.
+Attempt 2 failed because the step does not isolate the swing. At ff_cold and CAP 0 the tank's swing moved only 3.1 % a volt in the step's window, while the frequency moved by -98 MHz/V, so the fitted capacitance grew to 728 fF. The transistors' AM at 25 MHz is 0.22 a volt at every point, so the step and the ripple see different time scales. Attempt 3 read 25.1 and 31.8 MHz/V at the fitted point at tt and ff_cold, where the 262 ns runs read 30.4 and 38.2, so its short record is 1.3 to 1.5 dB low there. Its fit is exact at one point, and the held swing's share does not follow VTUNE as the transistors' does. In every attempt the tank's swing follows the supply in the model by what the step's window shows (0.168 a volt at tt and 0.073 at ff_cold), while the transistors' LO carries 0.22 a volt of AM at 25 MHz at both corners, so the held swing also absorbs an error of the supply-to-swing gain.
 
 ## Where the held swing lives
 

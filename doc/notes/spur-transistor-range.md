@@ -1,6 +1,6 @@
 # Supply ripple spur on transistors over the tuning range
 
-`make spur-transistor` simulates the whole circuit, every block extracted, at CAP 0 and TAIL 8 with a 5 mV, 25 MHz sine on the macro's VDD and VTUNE behind 100 Ohm, at VTUNE 0.2, 0.6 and 1.0 V, at tt and ff_cold. Each run starts from an operating point with EN high and reads the sideband of v(lop) - v(lon) over the last four ripple periods (102 to 262 ns) with a fixed 2 ps step, as the earlier mid-tune target did. A fourth run at 0.6 V without ripple reads the floor. The bench then fits the model at the same corner and prints the model's figure at each point. CAP 0 is the code of the largest model spur at the low end at both corners. The 0 Ohm source end was not run on transistors.
+`make spur-transistor` simulates the whole circuit, every block extracted, at CAP 0 and TAIL 8 with a 5 mV, 25 MHz sine on the macro's VDD and VTUNE behind 100 Ohm, at VTUNE 0.2, 0.6 and 1.0 V, at tt, ff_cold and ss_hot. Each run starts from an operating point with EN high and reads the sideband of v(lop) - v(lon) over the last four ripple periods (102 to 262 ns) with a fixed 2 ps step, as the earlier mid-tune target did. A fourth run at 0.6 V without ripple reads the floor. The bench then fits the model at the same corner and prints the model's figure at each point. CAP 0 is the code of the largest model spur at the low end at every corner. The 0 Ohm source end was run once, at ff_cold and 0.2 V, from a scratch copy of the bench with VTUNE behind 1 mOhm: -48.21 dBc (33.6 MHz/V, 1080 ppm) against the model's -43.42 dBc.
 
 | Corner | VTUNE | Transistors | FM | AM | Model | Model less transistors |
 |---|---|---|---|---|---|---|
@@ -10,5 +10,10 @@
 | ff_cold | 0.2 V | -47.21 dBc | 38.2 MHz/V | 1079 ppm | -42.12 dBc | +5.09 dB |
 | ff_cold | 0.6 V | -48.76 dBc | 31.1 MHz/V | 1090 ppm | -45.23 dBc | +3.53 dB |
 | ff_cold | 1.0 V | -52.42 dBc | 18.4 MHz/V | 1118 ppm | -48.17 dBc | +4.25 dB |
+| ss_hot | 0.2 V | -42.44 dBc | 66.1 MHz/V | 1912 ppm | -41.94 dBc | +0.49 dB |
+| ss_hot | 0.6 V | -54.71 dBc | 10.8 MHz/V | 1953 ppm | -54.24 dBc | +0.47 dB |
+| ss_hot | 1.0 V | -51.32 dBc | 17.6 MHz/V | 2072 ppm | -53.62 dBc | -2.29 dB |
 
-The floor reads -81.8 dBc at tt and -94.8 dBc at ff_cold. Every transistor figure meets the specification's -45 dBc, and the worst, -47.21 dBc at ff_cold and 0.2 V, misses the -48 dBc that the tuning range must keep. The model is 2.2 to 5.1 dB pessimistic at every point, so it misses the 1.5 dB agreement that the model's spur row relies on (see the note on the model's held swing). Each corner took about 1400 CPU-s and 25 minutes with one simulation at a time (`BENCH_WORKERS=1`).
+The ss_hot corner was added to the target because the model put its worst figure there. The floor reads -81.8 dBc at tt, -94.8 dBc at ff_cold and -70.5 dBc at ss_hot.
+
+At ss_hot and 0.2 V the transistors give -42.44 dBc, which misses the specification's -45 dBc, and the model agrees within 0.5 dB there. The sideband is FM of 66 MHz/V, and the LO's AM at ss_hot is 0.38 to 0.41 a volt, twice that at tt and ff_cold, so the design itself fails the spur row at the low end of the tuning range at ss_hot. Elsewhere every transistor figure meets -45 dBc, and at ff_cold and 0.2 V the 100 Ohm end (-47.21 dBc) misses the -48 dBc that the tuning range must keep. At tt and ff_cold the model is 2.2 to 5.1 dB pessimistic at every point, so it misses the 1.5 dB agreement there (see the note on the model's held swing). Each corner took about 1400 CPU-s and 25 minutes with one simulation at a time (`BENCH_WORKERS=1`).
