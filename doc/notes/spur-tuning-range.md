@@ -11,6 +11,6 @@ The model bench judged the spur row at VTUNE 0.6 V only, where the tuning slope 
 
 The row now misses the specification's -45 dBc at tt, ss_hot and ff_cold, worst at VTUNE 0.2 V, and -48 dBc is met at ss_cold only. The model is 2.2 to 5.1 dB pessimistic against the transistors at tt and ff_cold (see the note on transistor spurs over the tuning range), whose worst is -47.21 dBc at ff_cold and 0.2 V. At ss_hot and 0.2 V the model's held swing is small (8.9 fF), and the sideband (69 MHz/V at CAP 0) comes through the varactors, whose large-signal capacitance at the foot of the low section's step follows the swing. The transistors confirm it there with -42.44 dBc (`make spur-transistor`, extracted), so the design misses the specification's -45 dBc at ss_hot and 0.2 V, and has not been changed.
 
-Model runs with the fitted parameters of these runs, outside the bench, show what sets the low end. With the tank's swing made independent of the supply (asupply and isupply at zero) the figure at 0.2 V, CAP 0 and 100 Ohm falls to -56.8 dBc at tt, -59.0 dBc at ss_hot and -60.3 dBc at ff_cold, so the sideband comes from the swing's 25 MHz modulation, through the held swing and the varactors' large-signal capacitance, and not from the varactors' share of the ripple. At ss_hot, moving the low section's shunt by +50 or -40 fF a side or its Rg by 10 % moved the figure at 0.2 V by 1.2 dB at most. The levers of the low section's time constants are therefore weak, and the supply dependence of the tank's swing at 25 MHz (about 0.22 a volt on transistors) is the stronger one.
+Model runs with the fitted parameters of these runs, outside the bench, show what sets the low end. With the tank's swing made independent of the supply (asupply and isupply at zero) the figure at 0.2 V, CAP 0 and 100 Ohm falls to -56.8 dBc at tt, -59.0 dBc at ss_hot and -60.3 dBc at ff_cold, so the sideband comes from the swing's 25 MHz modulation, through the held swing and the varactors' large-signal capacitance, and not from the varactors' share of the ripple. At ss_hot, moving the low section's shunt by +50 or -40 fF a side or its Rg by 10 % moved the figure at 0.2 V by 1.2 dB at most. The levers of the low section's time constants are therefore weak, and the supply dependence of the tank's swing is the stronger one. At ss_hot the tail current follows VDD by 20 % a volt (isupply, from operating points 20 mV apart), against 3 to 5 % at the other corners, and the swing follows it by a further 33 % a volt (asupply). Model runs at ss_hot with isupply at zero give -46.0 dBc at 0.2 V, and with asupply at zero -47.9 dBc, so the tail's output resistance at 1.08 V and 85 C is where a design change would start.
 
 The bench took 226 CPU-s at tt against 197 CPU-s before (`/usr/bin/time`, two simulations at once), and its spur deck takes about 9 s of that.
