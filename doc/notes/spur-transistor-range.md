@@ -16,4 +16,4 @@
 
 The ss_hot corner was added to the target because the model put its worst figure there. The floor reads -81.8 dBc at tt, -94.8 dBc at ff_cold and -70.5 dBc at ss_hot.
 
-At ss_hot and 0.2 V the transistors give -42.44 dBc, which misses the specification's -45 dBc, and the model agrees within 0.5 dB there. The sideband is FM of 66 MHz/V, and the LO's AM at ss_hot is 0.38 to 0.41 a volt, twice that at tt and ff_cold, so the design itself fails the spur row at the low end of the tuning range at ss_hot. Elsewhere every transistor figure meets -45 dBc, and at ff_cold and 0.2 V the 100 Ohm end (-47.21 dBc) misses the -48 dBc that the tuning range must keep. At tt and ff_cold the model is 2.2 to 5.1 dB pessimistic at every point, so it misses the 1.5 dB agreement there (see the note on the model's held swing). Each corner took about 1400 CPU-s and 25 minutes with one simulation at a time (`BENCH_WORKERS=1`).
+At ss_hot and 0.2 V the transistors give -42.44 dBc, which misses the specification's -45 dBc, and the model agrees within 0.5 dB there. The sideband is FM of 66 MHz/V, and the LO's AM at ss_hot is 0.38 to 0.41 a volt, twice that at tt and ff_cold, so the design itself fails the spur row at the low end of the tuning range at ss_hot. Elsewhere every transistor figure meets -45 dBc, and at ff_cold and 0.2 V the 100 Ohm end (-47.21 dBc) misses the -48 dBc that the tuning range must keep. At tt and ff_cold the model is 2.2 to 5.1 dB pessimistic at every point, so it misses the 1.5 dB agreement there (see the note on the model's held swing). Each corner took 1380 to 1520 CPU-s and about 25 minutes with one simulation at a time (`BENCH_WORKERS=1`).
