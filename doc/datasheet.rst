@@ -189,15 +189,16 @@ The Verilog-A model ``models/vco4488.va`` stands for the whole macro in system s
    * - LOP, LON
      - differential LO
 
-The parameters are fitted at each corner by the model bench, which writes them to ``parameters.csv`` (name, value and unit) in its run folder, beside ``tuning.csv`` and ``codes.csv``. A model card is made from that file, and the parameter ``rsource`` is set to the source impedance of the loop filter at the VTUNE pin. An instance in ngspice reads:
+The parameters are fitted at each corner by the model bench, which writes them to ``parameters.csv`` (name, value and unit) in its run folder, beside ``tuning.csv``, ``codes.csv`` and ``spur.csv``. A model card is made from that file. VTUNE is a real port: it feeds the varactor well through the drawn Rt (rwell) into the drawn Ct (cwell) to VDD, both read from the core's netlist at the corner, so the loop filter or source that drives VTUNE is placed in the netlist around the instance. An instance in ngspice reads:
 
 ::
 
    pre_osdi build/osdi/vco4488.osdi
-   .model vco4488_tt vco4488 inductance=... cfixed=... rsource=50
+   .model vco4488_tt vco4488 inductance=... cfixed=... rwell=... cwell=...
+   rtune vtune_s vtune 50
    nvco vdd 0 vtune cap2 cap1 cap0 tail3 tail2 tail1 tail0 lop lon vco4488_tt
 
-The internal nodes ``phase`` (excess phase in rad), ``frequency`` (in GHz) and ``envelope`` (LO amplitude) can be read for measurements that do not need the carrier. The model agrees with the extracted transistors at 0.6 V within the figure of the model row in the results table, over all eight codes at every corner. Its one large-signal correction is fitted at code 0, so the other seven codes check it. With 5 mV of 25 MHz ripple on VDD at tt and CAP 4, the model gives a sideband within 1 dB of the transistor transient (``make spur-transistor``) at 0 and 100 Ohm of VTUNE source. One supply path of the transistors, a change of the tank's swing that holds for about 14 ns after a supply step, is fitted to a transistor supply step and not derived from a block, because the node that holds it has not been found.
+The internal nodes ``phase`` (excess phase in rad), ``frequency`` (in GHz) and ``envelope`` (LO amplitude) can be read for measurements that do not need the carrier. The model agrees with the extracted transistors at 0.6 V within the figure of the model row in the results table, over all eight codes at every corner. Its one large-signal correction is fitted at code 0, so the other seven codes check it. With 5 mV of 25 MHz ripple on VDD at CAP 0 and VTUNE 0.2, 0.6 and 1.0 V (``make spur-transistor``, every block extracted, 100 Ohm of VTUNE source), the model's sideband lies 2.2 to 5.1 dB above the transistors' at tt and ff_cold, so the model is pessimistic there, and within 0.5 dB of them at ss_hot except at 1.0 V, where it reads 2.3 dB low (doc/notes/spur-transistor-range.md). It therefore misses the 1.5 dB agreement that the design aims at. One supply path of the transistors, a change of the tank's swing that holds for about 14 ns after a supply step, is fitted to a transistor supply step at code 7 and 0.6 V and not derived from a block. Probe runs put its fast part in the tank's own supply and the buffer's input, and a slower part in the tail and the loop, but no single node that holds it was found (doc/notes/model-held-swing.md).
 
 Away from 0.6 V the model is less close. Against the trim bench's transistor frequencies at the ends of the tuning range (same run, at each corner's trimmed tail code), it reads up to 1.6 % high at 0.2 V and up to 1.0 % high at 1.0 V. The model does not hold phase noise, start-up, the common-mode loop or the bleed current, and its frequency outside 0.2 to 1.0 V of VTUNE is an extrapolation of the fitted C-V curves.
 
