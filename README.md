@@ -127,7 +127,7 @@ The model integrates only the excess phase against a fixed carrier (fcarrier), b
 | CAP2 to CAP0, TAIL3 to TAIL0 | codes, decoded at VDD/2 |
 | LOP, LON | differential LO |
 
-The supply reaches the frequency through internal nodes. Each section's gates (both sides in parallel) are a node with its bias resistor to the reference, its coupler to the tank, whose common mode is VDD, and its load to ground, and the varactors join them to the well node. The well is fed from VTUNE through rwell plus rsource and returned to VDD through cwell, so the VTUNE source impedance adds to its time constant as on the chip. Between the gates and the well, each varactor holds the charge of its C-V curve averaged over the carrier cycle in time. A change of the tank's swing therefore moves the gate and well bias until their resistors restore it, on the same 14 ns scale as the supply ripple. The transistors' frequency after a 20 mV supply step at code 7 moves much further than the varactors' held charge gives, so the rest is taken as a held swing of its own, h, which follows the relative change of swing at once and relaxes with the low section's gate time constant (tauswing). Its size (cswing) is fitted to that step, and where it is held in the circuit has not been found. At tt it is the largest supply path at 25 MHz, because the tank's swing follows VDD by about 17 % a volt there. The bank's off drains follow the tank above their bias corner, and the supply moves the tail current (isupply), the swing (asupply) and the small-signal tank capacitance (csupply) at every frequency.
+The supply reaches the frequency through internal nodes. Each section's gates (both sides in parallel) are a node with its bias resistor to the reference, its coupler to the tank, whose common mode is VDD, and its load to ground, and the varactors join them to the well node. The well is fed from the VTUNE port through rwell and returned to VDD through cwell, so VTUNE carries the well's current and the source that drives it, placed in the netlist around the instance, adds to the well's time constant as on the chip. Between the gates and the well, each varactor holds the charge of its C-V curve averaged over the carrier cycle in time. A change of the tank's swing therefore moves the gate and well bias until their resistors restore it, on the same 14 ns scale as the supply ripple. The transistors' frequency after a 20 mV supply step at code 7 moves much further than the varactors' held charge gives, so the rest is taken as a held swing of its own, h, which follows the relative change of swing at once and relaxes with the low section's gate time constant (tauswing). Its size (cswing) is fitted to that step, and where it is held in the circuit has not been found. At tt it is the largest supply path at 25 MHz, because the tank's swing follows VDD by about 17 % a volt there. The bank's off drains follow the tank above their bias corner, and the supply moves the tail current (isupply), the swing (asupply) and the small-signal tank capacitance (csupply) at every frequency.
 
 The model bench fits every parameter at each corner from runs of the whole circuit (`cells/vco4488.sp` with the corner's netlists of the blocks), so that a wiring slip at the top level reaches the model too. Capacitances are read from the tank's differential admittance at 4488 MHz, less that of the inductor model at the same frequency, except the bank's, which come from each code's own small-signal resonance with the inductor model. Each section's share of the tank's swing is the differential voltage of its gates over the tank's at 4488 MHz.
 
@@ -139,7 +139,7 @@ The model bench fits every parameter at each corner from runs of the whole circu
 | couplinglow, couplingmid, couplingup | that share at 0.6 V |
 | cmin plus cp, the three swings, threshold, width | each section's own C-V curve from the same sweep, the coupler times (1 / share - 1), each gate's reference from the operating point |
 | rglow, rgmid, rgup, cplow, cpmid, cpup | each gate's ripple at 25 MHz from VDD, against the tank's and the well's, 100 Ohm on VTUNE |
-| rwell, cwell | the well's ripple at 25 MHz with 0 and 100 Ohm on VTUNE, with the varactors to their gates |
+| rwell, cwell | the core's rppd between VTUNE and the well and its cap_cmim between the well and VDD, read from the simulated netlist and measured alone at the corner, then checked against the well's own ripple at 25 MHz |
 | cdrain, gaindrain, taudrain | the tank with VBSW 50 mV higher, and the AC current in VBSW from VDD at 25 MHz, each at code 0 less code 7 |
 | csupply, isupply | the tank and the tail current with VDD 20 mV higher |
 | itailbase, itail0 to itail3 | operating points at the sixteen tail codes |
@@ -150,7 +150,7 @@ The model bench fits every parameter at each corner from runs of the whole circu
 | exponent, loexponent | the same with TAIL 12 in place of 8 at the raised supply |
 | tauswing, cswing | the low section's gate time constant, and the transistors' frequency 4 to 10 ns after the supply step, less the model's own for the same step |
 
-The bench runs one stepped-code transient of the whole circuit with the trim bench's rig and timing (CAP 0 to 7 at TAIL 8 and 0.6 V, 10 ns a code, then VDD 20 mV higher, then TAIL 12, both at CAP 7), and reads each frequency from zero crossings of LOP - LON over the last 6 ns of its step. It then runs the model in ngspice: a DC sweep of VTUNE for every code, a transient of the eight codes read from zero crossings as on the transistors, and the 5 mV, 25 MHz ripple on VDD at every code with 0 and 100 Ohm of VTUNE source. The spur is the larger sideband of the FM and AM tones at 25 MHz in the model's excess phase and amplitude, at the worst code and source. The bench writes `tuning.csv` (VTUNE 0.2 to 1.0 V for every code), `codes.csv` (transistors against model) and `parameters.csv` into its run folder for the datasheet.
+The bench runs one stepped-code transient of the whole circuit with the trim bench's rig and timing (CAP 0 to 7 at TAIL 8 and 0.6 V, 10 ns a code, then VDD 20 mV higher, then TAIL 12, both at CAP 7), and reads each frequency from zero crossings of LOP - LON over the last 6 ns of its step. It then runs the model in ngspice: a DC sweep of VTUNE for every code, a transient of the eight codes read from zero crossings as on the transistors, and the 5 mV, 25 MHz ripple on VDD at every code, at VTUNE 0.2, 0.4, 0.6, 0.8 and 1.0 V, with 0 and 100 Ohm of VTUNE source (80 instances, each with its carrier at its own VTUNE). The spur is the larger sideband of the FM and AM tones at 25 MHz in the model's excess phase and amplitude, at the worst code, VTUNE and source, which the bench prints beside the worst at each VTUNE. The bench writes `tuning.csv` (VTUNE 0.2 to 1.0 V for every code), `codes.csv` (transistors against model), `spur.csv` (every ripple case) and `parameters.csv` into its run folder for the datasheet.
 
 | Model bench, every block but the loop extracted | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -179,7 +179,7 @@ The configuration plants a circuit fault that the model must catch (`tests/fault
 | function | deck | freq_mhz, lo_vppd at CAP 4, TAIL 8, VTUNE 0.6 V, whole circuit from EN |
 | trim | command, `benches/trim_bench.py` | readings, chosen codes, f(0.2), f(0.6), f(1.0) for every code, margins, pushing, start-up from 1 mV and 0.1 mV, power itemised |
 | pushing | deck | frequency at 1.08, 1.2 and 1.32 V and pushing at the codes given by the corner's trim_cap and trim_tail |
-| stress | deck | max_terminal_v over the pair, varactors, bank switches, buffer and LO path at CAP 0, TAIL 15, VTUNE 0.2 and 1.0 V |
+| stress | command, `benches/stress_bench.py` | max_terminal_v over all six terminal pairs of every lv device of the simulated netlist and of the bench quad, at CAP 0, TAIL 15, VTUNE 0.2 and 1.0 V, with the worst device, pair and VTUNE |
 | bleed | deck | bleed_error_pct, switch_source_v, gm_vds_v, lo_vppd with the quad loaded, 12 mismatch samples a corner |
 | bleed_idle | deck | bleed error and switch-source voltage with EN low, the low end of the bleed bench's sweep over TAIL 0, 8 and 15 at tt |
 | pn | command, `benches/pn_bench.py` | pn_1mhz_dbc_hz, an estimate, and its terms (tank, Rg, Rt, VTUNE, VBVAR and VBSW sources, tail, tail filter) |
@@ -188,7 +188,7 @@ The configuration plants a circuit fault that the model must catch (`tests/fault
 | ripple | deck | the varactors' share of 25 MHz supply ripple at 0 and 100 Ohm of VTUNE source, and the same in MHz/V through the bench's own tuning slope |
 | inductor | deck | the inductor model's Q, inductance and parallel resistance at 4.5 GHz |
 | model | command, `benches/model_bench.py` | freq_error_pct and spur_dbc of the Verilog-A model, fitted at the corner, and the figures behind them |
-| spur | command, `benches/spur_bench.py`, outside CI | sidebands of a 5 mV, 25 MHz supply ripple on the LO at 0 and 100 Ohm of VTUNE source, their FM and AM parts, and the same run without ripple as the floor |
+| spur | command, `benches/spur_bench.py`, outside CI | sidebands of a 5 mV, 25 MHz supply ripple on the LO at CAP 0 and VTUNE 0.2, 0.6 and 1.0 V behind 100 Ohm, their FM and AM parts, the same run without ripple as the floor, and the model's figure at each point |
 | bank, tail, buffer, core | decks | each drawn block's own row (switch Q, current at code 8, gain into the quad, tank capacitance a side) |
 
 The phase-noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the bench takes Leeson's tank term with a noise factor from `.noise` at the pair's balance point, and each bias resistor's FM term from `.noise` at 1 MHz times the measured slope of its own varactor section.
