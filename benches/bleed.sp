@@ -7,7 +7,7 @@ vco4488 mixer bleed current with the quad loaded, cap 4, tail 8, vtune 0.6 V
 * reads within 0.03 points of the 4 ps step at 1e-4 in under half the time
 .option reltol=1e-3
 .tran 2p 146n 0 8p
-.save v(lop) v(lon) i(v.xload.vbleedp) i(v.xload.vbleedn) v(xload.srcp) v(xload.srcn)
+.save v(lop) v(lon) i(v.xload.vbleedp) i(v.xload.vbleedn) v(xload.srcp) v(xload.srcn) i(v.xload.vgmp) i(v.xload.vgmn)
 
 .control
 run
@@ -23,6 +23,8 @@ meas tran sourcep avg v(xload.srcp) from=$&cycle_start to=$&cycle_stop
 meas tran sourcen avg v(xload.srcn) from=$&cycle_start to=$&cycle_stop
 meas tran vdsp min v(xload.srcp) from=$&cycle_start to=$&cycle_stop
 meas tran vdsn min v(xload.srcn) from=$&cycle_start to=$&cycle_stop
+meas tran gmp avg i(v.xload.vgmp) from=$&cycle_start to=$&cycle_stop
+meas tran gmn avg i(v.xload.vgmn) from=$&cycle_start to=$&cycle_stop
 meas tran lo_max max lo from=$&cycle_start to=$&cycle_stop
 meas tran lo_min min lo from=$&cycle_start to=$&cycle_stop
 
@@ -41,7 +43,8 @@ if vdsn < vdsp
   let gm_vds_v = vdsn
 end
 let lo_vppd = lo_max - lo_min
-print bleed_error_pct switch_source_v gm_vds_v lo_vppd
+let gm_current_ma = 1e3 * (gmp + gmn) / 2
+print bleed_error_pct switch_source_v gm_vds_v lo_vppd gm_current_ma
 .endc
 
 .end

@@ -23,22 +23,23 @@ vbleedn VDDQ bleedn 0
 xrbleedp bleedp srcp VSS rppd w=1u l=23u b=0 m=5          $ five replica resistors in parallel, 1.2k
 xrbleedn bleedn srcn VSS rppd w=1u l=23u b=0 m=5           $ same as xrbleedp
 
-* transconductors, rf input not driven
-xgmp srcp gmbias VSS VSS sg13_lv_nmos w=40u l=0.5u ng=8   $ 1.0 mA, vdsat near 0.15 V
-xgmn srcn gmbias VSS VSS sg13_lv_nmos w=40u l=0.5u ng=8    $ same as xgmp
+* transconductors, rf inputs not driven
+xgmp srcp gmgp gmsp VSS sg13_lv_nmos w=40u l=0.5u ng=8    $ 1.0 mA, vdsat near 0.15 V
+xgmn srcn gmgn gmsn VSS sg13_lv_nmos w=40u l=0.5u ng=8    $ same as xgmp
+vgmp gmsp VSS 0
+vgmn gmsn VSS 0
 
-* bench mirror
-* its reference finger sits at the transconductors' own drain voltage, so the two carry
-* 1.0 mA at every corner; a diode-connected finger at its gate voltage gave them 1.13 mA
-* at ff_cold through channel-length modulation, which a mixer biased for 1.0 mA would not
-bgmd gmdrive VSS v=0.5*(v(srcp)+v(srcn))                       $ ideal copy of their mean drain voltage
-vgmsense gmdrive gmd 0                                         $ reads the reference finger's current
-xgmref gmd gmbias VSS VSS sg13_lv_nmos w=5u l=0.5u ng=1      $ one 5u finger of the 40u ng=8 devices, 1:8
-hgmerr gmerr VSS vgmsense 1e4                                  $ 1.25 V at 125 uA
-vgmset gmset VSS 1.25                                          $ 125 uA through hgmerr
-bgmbias gmraw VSS v=max(0.1, min(1.0, 1e3*(v(gmset) - v(gmerr))))  $ gain 1e3 sets the finger within 0.1 %, clamped so the operating point cannot settle below ground
-rgmf gmraw gmbias 16k                                          $ one pole at 10 kHz, loop crossover near 0.1 GHz
-cgmf gmbias VSS 1n                                             $ with rgmf, the 10 kHz pole
+* bias mirror
+* a plain diode-connected finger, as a mixer biased from a reference current would have; its
+* drain sits at its own gate voltage while the transconductors sit at the switch sources, so
+* channel-length modulation moves their current over corners (about +8 % at ff_cold, -5 % at ss_hot)
+iqref VSS qref 125u                                            $ bench reference current, 1.0 mA a side over 1:8
+rqref qref VSS 1meg                                            $ its source impedance, as on IREF
+xgmref qref qref VSS VSS sg13_lv_nmos w=5u l=0.5u ng=1         $ one finger of xgmp, a mismatch draw of its own
+xrgmp qref gmgp VSS rppd w=0.5u l=19u b=0                    $ 10k bias feed of the rf input
+xrgmn qref gmgn VSS rppd w=0.5u l=19u b=0                    $ same as xrgmp
+xcgmp gmgp VSS cap_cmim w=26u l=26u                            $ 1.0 pF, the rf input's ac ground
+xcgmn gmgn VSS cap_cmim w=26u l=26u                            $ same as xcgmp
 
 * gate and source wiring
 xwlop LOP VSS cparasitic c=15f
