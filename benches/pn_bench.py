@@ -8,20 +8,32 @@ import numpy as np
 import harness
 from harness import report
 import measure
+import trim
+import trim_bench
 
 # ngspice has no periodic noise analysis and its devices make no noise in a
 # transient, so every figure here is an estimate built from small-signal
 # densities, a tank AC run and the transient amplitude
 
 OFFSET = 1e6
-CAP = 4
-TAIL = 8
 TUNE = 0.6
 TUNE_STEP = 0.05
-STOP = 30e-9
-STEADY = (15e-9, 30e-9)
+TUNE_RANGE = (0.2, 1.0)
+# a 30 mV kick settles the swing by 8 ns, so the window starts there
+SEED = 30e-3
+STOP = 18e-9
+STEADY = (8e-9, 18e-9)
 DRIFT = 0.02
 SWEEP = "dec 4000 2e9 10e9"
+
+# small-signal tuning curve, pair off, on a 50 mV grid
+CURVE_STEP = 0.05
+CURVE_SWEEP = (3.5e9, 6.0e9, 251)
+
+# the trim bench's own readings, stepped only as far as the picks need, because a reading
+# depends on the codes before it; a pick that the shorter run cannot settle takes every code
+CAP_LAST = 5
+TAIL_LAST = 9
 
 # core nets, as named in the core cell and labelled in its layout
 DUT_CORE = "xdut.xcore"
@@ -271,28 +283,105 @@ def secant(x_low, y_low, x_high, y_high):
     return (values[3] - values[1]) / (values[2] - values[0])
 
 
+def read_curve(path, tunes, points):
+    """Read the tuning sweep's wrdata blocks, one a VTUNE point, into (frequency, [susceptance, ...])."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error}") from None
+    if len(lines) != len(tunes) * points:
+        raise ValueError(f"{path}: {len(lines)} lines for {len(tunes)} sweeps of {points} points")
+    if any(len(fields) != 2 for fields in lines):
+        raise ValueError(f"{path}: a line without exactly two fields")
+    try:
+        table = np.array([[float(field) for field in fields] for fields in lines])
+    except ValueError:
+        raise ValueError(f"{path}: non-numeric value") from None
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: non-finite value")
+    blocks = table.reshape(len(tunes), points, 2)
+    freq = blocks[0, :, 0]
+    if np.any(blocks[:, :, 0] != freq) or np.any(np.diff(freq) <= 0):
+        raise ValueError(f"{path}: the sweeps do not share one rising frequency scale")
+    return freq, blocks[:, :, 1]
+
+
+def crossing_frequency(freq, susceptance):
+    """Return the resonance of a parallel tank, where its susceptance rises through zero exactly once."""
+    freq, susceptance = measure._series(freq, susceptance)
+    rising = np.flatnonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))
+    falling = np.flatnonzero((susceptance[:-1] >= 0) & (susceptance[1:] < 0))
+    if rising.size != 1 or falling.size:
+        raise ValueError(f"susceptance rises through zero {rising.size} times and falls {falling.size} times")
+    index = rising[0]
+    fraction = -susceptance[index] / (susceptance[index + 1] - susceptance[index])
+    return float(freq[index] + fraction * (freq[index + 1] - freq[index]))
+
+
+def steepest(tunes, freqs):
+    """Return (vtune, slope) where the tuning curve is steepest, from centred differences inside the grid."""
+    tunes, freqs = measure._series(tunes, freqs)
+    if tunes.size < 3:
+        raise ValueError(f"{tunes.size} tuning points, at least 3 are needed")
+    slopes = np.gradient(freqs, tunes)
+    index = int(np.argmax(np.abs(slopes)))
+    return float(tunes[index]), float(slopes[index])
+
+
+def pick_cap(readings, target_mhz, complete):
+    """The trim's capacitor code from readings of codes 0 to k, or None while a later code could lie nearer.
+
+    The readings must fall with the code, so once one lies below the target every later one is farther."""
+    readings = [measure._number("cap reading", value) for value in readings]
+    if not readings:
+        raise ValueError("no cap readings")
+    if any(later >= earlier for earlier, later in zip(readings, readings[1:])):
+        raise ValueError(f"cap readings do not fall with the code: {readings}")
+    if not complete and readings[-1] >= target_mhz:
+        return None
+    return trim.pick_cap_code(dict(enumerate(readings)), target_mhz)
+
+
+def pick_tail(readings, target_ma, complete):
+    """The trim's tail code from readings of codes 0 to k, or None while no code reaches the target."""
+    readings = [measure._number("tail reading", value) for value in readings]
+    code = trim.pick_tail_code(dict(enumerate(readings)), target_ma)
+    if code is None and complete:
+        raise ValueError(f"no tail code reaches {target_ma:g} mA, the highest reads {max(readings):g} mA")
+    return code
+
+
+def worse(totals):
+    """Return the tuning voltage of the highest phase noise among {vtune: dBc/Hz}."""
+    if not totals:
+        raise ValueError("no tuning points")
+    values = {measure._number("tuning point", vtune): measure._number("phase noise", total)
+              for vtune, total in totals.items()}
+    return max(values, key=values.get)
+
+
 # decks
 
 
-def small_signal_rig(vdd, enable):
+def small_signal_rig(vdd, enable, vtune, cap, tail):
     """The rig for an operating point, with EN held at its level and no imbalance."""
-    return harness.rig(TUNE, CAP, TAIL, vdd, imbalance=0, idle=int(enable))
+    return harness.rig(vtune, cap, tail, vdd, imbalance=0, idle=int(enable))
 
 
-def transient_deck(env, vdd, vtune, tail, section=None, current=0.0):
+def transient_deck(env, vdd, vtune, cap, tail, section=None, current=0.0):
     sources = []
     if section:
         sources = [f"iinject{gate} 0 {DUT_CORE}.{gate} dc {current:g}" for gate in SECTIONS[section]]
-    body = harness.rig(vtune, CAP, tail, vdd) + sources + harness.transient(STOP, VECTORS)
-    title = f"vco4488 pn transient at {vtune:g} V, tail {tail}"
+    body = harness.rig(vtune, cap, tail, vdd, imbalance=SEED) + sources + harness.transient(STOP, VECTORS)
+    title = f"vco4488 pn transient at {vtune:g} V, cap {cap}, tail {tail}"
     if section:
         title += f", {current:g} A into the {section} gates"
     return harness.deck(title, body, env)
 
 
-def tank_deck(env, vdd):
+def tank_deck(env, vdd, vtune, cap, tail):
     # the pair is off, so its own conductance is left out of Rp
-    body = small_signal_rig(vdd, enable=False) + [
+    body = small_signal_rig(vdd, False, vtune, cap, tail) + [
         "itest xdut.tn xdut.tp dc 0 ac 1",
         ".control",
         f"ac {SWEEP}",
@@ -300,10 +389,33 @@ def tank_deck(env, vdd):
         "wrdata tank.txt zdiff",
         ".endc",
     ]
-    return harness.deck("vco4488 pn tank impedance, pair off", body, env)
+    return harness.deck(f"vco4488 pn tank impedance at {vtune:g} V, pair off", body, env)
 
 
-def fm_deck(env, vdd, slopes):
+def curve_tunes():
+    count = int(round((TUNE_RANGE[1] - TUNE_RANGE[0]) / CURVE_STEP))
+    return [round(TUNE_RANGE[0] + index * CURVE_STEP, 6) for index in range(count + 1)]
+
+
+def curve_deck(env, vdd, cap):
+    """The tank's susceptance near resonance at each VTUNE of the grid, pair off, one block a point."""
+    start, stop, points = CURVE_SWEEP
+    body = small_signal_rig(vdd, False, TUNE, cap, 0) + [
+        "itest xdut.tn xdut.tp dc 0 ac 1",
+        ".control",
+        "set appendwrite",
+        f"foreach vt {' '.join(f'{vtune:g}' for vtune in curve_tunes())}",
+        "alter vtune dc = $vt",
+        f"ac lin {points} {start:g} {stop:g}",
+        "let ydiff = 1 / (v(xdut.tp) - v(xdut.tn))",
+        "wrdata curve.txt imag(ydiff)",
+        "end",
+        ".endc",
+    ]
+    return harness.deck(f"vco4488 pn small-signal tuning curve, cap {cap}, pair off", body, env)
+
+
+def fm_deck(env, vdd, slopes, vtune, cap, tail):
     """Noise of the frequency itself, each section's gate-to-well voltage weighted by that
     section's own slope {section: Hz/V}, so that a resistor reaching several sections is counted once."""
     well = f"v({DUT_CORE}.{VARACTOR_WELL})"
@@ -314,7 +426,7 @@ def fm_deck(env, vdd, slopes):
     # noise needs an input source with an ac value, and the references have none, so a
     # separate source serves as the input; its resistor is off the output's path
     # sparse solver, because .noise reads wrong under KLU
-    body = small_signal_rig(vdd, enable=True) + [
+    body = small_signal_rig(vdd, True, vtune, cap, tail) + [
         "vnoisein noisein 0 dc 0 ac 1",
         "rnoisein noisein 0 1k",
         ".option sparse",
@@ -326,10 +438,10 @@ def fm_deck(env, vdd, slopes):
         "write noise.raw all",
         ".endc",
     ]
-    return harness.deck("vco4488 pn frequency noise through the varactor sections", body, env)
+    return harness.deck(f"vco4488 pn frequency noise through the varactor sections at {vtune:g} V", body, env)
 
 
-def balance_deck(env, vdd, output, source, frequency):
+def balance_deck(env, vdd, output, source, frequency, vtune, tail):
     """Pair and tail at balance; the outputs are diff, half the difference of the two
     tank-node currents, and sum, their sum, with itest and itail as input sources."""
     # tank nodes held at the supply, each source the current probe of its side,
@@ -340,7 +452,7 @@ def balance_deck(env, vdd, output, source, frequency):
         "vdd vdd 0 {vsup}",
         "vtp tp 0 {vsup}",
         "vtn tn 0 {vsup}",
-        f"vtune vtune_s 0 {TUNE}",
+        f"vtune vtune_s 0 {vtune:g}",
         "rtune vtune_s vtune 100",
         "vbvar vbvar_s 0 0.25",
         "rbvar vbvar_s vbvar 100",
@@ -350,7 +462,7 @@ def balance_deck(env, vdd, output, source, frequency):
         "rref iref 0 1meg",
         "ven en_s 0 {vsup}",
         "ren en_s en 100",
-        *harness.code_sources("tail", 4, [(0.0, TAIL)], vdd),
+        *harness.code_sources("tail", 4, [(0.0, tail)], vdd),
         "xcore tp tn tailn vtune vbvar vbsw vdd 0 vco4488_core",
         "xtail tailn en tail3 tail2 tail1 tail0 iref nb nc vdd 0 vco_tail",
         "itest tn tp dc 0 ac 1",
@@ -364,7 +476,7 @@ def balance_deck(env, vdd, output, source, frequency):
         "write noise.raw all",
         ".endc",
     ]
-    return harness.deck(f"vco4488 pn pair and tail at balance, {output} current", body, env)
+    return harness.deck(f"vco4488 pn pair and tail at balance at {vtune:g} V, {output} current", body, env)
 
 
 # runs
@@ -391,49 +503,86 @@ def corner_temperature():
         raise harness.SimulationError(f"SIGNOFF_TEMP {text!r} is not a number") from None
 
 
-def main():
-    env = harness.environment()
-    vdd = env["vdd"]
-    temp_k = corner_temperature()
+def cap_readings(env, vdd, last):
+    steps = trim_bench.schedule(range(last + 1), trim_bench.FIRST, trim_bench.CAP_STEP)
+    text, edges, stop = trim_bench.stepped("cap_readings", env, trim_bench.TUNE_MID, None,
+                                           trim_bench.TAIL_NOMINAL, vdd, steps)
+    return text, lambda folder: trim_bench.cap_frequencies(folder, edges, stop)
 
-    # oscillation, tuning slopes and tail slope
-    # VTUNE moves the well under every section; a current into one section's gates moves
-    # only those gates, and the low section's slope is what VTUNE leaves over
-    tunes = {"tran_mid": (TUNE, TAIL), "tran_tail": (TUNE, TAIL + 1),
-             "tran_low": (TUNE - TUNE_STEP, TAIL), "tran_high": (TUNE + TUNE_STEP, TAIL)}
+
+def tail_readings(env, vdd, cap, last):
+    steps = trim_bench.schedule(range(last + 1), trim_bench.FIRST, trim_bench.TAIL_STEP)
+    text, edges, stop = trim_bench.stepped("tail_readings", env, trim_bench.TUNE_MID, cap, None, vdd, steps)
+    return text, lambda folder: trim_bench.tail_currents(folder, edges, stop)
+
+
+def trimmed_cap(env, vdd):
+    """The capacitor code that the trim bench picks, from its own stepped readings."""
+    for last in (CAP_LAST, max(trim.CAP_CODES)):
+        text, read = cap_readings(env, vdd, last)
+        readings = read(harness.simulate_all({f"cap_readings_{last}": text}, env)[f"cap_readings_{last}"])
+        code = pick_cap(readings, trim_bench.TARGET_MHZ, last == max(trim.CAP_CODES))
+        if code is not None:
+            return code, readings
+
+
+def trimmed_tail(env, vdd, cap, extra):
+    """The tail code that the trim bench picks at the capacitor code, with the extra decks run beside it."""
+    folders = {}
+    for last in (TAIL_LAST, max(trim.TAIL_CODES)):
+        text, read = tail_readings(env, vdd, cap, last)
+        folders.update(harness.simulate_all({f"tail_readings_{last}": text, **extra}, env))
+        readings = read(folders[f"tail_readings_{last}"])
+        code = pick_tail(readings, trim_bench.TARGET_MA, last == max(trim.TAIL_CODES))
+        if code is not None:
+            return code, readings, folders
+        extra = {}
+
+
+def point_transients(env, vdd, label, vtune, cap, tail):
+    """Transients of one tuning point: the point, a VTUNE step either side, the next tail code
+    and a current either way into each injected section's gates."""
+    neighbour = tail + 1 if tail < max(trim.TAIL_CODES) else tail - 1
+    settings = {"point": (vtune, cap, tail), "tail": (vtune, cap, neighbour),
+                "low": (vtune - TUNE_STEP, cap, tail), "high": (vtune + TUNE_STEP, cap, tail)}
     for name, current in INJECTION.items():
-        tunes[f"tran_{name}_low"] = (TUNE, TAIL, name, -current)
-        tunes[f"tran_{name}_high"] = (TUNE, TAIL, name, current)
-    jobs = {name: transient_deck(env, vdd, *setting) for name, setting in tunes.items()}
-    jobs["tank_ac"] = tank_deck(env, vdd)
-    folders = harness.simulate_all(jobs, env)
-    runs = {name: oscillation(folders[name]) for name in tunes}
-    f0, v_peak, current, _ = runs["tran_mid"]
-    kvco = secant(TUNE - TUNE_STEP, runs["tran_low"][0], TUNE + TUNE_STEP, runs["tran_high"][0])
-    dfdi = secant(current, f0, runs["tran_tail"][2], runs["tran_tail"][0])
+        settings[f"{name}_low"] = (vtune, cap, tail, name, -current)
+        settings[f"{name}_high"] = (vtune, cap, tail, name, current)
+    return {f"{label}_{name}": transient_deck(env, vdd, *setting) for name, setting in settings.items()}
+
+
+def point_slopes(folders, label, vtune):
+    """Oscillation figures and slopes of one tuning point from its transients.
+
+    VTUNE moves the well under every section and a current into one section's gates moves only
+    those gates, so the low section's slope is what VTUNE leaves over."""
+    names = ["point", "tail", "low", "high"] + [f"{name}_{end}" for name in INJECTION for end in ("low", "high")]
+    runs = {name: oscillation(folders[f"{label}_{name}"]) for name in names}
+    f0, v_peak, current, means = runs["point"]
+    kvco = secant(vtune - TUNE_STEP, runs["low"][0], vtune + TUNE_STEP, runs["high"][0])
+    dfdi = secant(current, f0, runs["tail"][2], runs["tail"][0])
     slopes = {}
     for name in INJECTION:
-        low, high = runs[f"tran_{name}_low"], runs[f"tran_{name}_high"]
+        low, high = runs[f"{name}_low"], runs[f"{name}_high"]
         slopes[name] = -secant(low[3][name], low[0], high[3][name], high[0])
     slopes["low"] = kvco - sum(slopes.values())
+    return {"f0": f0, "v_peak": v_peak, "current": current, "kvco": kvco, "dfdi": dfdi, "slopes": slopes}
 
-    # small-signal runs
-    folders.update(harness.simulate_all({"fm_noise": fm_deck(env, vdd, slopes),
-                                         "tail_noise": balance_deck(env, vdd, "sum", "itail", OFFSET),
-                                         "active_noise": balance_deck(env, vdd, "diff", "itest", f0)}, env))
-    freq, z_mag = measure.read_wrdata(folders["tank_ac"] / "tank.txt", 1)
+
+def point_terms(env, folders, label, figures, roles, temp_k):
+    freq, z_mag = measure.read_wrdata(folders[f"{label}_tank"] / "tank.txt", 1)
     _, rp_diff, q_loaded = resonance(freq, z_mag)
-    fm = device_densities(read_noise_raw(folders["fm_noise"] / "noise.raw"))
-    tail = device_densities(read_noise_raw(folders["tail_noise"] / "noise.raw"))
-    active = device_densities(read_noise_raw(folders["active_noise"] / "noise.raw"))
+    fm = device_densities(read_noise_raw(folders[f"{label}_fm_noise"] / "noise.raw"))
+    tail = device_densities(read_noise_raw(folders[f"{label}_tail_noise"] / "noise.raw"))
+    active = device_densities(read_noise_raw(folders[f"{label}_active_noise"] / "noise.raw"))
 
     # tank term
     # the pair's noise is taken at its balanced operating point, which ignores the
     # cyclostationary reduction over the cycle, so F comes out high
-    roles = noise_roles(env["netlist"].read_text())
     s_active = group_density(active, [f"xcore.{name}" for name in roles["pair"]] + ["xtail"]) ** 2
     factor = noise_factor(s_active, rp_diff, temp_k)
-    power = measure.tank_signal_power_w(v_peak, rp_diff)
+    power = measure.tank_signal_power_w(figures["v_peak"], rp_diff)
+    f0 = figures["f0"]
     terms = {"pn_tank_dbc_hz": measure.leeson_dbc_hz(f0, OFFSET, q_loaded, power, factor, temp_k)}
 
     # fm terms, already in Hz per root Hz
@@ -452,22 +601,77 @@ def main():
     # own resistor is a term of its own
     filters = [f"xtail.{name}" for name in roles["filter"]]
     i_tail = group_density(tail, ["xtail", "rref"], excluding=filters)
-    terms["pn_tail_dbc_hz"] = measure.fm_dbc_hz(dfdi, i_tail, OFFSET)
-    terms["pn_tail_filter_dbc_hz"] = measure.fm_dbc_hz(dfdi, group_density(tail, filters), OFFSET)
+    terms["pn_tail_dbc_hz"] = measure.fm_dbc_hz(figures["dfdi"], i_tail, OFFSET)
+    terms["pn_tail_filter_dbc_hz"] = measure.fm_dbc_hz(figures["dfdi"], group_density(tail, filters), OFFSET)
+    figures.update(rp_diff=rp_diff, q_loaded=q_loaded, factor=factor)
+    return terms
+
+
+def main():
+    env = harness.environment()
+    vdd = env["vdd"]
+    temp_k = corner_temperature()
+    roles = noise_roles(env["netlist"].read_text())
+
+    # trimmed codes, from the trim bench's readings, and the small-signal tuning curve
+    cap, cap_mhz = trimmed_cap(env, vdd)
+    tail, tail_ma, folders = trimmed_tail(env, vdd, cap, {"tuning_curve": curve_deck(env, vdd, cap)})
+    tunes = curve_tunes()
+    freq, susceptance = read_curve(folders["tuning_curve"] / "curve.txt", tunes, CURVE_SWEEP[2])
+    curve = [crossing_frequency(freq, row) for row in susceptance]
+    steep, _ = steepest(tunes, curve)
+    curve_slopes = dict(zip(tunes, np.gradient(curve, tunes)))
+    points = {"mid": TUNE, "steep": steep}
+
+    # transients and tank of both points
+    jobs = {}
+    for label, vtune in points.items():
+        jobs.update(point_transients(env, vdd, label, vtune, cap, tail))
+        jobs[f"{label}_tank"] = tank_deck(env, vdd, vtune, cap, tail)
+    folders = harness.simulate_all(jobs, env)
+    figures = {label: point_slopes(folders, label, vtune) for label, vtune in points.items()}
+
+    # the large-signal slope must confirm that the small-signal curve found a steeper point
+    if abs(figures["steep"]["kvco"]) < abs(figures["mid"]["kvco"]):
+        raise ValueError(f"the transistors' slope at {steep:g} V ({figures['steep']['kvco'] / 1e6:.1f} MHz/V) "
+                         f"is below that at {TUNE:g} V ({figures['mid']['kvco'] / 1e6:.1f} MHz/V)")
+
+    # small-signal noise of both points
+    jobs = {}
+    for label, vtune in points.items():
+        jobs[f"{label}_fm_noise"] = fm_deck(env, vdd, figures[label]["slopes"], vtune, cap, tail)
+        jobs[f"{label}_tail_noise"] = balance_deck(env, vdd, "sum", "itail", OFFSET, vtune, tail)
+        jobs[f"{label}_active_noise"] = balance_deck(env, vdd, "diff", "itest", figures[label]["f0"], vtune, tail)
+    folders.update(harness.simulate_all(jobs, env))
+    terms = {label: point_terms(env, folders, label, figures[label], roles, temp_k) for label in points}
+    totals = {label: measure.power_sum_dbc(list(terms[label].values())) for label in points}
+    worst = worse({points[label]: totals[label] for label in points})
 
     # results
-    report("pn_1mhz_dbc_hz", measure.power_sum_dbc(list(terms.values())))
-    for name, value in terms.items():
-        report(name, value)
-    report("f0_mhz", f0 / 1e6)
-    report("tank_vpeak_diff_v", v_peak)
-    report("rp_diff_ohm", rp_diff)
-    report("q_loaded", q_loaded)
-    report("noise_factor", factor)
-    report("kvco_mhz_per_v", kvco / 1e6)
-    for name in SECTIONS:
-        report(f"k_{name}_mhz_per_v", slopes[name] / 1e6)
-    report("dfdi_mhz_per_ma", dfdi / 1e9)
+    report("pn_1mhz_dbc_hz", max(totals.values()))
+    report("pn_vtune_v", worst)
+    report("cap_code", cap)
+    report("tail_code", tail)
+    for code, mhz in enumerate(cap_mhz):
+        report(f"reading_cap{code}_mhz", mhz)
+    for code, ma in enumerate(tail_ma):
+        report(f"reading_tail{code}_ma", ma)
+    report("steep_vtune_v", steep)
+    for label, vtune in points.items():
+        values = figures[label]
+        report(f"{label}_pn_1mhz_dbc_hz", totals[label])
+        for name, value in terms[label].items():
+            report(f"{label}_{name}", value)
+        report(f"{label}_f0_mhz", values["f0"] / 1e6)
+        report(f"{label}_tank_vpeak_diff_v", values["v_peak"])
+        report(f"{label}_rp_diff_ohm", values["rp_diff"])
+        report(f"{label}_q_loaded", values["q_loaded"])
+        report(f"{label}_noise_factor", values["factor"])
+        report(f"{label}_kvco_mhz_per_v", values["kvco"] / 1e6)
+        report(f"{label}_curve_mhz_per_v", curve_slopes[vtune] / 1e6)
+        for name in SECTIONS:
+            report(f"{label}_k_{name}_mhz_per_v", values["slopes"][name] / 1e6)
+        report(f"{label}_dfdi_mhz_per_ma", values["dfdi"] / 1e9)
 
 
 if __name__ == "__main__":

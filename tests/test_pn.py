@@ -278,3 +278,137 @@ def test_roles_refuse_a_garbled_instance():
 def test_roles_refuse_a_core_without_its_pair():
     with pytest.raises(ValueError, match="no pair"):
         pn_bench.noise_roles(ROLES_NETLIST.replace("sg13_lv_nmos", "sg13_lv_pmos"))
+
+
+# tuning curve and the points it picks
+
+
+def tank_susceptance(freq, c_f, l_h=1e-9):
+    omega = 2 * np.pi * freq
+    return omega * c_f - 1 / (omega * l_h)
+
+
+def test_read_curve(tmp_path):
+    freq = np.linspace(4e9, 5e9, 5)
+    lines = [f" {f:.8e} {value:.8e}" for c_f in (1.2e-12, 1.3e-12) for f, value in zip(freq, tank_susceptance(freq, c_f))]
+    path = tmp_path / "curve.txt"
+    path.write_text("\n".join(lines) + "\n")
+    scale, rows = pn_bench.read_curve(path, [0.2, 0.25], 5)
+    assert scale == pytest.approx(freq)
+    assert rows.shape == (2, 5)
+    assert rows[1] == pytest.approx(tank_susceptance(freq, 1.3e-12), rel=1e-6)
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        " 4e9 -1e-3\n 5e9 1e-3\n 4e9 -2e-3\n",
+        " 4e9 -1e-3\n 5e9 1e-3\n 4e9 -2e-3\n 5.1e9 2e-3\n",
+        " 4e9 -1e-3\n 5e9 1e-3\n 4e9 -2e-3 7\n 5e9 2e-3\n",
+        " 4e9 -1e-3\n 5e9 x\n 4e9 -2e-3\n 5e9 2e-3\n",
+        " 5e9 -1e-3\n 4e9 1e-3\n 5e9 -2e-3\n 4e9 2e-3\n",
+    ],
+)
+def test_read_curve_garbled(tmp_path, text):
+    path = tmp_path / "curve.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        pn_bench.read_curve(path, [0.2, 0.25], 2)
+
+
+def test_read_curve_missing(tmp_path):
+    with pytest.raises(ValueError, match="cannot read"):
+        pn_bench.read_curve(tmp_path / "curve.txt", [0.2], 2)
+
+
+def test_crossing_frequency_lc():
+    freq = np.linspace(3.5e9, 6e9, 251)
+    expected = 1 / (2 * np.pi * math.sqrt(1e-9 * 1.2566e-12))
+    assert pn_bench.crossing_frequency(freq, tank_susceptance(freq, 1.2566e-12)) == pytest.approx(expected, rel=1e-4)
+
+
+@pytest.mark.parametrize("c_f", [0.5e-12, 5e-12])
+def test_crossing_frequency_outside_sweep(c_f):
+    freq = np.linspace(3.5e9, 6e9, 251)
+    with pytest.raises(ValueError, match="0 times"):
+        pn_bench.crossing_frequency(freq, tank_susceptance(freq, c_f))
+
+
+def test_crossing_frequency_falling_fails():
+    freq = np.linspace(3.5e9, 6e9, 251)
+    with pytest.raises(ValueError):
+        pn_bench.crossing_frequency(freq, -tank_susceptance(freq, 1.2566e-12))
+
+
+def test_steepest_known_point():
+    tunes = np.round(np.arange(0.2, 1.0001, 0.05), 6)
+    freqs = 4.5e9 - 4e8 * np.tanh((tunes - 0.4) / 0.15)
+    vtune, slope = pn_bench.steepest(tunes, freqs)
+    assert vtune == pytest.approx(0.4)
+    assert slope == pytest.approx(-4e8 / 0.15 * (np.tanh(0.05 / 0.15) / (0.05 / 0.15)), rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_steepest_larger_of_two(order):
+    tunes = np.round(np.arange(0.2, 1.0001, 0.05), 6)
+    freqs = 4.5e9 - 2e8 * np.tanh((tunes - 0.35) / 0.1) - 1e8 * np.tanh((tunes - 0.8) / 0.1)
+    if order < 0:
+        freqs = 4.5e9 - 1e8 * np.tanh((tunes - 0.35) / 0.1) - 2e8 * np.tanh((tunes - 0.8) / 0.1)
+    vtune, _ = pn_bench.steepest(tunes, freqs)
+    assert vtune == pytest.approx(0.35 if order > 0 else 0.8)
+
+
+def test_steepest_garbled():
+    with pytest.raises(ValueError):
+        pn_bench.steepest([0.2, 0.25], [4.5e9, 4.4e9])
+    with pytest.raises(ValueError):
+        pn_bench.steepest([0.2, 0.3, 0.25], [4.5e9, 4.4e9, 4.3e9])
+
+
+# trimmed codes from shortened readings
+
+
+def test_pick_cap_nearest():
+    assert pn_bench.pick_cap([4760.0, 4660.0, 4560.0, 4470.0], 4488.0, False) == 3
+    assert pn_bench.pick_cap([4760.0, 4660.0, 4530.0, 4440.0], 4488.0, False) == 2
+
+
+def test_pick_cap_tie_to_lower_code():
+    assert pn_bench.pick_cap([4660.0, 4538.0, 4438.0], 4488.0, False) == 1
+
+
+def test_pick_cap_needs_more_codes():
+    assert pn_bench.pick_cap([4760.0, 4660.0, 4560.0, 4494.0], 4488.0, False) is None
+    assert pn_bench.pick_cap([4760.0, 4660.0, 4560.0, 4494.0], 4488.0, True) == 3
+
+
+@pytest.mark.parametrize("readings", [[4660.0, 4700.0, 4400.0], [4660.0, 4660.0, 4400.0], [], [4660.0, math.nan]])
+def test_pick_cap_refuses(readings):
+    with pytest.raises(ValueError):
+        pn_bench.pick_cap(readings, 4488.0, False)
+
+
+def test_pick_tail_lowest_reaching():
+    assert pn_bench.pick_tail([6.4, 6.6, 7.39, 7.41, 7.6], 7.4, False) == 3
+    assert pn_bench.pick_tail([6.4, 6.6, 7.0, 7.2], 7.4, False) is None
+
+
+def test_pick_tail_none_reaching_fails():
+    with pytest.raises(ValueError, match="no tail code"):
+        pn_bench.pick_tail([6.4, 6.6, 7.0, 7.2], 7.4, True)
+
+
+def test_pick_tail_garbled():
+    with pytest.raises(ValueError):
+        pn_bench.pick_tail([6.4, "7.5"], 7.4, False)
+
+
+@pytest.mark.parametrize("totals", [{0.6: -109.3, 0.4: -105.3}, {0.4: -105.3, 0.6: -109.3}])
+def test_worse_point(totals):
+    assert pn_bench.worse(totals) == 0.4
+
+
+@pytest.mark.parametrize("totals", [{}, {0.6: math.nan}, {0.6: "x"}])
+def test_worse_point_garbled(totals):
+    with pytest.raises(ValueError):
+        pn_bench.worse(totals)
