@@ -21,14 +21,21 @@ TUNE_STEP = 0.05
 TUNE_RANGE = (0.2, 1.0)
 # a 30 mV kick settles the swing by 8 ns, so the window starts there
 SEED = 30e-3
-STOP = 18e-9
-STEADY = (8e-9, 18e-9)
+STOP = 16e-9
+STEADY = (8e-9, 16e-9)
 DRIFT = 0.02
 SWEEP = "dec 4000 2e9 10e9"
 
-# small-signal tuning curve, pair off, on a 50 mV grid
-CURVE_STEP = 0.05
-CURVE_SWEEP = (3.5e9, 6.0e9, 251)
+# the oscillating tank's tuning curve on a 0.1 V grid only locates the steepest point, so it
+# takes the 4 ps step and a shorter window; the small-signal curve cannot stand in, because the
+# swing averages the varactor's C-V step and at ss_cold its steepest point (0.45 V) was flatter
+# than 0.6 V in the oscillating tank
+CURVE_STEP = 0.1
+CURVE_TIME_STEP = 4e-12
+CURVE_STOP = 14e-9
+CURVE_WINDOW = (8e-9, 14e-9)
+# a locating slope further than this from the point's own slope is an error
+CURVE_AGREEMENT = 0.25
 
 # the trim bench's own readings, stepped only as far as the picks need, because a reading
 # depends on the codes before it; a pick that the shorter run cannot settle takes every code
@@ -283,43 +290,8 @@ def secant(x_low, y_low, x_high, y_high):
     return (values[3] - values[1]) / (values[2] - values[0])
 
 
-def read_curve(path, tunes, points):
-    """Read the tuning sweep's wrdata blocks, one a VTUNE point, into (frequency, [susceptance, ...])."""
-    try:
-        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise ValueError(f"cannot read {path}: {error}") from None
-    if len(lines) != len(tunes) * points:
-        raise ValueError(f"{path}: {len(lines)} lines for {len(tunes)} sweeps of {points} points")
-    if any(len(fields) != 2 for fields in lines):
-        raise ValueError(f"{path}: a line without exactly two fields")
-    try:
-        table = np.array([[float(field) for field in fields] for fields in lines])
-    except ValueError:
-        raise ValueError(f"{path}: non-numeric value") from None
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: non-finite value")
-    blocks = table.reshape(len(tunes), points, 2)
-    freq = blocks[0, :, 0]
-    if np.any(blocks[:, :, 0] != freq) or np.any(np.diff(freq) <= 0):
-        raise ValueError(f"{path}: the sweeps do not share one rising frequency scale")
-    return freq, blocks[:, :, 1]
-
-
-def crossing_frequency(freq, susceptance):
-    """Return the resonance of a parallel tank, where its susceptance rises through zero exactly once."""
-    freq, susceptance = measure._series(freq, susceptance)
-    rising = np.flatnonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))
-    falling = np.flatnonzero((susceptance[:-1] >= 0) & (susceptance[1:] < 0))
-    if rising.size != 1 or falling.size:
-        raise ValueError(f"susceptance rises through zero {rising.size} times and falls {falling.size} times")
-    index = rising[0]
-    fraction = -susceptance[index] / (susceptance[index + 1] - susceptance[index])
-    return float(freq[index] + fraction * (freq[index + 1] - freq[index]))
-
-
 def steepest(tunes, freqs):
-    """Return (vtune, slope) where the tuning curve is steepest, from centred differences inside the grid."""
+    """Return (vtune, slope) where the tuning curve is steepest, centred differences inside the grid, one-sided at its ends."""
     tunes, freqs = measure._series(tunes, freqs)
     if tunes.size < 3:
         raise ValueError(f"{tunes.size} tuning points, at least 3 are needed")
@@ -397,22 +369,10 @@ def curve_tunes():
     return [round(TUNE_RANGE[0] + index * CURVE_STEP, 6) for index in range(count + 1)]
 
 
-def curve_deck(env, vdd, cap):
-    """The tank's susceptance near resonance at each VTUNE of the grid, pair off, one block a point."""
-    start, stop, points = CURVE_SWEEP
-    body = small_signal_rig(vdd, False, TUNE, cap, 0) + [
-        "itest xdut.tn xdut.tp dc 0 ac 1",
-        ".control",
-        "set appendwrite",
-        f"foreach vt {' '.join(f'{vtune:g}' for vtune in curve_tunes())}",
-        "alter vtune dc = $vt",
-        f"ac lin {points} {start:g} {stop:g}",
-        "let ydiff = 1 / (v(xdut.tp) - v(xdut.tn))",
-        "wrdata curve.txt imag(ydiff)",
-        "end",
-        ".endc",
-    ]
-    return harness.deck(f"vco4488 pn small-signal tuning curve, cap {cap}, pair off", body, env)
+def curve_deck(env, vdd, vtune, cap, tail):
+    body = harness.rig(vtune, cap, tail, vdd, imbalance=SEED)
+    body += harness.transient(CURVE_STOP, VECTORS[:1], step=CURVE_TIME_STEP)
+    return harness.deck(f"vco4488 pn tuning curve at {vtune:g} V, cap {cap}, tail {tail}", body, env)
 
 
 def fm_deck(env, vdd, slopes, vtune, cap, tail):
@@ -526,17 +486,14 @@ def trimmed_cap(env, vdd):
             return code, readings
 
 
-def trimmed_tail(env, vdd, cap, extra):
-    """The tail code that the trim bench picks at the capacitor code, with the extra decks run beside it."""
-    folders = {}
+def trimmed_tail(env, vdd, cap):
+    """The tail code that the trim bench picks at the capacitor code."""
     for last in (TAIL_LAST, max(trim.TAIL_CODES)):
         text, read = tail_readings(env, vdd, cap, last)
-        folders.update(harness.simulate_all({f"tail_readings_{last}": text, **extra}, env))
-        readings = read(folders[f"tail_readings_{last}"])
+        readings = read(harness.simulate_all({f"tail_readings_{last}": text}, env)[f"tail_readings_{last}"])
         code = pick_tail(readings, trim_bench.TARGET_MA, last == max(trim.TAIL_CODES))
         if code is not None:
-            return code, readings, folders
-        extra = {}
+            return code, readings
 
 
 def point_transients(env, vdd, label, vtune, cap, tail):
@@ -613,28 +570,33 @@ def main():
     temp_k = corner_temperature()
     roles = noise_roles(env["netlist"].read_text())
 
-    # trimmed codes, from the trim bench's readings, and the small-signal tuning curve
+    # trimmed codes, from the trim bench's readings
     cap, cap_mhz = trimmed_cap(env, vdd)
-    tail, tail_ma, folders = trimmed_tail(env, vdd, cap, {"tuning_curve": curve_deck(env, vdd, cap)})
+    tail, tail_ma = trimmed_tail(env, vdd, cap)
+
+    # tuning curve, beside the transients and tank of mid-tune
     tunes = curve_tunes()
-    freq, susceptance = read_curve(folders["tuning_curve"] / "curve.txt", tunes, CURVE_SWEEP[2])
-    curve = [crossing_frequency(freq, row) for row in susceptance]
+    jobs = {f"curve_{vtune:g}": curve_deck(env, vdd, vtune, cap, tail) for vtune in tunes}
+    jobs.update(point_transients(env, vdd, "mid", TUNE, cap, tail))
+    jobs["mid_tank"] = tank_deck(env, vdd, TUNE, cap, tail)
+    folders = harness.simulate_all(jobs, env)
+    curve = []
+    for vtune in tunes:
+        t, tank = measure.read_wrdata(folders[f"curve_{vtune:g}"] / "wave.txt", 1)
+        curve.append(measure.frequency(t, tank, *CURVE_WINDOW))
     steep, _ = steepest(tunes, curve)
     curve_slopes = dict(zip(tunes, np.gradient(curve, tunes)))
     points = {"mid": TUNE, "steep": steep}
 
-    # transients and tank of both points
-    jobs = {}
-    for label, vtune in points.items():
-        jobs.update(point_transients(env, vdd, label, vtune, cap, tail))
-        jobs[f"{label}_tank"] = tank_deck(env, vdd, vtune, cap, tail)
-    folders = harness.simulate_all(jobs, env)
+    # transients and tank of the steepest point
+    jobs = point_transients(env, vdd, "steep", steep, cap, tail)
+    jobs["steep_tank"] = tank_deck(env, vdd, steep, cap, tail)
+    folders.update(harness.simulate_all(jobs, env))
     figures = {label: point_slopes(folders, label, vtune) for label, vtune in points.items()}
-
-    # the large-signal slope must confirm that the small-signal curve found a steeper point
-    if abs(figures["steep"]["kvco"]) < abs(figures["mid"]["kvco"]):
-        raise ValueError(f"the transistors' slope at {steep:g} V ({figures['steep']['kvco'] / 1e6:.1f} MHz/V) "
-                         f"is below that at {TUNE:g} V ({figures['mid']['kvco'] / 1e6:.1f} MHz/V)")
+    kvco = figures["steep"]["kvco"]
+    if abs(kvco - curve_slopes[steep]) > CURVE_AGREEMENT * abs(kvco):
+        raise ValueError(f"the tuning curve's slope at {steep:g} V ({curve_slopes[steep] / 1e6:.1f} MHz/V) "
+                         f"disagrees with the point's own ({kvco / 1e6:.1f} MHz/V)")
 
     # small-signal noise of both points
     jobs = {}
@@ -657,6 +619,8 @@ def main():
     for code, ma in enumerate(tail_ma):
         report(f"reading_tail{code}_ma", ma)
     report("steep_vtune_v", steep)
+    for vtune, mhz in zip(tunes, curve):
+        report(f"curve_{int(round(vtune * 10)):02d}_mhz", mhz / 1e6)
     for label, vtune in points.items():
         values = figures[label]
         report(f"{label}_pn_1mhz_dbc_hz", totals[label])

@@ -283,63 +283,6 @@ def test_roles_refuse_a_core_without_its_pair():
 # tuning curve and the points it picks
 
 
-def tank_susceptance(freq, c_f, l_h=1e-9):
-    omega = 2 * np.pi * freq
-    return omega * c_f - 1 / (omega * l_h)
-
-
-def test_read_curve(tmp_path):
-    freq = np.linspace(4e9, 5e9, 5)
-    lines = [f" {f:.8e} {value:.8e}" for c_f in (1.2e-12, 1.3e-12) for f, value in zip(freq, tank_susceptance(freq, c_f))]
-    path = tmp_path / "curve.txt"
-    path.write_text("\n".join(lines) + "\n")
-    scale, rows = pn_bench.read_curve(path, [0.2, 0.25], 5)
-    assert scale == pytest.approx(freq)
-    assert rows.shape == (2, 5)
-    assert rows[1] == pytest.approx(tank_susceptance(freq, 1.3e-12), rel=1e-6)
-
-
-@pytest.mark.parametrize(
-    "text",
-    [
-        " 4e9 -1e-3\n 5e9 1e-3\n 4e9 -2e-3\n",
-        " 4e9 -1e-3\n 5e9 1e-3\n 4e9 -2e-3\n 5.1e9 2e-3\n",
-        " 4e9 -1e-3\n 5e9 1e-3\n 4e9 -2e-3 7\n 5e9 2e-3\n",
-        " 4e9 -1e-3\n 5e9 x\n 4e9 -2e-3\n 5e9 2e-3\n",
-        " 5e9 -1e-3\n 4e9 1e-3\n 5e9 -2e-3\n 4e9 2e-3\n",
-    ],
-)
-def test_read_curve_garbled(tmp_path, text):
-    path = tmp_path / "curve.txt"
-    path.write_text(text)
-    with pytest.raises(ValueError):
-        pn_bench.read_curve(path, [0.2, 0.25], 2)
-
-
-def test_read_curve_missing(tmp_path):
-    with pytest.raises(ValueError, match="cannot read"):
-        pn_bench.read_curve(tmp_path / "curve.txt", [0.2], 2)
-
-
-def test_crossing_frequency_lc():
-    freq = np.linspace(3.5e9, 6e9, 251)
-    expected = 1 / (2 * np.pi * math.sqrt(1e-9 * 1.2566e-12))
-    assert pn_bench.crossing_frequency(freq, tank_susceptance(freq, 1.2566e-12)) == pytest.approx(expected, rel=1e-4)
-
-
-@pytest.mark.parametrize("c_f", [0.5e-12, 5e-12])
-def test_crossing_frequency_outside_sweep(c_f):
-    freq = np.linspace(3.5e9, 6e9, 251)
-    with pytest.raises(ValueError, match="0 times"):
-        pn_bench.crossing_frequency(freq, tank_susceptance(freq, c_f))
-
-
-def test_crossing_frequency_falling_fails():
-    freq = np.linspace(3.5e9, 6e9, 251)
-    with pytest.raises(ValueError):
-        pn_bench.crossing_frequency(freq, -tank_susceptance(freq, 1.2566e-12))
-
-
 def test_steepest_known_point():
     tunes = np.round(np.arange(0.2, 1.0001, 0.05), 6)
     freqs = 4.5e9 - 4e8 * np.tanh((tunes - 0.4) / 0.15)
