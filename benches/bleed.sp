@@ -4,20 +4,20 @@ vco4488 mixer bleed current with the quad loaded, cap 4, tail 8, vtune 0.6 V
 .include benches/codes.sp
 
 * the bleed is a mean current, so it takes trapezoidal steps of up to 20 ps at the default relative
-* tolerance, which read within 0.03 points of gear at 8 ps in about 60 % of the time
+* tolerance, which read within 0.03 points of gear at 8 ps in about half the time
 .option reltol=1e-3 method=trap
-.tran 2p 181n 0 20p
+.tran 2p 321n 0 20p
 .save v(lop) v(lon) i(v.xload.vbleedp) i(v.xload.vbleedn) v(xload.srcp) v(xload.srcn) i(v.xload.vgmp) i(v.xload.vgmn)
 
 .control
 run
 let lo = v(lop) - v(lon)
 
-* 40 whole lo cycles from 170 ns, because at ss_hot the loop settles with a 40 ns time
-* constant after its slew and a window at 135 ns read 0.23 points above the settled error
-* they end by 179.5 ns at the slowest corner, so the run stops at 181 ns
-meas tran cycle_start when lo=0 rise=1 td=170n
-meas tran cycle_stop when lo=0 rise=41 td=170n
+* 40 whole lo cycles from 310 ns, because a draw whose loop rails with EN low leaves that
+* rail about 120 ns after the enable edge and then settles with a 40 ns time constant at ss_hot
+* they end by 319.5 ns at the slowest corner, so the run stops at 321 ns
+meas tran cycle_start when lo=0 rise=1 td=310n
+meas tran cycle_stop when lo=0 rise=41 td=310n
 meas tran bleedp avg i(v.xload.vbleedp) from=$&cycle_start to=$&cycle_stop
 meas tran bleedn avg i(v.xload.vbleedn) from=$&cycle_start to=$&cycle_stop
 meas tran sourcep avg v(xload.srcp) from=$&cycle_start to=$&cycle_stop
