@@ -21,8 +21,8 @@ TUNE_STEP = 0.05
 TUNE_RANGE = (0.2, 1.0)
 # a 30 mV kick settles the swing by 8 ns, so the window starts there
 SEED = 30e-3
-STOP = 16e-9
-STEADY = (8e-9, 16e-9)
+STOP = 14e-9
+STEADY = (8e-9, 14e-9)
 DRIFT = 0.02
 SWEEP = "dec 4000 2e9 10e9"
 
@@ -32,8 +32,8 @@ SWEEP = "dec 4000 2e9 10e9"
 # than 0.6 V in the oscillating tank
 CURVE_STEP = 0.1
 CURVE_TIME_STEP = 4e-12
-CURVE_STOP = 14e-9
-CURVE_WINDOW = (8e-9, 14e-9)
+CURVE_STOP = 12e-9
+CURVE_WINDOW = (7e-9, 12e-9)
 # a locating slope further than this from the point's own slope is an error
 CURVE_AGREEMENT = 0.25
 
@@ -588,11 +588,13 @@ def main():
     curve_slopes = dict(zip(tunes, np.gradient(curve, tunes)))
     points = {"mid": TUNE, "steep": steep}
 
-    # transients and tank of the steepest point
-    jobs = point_transients(env, vdd, "steep", steep, cap, tail)
-    jobs["steep_tank"] = tank_deck(env, vdd, steep, cap, tail)
-    folders.update(harness.simulate_all(jobs, env))
-    figures = {label: point_slopes(folders, label, vtune) for label, vtune in points.items()}
+    # transients and tank of the steepest point, unless it is mid-tune itself
+    runs = {"mid": "mid", "steep": "mid" if steep == TUNE else "steep"}
+    if runs["steep"] == "steep":
+        jobs = point_transients(env, vdd, "steep", steep, cap, tail)
+        jobs["steep_tank"] = tank_deck(env, vdd, steep, cap, tail)
+        folders.update(harness.simulate_all(jobs, env))
+    figures = {label: point_slopes(folders, runs[label], vtune) for label, vtune in points.items()}
     kvco = figures["steep"]["kvco"]
     if abs(kvco - curve_slopes[steep]) > CURVE_AGREEMENT * abs(kvco):
         raise ValueError(f"the tuning curve's slope at {steep:g} V ({curve_slopes[steep] / 1e6:.1f} MHz/V) "
@@ -600,12 +602,13 @@ def main():
 
     # small-signal noise of both points
     jobs = {}
-    for label, vtune in points.items():
+    for label in set(runs.values()):
+        vtune = points[label]
         jobs[f"{label}_fm_noise"] = fm_deck(env, vdd, figures[label]["slopes"], vtune, cap, tail)
         jobs[f"{label}_tail_noise"] = balance_deck(env, vdd, "sum", "itail", OFFSET, vtune, tail)
         jobs[f"{label}_active_noise"] = balance_deck(env, vdd, "diff", "itest", figures[label]["f0"], vtune, tail)
     folders.update(harness.simulate_all(jobs, env))
-    terms = {label: point_terms(env, folders, label, figures[label], roles, temp_k) for label in points}
+    terms = {label: point_terms(env, folders, runs[label], figures[label], roles, temp_k) for label in points}
     totals = {label: measure.power_sum_dbc(list(terms[label].values())) for label in points}
     worst = worse({points[label]: totals[label] for label in points})
 
