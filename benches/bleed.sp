@@ -4,7 +4,7 @@ vco4488 mixer bleed current with the quad loaded, cap 4, tail 8, vtune 0.6 V
 .include benches/codes.sp
 
 * the bleed is a mean current, so it takes trapezoidal steps of up to 20 ps at the default relative
-* tolerance, which read within 0.03 points of gear at 8 ps in about half the time
+* tolerance, which read within 0.03 points of gear at 8 ps in 55 to 60 % of its time
 .option reltol=1e-3 method=trap
 .tran 2p 321n 0 20p
 .save v(lop) v(lon) i(v.xload.vbleedp) i(v.xload.vbleedn) v(xload.srcp) v(xload.srcn) i(v.xload.vgmp) i(v.xload.vgmn)
