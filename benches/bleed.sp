@@ -3,26 +3,29 @@ vco4488 mixer bleed current with the quad loaded, cap 4, tail 8, vtune 0.6 V
 .include benches/rig.sp
 .include benches/codes.sp
 
-* the bleed is a mean current, so it takes an 8 ps step at the default relative tolerance, which
-* reads within 0.03 points of the 4 ps step at 1e-4 in under half the time
-.option reltol=1e-3
-.tran 2p 146n 0 8p
-.save v(lop) v(lon) i(v.xload.vbleedp) i(v.xload.vbleedn) v(xload.srcp) v(xload.srcn)
+* the bleed is a mean current, so it takes trapezoidal steps of up to 20 ps at the default relative
+* tolerance, which read within 0.03 points of gear at 8 ps in 55 to 60 % of its time
+.option reltol=1e-3 method=trap
+.tran 2p 321n 0 20p
+.save v(lop) v(lon) i(v.xload.vbleedp) i(v.xload.vbleedn) v(xload.srcp) v(xload.srcn) i(v.xload.vgmp) i(v.xload.vgmn)
 
 .control
 run
 let lo = v(lop) - v(lon)
 
-* 40 whole lo cycles from 135 ns, once the loop has settled after the enable edge
-* they end by 144.5 ns at the slowest corner, so the run stops at 146 ns
-meas tran cycle_start when lo=0 rise=1 td=135n
-meas tran cycle_stop when lo=0 rise=41 td=135n
+* 40 whole lo cycles from 310 ns, because a draw whose loop rails with EN low leaves that
+* rail about 120 ns after the enable edge and then settles with a 40 ns time constant at ss_hot
+* they end by 319.5 ns at the slowest corner, so the run stops at 321 ns
+meas tran cycle_start when lo=0 rise=1 td=310n
+meas tran cycle_stop when lo=0 rise=41 td=310n
 meas tran bleedp avg i(v.xload.vbleedp) from=$&cycle_start to=$&cycle_stop
 meas tran bleedn avg i(v.xload.vbleedn) from=$&cycle_start to=$&cycle_stop
 meas tran sourcep avg v(xload.srcp) from=$&cycle_start to=$&cycle_stop
 meas tran sourcen avg v(xload.srcn) from=$&cycle_start to=$&cycle_stop
 meas tran vdsp min v(xload.srcp) from=$&cycle_start to=$&cycle_stop
 meas tran vdsn min v(xload.srcn) from=$&cycle_start to=$&cycle_stop
+meas tran gmp avg i(v.xload.vgmp) from=$&cycle_start to=$&cycle_stop
+meas tran gmn avg i(v.xload.vgmn) from=$&cycle_start to=$&cycle_stop
 meas tran lo_max max lo from=$&cycle_start to=$&cycle_stop
 meas tran lo_min min lo from=$&cycle_start to=$&cycle_stop
 
@@ -41,7 +44,8 @@ if vdsn < vdsp
   let gm_vds_v = vdsn
 end
 let lo_vppd = lo_max - lo_min
-print bleed_error_pct switch_source_v gm_vds_v lo_vppd
+let gm_current_ma = 1e3 * (gmp + gmn) / 2
+print bleed_error_pct switch_source_v gm_vds_v lo_vppd gm_current_ma
 .endc
 
 .end
