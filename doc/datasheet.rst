@@ -118,7 +118,7 @@ Operating conditions
      - the mixer quad
      -
 
-The load is the radio's mixer quad: four switches sized as the loop's replica device, two transconductors of 1.0 mA, and two rppd bleed resistors that carry 0.5 mA each at nominal. Every bench loads the buffer with that quad. The loop holds the bleed current for transconductors of exactly 1.0 mA. An error in their current moves the bleed current by about a fifth of that error, through the switches' gate-source voltage (2.4 % for 12.6 % at ff_cold, EN-low operating point, extracted).
+The load is the radio's mixer quad: four switches sized as the loop's replica device, two transconductors of 1.0 mA, and two rppd bleed resistors that carry 0.5 mA each at nominal. Every bench loads the buffer with that quad, whose transconductors take their gate from a diode-connected finger of their own geometry fed with 125 uA, as a mixer is biased, so that they carry 0.93 to 1.10 mA over the corners and mismatch samples. The loop assumes 1.0 mA a side (its replica carries a fifth of one transconductor). An error in that current moves the bleed error by 0.22 to 0.28 points for each per cent, and the bleed row holds for transconductors of 0.85 to 1.2 mA, 1.0 mA within -15 % and +20 % (bleed bench with 12 samples at each corner, extracted, doc/notes/bleed-transconductor-mirror.md).
 
 Supply rejection relies on equal time constants at the varactor gates (Rg Cc) and at the well (Rt Ct). The source impedance of VTUNE, VBVAR and VBSW adds to them, and the matched time constant is centred on 50 Ohm of VTUNE source. The rule for VTUNE is an impedance of at most 100 Ohm at 25 MHz, the supply ripple frequency of the specification. A PLL's second-order loop filter meets it when the capacitor that sits directly at the pin is 64 pF or more. The ripple bench drives VTUNE from such a filter, 100 pF at the pin in parallel with 5 kOhm and 1 nF in series (64 Ohm at -89 degrees at 25 MHz), and the ripple rows hold there as they do at 0 and 100 Ohm. The tail's gate-line filter settles about 60 us after power-up, which sets the delay before EN.
 
