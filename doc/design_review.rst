@@ -226,22 +226,22 @@ The release was run away from the points that its benches fix, its clean-clone C
    * - AR1
      - The model's spur at ff_cold with 100 Ohm on VTUNE is -48.1 dBc at 0.6 V, the only point judged, but -43.6 dBc at 0.2 V (CAP 0). The transistors give -47.2 dBc at 0.3 V, so the model's held-swing term, fitted at 0.6 V and code 7, is 3 dB pessimistic there.
      - high
-     - The spur bench sweeps VTUNE over 0.2 to 1.0 V at every code and both source ends and reports the worst. The held-swing term is fitted where it is largest, and the model is compared with transistor ripple transients at 0.2, 0.6 and 1.0 V.
-     - ``model`` bench, spur row over the range at every corner; ``make spur-transistor`` at tt and ff_cold, recorded in the README.
+     - The spur bench sweeps VTUNE over 0.2 to 1.0 V at every code and both source ends and reports the worst, and the model is compared with transistor ripple transients at 0.2, 0.6 and 1.0 V. Not fixed in the design: the transistors give -42.44 dBc at ss_hot and 0.2 V, because the tail current and the tank's swing follow VDD there, and the model is 2.2 to 5.1 dB pessimistic at tt and ff_cold after three fits of its held swing. The row stands in signoff/pending.
+     - ``model`` bench, spur row over the range at every corner; ``make spur-transistor`` at tt, ff_cold and ss_hot, recorded in doc/notes/spur-transistor-range.md.
    * - AR2
      - At ss transistors, bcs passives, -40 C and 1.32 V (CAP 0, TAIL 15, VTUNE 0.2 V) the buffer pair's gate to bulk reaches 1.519 V, and 1.463 V at ff_cold where the row printed 1.369 V. The stress deck probed no gate to bulk or gate to source of the buffer.
      - high
-     - The stress bench lists every pair of terminals of every lv device from the netlist that it simulates, bulk included, and the buffer's gate level comes down until every corner and crossing keeps 50 mV to spare.
-     - ``stress`` row at every corner and crossing; pushing and LO swing re-run after the change (``trim``, ``pushing``, ``function``).
+     - The stress bench lists every pair of terminals of every lv device from the netlist that it simulates, bulk included. The buffer's gate level came down to 0.32 V under VDD with 310 Ohm loads, so the worst pair is 1.418 V over every corner and crossing, the core's varactor gate to well.
+     - ``stress`` and ``device_stress_margin`` (1.45 V) at every corner and crossing, with ss, bcs, -40 C, 1.32 V in ``signoff/vco4488_crossings_high.toml``; pushing and LO swing re-run after the change (``trim``, ``pushing``, ``function``).
    * - AR3
      - At ss_hot and VTUNE 0.4 V the phase noise is -105.3 dBc/Hz against -109.3 at 0.6 V, through the low section's slope. The bench ran at 0.6 V only.
      - medium
-     - The pn bench runs at the trimmed codes, at 0.6 V and at the steepest point of the tuning curve, and reports the worse.
+     - The pn bench finds the trimmed codes from the trim bench's own readings, runs at 0.6 V and at the steepest point of the oscillating tank's tuning curve, and reports the worse with its VTUNE.
      - ``pn`` row at every corner.
    * - AR4
      - The bench holds the quad's transconductors at exactly 1.000 mA with a behavioural servo, while a fifth of any error in that current reaches the bleed.
      - medium
-     - The bench biases the transconductors from a mirror of kit devices with its own mismatch, and the datasheet states the current that the loop assumes and its tolerance.
+     - The bench biases the transconductors from a diode-connected finger of their own geometry with its own mismatch, and the datasheet states the current that the loop assumes (1.0 mA) and the range over which the row holds (0.85 to 1.2 mA).
      - ``bleed`` row with 12 samples at every corner.
    * - AR5
      - The clean-clone CI on the slower machine took 61 min and exited 2, because the crossing configuration ran under nice beside the models configuration and its cold runs hit their 30-minute limits.
@@ -276,8 +276,8 @@ The release was run away from the points that its benches fix, its clean-clone C
    * - AR11
      - The model's well network fits to 12.6 kOhm and 1.19 pF at tt against the drawn 1.6 kOhm and 8.4 pF, so the VTUNE source weighs 8 times too little. VTUNE carries no current, VDD draws none, EN and the bias pins are parameters, and no model card is shipped.
      - medium
-     - The well network is fixed from the drawn Rt and Ct and VTUNE carries its current. The pins, the supply current and committed model cards follow with the three bands.
-     - ``model`` bench prints the fitted well network against the drawn one. The pins and cards are open.
+     - The well network is read from the core's drawn Rt and Ct at the corner and VTUNE carries its current. The pins, the supply current and committed model cards follow with the three bands.
+     - ``model`` bench prints the well network and checks it against the well's own ripple (within 1 % at the four corners). The pins and cards are open.
    * - AR12
      - The datasheet put 1.0 nH in a two-turn octagon of 250 um (about 2.1 nH), stated VTUNE's source rule over a band that its own 100 pF advice does not meet, showed one power value as minimum, typical and maximum, and named no run for its plots.
      - medium
