@@ -32,8 +32,9 @@ SWEEP = "dec 4000 2e9 10e9"
 # than 0.6 V in the oscillating tank
 CURVE_STEP = 0.1
 CURVE_TIME_STEP = 4e-12
-CURVE_STOP = 12e-9
-CURVE_WINDOW = (7e-9, 12e-9)
+# the window holds at least 20 cycles down to 3.4 GHz, below the lowest code at 1.0 V
+CURVE_STOP = 13.5e-9
+CURVE_WINDOW = (7e-9, 13.5e-9)
 # a locating slope further than this from the point's own slope is an error
 CURVE_AGREEMENT = 0.25
 
