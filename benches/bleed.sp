@@ -10,14 +10,40 @@ vco4488 mixer bleed current with the quad loaded, cap 4, tail 8, vtune 0.6 V
 .save v(lop) v(lon) i(v.xload.vbleedp) i(v.xload.vbleedn) v(xload.srcp) v(xload.srcn) i(v.xload.vgmp) i(v.xload.vgmn)
 
 .control
+* most draws settle within 170 ns of the enable edge, but one whose loop rails with EN low leaves
+* that rail about 120 ns after the edge and settles with a 40 ns time constant at ss_hot, so the
+* run pauses at 181 ns and goes on to 321 ns only when the bleed still moves between two windows
+stop when time > 181n
 run
 let lo = v(lop) - v(lon)
 
-* 40 whole lo cycles from 310 ns, because a draw whose loop rails with EN low leaves that
-* rail about 120 ns after the enable edge and then settles with a 40 ns time constant at ss_hot
-* they end by 319.5 ns at the slowest corner, so the run stops at 321 ns
-meas tran cycle_start when lo=0 rise=1 td=310n
-meas tran cycle_stop when lo=0 rise=41 td=310n
+* 40 whole lo cycles from 140 ns and from 170 ns, which end by 179.5 ns at the slowest corner
+meas tran early_start when lo=0 rise=1 td=140n
+meas tran early_stop when lo=0 rise=41 td=140n
+meas tran earlyp avg i(v.xload.vbleedp) from=$&early_start to=$&early_stop
+meas tran earlyn avg i(v.xload.vbleedn) from=$&early_start to=$&early_stop
+meas tran cycle_start when lo=0 rise=1 td=170n
+meas tran cycle_stop when lo=0 rise=41 td=170n
+meas tran latep avg i(v.xload.vbleedp) from=$&cycle_start to=$&cycle_stop
+meas tran laten avg i(v.xload.vbleedn) from=$&cycle_start to=$&cycle_stop
+
+* at ss_hot, nominal and in 12 draws, the change between the windows was 0.13 to 0.21 points
+* while the later one read within 0.06 points of a window from 310 ns, so a change of up to
+* 0.3 points leaves the later window settled; a railed draw changes by several points
+let settling_pct = 100 * abs(latep - earlyp) / 0.5m
+if abs(laten - earlyn) > abs(latep - earlyp)
+  let settling_pct = 100 * abs(laten - earlyn) / 0.5m
+end
+let window_ns = 170
+if settling_pct > 0.3
+  delete all
+  resume
+  let lo = v(lop) - v(lon)
+  meas tran cycle_start when lo=0 rise=1 td=310n
+  meas tran cycle_stop when lo=0 rise=41 td=310n
+  let window_ns = 310
+end
+
 meas tran bleedp avg i(v.xload.vbleedp) from=$&cycle_start to=$&cycle_stop
 meas tran bleedn avg i(v.xload.vbleedn) from=$&cycle_start to=$&cycle_stop
 meas tran sourcep avg v(xload.srcp) from=$&cycle_start to=$&cycle_stop
@@ -45,7 +71,7 @@ if vdsn < vdsp
 end
 let lo_vppd = lo_max - lo_min
 let gm_current_ma = 1e3 * (gmp + gmn) / 2
-print bleed_error_pct switch_source_v gm_vds_v lo_vppd gm_current_ma
+print bleed_error_pct switch_source_v gm_vds_v lo_vppd gm_current_ma settling_pct window_ns
 .endc
 
 .end
