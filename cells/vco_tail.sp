@@ -45,12 +45,12 @@ xm3s s3 TAIL3 VSS VSS sg13_lv_nmos w=96u l=0.13u ng=24     $ code switch, unit d
 * enable steering
 * the mirror keeps running with EN low and its current goes to VDD, so the pair gets its
 * current within the inverters' delay of the EN edge
-xmon TAIL enb_n y VSS sg13_lv_nmos w=160u l=0.13u ng=32     $ about 5 ohm on, 25 mV at 4.65 mA
+xmon TAIL enb_n y VSS sg13_lv_nmos w=320u l=0.13u ng=64     $ 67 mV at ss, 85 c, which keeps the cascodes saturated
 xmoff VDD enb y VSS sg13_lv_nmos w=80u l=0.13u ng=16        $ dump path only needs to keep y up
 
 * enable inverters
 xip1 enb EN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2         $ first stage, drives only the second inverter
 xin1 enb EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1         $ half the pmos width
-xip2 enb_n enb VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4      $ drives 0.3 pF of steering gate in tens of ps
+xip2 enb_n enb VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4      $ drives 0.6 pF of steering gate in tens of ps
 xin2 enb_n enb VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2      $ half the pmos width
 .ends vco_tail

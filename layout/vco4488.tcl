@@ -662,8 +662,10 @@ proc draw_tail {} {
 
 # upper row: steering pair, enable inverters and the reference resistors
 # each entry: kind, name, w, l, fingers, guard, slot, source, gate, drain
+# mon's slot sets where rnc and rb fall, and 37 um keeps their heads' drops clear of the
+# right dummy's VSS spine and of the VDD link beside it
 set tail(devices) {
-    nmos mon 5 0.13 32 0 18.0 y enb_n TAIL
+    nmos mon 5 0.13 64 0 37.0 y enb_n TAIL
     nmos moff 5 0.13 16 0 10.0 y enb VDDT
     nmos in1 2 0.13 1 0 3.4 VSST EN enb
     pmos ip1 2 0.13 2 1 4.4 VDDT EN enb
@@ -744,7 +746,7 @@ proc draw_tail_top {} {
     set last_cap $x
 
     # Filter resistor over the upper row, its first end left of every device and its last end
-    # over the body of rnc, so that both drops meet no other Metal4.
+    # in the gap between ip2 and rnc, so that both drops meet no other Metal4.
     lassign $tail(filter) name w l segments first second cname csize count cnet
     set length [expr {$l / $segments}]
     set xc [expr {$length / 2.0 + 0.24 - 1.5}]
@@ -768,7 +770,7 @@ proc draw_tail_top {} {
 set prefix tail
 cellname create vco_tail
 load vco_tail
-set tail(right) 220.0
+set tail(right) 236.0
 draw_tail
 draw_tail_top
 
