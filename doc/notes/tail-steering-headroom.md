@@ -21,9 +21,11 @@ At TAIL 10 the tail node is 7 to 8 mV lower and the cascode's Vds 7 mV lower at 
 
 While the circuit oscillates (extracted, ss_hot, CAP 0, TAIL 8, VTUNE 0.2 V, means over 16 to 24 ns of a transient from EN high), the tail node's mean is 0.58 V, about 0.1 V over its dc level, but xmon then carries most of that rise, so the cascode drains gain only 20 to 30 mV. Before the change the cascodes' mean Vds was 0.216 V and the tail current followed VDD by 9.7 %/V. After it the mean Vds is 0.263 V and the tail current moves by 0.3 %/V, while the tank's peak differential swing no longer moves with a 20 mV supply step at all (it rose by 5.9 %/V before).
 
+Schematic runs at ss_hot (same decks, every block from its schematic) also tried two other sizes. With xrb shortened to 10 um as well, the mirror's drain drops to 0.149 V and the cascode gains 17 mV, but the current then follows VDD by 12.0 %/V at the operating point and 2.7 %/V in oscillation, against 10.8 and 3.0 %/V without it. With xmon three times as wide the figures are 8.8 and 0.6 %/V, but the swing then falls by 7.0 %/V with VDD and the steering gate's load triples, so the double width was kept.
+
 ## Spur and other rows
 
-The spur row's transistor figure at ss_hot, CAP 0, TAIL 8 and VTUNE 0.2 V behind 100 Ohm (the ripple_0p2v run of benches/spur_bench.py alone, extracted) moved from -40.07 dBc (86.2 MHz/V, 2679 ppm of AM) to -42.07 dBc (67.3 MHz/V, 2376 ppm). Both runs use the current blocks, whose figure there is 2.4 dB worse than the -42.44 dBc of the note on transistor spurs over the tuning range. The point still misses the specification's -45 dBc, so most of the sideband at ss_hot now comes through paths other than the tail current.
+The spur row's transistor figure at ss_hot, CAP 0, TAIL 8 and VTUNE 0.2 V behind 100 Ohm (the ripple_0p2v run of benches/spur_bench.py alone, extracted) moved from -40.07 dBc (86.2 MHz/V, 2679 ppm of AM) to -42.07 dBc (67.3 MHz/V, 2376 ppm). Both runs use the current blocks, whose figure there is 2.4 dB worse than the -42.44 dBc of the note on transistor spurs over the tuning range. The point still misses the specification's -45 dBc. At ff_cold the same run gives -47.16 dBc before and -47.13 dBc after (38 MHz/V, 1156 and 1158 ppm). With the tail current and the tank's swing now flat against VDD in oscillation, the rest of the sideband at ss_hot comes through other paths.
 
 The model bench at ss_hot (extracted) moved as follows. Its fitted isupply fell from 0.199 to 0.108 a volt and asupply from 0.282 to 0.218 a volt, but the held-swing capacitance that the fit sizes to the transistors' supply step grew from 16.4 to 31.5 fF, so the model's figures moved less than the transistors' did.
 
@@ -48,7 +50,11 @@ The other rows stay within the specification's limits (extracted).
 | trim, pushing | ss_hot | not run | 6.34 MHz/V |
 | trim, start-up | ss_hot | not run | 5.98 ns |
 | trim, power | ss_hot | not run | 8.54 mW |
+| trim, margins below and above | tt | not run | 6.83 %, 5.05 % |
+| trim, pushing | tt | not run | 2.33 MHz/V |
+| trim, start-up | tt | not run | 4.72 ns |
+| trim, power | tt | not run | 9.63 mW |
 
-The trim bench at ss_hot chose CAP 3 and TAIL 9. The common-mode loop was run after the change only, because NB and NC come from the reference branch alone and read the same in the operating points before and after (0.546 and 0.719 V at ss_hot). The steering gate's load doubles to about 0.6 pF, and the enable inverters are unchanged.
+The trim bench chose CAP 3 and TAIL 9 at ss_hot, and CAP 4 and TAIL 7 at tt. The common-mode loop was run after the change only, because NB and NC come from the reference branch alone and read the same in the operating points before and after (0.546 and 0.719 V at ss_hot). The steering gate's load doubles to about 0.6 pF, and the enable inverters are unchanged.
 
 In the drawing the upper row is 19 um longer and its tracks run 16 um further right, so the tail's area grows from 34697 um2 (the datasheet's area table) to 37186 um2 (`signoff run signoff/vco_tail.toml`, which ends SIGNOFF PASS with DRC and LVS clean).
