@@ -25,7 +25,15 @@ Schematic runs at ss_hot (same decks, every block from its schematic) also tried
 
 ## Spur and other rows
 
-The spur row's transistor figure at ss_hot, CAP 0, TAIL 8 and VTUNE 0.2 V behind 100 Ohm (the ripple_0p2v run of benches/spur_bench.py alone, extracted) moved from -40.07 dBc (86.2 MHz/V, 2679 ppm of AM) to -42.07 dBc (67.3 MHz/V, 2376 ppm). Both runs use the current blocks, whose figure there is 2.4 dB worse than the -42.44 dBc of the note on transistor spurs over the tuning range. The point still misses the specification's -45 dBc. At ff_cold the same run gives -47.16 dBc before and -47.13 dBc after (38 MHz/V, 1156 and 1158 ppm). With the tail current and the tank's swing now flat against VDD in oscillation, the rest of the sideband at ss_hot comes through other paths.
+The spur row's transistor figure at CAP 0, TAIL 8 and VTUNE 0.2 V behind 100 Ohm was taken from the ripple_0p2v run of benches/spur_bench.py alone (extracted), before and after the change, with every other block as it now stands.
+
+| Corner | Before | After |
+|---|---|---|
+| ss_hot | -40.07 dBc, 86.2 MHz/V, 2679 ppm | -42.07 dBc, 67.3 MHz/V, 2376 ppm |
+| tt | -48.32 dBc, 32.4 MHz/V, 1194 ppm | -48.46 dBc, 31.8 MHz/V, 1186 ppm |
+| ff_cold | -47.16 dBc, 38.1 MHz/V, 1156 ppm | -47.13 dBc, 38.2 MHz/V, 1158 ppm |
+
+The figure before the change at ss_hot is 2.4 dB worse than the -42.44 dBc of the note on transistor spurs over the tuning range, so the blocks have moved since that run. The change gains 2.0 dB at ss_hot and leaves tt and ff_cold where they were, and ss_hot still misses the specification's -45 dBc. With the tail current and the tank's swing now flat against VDD in oscillation, the rest of the sideband at ss_hot comes through other paths.
 
 The model bench at ss_hot (extracted) moved as follows. Its fitted isupply fell from 0.199 to 0.108 a volt and asupply from 0.282 to 0.218 a volt, but the held-swing capacitance that the fit sizes to the transistors' supply step grew from 16.4 to 31.5 fF, so the model's figures moved less than the transistors' did.
 
