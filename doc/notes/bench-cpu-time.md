@@ -80,3 +80,5 @@ The bleed_swing row takes the bleed bench at each tail code (`at = {tail = [0, 8
 With the 8 ps step, the split sweep and the lower priority, the clean-clone run took 33 min 3 s in all, with the spec check of `signoff/vco4488.toml` at 1694 s and its faults at 238 s, against 35 min 4 s, 1807 s and 242 s with the 6 ps step. The bleed row read 6.43 % at worst against 6.40 %. Most of what is left runs while every core is busy. The command benches (trim, pn and model at four corners) hold the cores for the first 16 minutes with up to three simulations each, the bleed runs follow, and the faults rerun the model bench at every corner for 4 minutes. Under full load one bleed run takes about twice its time alone, so the machine gives about five cores' worth of throughput, and the run shortens only with less simulation.
 
 With the sweep on the bleed and bleed_idle benches, the next clean-clone run (commit 1a2c9bb) took 27 min 24 s in all, with the spec check of `signoff/vco4488.toml` at 1363 s and its faults at 240 s, and every figure of that configuration the same as before. Part of the 6 minutes it gained is the sweep's runs joining the bleed runs, and part is the machine, whose runs of the same work have differed by 10 % before.
+
+The ledger of the later change that held every row over the whole operating range is in doc/notes/ci-cpu-ledger.md.

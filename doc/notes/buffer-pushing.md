@@ -30,3 +30,5 @@ Schematic runs. Pushing is at CAP 4 with TAIL 7 at tt and TAIL 8 at ss_hot and f
 | device stress (V) | ff_cold | 1.37 | 1.37 |
 
 The pair's gates now peak near 1.37 V at ff_cold, where the level sits at 1.10 V, which is as high as the largest voltage that the stress bench found before. The supply current at tt rose by 0.3 mA, because the pair's common source sits 0.2 V higher and the tail units run at a higher drain voltage. VBBUF now sinks 7 uA at tt and 13 uA at ff_cold.
+
+The level was later lowered to 0.32 V under VDD at tt, moving 0.83 V per volt of supply, because the pair's gate to bulk reached 1.52 V at ss, bcs passives, -40 C and 1.32 V (see the note on the buffer pair's gate to bulk voltage).

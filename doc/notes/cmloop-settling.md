@@ -13,3 +13,5 @@ At ss_hot the loop is slower and the node approaches without overshoot, about 1 
 | ff_cold, EN low at the operating point | 3.53 % | 4.30 % | 4.13 % | 4.11 % | 4.11 % |
 | ff_cold, EN high at the operating point | 3.78 % | 4.31 % | 4.11 % | | |
 | ss_hot, EN low at the operating point | 6.17 % | 3.69 % | 2.93 % | 2.80 % | 2.65 % |
+
+The window later moved to 170 ns, with a pause there that sends the run on to 310 ns when the bleed still moves between two windows (see the notes on the bleed run's time and on the bleed window after enable).

@@ -15,3 +15,5 @@ The maximum step is 2 ps in every run. ngspice takes that step everywhere after 
 The floor lies 28 dB under the better of the two figures. The worse end, 100 Ohm, is -52.1 dBc, which meets the specification's -45 dBc and misses the -55 dBc stretch. Its FM part alone would give -54.3 dBc (19.3 MHz/V, against 10.4 MHz/V from the varactors in the ripple bench), and its AM part alone -65.1 dBc. The two add on the lower sideband and partly cancel on the upper one (-57.2 dBc). `make spur-transistor` took 11 min 48 s, 17 CPU-minutes including the layout.
 
 A later run with the loop extracted too (`make spur-transistor`, 2026-12-21) gave -52.1 and -53.1 dBc at 100 and 0 Ohm, 3.8 mrad and 0.11 % of AM at 100 Ohm, over a floor of -83.5 dBc.
+
+The target now runs CAP 0 at VTUNE 0.2, 0.6 and 1.0 V at tt, ff_cold and ss_hot (see the note on the supply ripple spur on transistors over the tuning range).
