@@ -81,4 +81,4 @@ With the 8 ps step, the split sweep and the lower priority, the clean-clone run 
 
 With the sweep on the bleed and bleed_idle benches, the next clean-clone run (commit 1a2c9bb) took 27 min 24 s in all, with the spec check of `signoff/vco4488.toml` at 1363 s and its faults at 240 s, and every figure of that configuration the same as before. Part of the 6 minutes it gained is the sweep's runs joining the bleed runs, and part is the machine, whose runs of the same work have differed by 10 % before.
 
-The ledger of the later change that held every row over the whole operating range is in doc/notes/ci-cpu-ledger.md.
+The CPU ledger of the later change that judged every row over the whole operating range is in doc/notes/ci-cpu-ledger.md.
