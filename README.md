@@ -76,19 +76,19 @@ The project needs ngspice, Magic, OpenVAF, a Python with the klayout module (`$P
 | `make sim` | runs the whole circuit at tt (the function bench, then the trim bench with its rows) and prints its figures |
 | `make osdi` | compiles the Verilog-A model into `build/osdi/vco4488.osdi`, which every simulation of `signoff/vco4488.toml` loads |
 | `make model` | runs the model bench at tt into `build/model_tt` |
-| `make test` | runs the unit tests, then `signoff run` on each drawn block's configuration, on `signoff/vco4488.toml` and on `signoff/vco4488_crossings.toml`, then prints `signoff/pending` |
+| `make test` | runs the unit tests, then `signoff run` on each drawn block's configuration and on the two crossing configurations side by side, then on `signoff/vco4488.toml` with every core, then prints `signoff/pending` |
 | `make trim-crossings` | runs the whole trim bench at each corner of the crossing configuration |
-| `make spur-transistor` | runs the whole circuit at tt with 5 mV of 25 MHz ripple on VDD, at both ends of the VTUNE source impedance |
+| `make spur-transistor` | runs the whole circuit with 5 mV of 25 MHz ripple on VDD at CAP 0 and VTUNE 0.2, 0.6 and 1.0 V, at tt, ff_cold and ss_hot, with the model's figure beside each |
 | `make layout-png` | renders `doc/CELL.png` from each block's GDS |
 
-`.ci/run` installs the Debian packages it uses, checks for the tools above and calls `make test`. `make ripple` and `make inductor` run single benches at tt.
+`.ci/run` installs the Debian packages it uses, checks for the tools above, calls `make test` and prints its wall and CPU time. Every simulation takes one core: command benches run theirs one at a time (`BENCH_WORKERS=1`), and each configuration gets its own share of the cores through `signoff run -j`, so that no run's time, and no time-out, depends on what the other configurations are doing. No configuration runs at a lower priority. Each bench's `minutes` leaves at least three times its run's time on the developers' machines. `make ripple` and `make inductor` run single benches at tt.
 
 ## Pins
 
 | Pin | Direction | Range | Use |
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | shared with the baseband logic |
-| VTUNE | input | 0.2 to 1.0 V, no DC current, source impedance at most 100 Ohm from 10 to 100 MHz | tuning voltage, through Rt to the varactor well node |
+| VTUNE | input | 0.2 to 1.0 V, no DC current, source impedance at most 100 Ohm at 25 MHz | tuning voltage, through Rt to the varactor well node; frequency falls as VTUNE rises |
 | EN | input | 1.2 V CMOS, asserted at least 60 us after VDD and IREF are up | steers the tail current into the pair |
 | CAP[2:0] | input | 1.2 V CMOS | capacitor code, 1 adds capacitance |
 | TAIL[3:0] | input | 1.2 V CMOS | tail current code, 150 uA a step from 2.4 mA |
@@ -98,11 +98,11 @@ The project needs ngspice, Magic, OpenVAF, a Python with the klayout module (`$P
 | VBBUF | input | 0.8 V, sinks up to 13 uA | lower leg of the buffer gate-bias divider, whose upper leg is VDD |
 | LOP, LON | output | common mode set by the loop | to the mixer quad's gates |
 
-Supply rejection relies on equal time constants at the varactor gates (Rg Cc) and at the well (Rt Ct), and the source impedance of VTUNE, VBVAR and VBSW adds to Rt and Rg. The matched time constant is centred on 50 Ohm of VTUNE source, and the ripple bench holds the varactors' share of a 25 MHz supply ripple at both ends of the allowed range (0 and 100 Ohm). A PLL's loop filter must therefore present 100 pF or more at the VTUNE pin, so that its impedance stays inside that range at 25 MHz. The tail's gate-line filter settles about 60 us after power-up, which sets the delay before EN.
+Supply rejection relies on equal time constants at the varactor gates (Rg Cc) and at the well (Rt Ct), and the source impedance of VTUNE, VBVAR and VBSW adds to Rt and Rg. The matched time constant is centred on 50 Ohm of VTUNE source, and the ripple bench holds the varactors' share of a 25 MHz supply ripple at both ends of the allowed range (0 and 100 Ohm) and with VTUNE driven from a second-order loop filter (100 pF at the pin in parallel with 5 kOhm and 1 nF, 64 Ohm at 25 MHz). A PLL's loop filter meets the rule when the capacitor directly at the pin is 64 pF or more. The tail's gate-line filter settles about 60 us after power-up, which sets the delay before EN.
 
 ## Trim
 
-The production trim is the Python package `trim`. It reads tester readings, one line each of the capacitor code with the frequency at VTUNE = 0.6 V and of the tail code with the macro's supply current, and picks the capacitor code nearest 4488 MHz (ties to the lower code), then the lowest tail code whose current reaches the target. Any missing, repeated, non-numeric, non-finite or out-of-range reading, and a target that no code reaches, stops it with an error that names the reading.
+The production trim is the Python package `trim`. It reads tester readings, one line each of the capacitor code with the frequency at VTUNE = 0.6 V and of the tail code with the macro's supply current, and picks the capacitor code nearest 4488 MHz (ties to the lower code), then the lowest tail code whose current reaches the target. Any missing, repeated, non-numeric, non-finite or out-of-range reading, a reading against its codes' order (frequency must fall as the capacitor code rises, current must rise with the tail code, within 2 MHz and 0.02 mA of the tester's repeatability), and a target that no code reaches, stops it with an error that names the reading.
 
 ```
 python3 -m trim readings.csv --target-ma 7.4
