@@ -260,7 +260,7 @@ The bank is seven unit columns of 22 um, one unit each, with the bits in the ord
 | Q with every bit on, 4488 MHz | 61.8 | 41.0 | 84.8 | 61.7 |
 | step of one unit, a side | 0.096 pF | 0.109 pF | 0.083 pF | 0.102 pF |
 
-The tail's mirror units are drawn as three rows, switches at the bottom, mirror devices in the middle and cascodes on top, with each unit a finger of 4 um in every row. The rows are cut into segments in the order base, bit 3, base, bit 3, bit 2, bit 1, then bit 0 and the reference unit at the middle, then the same order mirrored, with a two-finger dummy at each end. Every group other than bit 0 and the reference is therefore centred on the middle, and those two sit beside it. Each channel between rows carries one Metal3 track for each net that the rows share, and each segment reaches its tracks through Metal4 stubs. Substrate strips under the channels and the dummies' Metal4 spines carry VSS. The steering pair, the enable inverters and the two reference resistors stand in one row above the array, and the three capacitors to its right. The devices, resistors and capacitors of that row are lists in the script. The gate-line filter is one more list. Its 500 kOhm rppd is folded into 15 segments of 64 um in series over the upper row, which LVS merges into one, and its 20 pF are three cap_cmim of 66.4 um in a row over the whole block, because the kit allows 5625 um2 for one MIM device. The mirror row's gate bar is cut on both sides of the reference unit, so the reference mirror device stays on NB and every output unit's gate reaches NF through its own upper track. The tail bench (`benches/tail.sp`) holds the output at 0.45 V and gives 3.52 mA at code 8 at tt (3.45 at ss_hot, 3.55 at ff_cold, extracted), with codes 0 and 15 at 0.67 and 1.29 times code 8.
+The tail's mirror units are drawn as three rows, switches at the bottom, mirror devices in the middle and cascodes on top, with each unit a finger of 4 um in every row. The rows are cut into segments in the order base, bit 3, base, bit 3, bit 2, bit 1, then bit 0 and the reference unit at the middle, then the same order mirrored, with a two-finger dummy at each end. Every group other than bit 0 and the reference is therefore centred on the middle, and those two sit beside it. Each channel between rows carries one Metal3 track for each net that the rows share, and each segment reaches its tracks through Metal4 stubs. Substrate strips under the channels and the dummies' Metal4 spines carry VSS. The steering pair, the enable inverters and the two reference resistors stand in one row above the array, and the three capacitors to its right. The devices, resistors and capacitors of that row are lists in the script. The gate-line filter is one more list. Its 500 kOhm rppd is folded into 15 segments of 64 um in series over the upper row, which LVS merges into one, and its 20 pF are three cap_cmim of 66.4 um in a row over the whole block, because the kit allows 5625 um2 for one MIM device. The mirror row's gate bar is cut on both sides of the reference unit, so the reference mirror device stays on NB and every output unit's gate reaches NF through its own upper track. The steering switch to the pair is 64 fingers, twice its first size, because with 32 its drop pushed the output cascodes into triode at 1.08 V and 85 C and the tail current followed VDD by 20 % a volt there (doc/notes/tail-steering-headroom.md). The tail bench (`benches/tail.sp`) holds the output at 0.45 V and gives 3.53 mA at code 8 at tt (3.48 at ss_hot, 3.54 at ff_cold, extracted, single runs with the wider switch), with codes 0 and 15 at 0.67 and 1.29 times code 8 at ss_hot.
 
 The buffer is mirrored about its vertical axis. Its tail device (56 fingers of 4 um) is the bottom row, with a two-finger dummy at each end, and the input pair is the row above it, drawn in the order dummy A B B A dummy with 24 fingers of 2 um a segment, where A is xmp and B is xmn. The pair has gate contacts at its bottom end only, beside the sources, and its drain and source straps on Metal3 keep 0.7 um apart. Metal3 tracks above the pair carry the gates, drains and bias nets, each only as far as the taps of its own net, with gb, LOBIAS and VDD between the two gate tracks and between the two drain tracks. Above the tracks stand the loads, the LO bias resistors and the gate-bias resistors, and above those the output couplers (inner) and the input couplers (outer), with every left-side element the mirror image of its right-side twin.
 
@@ -268,8 +268,10 @@ The gate-bias level (xrtop, xrbot and xmsink) stands outside the rows and tracks
 
 | Buffer gain, TP-TN to LOP-LON at 4488 MHz | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| extracted | 1.331 | 1.225 | 1.417 |
-| schematic | 1.424 | 1.324 | 1.498 |
+| extracted, gate level 0.32 V under VDD, 310 Ohm loads | 1.371 | 1.209 | 1.478 |
+| extracted, gate level 0.22 V under VDD, 270 Ohm loads (before) | 1.331 | 1.225 | 1.417 |
+
+The gate level came down from 0.22 to 0.32 V under VDD, and the loads grew to about 310 Ohm to keep the gain, because the pair's gate to bulk reached 1.52 V at ss, bcs passives, -40 C and 1.32 V (doc/notes/buffer-gate-stress.md). The figures are single `signoff sim` runs of the buffer bench.
 
 The isolbox pair is drawn inside the core, which holds it as a subcell, and has no configuration of its own. The script also writes it as a cell (`vco4488_pair`), which `layout/extract.py` matches against `layout/vco4488_pair.sp` and `make layout-png` renders. It is drawn in the order dummy A B B A dummy, with 9 fingers of 5 um a segment. The isolbox is 50 by 20 um, as in the core's schematic, and its p-well is tapped by a ring onto TAIL. TP and TN run on Metal4 along the row and swap rows at the axis, so that each is the row next to the TAIL strap for exactly half of the pair. In the gap at the axis TP steps up on Metal4 and TN crosses over it on Metal5 along the mirror-image path. Each gate reaches the opposite bus over a Metal5 jumper of the same shape. Magic has no isolbox device, so `layout/extract.py` adds the schematic's isolbox sized from the drawn NBuLay, and checks that every nfet's bulk is the isolbox's p-well net. Extracted, TP and TN each carry 24.06 and 24.03 fF to TAIL and 15 fF to each other. Before the twist, TP ran next to the TAIL strap along the whole row and carried 0.70 fF more to TAIL than TN. The tail node's step at the enable edge then seeded the tank with a few tenths of a millivolt, and the start-up seed row read 0.59 (doc/notes/startup-seed-extracted.md).
 
