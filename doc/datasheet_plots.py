@@ -288,14 +288,18 @@ def pn_plot(runs, path):
     width = 0.2
     for index, corner in enumerate(CORNERS):
         found = figures(bench_log(runs / "vco4488", "pn", corner))
-        axes.bar([slot + (index - 1.5) * width for slot in range(len(terms))], [found[term] + 160 for term in terms],
-                 width, bottom=-160, label=corner)
+        # the terms of the worse tuning point, which the bench reports as the row's figure
+        label = next(label for label in ("steep", "mid")
+                     if abs(found.get(f"{label}_pn_1mhz_dbc_hz", math.inf) - found["pn_1mhz_dbc_hz"]) < 1e-6)
+        values = [found[f"{label}_{term}"] if term != "pn_1mhz_dbc_hz" else found[term] for term in terms]
+        axes.bar([slot + (index - 1.5) * width for slot in range(len(terms))], [value + 160 for value in values],
+                 width, bottom=-160, label=f"{corner}, {found['pn_vtune_v']:g} V")
     axes.axhline(-102, color="0.3", lw=0.8, ls="--")
     axes.set_xticks(range(len(terms)))
     axes.set_xticklabels(names, rotation=35, ha="right", fontsize=7)
     axes.set_ylabel("dBc/Hz at 1 MHz")
     axes.set_ylim(-160, -95)
-    axes.set_title("phase-noise terms, an estimate from .noise (extracted)", fontsize=9)
+    axes.set_title("phase-noise terms at the worse tuning point, an estimate from .noise (extracted)", fontsize=9)
     axes.legend(fontsize=7, ncol=4)
     axes.grid(alpha=0.3, axis="y")
     figure.tight_layout()
