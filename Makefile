@@ -41,21 +41,20 @@ BLOCKS := vco4488_bank vco_tail vco_buffer vco4488_core vco_cmloop
 ONE_CORE := $(BLOCKS) vco4488_crossings_high
 CONFIGS := $(ONE_CORE) vco4488_crossings vco4488
 
-# the drawn blocks and the single crossing (one core each) run beside the crossings (the
-# cores left), then the models configuration takes every core; on a machine with too few
-# cores for that, each configuration runs alone with every core
+# the drawn blocks and the single crossing take a minute or two on one core each and run side by
+# side, then the crossings and the models configuration each take every core in turn; on a machine
+# with fewer cores than those small configurations they run one after another
 signoff: $(PYTHON) $(OSDI) layout
 	mkdir -p build/logs
 	status=0; \
-	if [ $(CORES) -gt $(words $(ONE_CORE)) ]; then \
+	if [ $(CORES) -ge $(words $(ONE_CORE)) ]; then \
 	    pids=""; \
 	    for config in $(ONE_CORE); do signoff run -j 1 signoff/$$config.toml > build/logs/signoff_$$config.log 2>&1 & pids="$$pids $$!"; done; \
-	    signoff run -j $$(( $(CORES) - $(words $(ONE_CORE)) )) signoff/vco4488_crossings.toml > build/logs/signoff_vco4488_crossings.log 2>&1 & pids="$$pids $$!"; \
 	    for pid in $$pids; do wait $$pid || status=1; done; \
 	else \
-	    for config in $(ONE_CORE) vco4488_crossings; do signoff run -j $(CORES) signoff/$$config.toml > build/logs/signoff_$$config.log 2>&1 || status=1; done; \
+	    for config in $(ONE_CORE); do signoff run -j $(CORES) signoff/$$config.toml > build/logs/signoff_$$config.log 2>&1 || status=1; done; \
 	fi; \
-	signoff run -j $(CORES) signoff/vco4488.toml > build/logs/signoff_vco4488.log 2>&1 || status=1; \
+	for config in vco4488_crossings vco4488; do signoff run -j $(CORES) signoff/$$config.toml > build/logs/signoff_$$config.log 2>&1 || status=1; done; \
 	for config in $(CONFIGS); do echo "== signoff run signoff/$$config.toml"; cat build/logs/signoff_$$config.log; done; exit $$status
 
 pending:
