@@ -8,6 +8,10 @@
 ven en_s 0 pulse({vdd * idle} {vdd * enable} 0 100p 100p 1 2)
 ren en_s en 100
 xdut vdd 0 vtune en cap2 cap1 cap0 tail3 tail2 tail1 tail0 iref vbvar vbsw vbbuf lop lon vco4488
+
+* the tank's dc level, because in a few mismatch draws gmin stepping otherwise finds an operating
+* point with amperes in VDD, from which the transient cannot start
+.nodeset v(xdut.tp)={vdd} v(xdut.tn)={vdd}
 xload lop lon vddq 0 mixer_quad
 
 * tank imbalance of {seed} volts at the enable edge
