@@ -246,7 +246,7 @@ The release was run away from the points that its benches fix, its clean-clone C
    * - AR5
      - The clean-clone CI on the slower machine took 61 min and exited 2, because the crossing configuration ran under nice beside the models configuration and its cold runs hit their 30-minute limits.
      - high
-     - No configuration runs under nice, no more simulations run at once than there are cores, each wall-clock limit leaves three times the run's time, and CI prints its CPU time. A CPU ledger is kept against the main that each change starts from.
+     - No configuration runs under nice. Every simulation takes one core (command benches run theirs one at a time), and the small configurations run side by side on one core each before the crossings and the models configuration each take every core, so no more simulations run at once than there are cores. Each bench's wall-clock limit leaves at least three times its run's time, and CI prints its CPU time. A CPU ledger is kept against the main that each change starts from.
      - ``.ci/run`` wall and CPU time; doc/notes/ci-cpu-ledger.md.
    * - AR6
      - A core drawn with the isolbox ring's link to VDD deleted still extracts and passes the pex match, because the project's extraction writes the isolbox on the schematic's nets.
