@@ -400,7 +400,9 @@ def model_deck(title, env, lines):
 
 def supplies(vdd, ripple=False):
     sine = f" sin({vdd:g} {RIPPLE_V:g} {RIPPLE_HZ:g})" if ripple else ""
-    return [f"vdd vdd 0 dc {vdd:g}{sine}", f"vhigh high_s 0 {vdd:g}", "rhigh high_s high 100"]
+    # 1 mOhm in series, because with the supply ideal the codes deck at ff_cold stopped on its
+    # first step ("timestep too small", vdd#branch) in one fit of the parameters
+    return [f"vdd vdd_s 0 dc {vdd:g}{sine}", "rvdd vdd_s vdd 1m", f"vhigh high_s 0 {vdd:g}", "rhigh high_s high 100"]
 
 
 def tuning_deck(env, parameters, vdd):
@@ -486,7 +488,8 @@ def transistor_readings(folder, edges, stop):
 
 def step_deck(env, parameters, vdd):
     """The model at code 7 with the transistor transient's supply step."""
-    lines = [f"vdd vdd 0 dc {vdd:g} pulse({vdd:g} {vdd + SUPPLY_STEP:g} {STEP_AT:g} {harness.EDGE:g} {harness.EDGE:g} 1 2)",
+    lines = [f"vdd vdd_s 0 dc {vdd:g} pulse({vdd:g} {vdd + SUPPLY_STEP:g} {STEP_AT:g} {harness.EDGE:g} {harness.EDGE:g} 1 2)",
+             "rvdd vdd_s vdd 1m",
              f"vhigh high_s 0 {vdd:g}", "rhigh high_s high 100", f"vtune vtune_s 0 {TUNE_MID:g}", "rtune vtune_s vtune 100"]
     lines += model_card("tank", parameters) + [model_instance("step", "tank", 7)]
     lines += harness.transient(STEP_AT + trim_bench.CAP_STEP, ["nstep#frequency"], step=SPUR_STEP)
