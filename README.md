@@ -21,50 +21,56 @@ vco4488 is a 4488 MHz LC oscillator hard macro in IHP SG13G2 for the band-3 loca
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of 2026-12-21 on commit 1a2c9bb (27 min 24 s in all on 8 cores, ending exit 0), with every block (core, bank, tail, buffer and common-mode loop) simulated from its extracted layout (capacitance only) and the inductor from its lumped model. Every row of `signoff/vco4488.toml` is met and that configuration ends SIGNOFF PASS. The worst corner is named. The binding rows are the specification's; the rows marked "own" are the project's from its design review. The phase-noise figure is an estimate from `.noise` densities, tank Q and transient amplitude, and the spur and model rows come from the Verilog-A model.
+Every figure below comes from the clean-clone `.ci/run` of 2026-12-21 on commit @COMMIT@ (@WALL@ in all on 8 cores, @CPU@ of CPU time, ending exit @EXIT@), with every block (core, bank, tail, buffer and common-mode loop) simulated from its extracted layout (capacitance only) and the inductor from its lumped model. Each row is judged over the whole operating range: 1.08 to 1.32 V, -40 to 85 C, and VTUNE 0.2 to 1.0 V where the bench sweeps it (spur, phase noise, stress and the tuning margins). The binding rows are the specification's, the rows marked "own" are the project's from its design review, and the worst corner is named. The phase-noise figure is an estimate from `.noise` densities, tank Q and transient amplitude, and the spur and model rows come from the Verilog-A model. `signoff/vco4488.toml` ends SIGNOFF OPEN, because the spur row misses the specification's -45 dBc at the low end of the tuning range and stands in `signoff/pending`.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
-| tuning margin below 4488 MHz | at least 3 % | 4.83 % | ss_cold | trim |
-| tuning margin above 4488 MHz | at least 3 % | 5.69 % | ss_hot | trim |
-| pushing, trimmed codes, 0.6 V | at most 30 MHz/V | 7.07 MHz/V | ss_hot | trim |
-| spur, 5 mV at 25 MHz (model) | at most -45 dBc | -48.09 dBc | ff_cold | model |
-| phase noise at 1 MHz, an estimate | at most -102 dBc/Hz | -108.93 dBc/Hz | ss_cold | pn |
-| bleed current error, 12 mismatch samples | at most 10 % | 6.43 % | ss_cold, sample 12 | bleed |
-| start-up to 0.6 Vppd from 1 mV | at most 30 ns | 6.45 ns | ss_hot | trim |
-| power at the trimmed codes | at most 12 mW | 9.54 mW | tt | trim |
-| largest voltage across an lv device | at most 1.5 V | 1.416 V | ss_cold | stress |
-| model against transistors | at most 0.5 % | 0.282 % | ss_hot | model |
-| function, CAP 4, TAIL 8, 0.6 V | 4353 to 4623 MHz | 4434.8 MHz | tt | function |
-| LO swing at the quad's gates | at least 0.6 Vppd | 0.799 Vppd | ss_hot | function |
-| common-mode loop phase margin | at least 45 deg | 64.7 deg | ss_cold | cmloop |
-| ripple across the varactors, 100 Ohm VTUNE (own) | at most 0.05 | 0.0162 | ff_cold, sample 7 | ripple |
-| the same, 0 Ohm VTUNE (own) | at most 0.05 | 0.0177 | ff_cold, sample 2 | ripple |
-| varactor supply sensitivity at 25 MHz, 100 Ohm (own) | at most 20 MHz/V | 14.2 MHz/V | ff_cold, sample 3 | ripple |
-| the same, 0 Ohm (own) | at most 20 MHz/V | 15.7 MHz/V | ff_cold, sample 2 | ripple |
-| bleed error at TAIL 0, 8 and 15 (own) | at most 10 % | 0.47 % | tt, TAIL 0 | bleed |
-| bleed error with EN low (own) | at most 10 % | 0.53 % | tt | bleed_idle |
-| start-up ratio of the pair (own) | at least 1.5 | 1.58 | ss_hot | pair |
-| start-up delay, 0.1 mV against 1 mV, in ln(10) time constants (own) | 0.8 to 1.25 | 0.936 | ss_hot | trim |
+| tuning margin below 4488 MHz | at least 3 % | 5.75 % | ff_cold | trim |
+| tuning margin above 4488 MHz | at least 3 % | 3.69 % | ss_cold | trim |
+| pushing, trimmed codes, 0.6 V | at most 30 MHz/V | 5.0 MHz/V | ss_hot | trim |
+| spur, 5 mV at 25 MHz, VTUNE 0.2 to 1.0 V (model) | at most -45 dBc | @SPUR@ dBc, missed | @SPURC@ | model |
+| phase noise at 1 MHz, trimmed codes, worse of 0.6 V and the steepest point, an estimate | at most -102 dBc/Hz | -105.50 dBc/Hz | ss_hot | pn |
+| bleed current error, 12 mismatch samples | at most 10 % | 7.35 % | ss_cold, sample 12 | bleed |
+| start-up to 0.6 Vppd from 1 mV | at most 30 ns | 5.98 ns | ss_hot | trim |
+| power at the trimmed codes | at most 12 mW | 9.63 mW | tt | trim |
+| largest voltage across any two terminals of any lv device | at most 1.5 V | 1.418 V | ss_cold | stress |
+| model against transistors | at most 0.5 % | @MODEL@ % | @MODELC@ | model |
+| function, CAP 4, TAIL 8, 0.6 V | 4353 to 4623 MHz | 4437.0 MHz | tt | function |
+| LO swing at the quad's gates | at least 0.6 Vppd | 0.833 Vppd | ss_hot | function |
+| common-mode loop phase margin | at least 45 deg | 64.6 deg | ss_cold | cmloop |
+| the same device voltage with 50 mV to spare (own) | at most 1.45 V | 1.418 V | ss_cold | stress |
+| ripple across the varactors, 100 Ohm, 0 Ohm and the loop filter on VTUNE (own) | at most 0.05 | 0.0162, 0.0177, 0.0138 | ff_cold | ripple |
+| varactor supply sensitivity at 25 MHz, the same three sources (own) | at most 20 MHz/V | 14.2, 15.7, 12.0 MHz/V | ff_cold | ripple |
+| model spur at VTUNE 0.6 V, the well-return fault's row (own) | at most -45 dBc | -49.19 dBc | tt | model |
+| bleed error at TAIL 0, 8 and 15, and with EN low (own) | at most 10 % | 0.11 %, 0.26 % | tt | bleed, bleed_idle |
+| start-up ratio of the pair (own) | at least 1.5 | 1.59 | ss_hot | pair |
+| start-up delay, 0.1 mV against 1 mV, in ln(10) time constants (own) | 0.8 to 1.25 | 0.94 | ss_cold | trim |
 | inductor Q at 4.5 GHz, 27 C (own) | 9.9 to 10.1 | 10.01 | tt | inductor |
 | common-mode loop gain (own) | at least 40 dB | 43.7 dB | ss_hot | cmloop |
 
-The spur row is judged on the model, which gives -51.4 dBc at tt and -48.1 dBc at ff_cold at its worst code and VTUNE source, and misses the -55 dBc stretch row at every corner. A transistor transient with the same ripple at tt and CAP 4 (`make spur-transistor` on the final design, every block extracted, run on 2026-12-21) gives -52.1 dBc with VTUNE behind 100 Ohm and -53.2 dBc behind 0 Ohm, mostly FM (3.85 mrad, 19.3 MHz/V) with 0.11 % of AM, over a numerical floor of -83.6 dBc. In the same case the model gives -52.2 and -52.3 dBc (model bench at tt in the CI run of the results above).
+The spur row is judged on the model, which the specification names for it. The model sweeps every code at VTUNE 0.2, 0.4, 0.6, 0.8 and 1.0 V with 0 and 100 Ohm of VTUNE source, and its worst lies at 0.2 V and CAP 0, where the varactor's low section is steepest. The transistors with the same ripple (`make spur-transistor` and the spur bench's 0.2 V run, every block extracted, doc/notes/spur-transistor-range.md and doc/notes/tail-steering-headroom.md) miss -45 dBc there too at ss_hot, -42.07 dBc with the tail's wider steering switch, and give -48.46 dBc at tt and -47.13 dBc at ff_cold. At tt and ff_cold the model reads 2.2 to 5.1 dB above the transistors. The design's first attempt on this row doubled the tail's steering switch, which took the tail current's supply dependence in oscillation at ss_hot from 9.7 to 0.3 % a volt and the transistor sideband from -40.07 to -42.07 dBc. The rest of that sideband comes through the varactors' and the buffer's own supply paths, and the buffer's lower gate level (for device stress) added about 2 dB of it.
 
-The bleed error is signed by corner. Over the 12 samples and both quad halves it averages -1.0 % at tt, -2.2 % at ss_cold, -3.0 % at ss_hot and +0.1 % at ff_cold, with a standard deviation of 1.4 to 2.3 %. The slow corners sit low because the reference current is 2.6 % short at ss_hot, 1.4 % of it through the 1 MOhm that the benches put across IREF. The spread is now held mostly by the threshold of the tail's reference-branch unit. The row read 10.05 % at ff_cold before two changes: the bench quad's transconductors ran 12.6 % above their 1.0 mA there (doc/notes/bleed-quad-transconductor.md), and the loop's reference unit was two tail units in place of eight (doc/notes/bleed-reference-unit.md).
+Phase noise holds the binding row with 3.5 dB to spare at its worst point, VTUNE 0.4 V at ss_hot, and meets the -108 dBc/Hz stretch row only at ss_cold. The bleed error averages 1 to 4 % by corner, with the quad's transconductors biased from a mirror of kit devices that carries 0.93 to 1.10 mA (doc/notes/bleed-transconductor-mirror.md).
 
-The phase-noise stretch row (-108 dBc/Hz) is met at every locked corner, from -110.25 dBc/Hz at ff_cold to -108.92 at ss_cold. The Rt and Rg terms and the tank term set it, and the tail term lies under the tank term.
+| Crossing configurations, same run | Worst | Crossing |
+|---|---|---|
+| LO at the quad's gates | 0.744 Vppd | ff, wcs, 85 C, 1.08 V |
+| pushing at the codes that trim chose there | 8.72 MHz/V | ss, wcs, -40 C, 1.32 V |
+| largest device voltage | 1.419 V | ss, wcs, -40 C, 1.32 V |
+| the same at ss, bcs, -40 C, 1.32 V (`signoff/vco4488_crossings_high.toml`) | 1.418 V | |
+| loop phase margin | 65.5 deg | ss, wcs, -40 C, 1.32 V |
+| loop gain (own 40 dB, pending) | 20.6 dB | ss, bcs, -40 C, 1.08 V, EN low |
+| bleed with EN low | 2.30 % | ff, wcs, 85 C, 1.08 V |
+| varactor ripple sensitivity, 100 Ohm, 0 Ohm, loop filter | 14.7, 16.8, 12.4 MHz/V | ss, bcs, -40 C, 1.08 V |
+| buffer gain (architecture's 1.2, pending) | 1.173 | ff, bcs, 85 C, 1.08 V |
 
 | Trim bench, extracted | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| chosen codes (CAP, TAIL) | 3, 6 | 3, 8 | 3, 8 | 4, 4 |
-| frequency at CAP 4, 0.6 V | 4438.6 MHz | 4432.4 MHz | 4364.1 MHz | 4496.3 MHz |
-| span of CAP 4 over 0.2 to 1.0 V | 12.1 % | 10.8 % | 11.5 % | 12.9 % |
-| power: tail; loop, buffer and bias | 3.91; 5.63 mW | 3.80; 4.77 mW | 3.77; 4.78 mW | 3.95; 6.59 mW |
+| chosen codes (CAP, TAIL) | 4, 7 | 4, 9 | 3, 9 | 4, 5 |
+| margins below / above 4488 MHz | 6.83 / 5.05 % | 6.84 / 3.69 % | 5.97 / 5.72 % | 5.75 / 7.03 % |
+| power | 9.63 mW | 8.62 mW | 8.54 mW | 10.61 mW |
 
-The trim target of 7.4 mA was the supply current at tail code 8 at tt on the schematic. The loop's reference branch now draws 0.3 mA more, so the same target gives tail codes two lower than before, 4 to 8 over the corners. At tt CAP 3 and CAP 4 lie 48.8 and 49.4 MHz from 4488 MHz, so the pick there turns on a fraction of a megahertz.
-
-Power is the macro's VDD pin plus every bench reference current, times VDD. The mixer quad has its own bench supply and is not counted. The tail's part is read from the inductor's halves. Extracted devices have no schematic names, so the trim bench reports the loop, the buffer and the bias branches together as `power_buffer_bias_mw`.
+The margin above 4488 MHz at ss_cold (3.69 %) meets the specification's 3 % but not the 4 % that the architecture aims at, because the buffer's lower gate level lifted the tank by about 5 MHz and trim moved from CAP 3 to CAP 4 there.
 
 ## Setting up and running
 
@@ -152,21 +158,7 @@ The model bench fits every parameter at each corner from runs of the whole circu
 
 The bench runs one stepped-code transient of the whole circuit with the trim bench's rig and timing (CAP 0 to 7 at TAIL 8 and 0.6 V, 10 ns a code, then VDD 20 mV higher, then TAIL 12, both at CAP 7), and reads each frequency from zero crossings of LOP - LON over the last 6 ns of its step. It then runs the model in ngspice: a DC sweep of VTUNE for every code, a transient of the eight codes read from zero crossings as on the transistors, and the 5 mV, 25 MHz ripple on VDD at every code, at VTUNE 0.2, 0.4, 0.6, 0.8 and 1.0 V, with 0 and 100 Ohm of VTUNE source (80 instances, each with its carrier at its own VTUNE). The spur is the larger sideband of the FM and AM tones at 25 MHz in the model's excess phase and amplitude, at the worst code, VTUNE and source, which the bench prints beside the worst at each VTUNE. The bench writes `tuning.csv` (VTUNE 0.2 to 1.0 V for every code), `codes.csv` (transistors against model), `spur.csv` (every ripple case) and `parameters.csv` into its run folder for the datasheet.
 
-| Model bench, every block but the loop extracted | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| worst model error at 0.6 V, code | 0.169 %, 4 | 0.195 %, 7 | 0.281 %, 4 | 0.160 %, 4 |
-| spur, worst code and VTUNE source | -51.3 dBc, 7, 100 Ohm | -52.9 dBc, 0, 0 Ohm | -53.1 dBc, 0, 0 Ohm | -48.3 dBc, 0, 100 Ohm |
-| supply sensitivity at 25 MHz, same case | 21.8 MHz/V | 14.2 MHz/V | 11.6 MHz/V | 34.0 MHz/V |
-| varactors' share of the ripple (AC), 100 and 0 Ohm | 0.0139, 0.0150 | 0.0134, 0.0137 | 0.0137, 0.0138 | 0.0147, 0.0171 |
-| tank swing against supply, code 7 | 0.17 /V | 0.23 /V | 0.57 /V | 0.07 /V |
-| frequency after the supply step, transistors (model's varactors) | -16.7 MHz/V (-0.8) | 0.0 MHz/V (7.6) | -6.7 MHz/V (2.7) | -29.6 MHz/V (-15.6) |
-| static pushing of the model, worst code | 6.2 MHz/V | 8.6 MHz/V | 8.9 MHz/V | 2.1 MHz/V |
-| span of CAP 4 over 0.2 to 1.0 V, model (trim bench) | 12.5 % (11.8 %) | 11.9 % (10.6 %) | 12.0 % (11.3 %) | 13.0 % (12.6 %) |
-| slope of CAP 4 at 0.6 V, model | 608 MHz/V | 694 MHz/V | 532 MHz/V | 709 MHz/V |
-| tank swing at code 7, model (transistors) | 1.19 Vppd (1.15) | 1.39 Vppd (1.39) | 0.98 Vppd (0.86) | 1.39 Vppd (1.40) |
-| CPU time of the run | 172 s | 179 s | 193 s | 182 s |
-
-Each column is one `signoff sim` run of the model bench, most of whose time is the stepped transient. The trim bench's spans come from the CI run above. At tt and CAP 4 the model gives -52.2 and -52.1 dBc with 0 and 100 Ohm on VTUNE, where the transistor ripple transient gives -53.1 and -52.1 dBc. The spur meets the specification's -45 dBc at every corner, with 3.3 dB to spare at ff_cold, and misses the -55 dBc stretch row.
+The model's figures at each corner (worst error at 0.6 V, the spur over the tuning range, the drawn well network) are in the results above and in doc/notes/spur-tuning-range.md, doc/notes/model-well-network.md and doc/notes/model-held-swing.md.
 
 When a code turns bank units off, their drains recharge towards VBSW through their 61 kOhm bias resistors with a time constant near 21 ns, so the stepped transient reads those codes a little low. This is the largest part of the model's error, at code 4 at three of the four corners.
 
@@ -180,49 +172,22 @@ The configuration plants a circuit fault that the model must catch (`tests/fault
 | trim | command, `benches/trim_bench.py` | readings, chosen codes, f(0.2), f(0.6), f(1.0) for every code, margins, pushing, start-up from 1 mV and 0.1 mV, power itemised |
 | pushing | deck | frequency at 1.08, 1.2 and 1.32 V and pushing at the codes given by the corner's trim_cap and trim_tail |
 | stress | command, `benches/stress_bench.py` | max_terminal_v over all six terminal pairs of every lv device of the simulated netlist and of the bench quad, at CAP 0, TAIL 15, VTUNE 0.2 and 1.0 V, with the worst device, pair and VTUNE |
-| bleed | deck | bleed_error_pct, switch_source_v, gm_vds_v, lo_vppd with the quad loaded, 12 mismatch samples a corner |
+| bleed | deck | bleed_error_pct, switch_source_v, gm_vds_v, lo_vppd, gm_current_ma with the quad loaded, 12 mismatch samples a corner, read over 40 LO cycles from 170 ns, or from 310 ns when the bleed still moves between two early windows (window_ns, settling_pct) |
 | bleed_idle | deck | bleed error and switch-source voltage with EN low, the low end of the bleed bench's sweep over TAIL 0, 8 and 15 at tt |
-| pn | command, `benches/pn_bench.py` | pn_1mhz_dbc_hz, an estimate, and its terms (tank, Rg, Rt, VTUNE, VBVAR and VBSW sources, tail, tail filter) |
+| pn | command, `benches/pn_bench.py` | pn_1mhz_dbc_hz, an estimate, at the codes that the trim picks at the corner, the worse of VTUNE 0.6 V and the steepest point of the oscillating tank's tuning curve (pn_vtune_v), and every term at both points (mid_ and steep_: tank, Rg, Rt, VTUNE, VBVAR and VBSW sources, tail, tail filter) |
 | cmloop | deck | phase_margin_deg, loop_gain_db, unity_gain_mhz by loop break, worse of the two ends of the bias node's range |
 | pair | deck | the pair's net negative conductance at balance against the unbiased tank's, read from the tank's admittance, and the start-up ratio |
-| ripple | deck | the varactors' share of 25 MHz supply ripple at 0 and 100 Ohm of VTUNE source, and the same in MHz/V through the bench's own tuning slope |
+| ripple | deck | the varactors' share of 25 MHz supply ripple at 0 and 100 Ohm of VTUNE source and with VTUNE driven from a second-order loop filter, and the same in MHz/V through the bench's own tuning slope |
 | inductor | deck | the inductor model's Q, inductance and parallel resistance at 4.5 GHz |
-| model | command, `benches/model_bench.py` | freq_error_pct and spur_dbc of the Verilog-A model, fitted at the corner, and the figures behind them |
+| model | command, `benches/model_bench.py` | freq_error_pct, and spur_dbc over every code, VTUNE 0.2 to 1.0 V and both source ends with its code, VTUNE and source, of the Verilog-A model fitted at the corner, and the figures behind them |
 | spur | command, `benches/spur_bench.py`, outside CI | sidebands of a 5 mV, 25 MHz supply ripple on the LO at CAP 0 and VTUNE 0.2, 0.6 and 1.0 V behind 100 Ohm, their FM and AM parts, the same run without ripple as the floor, and the model's figure at each point |
 | bank, tail, buffer, core | decks | each drawn block's own row (switch Q, current at code 8, gain into the quad, tank capacitance a side) |
 
 The phase-noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the bench takes Leeson's tank term with a noise factor from `.noise` at the pair's balance point, and each bias resistor's FM term from `.noise` at 1 MHz times the measured slope of its own varactor section.
 
-`signoff/vco4488_crossings.toml` runs function, stress, cmloop, ripple, bleed_idle, pushing and the buffer's bench at five crossings of the transistor, passive, supply and temperature corners, those that failed or came within 20 % of a limit in single runs outside CI. Its pushing row uses the codes that the trim bench chose at each crossing on the schematic. `make trim-crossings` runs the whole trim bench at those crossings.
-
 ## Crossings
 
-Each block's shortest benches were run once outside CI at eight crossings of the transistor corner, the passive corner, the supply and the temperature, with the core, the bank, the tail and the buffer extracted and the loop on its schematic (`signoff sim` with a scratch configuration that adds the corners). The function, pushing (CAP 4, TAIL 8), pair and ripple figures are the whole circuit's. The LO row, the loop's phase margin, stress, ripple, bleed and pushing hold at every crossing. The loop's gain misses the project's 40 dB at ss, bcs, -40 C, 1.08 V with EN low, and the buffer's gain misses the architecture's 1.2 at three hot crossings (both in `signoff/pending`).
-
-| Crossing (process, passives, temperature, supply) | LO, Vppd | f at CAP 4, MHz | stress, V | pushing, MHz/V | ripple, MHz/V at 100 / 0 Ohm | start-up ratio | buffer gain | loop gain, dB / margin, deg | bleed, EN low |
-|---|---|---|---|---|---|---|---|---|---|
-| ss, bcs, -40 C, 1.08 V | 0.90 | 4630.8 | 1.405 | 11.3 | 14.7 / 16.7 | 2.48 | 1.44 | 20.5 / 66.5 | 0.15 % |
-| ff, wcs, 85 C, 1.08 V | 0.70 | 4267.8 | 1.290 | 1.0 | 7.4 / 7.6 | 1.57 | 1.10 | 42.9 / 71.1 | 1.55 % |
-| ff, bcs, 85 C, 1.08 V | 0.71 | 4452.0 | 1.286 | 0.8 | 9.8 / 10.8 | 1.65 | 1.11 | 42.9 / 72.0 | 0.59 % |
-| ss, wcs, -40 C, 1.32 V | 0.99 | 4434.4 | 1.418 | 10.6 | 11.2 / 11.5 | 2.44 | 1.51 | 48.7 / 66.1 | 0.52 % |
-| sf, typical, -40 C, 1.08 V | 0.92 | 4443.8 | 1.400 | 7.9 | 12.6 / 13.6 | 2.40 | 1.45 | 46.3 / 65.4 | 0.76 % |
-| sf, typical, 85 C, 1.08 V | 0.79 | 4393.6 | 1.307 | 2.0 | 8.6 / 9.1 | 1.60 | 1.20 | 43.3 / 72.1 | 1.46 % |
-| fs, typical, -40 C, 1.08 V | 0.88 | 4481.0 | 1.384 | 2.7 | 12.6 / 13.7 | 2.39 | 1.42 | 48.3 / 65.5 | 0.23 % |
-| fs, typical, 85 C, 1.08 V | 0.74 | 4420.4 | 1.299 | 3.0 | 8.7 / 9.3 | 1.61 | 1.15 | 43.0 / 72.0 | 0.74 % |
-
-The bank's switch Q at those crossings (schematic) is 44.6 at its lowest (ff, wcs, 85 C), and the tail's current at code 8 stays within 3.47 to 3.52 mA. The two crossings where the first circuit broke now hold: at ss, bcs, -40 C, 1.08 V the LO is 0.90 Vppd (0.40 before) and the bleed with EN low is 0.15 % off (5.7 % before), and at ff, wcs, 85 C, 1.08 V pushing at the trimmed codes is 3.7 MHz/V (39 before).
-
-`signoff/vco4488_crossings.toml` holds five of these, the ones that failed or came nearest a limit, and runs function, stress, cmloop, ripple, bleed_idle, pushing and the buffer bench there in CI. The trim bench chose each crossing's codes in a whole run of its own on the schematic (`signoff sim` with `--schematic`), which the table below records. `make trim-crossings` runs the same bench on the extracted blocks; it has not been run in full.
-
-| Crossing, trim bench, schematic | Codes (CAP, TAIL) | Margins below / above | Pushing, MHz/V | Start-up, ns | Power, mW |
-|---|---|---|---|---|---|
-| tt, for comparison | 5, 8 | 6.91 / 6.20 % | 3.8 | 4.35 | 9.62 |
-| ss, bcs, -40 C, 1.08 V | 7, 9 | 5.64 / 6.27 % | 7.3 | 3.37 | 8.78 |
-| ff, wcs, 85 C, 1.08 V | 3, 9 | 7.20 / 6.70 % | 3.7 | 5.68 | 8.61 |
-| ff, bcs, 85 C, 1.08 V | 5, 7 | 6.99 / 6.71 % | 2.8 | 6.55 | 8.70 |
-| fs, typical, 85 C, 1.08 V | 4, 8 | 5.75 / 7.94 % | 1.5 | 5.98 | 8.59 |
-| ss, wcs, -40 C, 1.32 V | 5, 9 | 6.91 / 4.82 % | 9.5 | 3.13 | 10.66 |
-| sf, typical, 85 C, 1.08 V | 4, 9 | 6.52 / 7.32 % | 1.5 | 5.63 | 8.64 |
+`signoff/vco4488_crossings.toml` runs function, stress, cmloop, ripple, bleed_idle, pushing and the buffer bench at five crossings of the transistor, passive, supply and temperature corners, those that failed or came within 20 % of a limit in single runs of the first circuit: ss, bcs, -40 C, 1.08 V (ss_bcs_cold), ff, wcs, 85 C, 1.08 V (ff_wcs_hot), ff, bcs, 85 C, 1.08 V (ff_hot_low), fs, typical, 85 C, 1.08 V (fs_hot) and ss, wcs, -40 C, 1.32 V (ss_cold_high). Its pushing row uses the codes that the trim bench chose at each crossing on the schematic (the corners' trim_cap and trim_tail). A configuration holds at most five corners, so the crossing where the buffer pair's gate to bulk was found at 1.52 V, ss, bcs, -40 C, 1.32 V, has a configuration of its own (`signoff/vco4488_crossings_high.toml`) with the stress and LO rows. `make trim-crossings` runs the whole trim bench at the five crossings; it has not been run on the present design. The figures of both configurations are in the results above.
 
 ## Repository
 
@@ -317,14 +282,6 @@ The bank's configuration plants a layout fault (`tests/faults/bank_bias_via_unmi
 
 ## Open items
 
-`signoff run signoff/vco4488.toml --release` was run on 2026-12-21 in the working tree at commit 257f612 (the design, benches and configuration of the results above, with only documents changed after them), and took 26 min. Its last line was:
-
-```
-SIGNOFF PASS vco4488: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
-```
-
-Its spec check passed 23 of 23 rows and its faults check 2 of 2. An earlier release run at 2d55067, before the bleed sweep moved onto the bleed and bleed_idle benches, ended with the same line. The stretch rows are printed and gate nothing: the spur misses -55 dBc (-48.09 dBc at ff_cold, model), and the phase noise meets -108 dBc/Hz (-108.93 dBc/Hz at ss_cold, an estimate).
-
-Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The LVS of the core and of the loop stands as a 'tool:' row, because signoff's schematic reader does not know the kit's isolbox. At the crossings, the loop's gain with EN low at ss, bcs, -40 C, 1.08 V and the buffer's gain at three hot crossings miss their own budgets. The last clean-clone CI run took 27 min 24 s, within the specification's aim of 30 minutes, and the two before it on the same machine took 35 min 4 s and 33 min 3 s with slightly more simulation (doc/notes/bench-cpu-time.md).
+Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The specification's spur row misses -45 dBc at the low end of the tuning range, on the model and on the transistors at ss_hot, after one design attempt, so no release can be cut. The LVS of the core and of the loop stands as a 'tool:' row, because signoff's schematic reader does not know the kit's isolbox. At the crossings, the loop's gain with EN low at ss, bcs, -40 C, 1.08 V and the buffer's gain at two hot crossings miss their own budgets. The design-review findings that come with the drawn macro and the three bands (AR6 to AR11, PR1 to PR4), the 3960 and 3432 MHz instances and the loop dividers are listed there as parts not built yet. The CPU time of CI and each bench, against the main that this work started from, is in doc/notes/ci-cpu-ledger.md.
 
 The macro holds no clocked logic. EN and the trim codes drive transistor switches and the enable inverters, so there is no logic bench, reset test or OpenROAD flow.
