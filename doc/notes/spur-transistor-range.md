@@ -34,4 +34,4 @@ After the buffer's gate level came down for device stress and the tail's steerin
 | ss_hot | 0.6 V | -46.94 dBc | 34.0 MHz/V | 2410 ppm | -45.56 dBc | +1.4 dB |
 | ss_hot | 1.0 V | -49.52 dBc | 22.9 MHz/V | 2573 ppm | -47.13 dBc | +2.4 dB |
 
-The floor reads -80.2 dBc at tt, -92.9 dBc at ff_cold and -68.5 dBc at ss_hot. The transistors miss the specification's -45 dBc at ss_hot and 0.2 V only, and the model is pessimistic at every point, by 1.4 to 5.2 dB, so it misses the 1.5 dB agreement everywhere but ss_hot at 0.6 V. At ss_hot the sideband at 0.6 V moved from -54.7 to -46.9 dBc against the first table, mostly through the buffer's lower gate level, whose input capacitance now follows VDD more.
+The floor reads -80.2 dBc at tt, -92.9 dBc at ff_cold and -68.5 dBc at ss_hot. The transistors miss the specification's -45 dBc at ss_hot and 0.2 V only, and the model is pessimistic at every point, by 1.4 to 5.2 dB, so it misses the 1.5 dB agreement everywhere but ss_hot at 0.6 V. At ss_hot the sideband at 0.6 V moved from -54.7 to -46.9 dBc against the first table. Between the two tables the buffer's gate level, the tail's steering switch and the quad's bias all changed, and their shares of that move were not measured apart.
