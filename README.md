@@ -21,20 +21,20 @@ vco4488 is a 4488 MHz LC oscillator hard macro in IHP SG13G2 for the band-3 loca
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of 2026-12-21 on commit @COMMIT@ (@WALL@ in all on 8 cores, @CPU@ of CPU time, ending exit @EXIT@), with every block (core, bank, tail, buffer and common-mode loop) simulated from its extracted layout (capacitance only) and the inductor from its lumped model. Each row is judged over the whole operating range: 1.08 to 1.32 V, -40 to 85 C, and VTUNE 0.2 to 1.0 V where the bench sweeps it (spur, phase noise, stress and the tuning margins). The binding rows are the specification's, the rows marked "own" are the project's from its design review, and the worst corner is named. The phase-noise figure is an estimate from `.noise` densities, tank Q and transient amplitude, and the spur and model rows come from the Verilog-A model. `signoff/vco4488.toml` ends SIGNOFF OPEN, because the spur row misses the specification's -45 dBc at the low end of the tuning range and stands in `signoff/pending`.
+Every figure below comes from the clean-clone `.ci/run` of 2026-12-21 on commit 27fdf09 (28 min 36 s in all on 8 cores, 10493 s of CPU time, ending exit 0), with every block (core, bank, tail, buffer and common-mode loop) simulated from its extracted layout (capacitance only) and the inductor from its lumped model. Each row is judged over the whole operating range: 1.08 to 1.32 V, -40 to 85 C, and VTUNE 0.2 to 1.0 V where the bench sweeps it (spur, phase noise, stress and the tuning margins). The binding rows are the specification's, the rows marked "own" are the project's from its design review, and the worst corner is named. The phase-noise figure is an estimate from `.noise` densities, tank Q and transient amplitude, and the spur and model rows come from the Verilog-A model. `signoff/vco4488.toml` ends SIGNOFF OPEN, because the spur row misses the specification's -45 dBc at the low end of the tuning range and stands in `signoff/pending`.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
 | tuning margin below 4488 MHz | at least 3 % | 5.75 % | ff_cold | trim |
 | tuning margin above 4488 MHz | at least 3 % | 3.69 % | ss_cold | trim |
 | pushing, trimmed codes, 0.6 V | at most 30 MHz/V | 5.0 MHz/V | ss_hot | trim |
-| spur, 5 mV at 25 MHz, VTUNE 0.2 to 1.0 V (model) | at most -45 dBc | @SPUR@ dBc, missed | @SPURC@ | model |
+| spur, 5 mV at 25 MHz, VTUNE 0.2 to 1.0 V (model) | at most -45 dBc | -39.04 dBc, missed | ss_hot, VTUNE 0.2 V, CAP 0, 100 Ohm | model |
 | phase noise at 1 MHz, trimmed codes, worse of 0.6 V and the steepest point, an estimate | at most -102 dBc/Hz | -105.50 dBc/Hz | ss_hot | pn |
-| bleed current error, 12 mismatch samples | at most 10 % | 7.35 % | ss_cold, sample 12 | bleed |
+| bleed current error, 12 mismatch samples | at most 10 % | 7.36 % | ss_cold, sample 12 | bleed |
 | start-up to 0.6 Vppd from 1 mV | at most 30 ns | 5.98 ns | ss_hot | trim |
 | power at the trimmed codes | at most 12 mW | 9.63 mW | tt | trim |
 | largest voltage across any two terminals of any lv device | at most 1.5 V | 1.418 V | ss_cold | stress |
-| model against transistors | at most 0.5 % | @MODEL@ % | @MODELC@ | model |
+| model against transistors | at most 0.5 % | 0.251 % | ss_hot | model |
 | function, CAP 4, TAIL 8, 0.6 V | 4353 to 4623 MHz | 4437.0 MHz | tt | function |
 | LO swing at the quad's gates | at least 0.6 Vppd | 0.833 Vppd | ss_hot | function |
 | common-mode loop phase margin | at least 45 deg | 64.6 deg | ss_cold | cmloop |

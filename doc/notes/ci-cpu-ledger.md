@@ -9,9 +9,9 @@ Each is one clean-clone `.ci/run` (`/usr/bin/time`, user plus system time of eve
 | Run | Wall time | CPU time | Exit |
 |---|---|---|---|
 | before, 6ebaab3 | 54 min 2 s | 11725 s (user 11609, system 116) | 2 |
-| after | WALL_AFTER | CPU_AFTER | EXIT_AFTER |
+| after, 27fdf09 | 28 min 36 s | 10493 s (user 10397, system 96) | 0 |
 
-The run before exited 2, because its crossing configuration ran at nice 10 beside the models configuration and five of its runs (pushing at four crossings, stress at one) reached their 30-minute limit. The killed runs had taken part of their CPU time, so a whole run before would have cost a little more. Three other jobs shared the machine during that run, about two cores' worth. The run after had the machine to itself.
+The run after took 0.89 of the CPU time before. Two earlier clean-clone runs of this change, at 19e9c29 and d20f018, took 10000 s and 11078 s and exited 2 (a bleed draw with no operating point, then a model deck that stopped on its first step), so the same work moves by about 10 % between runs. The run before exited 2, because its crossing configuration ran at nice 10 beside the models configuration and five of its runs (pushing at four crossings, stress at one) reached their 30-minute limit. The killed runs had taken part of their CPU time, so a whole run before would have cost a little more. Three other jobs shared the machine during that run, about two cores' worth. The run after had the machine to itself.
 
 ## Benches
 
