@@ -299,7 +299,7 @@ def pn_plot(runs, path):
     axes.set_xticklabels(names, rotation=35, ha="right", fontsize=7)
     axes.set_ylabel("dBc/Hz at 1 MHz")
     axes.set_ylim(-160, -95)
-    axes.set_title("phase-noise terms at the worse tuning point, an estimate from .noise (extracted)", fontsize=9)
+    axes.set_title("phase-noise terms at the worse tuning point, estimate (extracted)", fontsize=9)
     axes.legend(fontsize=7, ncol=4)
     axes.grid(alpha=0.3, axis="y")
     figure.tight_layout()
