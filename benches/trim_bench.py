@@ -103,7 +103,7 @@ def main():
     env = harness.environment()
     vdd = env["vdd"]
 
-    # readings at mid-tune, as a tester takes them
+    # readings at mid-tune, each read a few ns after its code's step, before the supply current settles
     cap_steps = schedule(range(8), FIRST, CAP_STEP)
     text, edges, stop = stepped("cap_readings", env, TUNE_MID, None, TAIL_NOMINAL, vdd, cap_steps)
     folder = harness.simulate_all({"cap_readings": text}, env)["cap_readings"]

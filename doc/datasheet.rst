@@ -56,7 +56,7 @@ Pins
      - tail current code, 150 uA a step from 2.4 mA
    * - EN
      - input
-     - 1.2 V CMOS
+     - 1.2 V CMOS from a kit inverter or buffer of drive 1 or more (sg13g2_inv_1, sg13g2_buf_1)
      - steers the tail current into the pair
    * - IREF
      - input
@@ -78,6 +78,8 @@ Pins
      - output
      - common mode set by the loop
      - LO to the mixer quad's gates
+
+The tail's steering line couples into EN at each edge, and a weaker pull-up, such as a NOR gate's, lets EN rise past the 1.5 V device rating at 1.32 V.
 
 Operating conditions
 ====================
@@ -168,7 +170,7 @@ The readings file has the header ``kind,code,value`` and one line for each capac
 - a target current that no tail code reaches, or a target outside its range
 - a reading against its codes' order: frequency must fall as the capacitor code rises and current must rise with the tail code. A step the wrong way of up to 2 MHz or 0.02 mA is accepted as the tester's repeatability, far under one code's step of about 90 MHz or 0.13 mA, and a larger one stops the procedure with a message that names both readings.
 
-The target of 7.4 mA was the supply current at tail code 8 at tt on the schematic before the loop's reference branch grew to 400 uA, and it now gives tail codes 5 to 9 over the corners. The trim bench simulates the readings at each corner with stepped-code transients, as a tester takes them, applies the same procedure and measures the rows at the chosen codes. Before trim, the frequency at CAP 4 and 0.6 V lies between 4367 MHz (ss_hot) and 4497 MHz (ff_cold) over the corners, and mismatch moves it by 1.8 to 2.4 MHz rms at each corner (``make spread`` on the design of commit 27fdf09, 12 samples a corner, extracted). A capacitor step is 70 to 110 MHz at mid-tune (the transistor frequencies of the model bench at tt, extracted), so the trimmed frequency lies within half a step of 4488 MHz and the tuning range keeps at least 3.69 % on either side at every corner (ss_cold, above 4488 MHz, in the clean-clone run on 27fdf09). The chosen codes and the spread are in the tables above.
+The target of 7.4 mA was the supply current at tail code 8 at tt on the schematic before the loop's reference branch grew to 400 uA, and on the trim bench's readings it gives tail codes 5 to 9 over the corners. The trim bench simulates the readings at each corner with stepped-code transients, with each tail code read 3 to 6 ns after its step, before the supply current settles, applies the same procedure and measures the rows at the chosen codes. Before trim, the frequency at CAP 4 and 0.6 V lies between 4367 MHz (ss_hot) and 4497 MHz (ff_cold) over the corners, and mismatch moves it by 1.8 to 2.4 MHz rms at each corner (``make spread`` on the design of commit 27fdf09, 12 samples a corner, extracted). A capacitor step is 70 to 110 MHz at mid-tune (the transistor frequencies of the model bench at tt, extracted), so the trimmed frequency lies within half a step of 4488 MHz and the tuning range keeps at least 3.69 % on either side at every corner (ss_cold, above 4488 MHz, in the clean-clone run on 27fdf09). The chosen codes and the spread are in the tables above.
 
 Model
 =====

@@ -31,7 +31,7 @@ CORNER_SPREAD = {"power": ("trim", "power_mw")}
 MACRO_ROWS = [
     ("tuning_margin_below", "tuning margin below 4488 MHz", "%", 2),
     ("tuning_margin_above", "tuning margin above 4488 MHz", "%", 2),
-    ("pushing", "pushing at the trimmed codes, 0.6 V", "MHz/V", 2),
+    ("pushing", "pushing at the trimmed codes, 0.6 V, read 20 to 30 ns after enable", "MHz/V", 2),
     ("spur", "spur, 5 mV at 25 MHz on VDD", "dBc", 1),
     ("phase_noise", "phase noise at 1 MHz, an estimate", "dBc/Hz", 2),
     ("bleed_current", "bleed current error, 12 samples", "%", 2),
@@ -49,6 +49,12 @@ MACRO_ROWS = [
     ("pair_startup_ratio", "pair start-up ratio", "", 2),
     ("inductor_q", "inductor Q at 4.5 GHz", "", 2),
 ]
+
+
+# what the pushing rows read, below the results table
+PUSHING_NOTE = ("Pushing is the larger secant over 1.08 to 1.2 V and 1.2 to 1.32 V, with the frequency read 20 to 30 ns "
+                "after enable, before it settles. The settled slope and the slope over a narrower supply step were not "
+                "measured and can be larger.")
 
 
 # inputs
@@ -158,6 +164,7 @@ def results_table(rows, runs, label):
         lines += [f"   * - {text}", f"     - {limit_text(low, high)}", f"     - {cell(min(numbers), decimals)}",
                   f"     - {typical_text}", f"     - {cell(max(numbers), decimals)}", f"     - {unit}", f"     - {kind}"]
     lines += ["", "Missed in this run: " + (", ".join(missed) if missed else "none") + "."]
+    lines += ["", PUSHING_NOTE]
     return lines
 
 
@@ -180,7 +187,8 @@ def crossing_table(rows, label, config="vco4488_crossings", where="the five cros
 
 def trim_table(runs, label):
     lines = [
-        f"Trim bench at each corner, from {label}, extracted.",
+        f"Trim bench at each corner, from {label}, extracted. The tail code is chosen from readings taken before "
+        "the supply current settles (see Trim); a tester that reads settled currents can choose a tail code one lower.",
         "",
         *table_head("Corner", "CAP, TAIL", "f at CAP 4, 0.6 V (MHz)", "span of the chosen code (%)", "supply current (mA)",
                     "power (mW)"),
@@ -198,6 +206,7 @@ def kvco_table(runs, label):
     """Tuning slope at 0.6 V of every code and corner, from the model's tuning curve, which falls with VTUNE."""
     lines = [
         f"Kvco at VTUNE 0.6 V in MHz/V, the secant over 0.55 to 0.65 V of the model's tuning curve fitted at each corner, from {label}.",
+        "These are the model's slopes, which have not been checked against the transistors.",
         "Frequency falls as VTUNE rises, so every slope is negative.",
         "",
         *table_head("CAP", *CORNERS),

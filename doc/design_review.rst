@@ -288,6 +288,11 @@ The release was run away from the points that its benches fix, its clean-clone C
      - low
      - Readings against their codes' order by more than the tester's repeatability (2 MHz, 0.02 mA) are refused, naming both readings.
      - tests/test_trim.py with the cases in tests/cases/ in both orders and within the tolerance.
+   * - AR14
+     - EN's pin table named no driver; a NOR gate lets EN pass 1.5 V at 1.32 V. Pushing, Kvco and trim codes were overstated.
+     - medium
+     - Pin tables name EN's driver; three statements narrowed.
+     - Documents only.
 
 Review of the plan after the release
 ------------------------------------

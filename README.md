@@ -1,6 +1,6 @@
 # vco4488
 
-vco4488 is a 4488 MHz LC oscillator hard macro in IHP SG13G2 for the band-3 local oscillator of a multiband OFDM UWB receiver, with its production trim. It runs from the 1.2 V supply that it shares with the baseband logic, so its main figure is frequency pushing, which must stay at or below 30 MHz/V. A cross-coupled NMOS pair in an isolated p-well drives a centre-tapped inductor whose centre tap is on VDD. Every element that hangs on the tank is biased so that a supply change moves no voltage across it. The varactor of each side is split into three sections whose gates sit on VSS, on VBVAR and on a tap between VBSW and VBVAR, so their C-V steps overlap over the tuning range and the slope at mid-tune stays near 700 MHz/V. A differential buffer, AC-coupled from the tank, drives the gates of the radio's mixer quad through couplers, and a common-mode loop sets the quad's gate bias through resistors from a node of its own, so that the mixer's bleed resistor carries its nominal current under LO swing.
+vco4488 is a 4488 MHz LC oscillator hard macro in IHP SG13G2 for the band-3 local oscillator of a multiband OFDM UWB receiver, with its production trim. It runs from the 1.2 V supply that it shares with the baseband logic, so its main figure is frequency pushing, which must stay at or below 30 MHz/V. A cross-coupled NMOS pair in an isolated p-well drives a centre-tapped inductor whose centre tap is on VDD. Every element that hangs on the tank is biased so that a supply change moves no voltage across it. The varactor of each side is split into three sections whose gates sit on VSS, on VBVAR and on a tap between VBSW and VBVAR, so their C-V steps overlap over the tuning range. A differential buffer, AC-coupled from the tank, drives the gates of the radio's mixer quad through couplers, and a common-mode loop sets the quad's gate bias through resistors from a node of its own, so that the mixer's bleed resistor carries its nominal current under LO swing.
 
 ```
              VDD (centre tap)
@@ -27,7 +27,7 @@ Every figure below comes from the clean-clone `.ci/run` of 2026-12-21 on commit 
 |---|---|---|---|---|
 | tuning margin below 4488 MHz | at least 3 % | 5.75 % | ff_cold | trim |
 | tuning margin above 4488 MHz | at least 3 % | 3.69 % | ss_cold | trim |
-| pushing, trimmed codes, 0.6 V | at most 30 MHz/V | 5.0 MHz/V | ss_hot | trim |
+| pushing, trimmed codes, 0.6 V, read 20 to 30 ns after enable (see Trim) | at most 30 MHz/V | 5.0 MHz/V | ss_hot | trim |
 | spur, 5 mV at 25 MHz, VTUNE 0.2 to 1.0 V (model) | at most -45 dBc | -39.04 dBc, missed | ss_hot, VTUNE 0.2 V, CAP 0, 100 Ohm | model |
 | phase noise at 1 MHz, trimmed codes, worse of 0.6 V and the steepest point, an estimate | at most -102 dBc/Hz | -105.50 dBc/Hz | ss_hot | pn |
 | bleed current error, 12 mismatch samples | at most 10 % | 7.36 % | ss_cold, sample 12 | bleed |
@@ -55,7 +55,7 @@ Phase noise holds the binding row with 3.5 dB to spare at its worst point, VTUNE
 | Crossing configurations, same run | Worst | Crossing |
 |---|---|---|
 | LO at the quad's gates | 0.744 Vppd | ff, wcs, 85 C, 1.08 V |
-| pushing at the codes that trim chose there | 8.72 MHz/V | ss, wcs, -40 C, 1.32 V |
+| pushing at the codes that trim chose there, read 20 to 30 ns after enable | 8.72 MHz/V | ss, wcs, -40 C, 1.32 V |
 | largest device voltage | 1.419 V | ss, wcs, -40 C, 1.32 V |
 | the same at ss, bcs, -40 C, 1.32 V (`signoff/vco4488_crossings_high.toml`) | 1.418 V | |
 | loop phase margin | 65.5 deg | ss, wcs, -40 C, 1.32 V |
@@ -66,7 +66,7 @@ Phase noise holds the binding row with 3.5 dB to spare at its worst point, VTUNE
 
 | Trim bench, extracted | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| chosen codes (CAP, TAIL) | 4, 7 | 4, 9 | 3, 9 | 4, 5 |
+| chosen codes (CAP, TAIL); a tester that reads settled currents can choose a tail code one lower | 4, 7 | 4, 9 | 3, 9 | 4, 5 |
 | margins below / above 4488 MHz | 6.83 / 5.05 % | 6.84 / 3.69 % | 5.97 / 5.72 % | 5.75 / 7.03 % |
 | power | 9.63 mW | 8.62 mW | 8.54 mW | 10.61 mW |
 
@@ -95,7 +95,7 @@ The project needs ngspice, Magic, OpenVAF, a Python with the klayout module (`$P
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | shared with the baseband logic |
 | VTUNE | input | 0.2 to 1.0 V, no DC current, source impedance at most 100 Ohm at 25 MHz | tuning voltage, through Rt to the varactor well node; frequency falls as VTUNE rises |
-| EN | input | 1.2 V CMOS, asserted at least 60 us after VDD and IREF are up | steers the tail current into the pair |
+| EN | input | 1.2 V CMOS from a kit inverter or buffer of drive 1 or more (sg13g2_inv_1, sg13g2_buf_1), asserted at least 60 us after VDD and IREF are up | steers the tail current into the pair |
 | CAP[2:0] | input | 1.2 V CMOS | capacitor code, 1 adds capacitance |
 | TAIL[3:0] | input | 1.2 V CMOS | tail current code, 150 uA a step from 2.4 mA |
 | IREF | input | 50 uA into the pin | reference current for every mirror |
@@ -103,6 +103,8 @@ The project needs ngspice, Magic, OpenVAF, a Python with the klayout module (`$P
 | VBSW | input | 0.9 V, sources up to 0.31 mA, source impedance at most 100 Ohm at 25 MHz | off-switch drain bias, upper leg of the upper sections' taps |
 | VBBUF | input | 0.8 V, sinks up to 13 uA | lower leg of the buffer gate-bias divider, whose upper leg is VDD |
 | LOP, LON | output | common mode set by the loop | to the mixer quad's gates |
+
+The tail's steering line couples into EN at each edge, and a weaker pull-up, such as a NOR gate's, lets EN rise past the 1.5 V device rating at 1.32 V.
 
 Supply rejection relies on equal time constants at the varactor gates (Rg Cc) and at the well (Rt Ct), and the source impedance of VTUNE, VBVAR and VBSW adds to Rt and Rg. The matched time constant is centred on 50 Ohm of VTUNE source, and the ripple bench holds the varactors' share of a 25 MHz supply ripple at both ends of the allowed range (0 and 100 Ohm) and with VTUNE driven from a second-order loop filter (100 pF at the pin in parallel with 5 kOhm and 1 nF, 64 Ohm at 25 MHz). A PLL's loop filter meets the rule when the capacitor directly at the pin is 64 pF or more. The tail's gate-line filter settles about 60 us after power-up, which sets the delay before EN.
 
@@ -114,7 +116,7 @@ The production trim is the Python package `trim`. It reads tester readings, one 
 python3 -m trim readings.csv --target-ma 7.4
 ```
 
-The trim bench simulates the readings at each corner with stepped-code transients, applies the same procedure with a target of 7.4 mA (tail code 8 at tt on the schematic), and measures the tuning ends, pushing over 1.08, 1.2 and 1.32 V, start-up and power at the chosen codes.
+The trim bench simulates the readings at each corner with stepped-code transients, with each tail code read 3 to 6 ns after its step, before the supply current settles. It applies the same procedure with a target of 7.4 mA (tail code 8 at tt on the schematic) and measures the tuning ends, pushing, start-up and power at the chosen codes. Pushing is the larger secant over 1.08 to 1.2 V and 1.2 to 1.32 V, with the frequency read 20 to 30 ns after enable, before it settles. The settled slope and the slope over a narrower supply step were not measured and can be larger.
 
 ## Model
 
