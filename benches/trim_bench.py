@@ -103,7 +103,8 @@ def main():
     env = harness.environment()
     vdd = env["vdd"]
 
-    # readings at mid-tune, each read a few ns after its code's step, before the supply current settles
+    # readings at mid-tune, each taken CAP_SETTLE or TAIL_SETTLE after its code's step, so the tail
+    # currents are read before the supply current settles
     cap_steps = schedule(range(8), FIRST, CAP_STEP)
     text, edges, stop = stepped("cap_readings", env, TUNE_MID, None, TAIL_NOMINAL, vdd, cap_steps)
     folder = harness.simulate_all({"cap_readings": text}, env)["cap_readings"]
